@@ -1,0 +1,253 @@
+"""Stick diagram -> placed devices -> routed, rule-clean double-height cell.
+
+The stick lists gate columns from left to right. Each column names up to four
+devices, in the order they meet a vertical poly line from the bottom edge up:
+(bottom-row n, bottom-row p, top-row p, top-row n); the top row is the mirror
+of the bottom one. Consecutive columns holding devices at one position form a
+diffusion island; each device is turned so that neighbours share a diffusion
+net (the stick must allow it). Column i has its gate at grid column 2i+1 and
+diffusion columns 2i and 2i+2.
+
+Poly: devices of one column with the same gate net share one poly line
+("strip"), also across the two rows through the n-well between them, which is
+how the DICE cross-coupling is wired without metal. A strip may only be split
+between the two rows (the gap inside a row holds a single contact). A strip
+gets a poly contact in each row gap it can reach; the two contacts of a strip
+are equivalent pins: the router needs to reach only one.
+"""
+import itertools
+from dataclasses import dataclass
+
+from riglet.cells import template as T
+from riglet.pcell.geom import Layout
+from riglet.pcell.mos import mos_chain, pitch, poly_contact
+from riglet.route.maze import Grid, Pin, Router
+from riglet.tech.rules import Rules
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str       # 'n' (sky130_fd_pr__nfet_01v8) or 'p' (sky130_fd_pr__pfet_01v8_hvt)
+    d: str
+    g: str
+    s: str
+    w: int          # nm
+    l: int          # nm
+
+
+def orient(devs):
+    """Diffusion nets left to right for a chain of devices, sharing at each joint."""
+    for flips in itertools.product((False, True), repeat=len(devs)):
+        ends = [(dv.s, dv.d) if not f else (dv.d, dv.s) for dv, f in zip(devs, flips)]
+        if all(a[1] == b[0] for a, b in zip(ends, ends[1:])):
+            return [ends[0][0]] + [e[1] for e in ends]
+    raise ValueError("stick: no orientation shares diffusion along "
+                     + " ".join(d.name for d in devs))
+
+
+POS = ("r0n", "r0p", "r1p", "r1n")
+
+
+def islands(columns, pos):
+    """Runs of consecutive columns with a device at position pos (0..3)."""
+    run = []
+    for i, col in enumerate(columns):
+        if col[pos]:
+            run.append(i)
+        elif run:
+            yield run
+            run = []
+    if run:
+        yield run
+
+
+def strips(col, devices):
+    """Poly strips of one column: [(net, [positions])], checked against the rules above."""
+    out = []
+    for pos, dev in enumerate(col):
+        if not dev:
+            continue
+        net = devices[dev].g
+        if out and out[-1][0] == net:
+            out[-1][1].append(pos)
+        else:
+            if out and (pos, out[-1][1][-1]) not in ((2, 1), (2, 0), (3, 1), (3, 0)) and \
+                    not (out[-1][1][-1] <= 1 < pos):
+                raise ValueError(f"column {col}: gates {out[-1][0]} and {net} meet inside a row")
+            out.append((net, [pos]))
+    return out
+
+
+def x0_of(r: Rules):
+    """x of column 0: diffusion and met1 keep half their space from the cell edge."""
+    ext = r.licon_size // 2 + r.diff_enc_licon_end
+    m1 = r.licon_size // 2 + r.m1_enc_mcon_end
+    x0 = max(r.diff_space // 2 + ext, r.m1_space // 2 + m1, r.li_space // 2 + r.li_width // 2)
+    return x0 + (-x0) % 5
+
+
+@dataclass
+class Built:
+    layout: Layout
+    routes: dict
+    grid: Grid
+    pins: list
+    storage_rows: dict     # net -> set of rows holding its diffusion
+
+
+def build(r: Rules, name, devices, stick, io, extra_sites=0, order=None, iterations=60):
+    """devices: {name: Device}; stick: columns of (r0n, r0p, r1p, r1n) device names or None;
+    io: {net: (direction, use)} for the signal pins to label."""
+    P = pitch(r)
+    wn = {d.w for d in devices.values() if d.kind == "n"}
+    wp = {d.w for d in devices.values() if d.kind == "p"}
+    if len(wn) > 1 or len(wp) > 1:
+        raise ValueError("one width per polarity in a cell for now")
+    used = [d for col in stick for d in col if d]
+    if sorted(used) != sorted(devices):
+        raise ValueError("stick must place every device exactly once")
+    g = T.row_geom(r, wn.pop(), wp.pop())
+    x0 = x0_of(r)
+    last_x = x0 + P * 2 * len(stick)
+    width = last_x + x0
+    width = -(-width // T.SITE_W) * T.SITE_W + extra_sites * T.SITE_W
+    ncols = (width - 2 * x0) // P + 1
+    xs = [x0 + P * k for k in range(ncols)]
+
+    lay = T.frame(r, name, width, g)
+    pins = []
+    storage = {}
+    # position -> (row, kind, diffusion band in cell y)
+    bands = {0: (0, "n", g.ndiff), 1: (0, "p", g.pdiff),
+             2: (1, "p", (T.mirror(g.pdiff[1]), T.mirror(g.pdiff[0]))),
+             3: (1, "n", (T.mirror(g.ndiff[1]), T.mirror(g.ndiff[0])))}
+    track_ys = sorted(set(g.tracks) | {T.mirror(t) for t in g.tracks})
+    hh = r.mcon_size // 2
+    for pos in range(4):
+        row, kind, band = bands[pos]
+        for run in islands(stick, pos):
+            devs = [devices[stick[i][pos]] for i in run]
+            nets = orient(devs)
+            ch = mos_chain(r, kind, devs[0].w, devs[0].l, [d.g for d in devs], nets,
+                           name=f"{name}_{POS[pos]}{run[0]}")
+            xoff = x0 + 2 * P * run[0]
+            part = Layout("part")
+            if row == 0:
+                part.place(ch.layout, dx=xoff, dy=band[0])
+            else:
+                part.place(ch.layout, dx=xoff, dy=band[1], mirror_y=True)
+            lay.place(part)
+            for x, net, (lo, hi), _n in ch.diff_cols:
+                ya, yb = (band[0] + lo, band[0] + hi) if row == 0 else (band[1] - hi, band[1] - lo)
+                # stretch the pin's li1 over every track that crosses its diffusion
+                for y in track_ys:
+                    if y + hh > band[0] and y - hh < band[1]:
+                        ya, yb = min(ya, y - hh), max(yb, y + hh)
+                lay.add("li1", x + xoff - r.li_width // 2, ya, x + xoff + r.li_width // 2, yb)
+                pins.append(Pin(net, (x + xoff - x0) // P, ya, yb))
+                storage.setdefault(net, set()).add(row)
+    # gates: one poly line per strip, contacts in the row gaps it reaches
+    gaps = {0: g.pad_y, 1: T.mirror(g.pad_y)}
+    span = {pos: (bands[pos][2][0] - r.poly_endcap, bands[pos][2][1] + r.poly_endcap)
+            for pos in range(4)}
+    h = r.licon_size // 2 + r.li_enc_licon_end
+    for i, col in enumerate(stick):
+        c = 2 * i + 1
+        x = xs[c]
+        for k, (net, poss) in enumerate(strips(col, devices)):
+            l = devices[col[poss[0]]].l
+            lo = min(span[p][0] for p in poss)
+            hi = max(span[p][1] for p in poss)
+            group = f"{name}:{i}:{k}"
+            for row, (a, b) in ((0, (0, 1)), (1, (3, 2))):
+                # a contact fits in this row's gap if the strip reaches it and the
+                # row's other device (if any) is on the strip
+                if not ({a, b} & set(poss)):
+                    continue
+                if any(col[p] and p not in poss for p in (a, b)):
+                    continue
+                pc, pad = poly_contact(r, x, gaps[row])
+                lay.place(pc)
+                lo, hi = min(lo, pad[1]), max(hi, pad[3])
+                pins.append(Pin(net, c, gaps[row] - h, gaps[row] + h, group=group))
+            lay.add("poly", x - l // 2, lo, x + l // 2, hi)
+    lay.notes.append(f"{name}: poly contacts have one licon each: the gap between the "
+                     f"n and p diffusions ({g.pdiff[0] - g.ndiff[1]} nm) holds one cut")
+
+    # routing grid: levels are the rails and both rows' tracks
+    ys = sorted({0, T.ROW_H, T.CELL_H} | set(g.tracks) | {T.mirror(t) for t in g.tracks})
+    lv = {y: j for j, y in enumerate(ys)}
+    tracks = {lv[t] for t in g.tracks} | {lv[T.mirror(t)] for t in g.tracks}
+    rails = {lv[0]: "VGND", lv[T.CELL_H]: "VGND", lv[T.ROW_H]: "VPWR"}
+    grid = Grid(r, xs, ys, tracks, rails, g.track_w, outer_rails=(lv[0], lv[T.CELL_H]))
+    # power: rails are pins of their nets (the bottom VGND rail first: the tree root)
+    rail_pins = [Pin("VGND", 0, 0, 0, layer="rail", level=lv[0]),
+                 Pin("VGND", 0, 0, 0, layer="rail", level=lv[T.CELL_H]),
+                 Pin("VPWR", 0, 0, 0, layer="rail", level=lv[T.ROW_H])]
+    pins = rail_pins + pins
+
+    nets = sorted({p.net for p in pins})
+    order = order or sorted(nets, key=lambda n: -sum(1 for p in pins if p.net == n))
+    router = Router(grid, pins, iterations=iterations)
+    routes = router.run(order)
+    emit(r, lay, grid, routes, router)
+    label_io(r, lay, grid, pins, io)
+    lay.notes.append(f"{name}: routed in {router.passes} pass(es); mcon cuts are single: "
+                     f"a {P} nm li1 column holds one cut")
+    return Built(lay, routes, grid, pins, storage)
+
+
+def _merge(ivs, space):
+    """Merge [lo, hi] intervals closer than space (same net: no notch below the rule)."""
+    out = []
+    for lo, hi in sorted(ivs):
+        if out and lo < out[-1][1] + space:
+            out[-1][1] = max(out[-1][1], hi)
+        else:
+            out.append([lo, hi])
+    return out
+
+
+def emit(r, lay, grid, routes, router):
+    """Routed shapes: li1 per column, met1 per track, one mcon per via."""
+    h = grid.half
+    for net, rt in sorted(routes.items()):
+        # li1: the net's intervals per column (pins included, so gaps close)
+        cols = {}
+        for c, j in rt.li1:
+            cols.setdefault(c, []).append((grid.ys[j] - h, grid.ys[j] + h))
+        for c, j in rt.li1_edges:
+            cols.setdefault(c, []).append((grid.ys[j] - h, grid.ys[j + 1] + h))
+        for c, ivs in cols.items():
+            own = [(a, b) for a, b, n in router.li_iv[c] if n == net]
+            for lo, hi in _merge(ivs + own, r.li_space):
+                x = grid.xs[c]
+                lay.add("li1", x - r.li_width // 2, lo, x + r.li_width // 2, hi)
+        # met1 per track
+        tr = {}
+        for c, j in rt.met1:
+            tr.setdefault(j, []).append(c)
+        ext = h + r.m1_enc_mcon_end
+        tw = grid.track_w // 2
+        for j, cs in tr.items():
+            y = grid.ys[j]
+            ivs = [(grid.xs[c] - ext, grid.xs[c] + ext) for c in cs]
+            ivs += [(grid.xs[a] - ext, grid.xs[a + 1] + ext) for a, jj in rt.met1_edges if jj == j]
+            for lo, hi in _merge(ivs, r.m1_space):
+                lay.add("met1", lo, y - tw, hi, y + tw)
+        for c, j in rt.vias:
+            x, y = grid.xs[c], grid.ys[j]
+            lay.add("mcon", x - h, y - h, x + h, y + h)
+
+
+def label_io(r, lay, grid, pins, io):
+    """Label each signal net on one of its li1 pins (the first gate pad, else a diffusion pin)."""
+    for net, (direction, use) in io.items():
+        cands = [p for p in pins if p.net == net and p.layer == "li1"]
+        if not cands:
+            raise ValueError(f"io net {net} has no li1 pin")
+        p = cands[0]
+        x = grid.xs[p.col]
+        lay.add_label(net, "li1", (x - r.li_width // 2, p.lo, x + r.li_width // 2, p.hi),
+                      direction, use)
