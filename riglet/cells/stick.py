@@ -21,7 +21,7 @@ from dataclasses import dataclass
 from riglet.cells import template as T
 from riglet.pcell.geom import Layout
 from riglet.pcell.mos import mos_chain, pitch, poly_contact
-from riglet.route.maze import Grid, Pin, Router
+from riglet.route.maze import Grid, Pin, Router, RoutingFailed
 from riglet.tech.rules import Rules
 
 
@@ -96,7 +96,23 @@ class Built:
     storage_rows: dict     # net -> set of rows holding its diffusion
 
 
-def build(r: Rules, name, devices, stick, io, extra_sites=0, order=None, iterations=60):
+def build(r: Rules, name, devices, stick, io, max_extra_sites=4, iterations=60):
+    """The cell at the narrowest width (in sites) at which the router finds a
+    rule-clean wiring, trying up to ``max_extra_sites`` sites more than the
+    devices need. Deterministic: the same inputs give the same cell."""
+    err = None
+    for extra in range(max_extra_sites + 1):
+        try:
+            b = build_at(r, name, devices, stick, io, extra, iterations=iterations)
+        except RoutingFailed as e:
+            err = e
+            continue
+        b.layout.notes.append(f"{name}: {extra} site(s) added for routing")
+        return b
+    raise err
+
+
+def build_at(r: Rules, name, devices, stick, io, extra_sites=0, order=None, iterations=60):
     """devices: {name: Device}; stick: columns of (r0n, r0p, r1p, r1n) device names or None;
     io: {net: (direction, use)} for the signal pins to label."""
     P = pitch(r)

@@ -19,7 +19,9 @@ def build(r: Rules):
     lay = T.frame(r, NAME, WIDTH, g, implants=False)
     h = r.mcon_size // 2
     # ties: right part of the cell; the strap uses the left part
-    tx1, tx2 = 470, 720
+    tw = r.licon_size + 2 * r.diff_enc_licon
+    tx1 = 470
+    tx2 = tx1 + tw
     ny = (2 * r.licon_size + r.licon_space) // 2 + r.tap_enc_licon
     ptie_lo = T.RAIL_HALF - 100            # tie bottom: under the rail, inside the cell
     ptie_hi = ptie_lo + 2 * ny

@@ -61,6 +61,10 @@ class Grid:
             self.via_gap_cols += 1
 
 
+class RoutingFailed(RuntimeError):
+    pass
+
+
 class Router:
     """Negotiated-congestion maze routing (PathFinder style).
 
@@ -159,7 +163,7 @@ class Router:
             if d:
                 others |= self.vias.get((c + d, j), set())
                 if (c + d, j) in self._own_vias:
-                    return None
+                    k += 1      # the net's own cuts keep mcon spacing too
         return k + len(others)
 
     def _price(self, base, conflicts, place):
@@ -289,7 +293,7 @@ class Router:
         out = []
         for net, rt in sorted(self.routes.items()):
             self.li, self.m1, self.vias = self._soft(net)
-            self._own_vias = set()
+            self._own_vias = rt.vias
             for c, j in rt.li1:
                 if self._li_node(net, c, j):
                     out.append((net, ("l", c, j)))
@@ -313,7 +317,7 @@ class Router:
                 self.routes.pop(net, None)
                 rt = self._route_net(net)
                 if rt is None:
-                    raise RuntimeError(f"net {net} cannot reach all its pins")
+                    raise RoutingFailed(f"net {net} cannot reach all its pins")
                 self.routes[net] = rt
             bad = self.conflicts()
             if not bad:
@@ -323,7 +327,7 @@ class Router:
             for net, place in bad:
                 self.hist[place] = self.hist.get(place, 0.0) + 0.5
             self.pres *= 1.6
-        raise RuntimeError(f"routing has {len(bad)} conflicts after {self.iterations} passes")
+        raise RoutingFailed(f"routing has {len(bad)} conflicts after {self.iterations} passes")
 
     def _final_occupancy(self):
         """li_iv: every li1 interval per column (pins and routes), for the emitter."""
