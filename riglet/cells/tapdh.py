@@ -27,6 +27,8 @@ def build(r: Rules):
     ptie_hi = ptie_lo + 2 * ny
     for row in (0, 1):
         t = tie(r, "p", tx1, ptie_lo, tx2, ptie_hi, name=f"ptie{row}")
+        # implant to the cell edge, so that the mirrored row's merges with it
+        t.add("psdm", tx1 - r.sdm_enc_diff, 0, tx2 + r.sdm_enc_diff, ptie_lo)
         if row:
             lay.place(t, dy=T.CELL_H, mirror_y=True)
         else:

@@ -1,0 +1,38 @@
+"""Build a cell from source: layout (GDS, .mag), schematic (CDL), and notes.
+
+Outputs go to build/<cell>/ (rebuilt, never committed).
+"""
+from pathlib import Path
+
+from riglet import cells, kit, netlist
+from riglet.paths import BUILD
+from riglet.pcell.magwrite import write_mag
+from riglet.tech.rules import Rules
+
+
+def out_dir(cell, root=None):
+    d = Path(root or BUILD) / cell
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+def build_cell(cell, mode="kit", root=None):
+    """Write <cell>.gds, <cell>.mag, <cell>.cdl and <cell>.notes; return their paths."""
+    kit.kit_root()
+    d = out_dir(cell, root)
+    lay = cells.layout(cell, Rules(mode))
+    gds = lay.write_gds(d / f"{cell}.gds")
+    mag = write_mag(lay, d / f"{cell}.mag")
+    cdl = d / f"{cell}.cdl"
+    cdl.write_text(netlist.cdl(cell))
+    notes = d / f"{cell}.notes"
+    notes.write_text("".join(f"{n}\n" for n in lay.notes))
+    return {"gds": gds, "mag": mag, "cdl": cdl, "notes": notes, "layout": lay}
+
+
+def tap_gds(mode="kit", root=None):
+    """The tap cell's GDS, built if missing."""
+    p = out_dir(cells.TAP, root) / f"{cells.TAP}.gds"
+    if not p.exists():
+        build_cell(cells.TAP, mode, root)
+    return p

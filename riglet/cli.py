@@ -1,0 +1,82 @@
+"""riglet command line.
+
+  riglet build CELL|all [--mode kit|relaxed]   layout, .mag and CDL into build/<cell>/
+  riglet check CELL [--gds PATH] [--array]     DRC (Magic + KLayout, between taps) and LVS
+  riglet views CELL|all [--lib]                LEF, Liberty, Verilog (into lib/ with --lib)
+  riglet signoff [CELL ...]                    every sign-off step, one line each
+  riglet block                                 the routed block and its checks
+Exit status is non-zero on any failed check.
+"""
+import argparse
+import sys
+
+from riglet import cells, kit
+
+
+def _cells(name):
+    return list(cells.CELLS) if name == "all" else [name]
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="riglet", description=__doc__.splitlines()[0])
+    ap.add_argument("--kit", default="sky130A", help="process kit (riglet knows sky130A)")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    b = sub.add_parser("build")
+    b.add_argument("cell")
+    b.add_argument("--mode", default="kit", choices=["kit", "relaxed"])
+    c = sub.add_parser("check")
+    c.add_argument("cell")
+    c.add_argument("--gds")
+    c.add_argument("--array", action="store_true")
+    v = sub.add_parser("views")
+    v.add_argument("cell")
+    v.add_argument("--lib", action="store_true", help="write the shipped views under lib/")
+    s = sub.add_parser("signoff")
+    s.add_argument("cells", nargs="*")
+    sub.add_parser("block")
+    a = ap.parse_args(argv)
+    kit.kit_root(a.kit)          # nokit: stops here with the kit's name
+
+    if a.cmd == "build":
+        from riglet.build import build_cell
+        for cell in _cells(a.cell):
+            out = build_cell(cell, a.mode)
+            print(f"built {cell}: {out['gds']}")
+        return 0
+    if a.cmd == "check":
+        from riglet.build import build_cell, out_dir, tap_gds
+        from riglet.paths import BUILD
+        cell = a.cell
+        if cell not in cells.CELLS:
+            raise SystemExit(f"riglet has no cell {cell!r}")
+        built = build_cell(cell) if not a.gds else None
+        if cell != cells.TAP:
+            build_cell(cells.TAP)
+        gds = a.gds or built["gds"]
+        cdl = out_dir(cell) / f"{cell}.cdl"
+        if not cdl.exists():
+            build_cell(cell)
+        from riglet.signoff.checks import check
+        steps = check(cell, gds, cdl, tap_gds(), BUILD / cell / "run" / "check", array=a.array)
+        for st in steps:
+            print(st.line())
+        bad = [st for st in steps if not st.ok]
+        print(f"check {cell}: {'FAIL' if bad else 'PASS'} ({len(steps) - len(bad)}/{len(steps)} steps)")
+        return 1 if bad else 0
+    if a.cmd == "views":
+        from riglet.views import build_views
+        ok = True
+        for cell in _cells(a.cell):
+            ok &= build_views(cell, to_lib=a.lib)
+        return 0 if ok else 1
+    if a.cmd == "signoff":
+        from riglet.flow import signoff
+        return 0 if signoff(a.cells or list(cells.CELLS)) else 1
+    if a.cmd == "block":
+        from riglet.block import main as block_main
+        return block_main([])
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
