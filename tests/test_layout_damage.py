@@ -1,0 +1,75 @@
+"""The cell-level checks (riglet check) pass on the built cell and catch damaged copies."""
+import pytest
+
+import damage_layout as dmg
+from riglet.cells import TAP, dicelat, template as T
+from riglet.cells.stick import x0_of
+from riglet.pcell.mos import pitch
+from riglet.signoff.checks import check
+from riglet.tech.rules import Rules
+
+CELL = dicelat.NAME
+
+
+def _run(built, gds, tmp_path, array=False):
+    b = built[CELL]
+    steps = check(CELL, gds, b["cdl"], built[TAP]["gds"], tmp_path / "run", array=array)
+    for s in steps:
+        print(s.line())
+    return {s.name: s for s in steps}
+
+
+def _gate_x(col):
+    r = Rules("kit")
+    return x0_of(r) + pitch(r) * (2 * col + 1)
+
+
+def test_good_cell_passes(built, tmp_path):
+    res = _run(built, built[CELL]["gds"], tmp_path, array=True)
+    assert all(s.ok for s in res.values())
+
+
+def test_spacing_cut_below_rule_fails_drc(built, tmp_path):
+    bad = dmg.met1_spacing(built[CELL]["gds"], CELL, tmp_path / "bad.gds", gap_nm=100)
+    res = _run(built, bad, tmp_path)
+    assert not res["drc_magic_ctx"].ok
+    assert not res["drc_klayout_ctx"].ok
+
+
+def test_only_contact_removed_fails_lvs(built, tmp_path):
+    # the GATE inverter's gate (last column) has one poly contact with one cut
+    col = len(dicelat.STICK) - 1
+    r = Rules("kit")
+    y = T.row_geom(r).pad_y
+    bad = dmg.remove_cut(built[CELL]["gds"], CELL, tmp_path / "bad.gds", dmg.LICON, _gate_x(col), y)
+    res = _run(built, bad, tmp_path)
+    assert res["drc_magic_ctx"].ok          # still rule-clean: only LVS can see it
+    assert not res["lvs"].ok
+
+
+def test_d_and_gate_swapped_fails_lvs(built, tmp_path):
+    bad = dmg.swap_labels(built[CELL]["gds"], CELL, tmp_path / "bad.gds", "D", "GATE")
+    res = _run(built, bad, tmp_path)
+    assert not res["lvs"].ok
+
+
+def test_cross_coupling_cut_fails_lvs(built, tmp_path):
+    # column 1: the poly line carrying X4 from MP_X1 (bottom row) to MN_X3 (top row)
+    assert dicelat.STICK[1] == (None, "MP_X1", None, "MN_X3")
+    bad = dmg.cut_poly(built[CELL]["gds"], CELL, tmp_path / "bad.gds", _gate_x(1),
+                       T.ROW_H - 150, T.ROW_H + 150)
+    res = _run(built, bad, tmp_path)
+    assert res["drc_magic_ctx"].ok
+    assert not res["lvs"].ok
+
+
+def test_tap_ties(built, tmp_path):
+    from riglet.signoff.checks import tie_step
+    assert tie_step(TAP, built[TAP]["gds"], tmp_path / "good").ok
+    # remove the well tie's cuts: VPWR no longer reaches the n-well
+    lay = built[TAP]["layout"]
+    bad = built[TAP]["gds"]
+    for (x1, y1, x2, y2) in lay.rects["licon1"]:
+        if y1 > T.NWELL_Y and y2 < T.CELL_H - T.NWELL_Y:
+            bad = dmg.remove_cut(bad, TAP, tmp_path / f"bad{y1}.gds", dmg.LICON, (x1 + x2) // 2, (y1 + y2) // 2)
+    assert not tie_step(TAP, bad, tmp_path / "bad").ok
