@@ -1,0 +1,175 @@
+"""CI sign-off: every cell rebuilt from source and put through every check.
+
+One line per step with its figure (``[step] cell name PASS|FAIL figure
+(seconds)``); the step times also go to build/signoff_times.tsv for the
+report. Returns False if any step failed.
+"""
+import math
+import shutil
+import time
+from pathlib import Path
+
+from riglet import cells
+from riglet.build import build_cell, out_dir
+from riglet.paths import BUILD, LIB
+from riglet.signoff.checks import Step, drc_steps, lvs_step, tie_step
+
+
+def _timed(cell, name, fn):
+    t0 = time.time()
+    try:
+        ok, fig = fn()
+    except Exception as e:       # a check that cannot produce a result has failed
+        ok, fig = False, f"error: {type(e).__name__}: {str(e)[:300]}"
+    return Step(cell, name, ok, fig, time.time() - t0)
+
+
+def physical(cell, b, tap):
+    run = out_dir(cell) / "run"
+    shutil.rmtree(run, ignore_errors=True)
+    steps = drc_steps(cell, b["gds"], tap, run, array=True)
+    if cells.has_devices(cell):
+        steps.append(lvs_step(cell, b["gds"], b["cdl"], run))
+    else:
+        steps.append(tie_step(cell, b["gds"], run))
+    return steps
+
+
+def storage_step(cell):
+    from riglet.cells import stick
+    from riglet.signoff import storage
+    from riglet.tech.rules import Rules
+    mod = cells.CELLS[cell]
+
+    def fn():
+        bt = stick.build(Rules("kit"), mod.NAME, mod.devices(), mod.STICK, mod.IO)
+        ok, res = storage.check(bt, mod.STORAGE_PAIRS)
+        return ok, "; ".join(f"{a} rows {ra} / {c} rows {rc}: {d:.3f} um" for a, c, ra, rc, d in res)
+    return _timed(cell, "storage_pairs", fn)
+
+
+def notes_step(cell, b):
+    def fn():
+        notes = [n for n in Path(b["notes"]).read_text().splitlines() if "one " in n]
+        return True, f"{len(notes)} single-cut notes (reasons in {Path(b['notes']).name})"
+    return _timed(cell, "contact_notes", fn)
+
+
+def xor_step(cell, b):
+    from riglet.signoff import xor
+
+    def fn():
+        res = xor.kit_xor(b["gds"], cell)
+        return res.ok, f"equal to {len(res.equal)} of {res.compared} kit cells (closest {res.closest})"
+    return _timed(cell, "kit_xor", fn)
+
+
+def lef_step(cell, vd):
+    from riglet.signoff import lef
+
+    def fn():
+        committed = LIB / cell / f"{cell}.lef"
+        diffs = lef.compare_lef(committed, vd / f"{cell}.lef")
+        return not diffs, ("regenerated LEF equals lib/" if not diffs else "; ".join(diffs[:5]))
+    return _timed(cell, "lef_compare", fn)
+
+
+def timing_steps(cell, b, vd):
+    """Functional sim at tt/ss, Liberty regen + compare, one arc re-simulated,
+    Verilog delays from Liberty, OpenSTA reads the Liberty."""
+    from riglet.signoff import extract, liberty, sim, verilog
+    from riglet.views import CORNERS
+    steps = []
+    run = out_dir(cell) / "run"
+    rc = extract.extract_rc(b["gds"], cell, run / "rc")
+
+    def func():
+        res = sim.check_function(rc, cell, CORNERS, workdir=run / "sim")
+        fig = ", ".join(f"{c}: {len(res.mismatches.get(c, []))} mismatches of {len(res.samples.get(c, []))}"
+                        for c in CORNERS)
+        if res.errors:
+            fig += f" errors {res.errors}"
+        return res.passed, fig + " (RC-extracted netlist vs Icarus run of the Verilog model)"
+    steps.append(_timed(cell, "function_tt_ss", func))
+
+    for c in CORNERS:
+        name = liberty.liberty_name(cell, c)
+
+        def cmp(c=c, name=name):
+            probs = liberty.compare_liberty(LIB / cell / name, vd / name, cell)
+            f = liberty.read_figures(vd / name, cell)
+            dl = {k: v for k, v in f.items() if k.endswith("cell_rise[1,1]") or k.endswith("cell_fall[1,1]")}
+            figs = ", ".join(f"{k.split('/')[1].split(':')[0]}->Q {k.split('/')[-1][5:9]} "
+                             f"{v * 1000:.1f} ps" for k, v in sorted(dl.items()))
+            head = f"{len(probs)} figures off" if probs else "all figures within 1% / 0.5 ps"
+            return not probs, f"{head}; at slew[1], load[1]: {figs}" + (f"; {probs[:3]}" if probs else "")
+        steps.append(_timed(cell, f"liberty_{c}", cmp))
+
+    def resim():
+        chk = liberty.resim_arc(vd / liberty.liberty_name(cell, "tt"), rc, "tt", "GATE", "cell_rise",
+                                1, 1, cell=cell, workdir=run / "resim")
+        return chk.passed, str(chk)
+    steps.append(_timed(cell, "resim_arc", resim))
+
+    def vlog():
+        probs = verilog.check_model_delays(LIB / cell / f"{cell}.v", LIB / cell / liberty.liberty_name(cell, "tt"), cell)
+        same = (LIB / cell / f"{cell}.v").read_text() == (vd / f"{cell}.v").read_text()
+        if not same:
+            probs.append("committed Verilog differs from the one written from the regenerated Liberty")
+        return not probs, "specify delays equal the Liberty's" if not probs else "; ".join(probs)
+    steps.append(_timed(cell, "verilog_specify", vlog))
+
+    def sta_fn():
+        from riglet.signoff import sta
+        res = sta.check(LIB / cell / liberty.liberty_name(cell, "tt"), cell, workdir=run / "sta")
+        return res.ok, res.summary
+    steps.append(_timed(cell, "opensta", sta_fn))
+    return steps
+
+
+def signoff(cell_names):
+    from riglet.views import build_views
+    t_all = time.time()
+    steps = []
+    tap = None
+    for cell in sorted(cell_names, key=lambda c: c != cells.TAP):    # the tap first
+        t0 = time.time()
+        b = build_cell(cell)
+        steps.append(Step(cell, "build_from_source", True,
+                          f"{b['layout'].size[0] / 1000:.2f} x {b['layout'].size[1] / 1000:.2f} um",
+                          time.time() - t0))
+        print(steps[-1].line(), flush=True)
+        if cell == cells.TAP:
+            tap = b["gds"]
+        tap = tap or build_cell(cells.TAP)["gds"]
+        new = physical(cell, b, tap)
+        if getattr(cells.CELLS[cell], "STORAGE_PAIRS", None):
+            new.append(storage_step(cell))
+        new += [notes_step(cell, b), xor_step(cell, b)]
+        for s in new:
+            print(s.line(), flush=True)
+        steps += new
+        t0 = time.time()
+        vd = out_dir(cell) / "views"
+        ok = True
+        try:
+            build_views(cell, built=b, log=lambda m: None)
+        except Exception as e:
+            ok = False
+            err = f"{type(e).__name__}: {str(e)[:300]}"
+        steps.append(Step(cell, "views_regenerated", ok,
+                          "LEF, Liberty, Verilog rebuilt" if ok else err, time.time() - t0))
+        print(steps[-1].line(), flush=True)
+        new = [lef_step(cell, vd)]
+        if ok and cells.has_devices(cell):
+            new += timing_steps(cell, b, vd)
+        for s in new:
+            print(s.line(), flush=True)
+        steps += new
+    bad = [s for s in steps if not s.ok]
+    BUILD.mkdir(parents=True, exist_ok=True)
+    with open(BUILD / "signoff_times.tsv", "w") as f:
+        for s in steps:
+            f.write(f"{s.cell}\t{s.name}\t{s.seconds:.1f}\t{'PASS' if s.ok else 'FAIL'}\n")
+    print(f"signoff: {len(steps) - len(bad)}/{len(steps)} steps pass, {time.time() - t_all:.0f} s")
+    return not bad
