@@ -1,0 +1,71 @@
+"""Device tables of riglet's cells: the one place where W/L live.
+
+Pure data (no imports), read by the plain-Python netlister, by the Hdl21
+source in ``hdl21_src/`` (run in its own venv) and by the layout
+generator.  Units: um.  ``kind`` is ``n`` (sky130_fd_pr__nfet_01v8, body
+VNB) or ``p`` (sky130_fd_pr__pfet_01v8_hvt, body VPB).  Terminal order of
+each device: d g s b.
+
+Change a size here and every view (schematic, CDL, layout) follows.
+"""
+
+MODELS = {
+    "n": "sky130_fd_pr__nfet_01v8",
+    "p": "sky130_fd_pr__pfet_01v8_hvt",
+}
+
+# Default size of every device of the DICE latch (the lead may edit per row).
+W0 = 0.65
+L0 = 0.15
+
+
+def _dev(name, kind, d, g, s, w=W0, l=L0, nf=1, m=1):
+    return {"name": name, "kind": kind, "d": d, "g": g, "s": s,
+            "b": "VNB" if kind == "n" else "VPB",
+            "w": w, "l": l, "nf": nf, "m": m}
+
+
+def _dicelat_devices():
+    devs = [
+        # GATE inverter: GN = !GATE
+        _dev("MN0", "n", "GN", "GATE", "VGND"),
+        _dev("MP0", "p", "GN", "GATE", "VPWR"),
+        # D inverter: DN = !D
+        _dev("MN1", "n", "DN", "D", "VGND"),
+        _dev("MP1", "p", "DN", "D", "VPWR"),
+    ]
+    # DICE storage: Xi pulled up by a pfet gated by X(i-1), pulled down by
+    # an nfet gated by X(i+1) (indices mod 4).
+    for i in range(1, 5):
+        prev = f"X{(i - 2) % 4 + 1}"
+        nxt = f"X{i % 4 + 1}"
+        devs.append(_dev(f"MP_X{i}", "p", f"X{i}", prev, "VPWR"))
+        devs.append(_dev(f"MN_X{i}", "n", f"X{i}", nxt, "VGND"))
+    # Four transmission gates (four-node write): n gate GATE, p gate GN.
+    # Drain on the storage node, source on the data line.
+    for i, src in ((1, "D"), (2, "DN"), (3, "D"), (4, "DN")):
+        devs.append(_dev(f"MNT{i}", "n", f"X{i}", "GATE", src))
+        devs.append(_dev(f"MPT{i}", "p", f"X{i}", "GN", src))
+    # Output inverter: Q = !X2
+    devs.append(_dev("MNQ", "n", "Q", "X2", "VGND"))
+    devs.append(_dev("MPQ", "p", "Q", "X2", "VPWR"))
+    return devs
+
+
+CELLS = {
+    "riglet_dicelat_1": {
+        "ports": ["D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"],
+        "inputs": ["D", "GATE"],
+        "outputs": ["Q"],
+        "devices": _dicelat_devices(),
+        # storage nodes, in DICE order; redundant pairs (X1,X3) and (X2,X4)
+        "storage": ["X1", "X2", "X3", "X4"],
+    },
+    "riglet_tapdh": {
+        "ports": ["VGND", "VNB", "VPB", "VPWR"],
+        "inputs": [],
+        "outputs": [],
+        "devices": [],
+        "storage": [],
+    },
+}

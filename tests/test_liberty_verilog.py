@@ -1,0 +1,26 @@
+"""Verilog model: specify delays come from the Liberty; Icarus runs it."""
+import shutil
+from pathlib import Path
+
+import pytest
+
+from riglet.signoff import verilog
+
+CASES = Path(__file__).parent / "cases" / "liberty_prelayout"
+TT = CASES / "riglet_dicelat_1__tt_025C_1v80.lib"
+
+
+def test_specify_from_liberty(tmp_path):
+    v = verilog.write_model(tmp_path / "m.v", liberty=TT)
+    assert verilog.check_model_delays(v, TT) == []
+    d = verilog.delays_from_liberty(TT)
+    assert verilog.model_delays(v.read_text()) == pytest.approx({k: round(x, 4) for k, x in d.items()})
+    # a hand-edited delay is caught
+    v.write_text(v.read_text().replace(f"{d['d_r']:.4f}", f"{d['d_r'] / 2:.4f}", 1))
+    assert verilog.check_model_delays(v, TT)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus missing")
+def test_model_with_specify_runs(tmp_path):
+    vec = [(0, 1), (1, 1), (1, 0), (0, 0), (0, 1)]
+    assert verilog.run_vectors(vec, 4.0, 3.75, tmp_path, liberty=TT) == ["0", "1", "1", "1", "0"]
