@@ -24,7 +24,7 @@ $(VENV)/.done: pyproject.toml
 # netlister falls back to plain Python (riglet.netlist says which wrote a file).
 hdl21-venv: $(HDL21)/.done
 $(HDL21)/.done:
-	-( $(PYTHON3) -m venv $(HDL21) && $(HDL21)/bin/python -m pip install -q hdl21 sky130-hdl21 && touch $@ ) \
+	-( $(PYTHON3) -m venv $(HDL21) && $(HDL21)/bin/python -m pip install -q -r riglet/netlist/hdl21_src/requirements.txt && touch $@ ) \
 	  || echo "hdl21 venv failed: netlists come from the plain-Python fallback"
 
 cells: install

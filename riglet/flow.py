@@ -92,6 +92,11 @@ def timing_steps(cell, b, vd):
         return res.passed, fig + " (RC-extracted netlist vs Icarus run of the Verilog model)"
     steps.append(_timed(cell, "function_tt_ss", func))
 
+    def upset():
+        res = sim.check_upset(rc, cell, CORNERS, workdir=run / "upset")
+        return res.passed, res.summary() + " (each storage node struck, both values, tt and ss)"
+    steps.append(_timed(cell, "upset_single_node", upset))
+
     for c in CORNERS:
         name = liberty.liberty_name(cell, c)
 
