@@ -113,6 +113,8 @@ def run_flow(views, work, cores):
            "RIGLET_GDS=" + " ".join(map(str, views["gds"])),
            "RIGLET_CELLS=" + " ".join(CELLS)]
     log = work / "flow.log"
+    stamp = work / "views.txt"
+    stamp.unlink(missing_ok=True)
     t0 = time.time()
     with open(log, "w") as fh:
         p = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, cwd=work)
@@ -121,7 +123,13 @@ def run_flow(views, work, cores):
         tail = log.read_text().splitlines()[-15:]
         raise BlockError(f"ORFS flow failed (exit {p.returncode}, {dt:.0f} s); see {log}\n"
                          + "\n".join(tail))
+    stamp.write_text(views_stamp(views))
     return dt
+
+
+def views_stamp(views):
+    """Which view files a flow run used (checked before a run is reused)."""
+    return "".join(f"{k} {p}\n" for k in sorted(views) for p in views[k])
 
 
 # ---------------------------------------------------------------- checks

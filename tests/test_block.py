@@ -94,7 +94,9 @@ def flow(tmp_path_factory):
     work = B.work_dir()
     gds = B.results_dir(work) / "6_final.gds"
     inputs = [p for p in BLOCK.rglob("*") if p.is_file()] + [p for v in views.values() for p in v]
-    if not gds.is_file() or gds.stat().st_mtime < _newest(inputs):
+    stamp = work / "views.txt"
+    same_views = stamp.is_file() and stamp.read_text() == B.views_stamp(views)
+    if not same_views or not gds.is_file() or gds.stat().st_mtime < _newest(inputs):
         B.run_flow(views, work, os.cpu_count() or 1)
     return work, views
 
