@@ -22,9 +22,9 @@ module riglet_dicelat_1 (
   end
   buf (Q, IQ);
   specify
-    (D => Q) = (0.2758, 0.2503);
-    (posedge GATE => (Q +: D)) = (0.2468, 0.2156);
-    $setuphold(negedge GATE, D, 0.2108, -0.1650);
+    (D => Q) = (0.2818, 0.2577);
+    (posedge GATE => (Q +: D)) = (0.2478, 0.2123);
+    $setuphold(negedge GATE, D, 0.2151, -0.1660);
   endspecify
 endmodule
 `endcelldefine

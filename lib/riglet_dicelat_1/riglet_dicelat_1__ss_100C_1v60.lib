@@ -78,54 +78,54 @@ library ("riglet__ss_100C_1v60") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.043792;
-      rise_capacitance : 0.043792;
-      fall_capacitance : 0.029840;
-    timing () {
-      related_pin : "GATE";
-      timing_type : "setup_falling";
-      rise_constraint ("vio_3_3") {
-        index_1("0.0100000, 0.1224745, 0.6507428");
-        index_2("0.0100000, 0.1224745, 0.6507428");
-        values("0.166383, 0.209107, 0.454346", \
-               "0.220215, 0.264649, 0.502197", \
-               "0.553467, 0.591064, 0.809815");
+      capacitance : 0.046155;
+      rise_capacitance : 0.046155;
+      fall_capacitance : 0.031280;
+      timing () {
+        related_pin : "GATE";
+        timing_type : "setup_falling";
+        rise_constraint ("vio_3_3") {
+          index_1("0.0100000, 0.1224745, 0.6507428");
+          index_2("0.0100000, 0.1224745, 0.6507428");
+          values("0.174927, 0.216797, 0.457764", \
+                 "0.231324, 0.274903, 0.509888", \
+                 "0.563721, 0.600463, 0.819215");
+        }
+        fall_constraint ("vio_3_3") {
+          index_1("0.0100000, 0.1224745, 0.6507428");
+          index_2("0.0100000, 0.1224745, 0.6507428");
+          values("0.124512, 0.176636, 0.474854", \
+                 "0.168946, 0.221070, 0.522705", \
+                 "0.458619, 0.509888, 0.802979");
+        }
       }
-      fall_constraint ("vio_3_3") {
-        index_1("0.0100000, 0.1224745, 0.6507428");
-        index_2("0.0100000, 0.1224745, 0.6507428");
-        values("0.126221, 0.178345, 0.473145", \
-               "0.169801, 0.221070, 0.520142", \
-               "0.462037, 0.513305, 0.802979");
+      timing () {
+        related_pin : "GATE";
+        timing_type : "hold_falling";
+        rise_constraint ("vio_3_3") {
+          index_1("0.0100000, 0.1224745, 0.6507428");
+          index_2("0.0100000, 0.1224745, 0.6507428");
+          values("-0.144531, -0.193359, -0.443360", \
+                 "-0.192383, -0.241211, -0.490234", \
+                 "-0.369140, -0.417968, -0.693360");
+        }
+        fall_constraint ("vio_3_3") {
+          index_1("0.0100000, 0.1224745, 0.6507428");
+          index_2("0.0100000, 0.1224745, 0.6507428");
+          values("-0.100586, -0.155273, -0.455078", \
+                 "-0.146484, -0.201172, -0.505859", \
+                 "-0.343750, -0.404297, -0.750000");
+        }
       }
-    }
-    timing () {
-      related_pin : "GATE";
-      timing_type : "hold_falling";
-      rise_constraint ("vio_3_3") {
-        index_1("0.0100000, 0.1224745, 0.6507428");
-        index_2("0.0100000, 0.1224745, 0.6507428");
-        values("-0.138672, -0.186523, -0.438477", \
-               "-0.183594, -0.232422, -0.482422", \
-               "-0.361328, -0.409179, -0.686524");
-      }
-      fall_constraint ("vio_3_3") {
-        index_1("0.0100000, 0.1224745, 0.6507428");
-        index_2("0.0100000, 0.1224745, 0.6507428");
-        values("-0.099610, -0.154296, -0.453125", \
-               "-0.144531, -0.199219, -0.502929", \
-               "-0.336915, -0.397462, -0.746094");
-      }
-    }
     }
     pin ("GATE") {
       direction : "input";
       clock : "true";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.009175;
-      rise_capacitance : 0.009175;
-      fall_capacitance : 0.009032;
+      capacitance : 0.009945;
+      rise_capacitance : 0.009945;
+      fall_capacitance : 0.009664;
     }
     pin ("Q") {
       direction : "output";
@@ -133,72 +133,72 @@ library ("riglet__ss_100C_1v60") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       max_capacitance : 0.0234143;
-    timing () {
-      related_pin : "D";
-      timing_sense : "positive_unate";
-      timing_type : "combinational";
-      cell_rise ("del_3_3") {
-        index_1("0.0100000, 0.1224745, 0.6507428");
-        index_2("0.0005000, 0.0034216, 0.0234143");
-        values("0.297397, 0.349583, 0.696455", \
-               "0.345511, 0.397686, 0.744618", \
-               "0.599829, 0.651891, 0.998400");
+      timing () {
+        related_pin : "D";
+        timing_sense : "positive_unate";
+        timing_type : "combinational";
+        cell_rise ("del_3_3") {
+          index_1("0.0100000, 0.1224745, 0.6507428");
+          index_2("0.0005000, 0.0034216, 0.0234143");
+          values("0.310073, 0.362193, 0.709470", \
+                 "0.358050, 0.410159, 0.757415", \
+                 "0.610655, 0.662662, 1.009420");
+        }
+        rise_transition ("del_3_3") {
+          index_1("0.0100000, 0.1224745, 0.6507428");
+          index_2("0.0005000, 0.0034216, 0.0234143");
+          values("0.105481, 0.174395, 0.658774", \
+                 "0.105479, 0.174404, 0.658778", \
+                 "0.106196, 0.174732, 0.658776");
+        }
+        cell_fall ("del_3_3") {
+          index_1("0.0100000, 0.1224745, 0.6507428");
+          index_2("0.0005000, 0.0034216, 0.0234143");
+          values("0.283760, 0.310226, 0.435805", \
+                 "0.337776, 0.364228, 0.489832", \
+                 "0.637736, 0.664195, 0.789994");
+        }
+        fall_transition ("del_3_3") {
+          index_1("0.0100000, 0.1224745, 0.6507428");
+          index_2("0.0005000, 0.0034216, 0.0234143");
+          values("0.058919, 0.079888, 0.210815", \
+                 "0.058946, 0.079918, 0.210819", \
+                 "0.059207, 0.080077, 0.210785");
+        }
       }
-      rise_transition ("del_3_3") {
-        index_1("0.0100000, 0.1224745, 0.6507428");
-        index_2("0.0005000, 0.0034216, 0.0234143");
-        values("0.099881, 0.168726, 0.652848", \
-               "0.099879, 0.168739, 0.652852", \
-               "0.100763, 0.169135, 0.652850");
+      timing () {
+        related_pin : "GATE";
+        timing_sense : "non_unate";
+        timing_type : "rising_edge";
+        cell_rise ("del_3_3") {
+          index_1("0.0100000, 0.1224745, 0.6507428");
+          index_2("0.0005000, 0.0034216, 0.0234143");
+          values("0.256869, 0.308927, 0.653648", \
+                 "0.306448, 0.358460, 0.703962", \
+                 "0.546955, 0.598774, 0.944842");
+        }
+        rise_transition ("del_3_3") {
+          index_1("0.0100000, 0.1224745, 0.6507428");
+          index_2("0.0005000, 0.0034216, 0.0234143");
+          values("0.105735, 0.174546, 0.658786", \
+                 "0.105756, 0.174558, 0.658786", \
+                 "0.105576, 0.174519, 0.658765");
+        }
+        cell_fall ("del_3_3") {
+          index_1("0.0100000, 0.1224745, 0.6507428");
+          index_2("0.0005000, 0.0034216, 0.0234143");
+          values("0.217304, 0.243989, 0.370128", \
+                 "0.272373, 0.298935, 0.425314", \
+                 "0.492195, 0.517119, 0.640534");
+        }
+        fall_transition ("del_3_3") {
+          index_1("0.0100000, 0.1224745, 0.6507428");
+          index_2("0.0005000, 0.0034216, 0.0234143");
+          values("0.057627, 0.078327, 0.209675", \
+                 "0.057898, 0.078694, 0.209796", \
+                 "0.054258, 0.075259, 0.207925");
+        }
       }
-      cell_fall ("del_3_3") {
-        index_1("0.0100000, 0.1224745, 0.6507428");
-        index_2("0.0005000, 0.0034216, 0.0234143");
-        values("0.272768, 0.298709, 0.422082", \
-               "0.326872, 0.352815, 0.476214", \
-               "0.626598, 0.652623, 0.776413");
-      }
-      fall_transition ("del_3_3") {
-        index_1("0.0100000, 0.1224745, 0.6507428");
-        index_2("0.0005000, 0.0034216, 0.0234143");
-        values("0.055033, 0.075760, 0.207028", \
-               "0.055061, 0.075763, 0.207021", \
-               "0.055476, 0.076049, 0.207018");
-      }
-    }
-    timing () {
-      related_pin : "GATE";
-      timing_sense : "non_unate";
-      timing_type : "rising_edge";
-      cell_rise ("del_3_3") {
-        index_1("0.0100000, 0.1224745, 0.6507428");
-        index_2("0.0005000, 0.0034216, 0.0234143");
-        values("0.256337, 0.308508, 0.654595", \
-               "0.305020, 0.357151, 0.703519", \
-               "0.545703, 0.597614, 0.943846");
-      }
-      rise_transition ("del_3_3") {
-        index_1("0.0100000, 0.1224745, 0.6507428");
-        index_2("0.0005000, 0.0034216, 0.0234143");
-        values("0.100068, 0.168840, 0.652857", \
-               "0.100089, 0.168850, 0.652858", \
-               "0.100115, 0.168896, 0.652839");
-      }
-      cell_fall ("del_3_3") {
-        index_1("0.0100000, 0.1224745, 0.6507428");
-        index_2("0.0005000, 0.0034216, 0.0234143");
-        values("0.223618, 0.249765, 0.373946", \
-               "0.277713, 0.303794, 0.428067", \
-               "0.488827, 0.513844, 0.636467");
-      }
-      fall_transition ("del_3_3") {
-        index_1("0.0100000, 0.1224745, 0.6507428");
-        index_2("0.0005000, 0.0034216, 0.0234143");
-        values("0.054525, 0.075100, 0.206425", \
-               "0.054637, 0.075261, 0.206474", \
-               "0.052000, 0.072976, 0.205445");
-      }
-    }
     }
   }
 }

@@ -78,54 +78,54 @@ library ("riglet__tt_025C_1v80") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.050815;
-      rise_capacitance : 0.050815;
-      fall_capacitance : 0.031175;
-    timing () {
-      related_pin : "GATE";
-      timing_type : "setup_falling";
-      rise_constraint ("vio_3_3") {
-        index_1("0.0100000, 0.1224745, 0.6507428");
-        index_2("0.0100000, 0.1224745, 0.6507428");
-        values("0.108276, 0.151002, 0.359497", \
-               "0.168091, 0.210816, 0.414184", \
-               "0.497925, 0.526978, 0.728638");
+      capacitance : 0.052896;
+      rise_capacitance : 0.052896;
+      fall_capacitance : 0.032632;
+      timing () {
+        related_pin : "GATE";
+        timing_type : "setup_falling";
+        rise_constraint ("vio_3_3") {
+          index_1("0.0100000, 0.1224745, 0.6507428");
+          index_2("0.0100000, 0.1224745, 0.6507428");
+          values("0.111695, 0.152710, 0.356080", \
+                 "0.173219, 0.215088, 0.414184", \
+                 "0.504760, 0.534668, 0.731201");
+        }
+        fall_constraint ("vio_3_3") {
+          index_1("0.0100000, 0.1224745, 0.6507428");
+          index_2("0.0100000, 0.1224745, 0.6507428");
+          values("0.082642, 0.134766, 0.398804", \
+                 "0.123657, 0.175781, 0.450074", \
+                 "0.402222, 0.468018, 0.755127");
+        }
       }
-      fall_constraint ("vio_3_3") {
-        index_1("0.0100000, 0.1224745, 0.6507428");
-        index_2("0.0100000, 0.1224745, 0.6507428");
-        values("0.085205, 0.136475, 0.397949", \
-               "0.124512, 0.176636, 0.446655", \
-               "0.410766, 0.474854, 0.756836");
+      timing () {
+        related_pin : "GATE";
+        timing_type : "hold_falling";
+        rise_constraint ("vio_3_3") {
+          index_1("0.0100000, 0.1224745, 0.6507428");
+          index_2("0.0100000, 0.1224745, 0.6507428");
+          values("-0.095703, -0.141602, -0.347657", \
+                 "-0.144531, -0.189453, -0.397462", \
+                 "-0.281250, -0.327148, -0.592774");
+        }
+        fall_constraint ("vio_3_3") {
+          index_1("0.0100000, 0.1224745, 0.6507428");
+          index_2("0.0100000, 0.1224745, 0.6507428");
+          values("-0.067383, -0.122071, -0.388672", \
+                 "-0.110352, -0.166016, -0.440431", \
+                 "-0.255860, -0.320312, -0.684570");
+        }
       }
-    }
-    timing () {
-      related_pin : "GATE";
-      timing_type : "hold_falling";
-      rise_constraint ("vio_3_3") {
-        index_1("0.0100000, 0.1224745, 0.6507428");
-        index_2("0.0100000, 0.1224745, 0.6507428");
-        values("-0.093750, -0.139648, -0.350587", \
-               "-0.139648, -0.185547, -0.397462", \
-               "-0.277343, -0.324218, -0.592774");
-      }
-      fall_constraint ("vio_3_3") {
-        index_1("0.0100000, 0.1224745, 0.6507428");
-        index_2("0.0100000, 0.1224745, 0.6507428");
-        values("-0.068359, -0.122071, -0.386719", \
-               "-0.109375, -0.165040, -0.437500", \
-               "-0.250000, -0.315430, -0.681640");
-      }
-    }
     }
     pin ("GATE") {
       direction : "input";
       clock : "true";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.009317;
-      rise_capacitance : 0.009317;
-      fall_capacitance : 0.009174;
+      capacitance : 0.010088;
+      rise_capacitance : 0.010088;
+      fall_capacitance : 0.009805;
     }
     pin ("Q") {
       direction : "output";
@@ -133,72 +133,72 @@ library ("riglet__tt_025C_1v80") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       max_capacitance : 0.0234143;
-    timing () {
-      related_pin : "D";
-      timing_sense : "positive_unate";
-      timing_type : "combinational";
-      cell_rise ("del_3_3") {
-        index_1("0.0100000, 0.1224745, 0.6507428");
-        index_2("0.0005000, 0.0034216, 0.0234143");
-        values("0.193055, 0.229689, 0.472914", \
-               "0.239139, 0.275758, 0.518942", \
-               "0.453622, 0.490225, 0.733304");
+      timing () {
+        related_pin : "D";
+        timing_sense : "positive_unate";
+        timing_type : "combinational";
+        cell_rise ("del_3_3") {
+          index_1("0.0100000, 0.1224745, 0.6507428");
+          index_2("0.0005000, 0.0034216, 0.0234143");
+          values("0.199943, 0.236532, 0.480051", \
+                 "0.245194, 0.281773, 0.525204", \
+                 "0.454991, 0.491613, 0.734923");
+        }
+        rise_transition ("del_3_3") {
+          index_1("0.0100000, 0.1224745, 0.6507428");
+          index_2("0.0005000, 0.0034216, 0.0234143");
+          values("0.072962, 0.122185, 0.467131", \
+                 "0.072977, 0.122200, 0.467138", \
+                 "0.074395, 0.123101, 0.467302");
+        }
+        cell_fall ("del_3_3") {
+          index_1("0.0100000, 0.1224745, 0.6507428");
+          index_2("0.0005000, 0.0034216, 0.0234143");
+          values("0.185206, 0.203590, 0.289705", \
+                 "0.239276, 0.257653, 0.343802", \
+                 "0.512827, 0.532175, 0.619904");
+        }
+        fall_transition ("del_3_3") {
+          index_1("0.0100000, 0.1224745, 0.6507428");
+          index_2("0.0005000, 0.0034216, 0.0234143");
+          values("0.040371, 0.054640, 0.142403", \
+                 "0.040430, 0.054677, 0.142415", \
+                 "0.043937, 0.057673, 0.143478");
+        }
       }
-      rise_transition ("del_3_3") {
-        index_1("0.0100000, 0.1224745, 0.6507428");
-        index_2("0.0005000, 0.0034216, 0.0234143");
-        values("0.068997, 0.118161, 0.462878", \
-               "0.069013, 0.118184, 0.462885", \
-               "0.070291, 0.118895, 0.463037");
+      timing () {
+        related_pin : "GATE";
+        timing_sense : "non_unate";
+        timing_type : "rising_edge";
+        cell_rise ("del_3_3") {
+          index_1("0.0100000, 0.1224745, 0.6507428");
+          index_2("0.0005000, 0.0034216, 0.0234143");
+          values("0.163373, 0.199925, 0.441745", \
+                 "0.211362, 0.247774, 0.490035", \
+                 "0.394862, 0.430953, 0.673194");
+        }
+        rise_transition ("del_3_3") {
+          index_1("0.0100000, 0.1224745, 0.6507428");
+          index_2("0.0005000, 0.0034216, 0.0234143");
+          values("0.073120, 0.122286, 0.467143", \
+                 "0.073133, 0.122295, 0.467142", \
+                 "0.072623, 0.121559, 0.466903");
+        }
+        cell_fall ("del_3_3") {
+          index_1("0.0100000, 0.1224745, 0.6507428");
+          index_2("0.0005000, 0.0034216, 0.0234143");
+          values("0.145214, 0.163820, 0.250357", \
+                 "0.193778, 0.212262, 0.298900", \
+                 "0.358003, 0.375238, 0.459637");
+        }
+        fall_transition ("del_3_3") {
+          index_1("0.0100000, 0.1224745, 0.6507428");
+          index_2("0.0005000, 0.0034216, 0.0234143");
+          values("0.039717, 0.053809, 0.141747", \
+                 "0.039861, 0.054023, 0.141832", \
+                 "0.037018, 0.051345, 0.140421");
+        }
       }
-      cell_fall ("del_3_3") {
-        index_1("0.0100000, 0.1224745, 0.6507428");
-        index_2("0.0005000, 0.0034216, 0.0234143");
-        values("0.178060, 0.196169, 0.280845", \
-               "0.232200, 0.250317, 0.335032", \
-               "0.503982, 0.523204, 0.609792");
-      }
-      fall_transition ("del_3_3") {
-        index_1("0.0100000, 0.1224745, 0.6507428");
-        index_2("0.0005000, 0.0034216, 0.0234143");
-        values("0.037942, 0.052025, 0.139855", \
-               "0.038000, 0.052041, 0.139860", \
-               "0.041731, 0.055198, 0.141059");
-      }
-    }
-    timing () {
-      related_pin : "GATE";
-      timing_sense : "non_unate";
-      timing_type : "rising_edge";
-      cell_rise ("del_3_3") {
-        index_1("0.0100000, 0.1224745, 0.6507428");
-        index_2("0.0005000, 0.0034216, 0.0234143");
-        values("0.163354, 0.199972, 0.442676", \
-               "0.210281, 0.246803, 0.489558", \
-               "0.394854, 0.431114, 0.673681");
-      }
-      rise_transition ("del_3_3") {
-        index_1("0.0100000, 0.1224745, 0.6507428");
-        index_2("0.0005000, 0.0034216, 0.0234143");
-        values("0.069114, 0.118237, 0.462887", \
-               "0.069120, 0.118249, 0.462887", \
-               "0.068968, 0.118010, 0.462865");
-      }
-      cell_fall ("del_3_3") {
-        index_1("0.0100000, 0.1224745, 0.6507428");
-        index_2("0.0005000, 0.0034216, 0.0234143");
-        values("0.150351, 0.168596, 0.253710", \
-               "0.197348, 0.215552, 0.300726", \
-               "0.355321, 0.372653, 0.456502");
-      }
-      fall_transition ("del_3_3") {
-        index_1("0.0100000, 0.1224745, 0.6507428");
-        index_2("0.0005000, 0.0034216, 0.0234143");
-        values("0.037630, 0.051596, 0.139452", \
-               "0.037727, 0.051722, 0.139501", \
-               "0.035478, 0.049780, 0.138595");
-      }
-    }
     }
   }
 }

@@ -145,8 +145,10 @@ def build_at(r: Rules, name, devices, stick, io, extra_sites=0, order=None, iter
         for run in islands(stick, pos):
             devs = [devices[stick[i][pos]] for i in run]
             nets = orient(devs)
+            # n chains: li1 keeps its space from the outer li1 rail
+            li_lo = (T.LI_RAIL_HALF + r.li_space - g.ndiff[0]) if kind == "n" else None
             ch = mos_chain(r, kind, devs[0].w, devs[0].l, [d.g for d in devs], nets,
-                           name=f"{name}_{POS[pos]}{run[0]}")
+                           name=f"{name}_{POS[pos]}{run[0]}", li_lo=li_lo)
             xoff = x0 + 2 * P * run[0]
             part = Layout("part")
             if row == 0:
@@ -195,12 +197,15 @@ def build_at(r: Rules, name, devices, stick, io, extra_sites=0, order=None, iter
     ys = sorted({0, T.ROW_H, T.CELL_H} | set(g.tracks) | {T.mirror(t) for t in g.tracks})
     lv = {y: j for j, y in enumerate(ys)}
     tracks = {lv[t] for t in g.tracks} | {lv[T.mirror(t)] for t in g.tracks}
-    rails = {lv[0]: "VGND", lv[T.CELL_H]: "VGND", lv[T.ROW_H]: "VPWR"}
-    grid = Grid(r, xs, ys, tracks, rails, g.track_w, outer_rails=(lv[0], lv[T.CELL_H]))
-    # power: rails are pins of their nets (the bottom VGND rail first: the tree root)
-    rail_pins = [Pin("VGND", 0, 0, 0, layer="rail", level=lv[0]),
-                 Pin("VGND", 0, 0, 0, layer="rail", level=lv[T.CELL_H]),
-                 Pin("VPWR", 0, 0, 0, layer="rail", level=lv[T.ROW_H])]
+    rails = {lv[T.ROW_H]: "VPWR"}     # met1 rail reached by the router's own mcons
+    grid = Grid(r, xs, ys, tracks, rails, g.track_w,
+                outer_rails={lv[0]: "VGND", lv[T.CELL_H]: "VGND"})
+    # power: the outer VGND rails' li1 (drawn by the template) and the VPWR met1
+    # rail are pins of their nets; the bottom VGND rail comes first: the tree root
+    hr = T.LI_RAIL_HALF
+    rail_pins = [Pin("VGND", c, -hr, hr, group="rail0") for c in range(len(xs))]
+    rail_pins += [Pin("VGND", c, T.CELL_H - hr, T.CELL_H + hr, group="rail1") for c in range(len(xs))]
+    rail_pins.append(Pin("VPWR", 0, 0, 0, layer="rail", level=lv[T.ROW_H]))
     pins = rail_pins + pins
 
     nets = sorted({p.net for p in pins})

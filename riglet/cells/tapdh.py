@@ -7,7 +7,7 @@ riglet double-height cell.
 """
 from riglet.cells import template as T
 from riglet.pcell.tap import tie
-from riglet.tech.rules import Rules
+from riglet.tech.rules import Rules, snap_up
 
 NAME = "riglet_tapdh"
 PORTS = ["VGND", "VNB", "VPB", "VPWR"]
@@ -18,34 +18,38 @@ def build(r: Rules):
     g = T.row_geom(r)
     lay = T.frame(r, NAME, WIDTH, g, implants=False)
     h = r.mcon_size // 2
-    # ties: right part of the cell; the strap uses the left part
+    # well tie: right part of the cell; the VGND strap uses the left part
     tw = r.licon_size + 2 * r.diff_enc_licon
     tx1 = 470
     tx2 = tx1 + tw
     ny = (2 * r.licon_size + r.licon_space) // 2 + r.tap_enc_licon
-    ptie_lo = T.RAIL_HALF - 100            # tie bottom: under the rail, inside the cell
-    ptie_hi = ptie_lo + 2 * ny
+    # substrate ties: two cuts side by side, low, so that their p implant ends
+    # a p-implant space below the p implant of a neighbour's p-well band
+    pw = 2 * r.licon_size + r.licon_space + 2 * r.diff_enc_licon
+    px1 = (WIDTH - pw) // 2
+    px1 -= px1 % 5
+    ptie_lo = snap_up(-(-r.diff_space // 2))     # half a diffusion space from the row edge
+    ptie_hi = ptie_lo + r.licon_size + 2 * r.tap_enc_licon
     for row in (0, 1):
-        t = tie(r, "p", tx1, ptie_lo, tx2, ptie_hi, name=f"ptie{row}")
-        # implant to the cell edge, so that the mirrored row's merges with it
-        t.add("psdm", tx1 - r.sdm_enc_diff, 0, tx2 + r.sdm_enc_diff, ptie_lo)
+        t = tie(r, "p", px1, ptie_lo, px1 + pw, ptie_hi, name=f"ptie{row}")
+        e = r.sdm_enc_diff
+        t.add("psdm", 0, 0, WIDTH, ptie_hi + e)      # implant to the cell edges: merges with neighbours
+        li = t.bbox("li1")
+        t.add("li1", li[0], 0, li[2], li[3])                    # down to the li1 rail
         if row:
             lay.place(t, dy=T.CELL_H, mirror_y=True)
         else:
             lay.place(t)
+        if ptie_hi + e > T.HD_PSDM_BOT - r.sdm_width:
+            raise ValueError("substrate tie implant too close to the p implant band")
     t = tie(r, "n", tx1, T.ROW_H - ny, tx2, T.ROW_H + ny, name="ntie")
     lay.place(t)
-    # li1 from each tie to its rail, one mcon per rail crossing
+    # the well tie reaches the VPWR rail through one mcon
     xc = (tx1 + tx2) // 2
     w = r.li_width // 2
-    for y_rail, (ya, yb) in ((0, (-h, ptie_hi)), (T.CELL_H, (T.CELL_H - ptie_hi, T.CELL_H + h))):
-        lay.add("li1", xc - w, ya, xc + w, yb)
-        lay.add("mcon", xc - h, y_rail - h, xc + h, y_rail + h)
     lay.add("mcon", xc - h, T.ROW_H - h, xc + h, T.ROW_H + h)
-    # VGND strap
+    # VGND strap: li1 from one outer li1 rail to the other, under the VPWR rail
     xs = 185
-    lay.add("li1", xs - w, -h, xs + w, T.CELL_H + h)
-    for y_rail in (0, T.CELL_H):
-        lay.add("mcon", xs - h, y_rail - h, xs + h, y_rail + h)
-    lay.notes.append(f"{NAME}: one mcon per rail crossing: a {r.li_width} nm li1 line holds one cut")
+    lay.add("li1", xs - w, 0, xs + w, T.CELL_H)
+    lay.notes.append(f"{NAME}: one mcon on the VPWR rail: a {r.li_width} nm li1 line holds one cut")
     return lay

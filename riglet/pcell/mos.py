@@ -41,10 +41,12 @@ class Chain:
     notes: list = field(default_factory=list)
 
 
-def mos_chain(r: Rules, kind, w, l, gates, nets, contacted=None, name="chain"):
+def mos_chain(r: Rules, kind, w, l, gates, nets, contacted=None, name="chain", li_lo=None):
     """gates: gate nets (len G); nets: diffusion nets (len G+1), left to right.
 
     contacted[i] False leaves diffusion column i without cuts (a series node).
+    li_lo: lowest y the li1 over the cuts may reach (to keep li1 space from a
+    rail below); the cut stack moves up as far as the diffusion enclosure allows.
     """
     assert len(nets) == len(gates) + 1
     contacted = contacted or [True] * len(nets)
@@ -59,6 +61,13 @@ def mos_chain(r: Rules, kind, w, l, gates, nets, contacted=None, name="chain"):
     ys = cut_stack(r, 0, w, r.licon_size, r.licon_space, r.diff_enc_licon)
     if not ys:
         raise ValueError(f"w={w} nm too narrow for a licon")
+    if li_lo is not None:
+        up = li_lo - (ys[0] - half - r.li_enc_licon_end)
+        if up > 0:
+            up += (-up) % 5
+            if ys[-1] + half + up > w - r.diff_enc_licon:
+                raise ValueError(f"{name}: no room for the cuts above li1 y={li_lo}")
+            ys = [y + up for y in ys]
     for i, net in enumerate(nets):
         x = 2 * P * i
         if not contacted[i]:

@@ -47,7 +47,7 @@ class Grid:
         self.ys = list(ys)            # level y (nm), ascending
         self.tracks = set(tracks)     # level indices carrying met1 tracks
         self.rails = dict(rails)      # level index -> power net of the met1 rail
-        self.outer = set(outer_rails)  # rail levels on the cell edge: li1 only for that net
+        self.outer = dict(outer_rails)  # level on the cell edge -> the only net whose li1 may go there
         self.track_w = track_w
         self.half = r.mcon_size // 2
         # met1 wires of two nets on one track need this many columns between vias
@@ -130,7 +130,7 @@ class Router:
 
     def _li_node(self, net, c, j):
         g = self.g
-        if j in g.outer and g.rails[j] != net:
+        if j in g.outer and g.outer[j] != net:
             return None
         return self._li_cost(net, c, g.ys[j] - g.half, g.ys[j] + g.half)
 
