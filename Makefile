@@ -35,12 +35,12 @@ views: install
 	$(RIGLET) views all --lib
 
 # the test command of the README: sign-off of every cell rebuilt from source,
-# the unit and damaged-copy tests, the routed block; GAPS.md is printed last.
+# the routed block, the unit and damaged-copy tests; GAPS.md is printed last.
 test: install
 	@rc=0; \
 	$(RIGLET) signoff || rc=1; \
-	$(PY) -m pytest -q -p no:cacheprovider tests || rc=1; \
 	$(RIGLET) block || rc=1; \
+	$(PY) -m pytest -q -p no:cacheprovider tests || rc=1; \
 	echo "==== GAPS.md (open figures) ===="; cat GAPS.md; \
 	exit $$rc
 

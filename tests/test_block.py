@@ -4,7 +4,7 @@ checkers catch a broken block.
 Fast tests need nothing built. The others need a finished flow: they reuse
 build/block (from `make -C block`) when it is newer than block/ and the cell
 views, else they run the flow (about a minute); without the cell views they
-skip. Damaged copies that must each fail: a met1 spacing cut in the merged
+fail. Damaged copies that must each fail: a met1 spacing cut in the merged
 GDS (Magic and KLayout), a via removed from the routing (LVS), two nets
 swapped in the power-aware netlist (LVS), our Liberty without the latch (STA).
 """
@@ -85,12 +85,9 @@ def _newest(paths):
 
 @pytest.fixture(scope="module")
 def flow(tmp_path_factory):
-    if not HAVE_TOOLS or not os.environ.get("FLOW_HOME"):
-        pytest.skip("OpenROAD-flow-scripts or sign-off tools not installed")
-    try:
-        views = B.find_views()
-    except B.BlockError as e:
-        pytest.skip(str(e))
+    # missing tools or views fail: nothing here may be skipped
+    assert HAVE_TOOLS and os.environ.get("FLOW_HOME"), "OpenROAD-flow-scripts or sign-off tools missing"
+    views = B.find_views()
     work = B.work_dir()
     gds = B.results_dir(work) / "6_final.gds"
     inputs = [p for p in BLOCK.rglob("*") if p.is_file()] + [p for v in views.values() for p in v]

@@ -6,7 +6,6 @@ import pytest
 
 from riglet.signoff import liberty, sta
 
-pytestmark = pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA missing")
 CASES = Path(__file__).parent / "cases" / "liberty_prelayout"
 
 

@@ -20,7 +20,6 @@ def test_specify_from_liberty(tmp_path):
     assert verilog.check_model_delays(v, TT)
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus missing")
 def test_model_with_specify_runs(tmp_path):
     vec = [(0, 1), (1, 1), (1, 0), (0, 0), (0, 1)]
     assert verilog.run_vectors(vec, 4.0, 3.75, tmp_path, liberty=TT) == ["0", "1", "1", "1", "0"]

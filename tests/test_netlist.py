@@ -17,8 +17,7 @@ def _devs(path, cell=CELL):
 
 @pytest.fixture(scope="module")
 def hdl21_sp(tmp_path_factory):
-    if netlist.hdl21_python() is None:
-        pytest.skip("no Hdl21 venv (.hdl21-venv); the plain writer is the fallback")
+    assert netlist.hdl21_python(), "no Hdl21 venv (.hdl21-venv): make hdl21-venv"
     return netlist.write_hdl21(CELL, tmp_path_factory.mktemp("h") / "h.spice")
 
 
@@ -39,8 +38,7 @@ def test_table_is_the_specified_circuit():
 
 @pytest.mark.parametrize("cell", sorted(table.CELLS))
 def test_hdl21_and_plain_agree(cell, tmp_path):
-    if netlist.hdl21_python() is None:
-        pytest.skip("no Hdl21 venv")
+    assert netlist.hdl21_python(), "no Hdl21 venv (.hdl21-venv): make hdl21-venv"
     h = netlist.write_hdl21(cell, tmp_path / "h.spice")
     p = netlist.write_plain(cell, tmp_path / "p.spice")
     sh, sp = netlist.read_subckt(h, cell), netlist.read_subckt(p, cell)
@@ -88,7 +86,6 @@ def _netgen(tmp_path, a, b):
     return (tmp_path / "lvs.out").read_text()
 
 
-@pytest.mark.skipif(shutil.which("netgen") is None, reason="netgen not installed")
 def test_netgen_cdl_matches_schematic_and_catches_damage(tmp_path):
     sch, _ = netlist.schematic(CELL, tmp_path / "s.spice")
     cdl = tmp_path / "c.cdl"
