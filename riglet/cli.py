@@ -5,6 +5,7 @@
   riglet views CELL|all [--lib]                LEF, Liberty, Verilog (into lib/ with --lib)
   riglet signoff [CELL ...]                    every sign-off step, one line each
   riglet block                                 the routed block and its checks
+  riglet report                                reports/spine.md from the measured files
 Exit status is non-zero on any failed check.
 """
 import argparse
@@ -34,6 +35,7 @@ def main(argv=None):
     s = sub.add_parser("signoff")
     s.add_argument("cells", nargs="*")
     sub.add_parser("block")
+    sub.add_parser("report")
     a = ap.parse_args(argv)
     kit.kit_root(a.kit)          # nokit: stops here with the kit's name
 
@@ -72,6 +74,10 @@ def main(argv=None):
     if a.cmd == "signoff":
         from riglet.flow import signoff
         return 0 if signoff(a.cells or list(cells.CELLS)) else 1
+    if a.cmd == "report":
+        from riglet.report import write
+        print(f"wrote {write()}")
+        return 0
     if a.cmd == "block":
         from riglet.block import main as block_main
         return block_main([])

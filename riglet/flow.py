@@ -36,14 +36,11 @@ def physical(cell, b, tap):
 
 
 def storage_step(cell):
-    from riglet.cells import stick
     from riglet.signoff import storage
-    from riglet.tech.rules import Rules
     mod = cells.CELLS[cell]
 
     def fn():
-        bt = stick.build(Rules("kit"), mod.NAME, mod.devices(), mod.STICK, mod.IO)
-        ok, res = storage.check(bt, mod.STORAGE_PAIRS)
+        ok, res = storage.check(cells.built(cell, "kit"), mod.STORAGE_PAIRS)
         return ok, "; ".join(f"{a} rows {ra} / {c} rows {rc}: {d:.3f} um" for a, c, ra, rc, d in res)
     return _timed(cell, "storage_pairs", fn)
 

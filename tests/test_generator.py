@@ -18,7 +18,8 @@ def test_same_inputs_same_cell():
 
 
 def test_storage_pairs_in_different_rows():
-    b = stick.build(Rules("kit"), dicelat.NAME, dicelat.devices(), dicelat.STICK, dicelat.IO)
+    from riglet import cells
+    b = cells.built(dicelat.NAME, "kit")
     ok, res = storage.check(b, dicelat.STORAGE_PAIRS)
     for a, c, ra, rc, d in res:
         print(f"{a} rows {ra} / {c} rows {rc}: {d:.3f} um")
@@ -26,12 +27,9 @@ def test_storage_pairs_in_different_rows():
 
 
 def test_storage_check_catches_pair_in_one_row():
-    # a stick that puts X1's and X3's write gates in the same (bottom) row
-    devs = dicelat.devices()
-    bad = [list(c) for c in dicelat.STICK]
-    b = stick.build(Rules("kit"), dicelat.NAME, devs, [tuple(c) for c in bad], dicelat.IO)
-    res = storage.separation(b, [("X1", "X3")])
-    assert res[0][2] != res[0][3]
-    # measured with the pair (X1, X2), which shares the bottom row, the check fails
-    ok, _ = storage.check(b, [("X1", "X2")])
+    # X1 and X2 share the bottom row: asked to keep them apart, the check fails
+    from riglet import cells
+    b = cells.built(dicelat.NAME, "kit")
+    ok, res = storage.check(b, [("X1", "X2")])
+    assert res[0][2] == res[0][3] == [0]
     assert not ok

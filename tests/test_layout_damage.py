@@ -37,10 +37,12 @@ def test_spacing_cut_below_rule_fails_drc(built, tmp_path):
 
 
 def test_only_contact_removed_fails_lvs(built, tmp_path):
-    # the GATE inverter's gate (last column) has one poly contact with one cut
-    col = len(dicelat.STICK) - 1
+    # the GATE inverter's gate has one poly contact with one cut
+    col = next(i for i, c in enumerate(dicelat.STICK) if "MN0" in c)
     r = Rules("kit")
     y = T.row_geom(r).pad_y
+    if dicelat.STICK[col].index("MN0") >= 2:        # top row: mirrored
+        y = T.mirror(y)
     bad = dmg.remove_cut(built[CELL]["gds"], CELL, tmp_path / "bad.gds", dmg.LICON, _gate_x(col), y)
     res = _run(built, bad, tmp_path)
     assert res["drc_magic_ctx"].ok          # still rule-clean: only LVS can see it

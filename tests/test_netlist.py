@@ -23,13 +23,13 @@ def hdl21_sp(tmp_path_factory):
 
 def test_table_is_the_specified_circuit():
     devs = {d["name"]: d for d in table.CELLS[CELL]["devices"]}
-    assert len(devs) == 22
+    assert len(devs) == 26
     assert table.CELLS[CELL]["ports"] == ["D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"]
     # DICE: Xi pulled up by X(i-1), down by X(i+1)
     for i in range(1, 5):
         assert devs[f"MP_X{i}"]["g"] == f"X{(i - 2) % 4 + 1}"
         assert devs[f"MN_X{i}"]["g"] == f"X{i % 4 + 1}"
-    for i, src in ((1, "D"), (2, "DN"), (3, "D"), (4, "DN")):
+    for i, src in ((1, "DB"), (2, "DN"), (3, "DB"), (4, "DN")):
         assert (devs[f"MNT{i}"]["g"], devs[f"MPT{i}"]["g"]) == ("GATE", "GN")
         assert devs[f"MNT{i}"]["s"] == devs[f"MPT{i}"]["s"] == src
     for d in devs.values():
@@ -60,9 +60,10 @@ def test_cdl_form():
     assert lines[0].startswith("*")
     assert lines[1] == ".SUBCKT riglet_dicelat_1 D GATE VGND VNB VPB VPWR Q"
     devs = [l for l in lines if l.startswith("X")]
-    assert len(devs) == 22
+    assert len(devs) == 26
     for l in devs:
-        assert "'" not in l and " w=0.65 l=0.15 nf=1 m=1" in l
+        fingers = " w=1.3 l=0.15 nf=2 m=1" if l.split()[0] in ("XMNQ", "XMPQ") else " w=0.65 l=0.15 nf=1 m=1"
+        assert "'" not in l and fingers in l
         assert ("sky130_fd_pr__nfet_01v8 " in l) or ("sky130_fd_pr__pfet_01v8_hvt " in l)
     tap = netlist.cdl("riglet_tapdh").splitlines()
     assert tap[0].startswith("*") and tap[1] == ".SUBCKT riglet_tapdh VGND VNB VPB VPWR"

@@ -22,9 +22,9 @@ module riglet_dicelat_1 (
   end
   buf (Q, IQ);
   specify
-    (D => Q) = (0.2818, 0.2577);
-    (posedge GATE => (Q +: D)) = (0.2478, 0.2123);
-    $setuphold(negedge GATE, D, 0.2151, -0.1660);
+    (D => Q) = (0.3487, 0.4640);
+    (posedge GATE => (Q +: D)) = (0.2759, 0.2962);
+    $setuphold(negedge GATE, D, 0.3971, -0.3145);
   endspecify
 endmodule
 `endcelldefine

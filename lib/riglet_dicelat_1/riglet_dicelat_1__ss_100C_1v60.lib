@@ -49,7 +49,7 @@ library ("riglet__ss_100C_1v60") {
     index_2("0.0100000, 0.1224745, 0.6507428");
   }
   cell ("riglet_dicelat_1") {
-    area : 45.0432;
+    area : 55.0528;
     latch ("IQ", "IQN") {
       enable : "GATE";
       data_in : "D";
@@ -78,25 +78,25 @@ library ("riglet__ss_100C_1v60") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.046155;
-      rise_capacitance : 0.046155;
-      fall_capacitance : 0.031280;
+      capacitance : 0.005925;
+      rise_capacitance : 0.005925;
+      fall_capacitance : 0.005925;
       timing () {
         related_pin : "GATE";
         timing_type : "setup_falling";
         rise_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("0.174927, 0.216797, 0.457764", \
-                 "0.231324, 0.274903, 0.509888", \
-                 "0.563721, 0.600463, 0.819215");
+          values("0.393677, 0.441529, 0.698731", \
+                 "0.443238, 0.491090, 0.749146", \
+                 "0.755981, 0.800416, 1.044800");
         }
         fall_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("0.124512, 0.176636, 0.474854", \
-                 "0.168946, 0.221070, 0.522705", \
-                 "0.458619, 0.509888, 0.802979");
+          values("0.484253, 0.533814, 0.765381", \
+                 "0.527832, 0.577392, 0.809815", \
+                 "0.813233, 0.860230, 1.083250");
         }
       }
       timing () {
@@ -105,16 +105,16 @@ library ("riglet__ss_100C_1v60") {
         rise_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("-0.144531, -0.193359, -0.443360", \
-                 "-0.192383, -0.241211, -0.490234", \
-                 "-0.369140, -0.417968, -0.693360");
+          values("-0.355469, -0.405274, -0.669922", \
+                 "-0.402344, -0.451172, -0.716797", \
+                 "-0.648438, -0.698243, -0.963867");
         }
         fall_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("-0.100586, -0.155273, -0.455078", \
-                 "-0.146484, -0.201172, -0.505859", \
-                 "-0.343750, -0.404297, -0.750000");
+          values("-0.456054, -0.506836, -0.745118", \
+                 "-0.503906, -0.554688, -0.791993", \
+                 "-0.750976, -0.801759, -1.039070");
         }
       }
     }
@@ -123,9 +123,9 @@ library ("riglet__ss_100C_1v60") {
       clock : "true";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.009945;
-      rise_capacitance : 0.009945;
-      fall_capacitance : 0.009664;
+      capacitance : 0.009776;
+      rise_capacitance : 0.009776;
+      fall_capacitance : 0.009755;
     }
     pin ("Q") {
       direction : "output";
@@ -140,30 +140,30 @@ library ("riglet__ss_100C_1v60") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.310073, 0.362193, 0.709470", \
-                 "0.358050, 0.410159, 0.757415", \
-                 "0.610655, 0.662662, 1.009420");
+          values("0.436736, 0.479593, 0.667726", \
+                 "0.485825, 0.528688, 0.716819", \
+                 "0.750256, 0.793190, 0.981255");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.105481, 0.174395, 0.658774", \
-                 "0.105479, 0.174404, 0.658778", \
-                 "0.106196, 0.174732, 0.658776");
+          values("0.071441, 0.103883, 0.323401", \
+                 "0.071451, 0.103900, 0.323402", \
+                 "0.071691, 0.104098, 0.323447");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.283760, 0.310226, 0.435805", \
-                 "0.337776, 0.364228, 0.489832", \
-                 "0.637736, 0.664195, 0.789994");
+          values("0.625172, 0.649694, 0.738163", \
+                 "0.676267, 0.700797, 0.789263", \
+                 "0.913477, 0.937996, 1.026470");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.058919, 0.079888, 0.210815", \
-                 "0.058946, 0.079918, 0.210819", \
-                 "0.059207, 0.080077, 0.210785");
+          values("0.045216, 0.058052, 0.126459", \
+                 "0.045221, 0.058061, 0.126462", \
+                 "0.045211, 0.058049, 0.126451");
         }
       }
       timing () {
@@ -173,30 +173,30 @@ library ("riglet__ss_100C_1v60") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.256869, 0.308927, 0.653648", \
-                 "0.306448, 0.358460, 0.703962", \
-                 "0.546955, 0.598774, 0.944842");
+          values("0.310650, 0.351823, 0.537835", \
+                 "0.359207, 0.400463, 0.586576", \
+                 "0.638176, 0.679276, 0.865224");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.105735, 0.174546, 0.658786", \
-                 "0.105756, 0.174558, 0.658786", \
-                 "0.105576, 0.174519, 0.658765");
+          values("0.067822, 0.099917, 0.322689", \
+                 "0.068006, 0.100120, 0.322726", \
+                 "0.068063, 0.100151, 0.322715");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.217304, 0.243989, 0.370128", \
-                 "0.272373, 0.298935, 0.425314", \
-                 "0.492195, 0.517119, 0.640534");
+          values("0.353634, 0.378139, 0.466682", \
+                 "0.405520, 0.430039, 0.518581", \
+                 "0.690251, 0.714755, 0.803162");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.057627, 0.078327, 0.209675", \
-                 "0.057898, 0.078694, 0.209796", \
-                 "0.054258, 0.075259, 0.207925");
+          values("0.045451, 0.058217, 0.126451", \
+                 "0.045433, 0.058214, 0.126460", \
+                 "0.045412, 0.058191, 0.126515");
         }
       }
     }

@@ -49,7 +49,7 @@ library ("riglet__tt_025C_1v80") {
     index_2("0.0100000, 0.1224745, 0.6507428");
   }
   cell ("riglet_dicelat_1") {
-    area : 45.0432;
+    area : 55.0528;
     latch ("IQ", "IQN") {
       enable : "GATE";
       data_in : "D";
@@ -78,25 +78,25 @@ library ("riglet__tt_025C_1v80") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.052896;
-      rise_capacitance : 0.052896;
-      fall_capacitance : 0.032632;
+      capacitance : 0.006031;
+      rise_capacitance : 0.006031;
+      fall_capacitance : 0.006031;
       timing () {
         related_pin : "GATE";
         timing_type : "setup_falling";
         rise_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("0.111695, 0.152710, 0.356080", \
-                 "0.173219, 0.215088, 0.414184", \
-                 "0.504760, 0.534668, 0.731201");
+          values("0.246704, 0.291138, 0.540650", \
+                 "0.295410, 0.339844, 0.587646", \
+                 "0.629517, 0.667114, 0.885010");
         }
         fall_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("0.082642, 0.134766, 0.398804", \
-                 "0.123657, 0.175781, 0.450074", \
-                 "0.402222, 0.468018, 0.755127");
+          values("0.309936, 0.357788, 0.560303", \
+                 "0.349244, 0.397095, 0.599609", \
+                 "0.657715, 0.700440, 0.879883");
         }
       }
       timing () {
@@ -105,16 +105,16 @@ library ("riglet__tt_025C_1v80") {
         rise_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("-0.095703, -0.141602, -0.347657", \
-                 "-0.144531, -0.189453, -0.397462", \
-                 "-0.281250, -0.327148, -0.592774");
+          values("-0.226563, -0.272461, -0.526368", \
+                 "-0.268555, -0.314453, -0.568360", \
+                 "-0.500000, -0.545899, -0.796875");
         }
         fall_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("-0.067383, -0.122071, -0.388672", \
-                 "-0.110352, -0.166016, -0.440431", \
-                 "-0.255860, -0.320312, -0.684570");
+          values("-0.293946, -0.343750, -0.550781", \
+                 "-0.335938, -0.385743, -0.591797", \
+                 "-0.568360, -0.618165, -0.825196");
         }
       }
     }
@@ -123,9 +123,9 @@ library ("riglet__tt_025C_1v80") {
       clock : "true";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.010088;
-      rise_capacitance : 0.010088;
-      fall_capacitance : 0.009805;
+      capacitance : 0.009919;
+      rise_capacitance : 0.009919;
+      fall_capacitance : 0.009897;
     }
     pin ("Q") {
       direction : "output";
@@ -140,30 +140,30 @@ library ("riglet__tt_025C_1v80") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.199943, 0.236532, 0.480051", \
-                 "0.245194, 0.281773, 0.525204", \
-                 "0.454991, 0.491613, 0.734923");
+          values("0.273542, 0.303136, 0.434352", \
+                 "0.319066, 0.348677, 0.479903", \
+                 "0.574000, 0.603374, 0.734015");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.072962, 0.122185, 0.467131", \
-                 "0.072977, 0.122200, 0.467138", \
-                 "0.074395, 0.123101, 0.467302");
+          values("0.048289, 0.071144, 0.229704", \
+                 "0.048335, 0.071189, 0.229711", \
+                 "0.048411, 0.070933, 0.229649");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.185206, 0.203590, 0.289705", \
-                 "0.239276, 0.257653, 0.343802", \
-                 "0.512827, 0.532175, 0.619904");
+          values("0.396489, 0.414144, 0.476345", \
+                 "0.446359, 0.464008, 0.526212", \
+                 "0.654266, 0.671910, 0.734110");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.040371, 0.054640, 0.142403", \
-                 "0.040430, 0.054677, 0.142415", \
-                 "0.043937, 0.057673, 0.143478");
+          values("0.031977, 0.041379, 0.087697", \
+                 "0.031978, 0.041381, 0.087704", \
+                 "0.031916, 0.041335, 0.087682");
         }
       }
       timing () {
@@ -173,30 +173,30 @@ library ("riglet__tt_025C_1v80") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.163373, 0.199925, 0.441745", \
-                 "0.211362, 0.247774, 0.490035", \
-                 "0.394862, 0.430953, 0.673194");
+          values("0.199318, 0.227767, 0.357665", \
+                 "0.247248, 0.275925, 0.406082", \
+                 "0.498366, 0.526378, 0.655636");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.073120, 0.122286, 0.467143", \
-                 "0.073133, 0.122295, 0.467142", \
-                 "0.072623, 0.121559, 0.466903");
+          values("0.045908, 0.068627, 0.229346", \
+                 "0.046359, 0.069123, 0.229417", \
+                 "0.045947, 0.068445, 0.229152");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.145214, 0.163820, 0.250357", \
-                 "0.193778, 0.212262, 0.298900", \
-                 "0.358003, 0.375238, 0.459637");
+          values("0.226183, 0.243844, 0.306109", \
+                 "0.278584, 0.296249, 0.358500", \
+                 "0.525954, 0.543014, 0.604207");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.039717, 0.053809, 0.141747", \
-                 "0.039861, 0.054023, 0.141832", \
-                 "0.037018, 0.051345, 0.140421");
+          values("0.032167, 0.041526, 0.087717", \
+                 "0.032125, 0.041497, 0.087724", \
+                 "0.031079, 0.040298, 0.086935");
         }
       }
     }

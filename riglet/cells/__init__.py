@@ -1,20 +1,29 @@
 """riglet's cells: name -> module with NAME, PORTS and a layout builder."""
+import functools
+
 from riglet.cells import dicelat, tapdh
 
 TAP = tapdh.NAME
+CELLS = {dicelat.NAME: dicelat, tapdh.NAME: tapdh}
+
+
+@functools.lru_cache(maxsize=None)
+def built(cell, mode):
+    """The routed stick-diagram build (riglet.cells.stick.Built) of a cell with
+    devices; built once per process and rule mode (the build is deterministic)."""
+    from riglet.cells import stick
+    from riglet.tech.rules import Rules
+    mod = CELLS[cell]
+    return stick.build(Rules(mode), mod.NAME, mod.devices(), mod.STICK, mod.IO)
 
 
 def layout(cell, r):
     """The cell's Layout (riglet.pcell.geom) under rule mode r."""
-    if cell == dicelat.NAME:
-        from riglet.cells import stick
-        return stick.build(r, dicelat.NAME, dicelat.devices(), dicelat.STICK, dicelat.IO).layout
-    if cell == tapdh.NAME:
+    if cell not in CELLS:
+        raise KeyError(f"riglet has no cell {cell!r} (cells: {', '.join(CELLS)})")
+    if cell == TAP:
         return tapdh.build(r)
-    raise KeyError(f"riglet has no cell {cell!r} (cells: {', '.join(CELLS)})")
-
-
-CELLS = {dicelat.NAME: dicelat, tapdh.NAME: tapdh}
+    return built(cell, r.mode).layout
 
 
 def has_devices(cell):

@@ -32,8 +32,9 @@ class Device:
     d: str
     g: str
     s: str
-    w: int          # nm
+    w: int          # nm, of one finger
     l: int          # nm
+    nf: int = 1     # fingers: the device takes nf slots of the stick
 
 
 def orient(devs):
@@ -96,23 +97,33 @@ class Built:
     storage_rows: dict     # net -> set of rows holding its diffusion
 
 
-def build(r: Rules, name, devices, stick, io, max_extra_sites=4, iterations=60):
+# Negotiation schedules tried in turn at each width: (passes, penalty growth,
+# history step). A fast schedule first; slower ones settle where it oscillates.
+SCHEDULES = ((60, 1.6, 0.5), (150, 1.3, 1.0), (200, 1.15, 0.3))
+
+
+def build(r: Rules, name, devices, stick, io, max_extra_sites=4):
     """The cell at the narrowest width (in sites) at which the router finds a
     rule-clean wiring, trying up to ``max_extra_sites`` sites more than the
-    devices need. Deterministic: the same inputs give the same cell."""
+    devices need, and the schedules of SCHEDULES at each width. Deterministic:
+    pass counts, never time, bound the search; the same inputs give the same cell."""
     err = None
     for extra in range(max_extra_sites + 1):
-        try:
-            b = build_at(r, name, devices, stick, io, extra, iterations=iterations)
-        except RoutingFailed as e:
-            err = e
-            continue
-        b.layout.notes.append(f"{name}: {extra} site(s) added for routing")
-        return b
+        for iterations, growth, hist_step in SCHEDULES:
+            try:
+                b = build_at(r, name, devices, stick, io, extra, iterations=iterations,
+                             growth=growth, hist_step=hist_step)
+            except RoutingFailed as e:
+                err = e
+                continue
+            b.layout.notes.append(f"{name}: {extra} site(s) added for routing; schedule "
+                                  f"{iterations} passes, growth {growth}, history {hist_step}")
+            return b
     raise err
 
 
-def build_at(r: Rules, name, devices, stick, io, extra_sites=0, order=None, iterations=60):
+def build_at(r: Rules, name, devices, stick, io, extra_sites=0, order=None, iterations=60,
+             growth=1.6, hist_step=0.5):
     """devices: {name: Device}; stick: columns of (r0n, r0p, r1p, r1n) device names or None;
     io: {net: (direction, use)} for the signal pins to label."""
     P = pitch(r)
@@ -121,8 +132,9 @@ def build_at(r: Rules, name, devices, stick, io, extra_sites=0, order=None, iter
     if len(wn) > 1 or len(wp) > 1:
         raise ValueError("one width per polarity in a cell for now")
     used = [d for col in stick for d in col if d]
-    if sorted(used) != sorted(devices):
-        raise ValueError("stick must place every device exactly once")
+    want = [k for k, d in devices.items() for _ in range(d.nf)]
+    if sorted(used) != sorted(want):
+        raise ValueError("stick must place every device once per finger")
     g = T.row_geom(r, wn.pop(), wp.pop())
     x0 = x0_of(r)
     last_x = x0 + P * 2 * len(stick)
@@ -210,7 +222,7 @@ def build_at(r: Rules, name, devices, stick, io, extra_sites=0, order=None, iter
 
     nets = sorted({p.net for p in pins})
     order = order or sorted(nets, key=lambda n: -sum(1 for p in pins if p.net == n))
-    router = Router(grid, pins, iterations=iterations)
+    router = Router(grid, pins, iterations=iterations, growth=growth, hist_step=hist_step)
     routes = router.run(order)
     emit(r, lay, grid, routes, router)
     label_io(r, lay, grid, pins, io)

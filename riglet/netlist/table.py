@@ -33,6 +33,14 @@ def _dicelat_devices():
         # D inverter: DN = !D
         _dev("MN1", "n", "DN", "D", "VGND"),
         _dev("MP1", "p", "DN", "D", "VPWR"),
+        # D buffer for the writes of X1 and X3: DB = !DI, DI = !D. DI only
+        # drives gates: taken from DN, which the storage nodes pull on while
+        # the gates are open, the buffer locks the old value in. The D pin
+        # sees four gates, not the storage nodes.
+        _dev("MN3", "n", "DI", "D", "VGND"),
+        _dev("MP3", "p", "DI", "D", "VPWR"),
+        _dev("MN2", "n", "DB", "DI", "VGND"),
+        _dev("MP2", "p", "DB", "DI", "VPWR"),
     ]
     # DICE storage: Xi pulled up by a pfet gated by X(i-1), pulled down by
     # an nfet gated by X(i+1) (indices mod 4).
@@ -43,12 +51,12 @@ def _dicelat_devices():
         devs.append(_dev(f"MN_X{i}", "n", f"X{i}", nxt, "VGND"))
     # Four transmission gates (four-node write): n gate GATE, p gate GN.
     # Drain on the storage node, source on the data line.
-    for i, src in ((1, "D"), (2, "DN"), (3, "D"), (4, "DN")):
+    for i, src in ((1, "DB"), (2, "DN"), (3, "DB"), (4, "DN")):
         devs.append(_dev(f"MNT{i}", "n", f"X{i}", "GATE", src))
         devs.append(_dev(f"MPT{i}", "p", f"X{i}", "GN", src))
-    # Output inverter: Q = !X2
-    devs.append(_dev("MNQ", "n", "Q", "X2", "VGND"))
-    devs.append(_dev("MPQ", "p", "Q", "X2", "VPWR"))
+    # Output inverter: Q = !X2, two fingers (w is the total width)
+    devs.append(_dev("MNQ", "n", "Q", "X2", "VGND", w=2 * W0, nf=2))
+    devs.append(_dev("MPQ", "p", "Q", "X2", "VPWR", w=2 * W0, nf=2))
     return devs
 
 

@@ -17,6 +17,9 @@ if one fails, it moves to the front and all are routed again, for at most
 ``iterations`` passes. Deterministic: no clock, no randomness.
 """
 import heapq
+import math
+
+INF = math.inf
 from dataclasses import dataclass, field
 
 
@@ -75,13 +78,15 @@ class Router:
     with no conflict, or fails after ``iterations`` passes.
     """
 
-    def __init__(self, grid: Grid, pins, weights=None, iterations=60):
+    def __init__(self, grid: Grid, pins, weights=None, iterations=60, growth=1.6, hist_step=0.5):
         self.g = grid
         self.pins = pins
         self.w = dict(li1=1.0, met1=1.0, via=0.6)
         if weights:
             self.w.update(weights)
         self.iterations = iterations
+        self.growth = growth          # present-congestion penalty x this per pass
+        self.hist_step = hist_step    # history cost added per pass to a congested place
 
     # ---- occupancy -------------------------------------------------------
     def _reset(self):
@@ -264,14 +269,14 @@ class Router:
             hit = None
             while heap:
                 d, n = heapq.heappop(heap)
-                if d > dist.get(n, 1e18):
+                if d > dist.get(n, INF):
                     continue
                 if n in targets and n not in tree:
                     hit = n
                     break
                 for m, w in self._neighbours(net, n):
                     nd = d + w
-                    if nd < dist.get(m, 1e18) - 1e-12:
+                    if nd < dist.get(m, INF) - 1e-12:
                         dist[m] = nd
                         prev[m] = n
                         heapq.heappush(heap, (nd, m))
@@ -325,8 +330,8 @@ class Router:
                 self._final_occupancy()
                 return self.routes
             for net, place in bad:
-                self.hist[place] = self.hist.get(place, 0.0) + 0.5
-            self.pres *= 1.6
+                self.hist[place] = self.hist.get(place, 0.0) + self.hist_step
+            self.pres = min(self.pres * self.growth, 1e6)
         raise RoutingFailed(f"routing has {len(bad)} conflicts after {self.iterations} passes")
 
     def _final_occupancy(self):

@@ -11,6 +11,9 @@ from riglet import cells
 from riglet.signoff import context, drc, extract, lvs
 
 
+LATCHUP_UM = 15.0   # LU.2/LU.3: every diffusion within 15 um of a tie
+
+
 @dataclass
 class Step:
     cell: str
@@ -43,7 +46,12 @@ def drc_steps(cell, gds, tap_gds, rundir, array=True):
         p = context.between_taps(gds, cell, tap_gds, cells.TAP, rundir / f"{cell}_ctx.gds")
         tops.append(("ctx", p, f"{cell}_ctx"))
     if array:
-        p = context.abutment_array(gds, cell, tap_gds, cells.TAP, rundir / f"{cell}_array.gds")
+        # 2 double-rows of 4 cells; runs of abutting cells between taps no longer
+        # than twice the latch-up distance (every diffusion within 15 um of a tie)
+        x0, _, x1, _ = context.outline_of(gds, cell)
+        every = max(1, int(2 * LATCHUP_UM // (x1 - x0)))
+        p = context.abutment_array(gds, cell, tap_gds, cells.TAP, rundir / f"{cell}_array.gds",
+                                   rows=2, cols=4, tap_every=every)
         tops.append(("array", p, f"{cell}_array"))
     for tag, g, top in tops:
         for tool, fn in (("magic", drc.magic_drc), ("klayout", drc.klayout_drc)):

@@ -24,6 +24,12 @@ def outline(cell):
     raise ValueError(f"{cell.name}: no outline on {OUTLINE_LAYERS}")
 
 
+def outline_of(path, name):
+    """Outline of cell ``name`` in the GDS file at ``path``."""
+    lib = gdstk.read_gds(str(path))
+    return outline({c.name: c for c in lib.cells}[name])
+
+
 class _Loader:
     """Reads GDS files into one output library, renaming clashing subcells."""
 
@@ -82,11 +88,14 @@ def _tap_column(top, tap, x, y, height, mirror):
     return tx1 - tx0
 
 
-def _row(top, cell, tap, y, ncells, mirror):
+def _row(top, cell, tap, y, ncells, mirror, tap_every=None):
+    """tap | cells | tap; with tap_every=k, a tap after every k abutting cells."""
     x0, y0, x1, y1 = outline(cell)
     h = y1 - y0
     x = _tap_column(top, tap, 0.0, y, h, mirror)
-    for _ in range(ncells):
+    for i in range(ncells):
+        if tap_every and i and i % tap_every == 0:
+            x += _tap_column(top, tap, x, y, h, mirror)
         x += _place(top, cell, x, y, mirror)
     x += _tap_column(top, tap, x, y, h, mirror)
     return x, h
@@ -104,11 +113,13 @@ def between_taps(cell_gds, cell, tap_gds, tap, out_gds):
     return p
 
 
-def abutment_array(cell_gds, cell, tap_gds, tap, out_gds, rows=2, cols=3):
+def abutment_array(cell_gds, cell, tap_gds, tap, out_gds, rows=2, cols=3, tap_every=None):
     """Write out_gds with top `<cell>_array`: `rows` rows of tap | cell x cols | tap.
 
     Rows are stacked at the cell's height; odd rows are mirrored about x so
     that neighbouring rows share their rail (VGND for double-height cells).
+    tap_every=k puts a tap after every k abutting cells (latch-up distance
+    for wide cells).
     """
     if rows < 2 or cols < 3:
         raise ValueError("abutment_array wants at least 2 rows and 3 columns")
@@ -118,7 +129,7 @@ def abutment_array(cell_gds, cell, tap_gds, tap, out_gds, rows=2, cols=3):
     top = gdstk.Cell(f"{cell}_array")
     y = 0.0
     for r in range(rows):
-        _, h = _row(top, c, t, y, cols, mirror=(r % 2 == 1))
+        _, h = _row(top, c, t, y, cols, mirror=(r % 2 == 1), tap_every=tap_every)
         y += h
     p = ld.write(top, out_gds)
     print(f"[signoff] abutment_array {cell}: {time.time() - t0:.2f} s")

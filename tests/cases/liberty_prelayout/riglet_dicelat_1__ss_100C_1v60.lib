@@ -1,5 +1,5 @@
 /* riglet_dicelat_1 at ss_100C_1v60: riglet characterisation (ngspice, combined sky130 models,
-   section ss) of netlist riglet_dicelat_1.sch.spice.
+   section ss) of netlist case.sch.spice.
    Input slews 20-80 %; delays 50 %-50 %; pin capacitance = edge charge / VDD
    (D: larger of GATE high and low) at slew 0.1224745 ns.
    Setup: 10 % push-out of D->Q; hold: Q never crosses 50 %.
@@ -78,25 +78,25 @@ library ("riglet__ss_100C_1v60") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.032272;
-      rise_capacitance : 0.032272;
-      fall_capacitance : 0.020393;
+      capacitance : 0.003274;
+      rise_capacitance : 0.003274;
+      fall_capacitance : 0.003273;
       timing () {
         related_pin : "GATE";
         timing_type : "setup_falling";
         rise_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("0.110840, 0.155274, 0.388550", \
-                 "0.169801, 0.215088, 0.436402", \
-                 "0.509033, 0.542359, 0.754273");
+          values("0.262085, 0.310791, 0.572265", \
+                 "0.314209, 0.362061, 0.622681", \
+                 "0.650879, 0.693604, 0.931153");
         }
         fall_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("0.092041, 0.145875, 0.428711", \
-                 "0.137329, 0.191162, 0.480835", \
-                 "0.428711, 0.491944, 0.785035");
+          values("0.333862, 0.383423, 0.608154", \
+                 "0.376587, 0.426148, 0.650879", \
+                 "0.690186, 0.734619, 0.942262");
         }
       }
       timing () {
@@ -105,16 +105,16 @@ library ("riglet__ss_100C_1v60") {
         rise_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("-0.094727, -0.143555, -0.375977", \
-                 "-0.141602, -0.190430, -0.421875", \
-                 "-0.291993, -0.342774, -0.635741");
+          values("-0.238281, -0.287109, -0.554688", \
+                 "-0.283203, -0.333009, -0.599610", \
+                 "-0.537109, -0.585937, -0.852539");
         }
         fall_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("-0.070312, -0.126953, -0.411132", \
-                 "-0.116212, -0.174805, -0.466797", \
-                 "-0.283203, -0.350587, -0.719727");
+          values("-0.311524, -0.363281, -0.592774", \
+                 "-0.357422, -0.409179, -0.637695", \
+                 "-0.611328, -0.663086, -0.892579");
         }
       }
     }
@@ -140,30 +140,30 @@ library ("riglet__ss_100C_1v60") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.185523, 0.239508, 0.589068", \
-                 "0.233907, 0.287870, 0.637253", \
-                 "0.469673, 0.524091, 0.872890");
+          values("0.286550, 0.326054, 0.502691", \
+                 "0.335919, 0.375424, 0.552037", \
+                 "0.604234, 0.643314, 0.819199");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.040740, 0.109276, 0.596746", \
-                 "0.040761, 0.109275, 0.596745", \
-                 "0.043306, 0.110330, 0.596754");
+          values("0.047337, 0.077796, 0.299549", \
+                 "0.047330, 0.077788, 0.299551", \
+                 "0.046946, 0.077259, 0.299519");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.182691, 0.212893, 0.331791", \
-                 "0.238767, 0.268925, 0.387847", \
-                 "0.530407, 0.561751, 0.681705");
+          values("0.425006, 0.446936, 0.521788", \
+                 "0.475861, 0.497792, 0.572648", \
+                 "0.705624, 0.727557, 0.802415");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.028540, 0.049991, 0.177170", \
-                 "0.028557, 0.050022, 0.177173", \
-                 "0.031130, 0.051847, 0.177559");
+          values("0.029456, 0.041346, 0.104218", \
+                 "0.029444, 0.041336, 0.104220", \
+                 "0.029426, 0.041320, 0.104199");
         }
       }
       timing () {
@@ -173,30 +173,30 @@ library ("riglet__ss_100C_1v60") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.155919, 0.209924, 0.559563", \
-                 "0.205674, 0.259602, 0.608958", \
-                 "0.408466, 0.462010, 0.810810");
+          values("0.222309, 0.261026, 0.437632", \
+                 "0.268974, 0.307682, 0.484158", \
+                 "0.534243, 0.571830, 0.746305");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.040786, 0.109288, 0.596746", \
-                 "0.040832, 0.109302, 0.596745", \
-                 "0.040948, 0.109699, 0.596785");
+          values("0.045824, 0.076300, 0.299427", \
+                 "0.045825, 0.076287, 0.299431", \
+                 "0.045687, 0.074983, 0.299248");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.146862, 0.176978, 0.296044", \
-                 "0.198521, 0.228599, 0.347669", \
-                 "0.380784, 0.409276, 0.526844");
+          values("0.254103, 0.275938, 0.350710", \
+                 "0.304059, 0.325946, 0.400770", \
+                 "0.564209, 0.585749, 0.660176");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.028642, 0.050091, 0.177177", \
-                 "0.028592, 0.050110, 0.177172", \
-                 "0.026091, 0.048134, 0.176068");
+          values("0.029521, 0.041401, 0.104237", \
+                 "0.029504, 0.041410, 0.104251", \
+                 "0.028637, 0.040824, 0.104001");
         }
       }
     }

@@ -1,5 +1,5 @@
 /* riglet_dicelat_1 at tt_025C_1v80: riglet characterisation (ngspice, combined sky130 models,
-   section tt) of netlist riglet_dicelat_1.sch.spice.
+   section tt) of netlist case.sch.spice.
    Input slews 20-80 %; delays 50 %-50 %; pin capacitance = edge charge / VDD
    (D: larger of GATE high and low) at slew 0.1224745 ns.
    Setup: 10 % push-out of D->Q; hold: Q never crosses 50 %.
@@ -78,25 +78,25 @@ library ("riglet__tt_025C_1v80") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.038339;
-      rise_capacitance : 0.038339;
-      fall_capacitance : 0.021653;
+      capacitance : 0.003379;
+      rise_capacitance : 0.003379;
+      fall_capacitance : 0.003379;
       timing () {
         related_pin : "GATE";
         timing_type : "setup_falling";
         rise_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("0.071533, 0.115112, 0.290283", \
-                 "0.133912, 0.176636, 0.347535", \
-                 "0.463746, 0.488526, 0.677369");
+          values("0.161256, 0.207398, 0.450928", \
+                 "0.213379, 0.258668, 0.498779", \
+                 "0.563721, 0.598755, 0.794434");
         }
         fall_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("0.062988, 0.115967, 0.354371", \
-                 "0.106567, 0.158692, 0.409057", \
-                 "0.385132, 0.468018, 0.744873");
+          values("0.212524, 0.260377, 0.450074", \
+                 "0.253540, 0.301391, 0.489380", \
+                 "0.576537, 0.612427, 0.776490");
         }
       }
       timing () {
@@ -105,16 +105,16 @@ library ("riglet__tt_025C_1v80") {
         rise_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("-0.062500, -0.109375, -0.284180", \
-                 "-0.106445, -0.153319, -0.333985", \
-                 "-0.224610, -0.273437, -0.548828");
+          values("-0.148437, -0.195312, -0.442384", \
+                 "-0.191406, -0.239258, -0.484375", \
+                 "-0.420898, -0.467774, -0.716797");
         }
         fall_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("-0.046875, -0.104493, -0.345704", \
-                 "-0.086914, -0.147461, -0.401368", \
-                 "-0.203125, -0.275390, -0.661134");
+          values("-0.198243, -0.248047, -0.441407", \
+                 "-0.242187, -0.291016, -0.482422", \
+                 "-0.467774, -0.517579, -0.720703");
         }
       }
     }
@@ -124,7 +124,7 @@ library ("riglet__tt_025C_1v80") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       capacitance : 0.004340;
-      rise_capacitance : 0.004338;
+      rise_capacitance : 0.004339;
       fall_capacitance : 0.004340;
     }
     pin ("Q") {
@@ -140,30 +140,30 @@ library ("riglet__tt_025C_1v80") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.115669, 0.153499, 0.398968", \
-                 "0.161526, 0.199281, 0.444438", \
-                 "0.340864, 0.379030, 0.623881");
+          values("0.174926, 0.202124, 0.328274", \
+                 "0.221694, 0.248901, 0.374994", \
+                 "0.472038, 0.498849, 0.623934");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.027235, 0.076300, 0.424100", \
-                 "0.027266, 0.076311, 0.424101", \
-                 "0.030297, 0.077256, 0.424365");
+          values("0.031967, 0.053470, 0.217595", \
+                 "0.031971, 0.053495, 0.217597", \
+                 "0.032708, 0.053248, 0.217556");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.115181, 0.136368, 0.217025", \
-                 "0.170542, 0.191697, 0.272397", \
-                 "0.420024, 0.444408, 0.528730");
+          values("0.266367, 0.282289, 0.334583", \
+                 "0.315871, 0.331794, 0.384087", \
+                 "0.513017, 0.529236, 0.581957");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.019702, 0.034127, 0.117711", \
-                 "0.019720, 0.034167, 0.117713", \
-                 "0.025152, 0.038922, 0.120150");
+          values("0.021036, 0.029418, 0.071663", \
+                 "0.021048, 0.029397, 0.071649", \
+                 "0.021516, 0.029915, 0.071948");
         }
       }
       timing () {
@@ -173,30 +173,30 @@ library ("riglet__tt_025C_1v80") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.096278, 0.134109, 0.379623", \
-                 "0.144036, 0.181684, 0.426787", \
-                 "0.288051, 0.325314, 0.570016");
+          values("0.138684, 0.165373, 0.291617", \
+                 "0.183966, 0.210626, 0.336605", \
+                 "0.417258, 0.443102, 0.567459");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.027257, 0.076307, 0.424100", \
-                 "0.027355, 0.076339, 0.424101", \
-                 "0.027464, 0.076510, 0.424482");
+          values("0.031052, 0.052610, 0.217545", \
+                 "0.031059, 0.052586, 0.217550", \
+                 "0.032086, 0.052181, 0.217585");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.094945, 0.116084, 0.196828", \
-                 "0.137100, 0.158075, 0.238723", \
-                 "0.263287, 0.282962, 0.362519");
+          values("0.158544, 0.174409, 0.226641", \
+                 "0.207351, 0.223258, 0.275532", \
+                 "0.432841, 0.447667, 0.498789");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.019768, 0.034219, 0.117721", \
-                 "0.019595, 0.034082, 0.117665", \
-                 "0.017635, 0.032444, 0.116848");
+          values("0.021089, 0.029444, 0.071666", \
+                 "0.021094, 0.029471, 0.071687", \
+                 "0.019257, 0.027860, 0.070778");
         }
       }
     }
