@@ -37,10 +37,11 @@ views: install
 # the test command of the README: sign-off of every cell rebuilt from source,
 # the routed block, the unit and damaged-copy tests; GAPS.md is printed last.
 test: install
-	@rc=0; \
-	$(RIGLET) signoff || rc=1; \
-	$(RIGLET) block || rc=1; \
-	$(PY) -m pytest -q -p no:cacheprovider tests || rc=1; \
+	@rc=0; mkdir -p build; : > build/ci_times.tsv; \
+	t=$$(date +%s); $(RIGLET) signoff || rc=1; echo "riglet signoff	$$(( $$(date +%s) - t ))" >> build/ci_times.tsv; \
+	t=$$(date +%s); $(RIGLET) block || rc=1; echo "riglet block	$$(( $$(date +%s) - t ))" >> build/ci_times.tsv; \
+	t=$$(date +%s); $(PY) -m pytest -q -p no:cacheprovider tests || rc=1; echo "pytest tests	$$(( $$(date +%s) - t ))" >> build/ci_times.tsv; \
+	echo "==== CI time per stage (s) ===="; cat build/ci_times.tsv; \
 	echo "==== GAPS.md (open figures) ===="; cat GAPS.md; \
 	exit $$rc
 

@@ -7,6 +7,7 @@ the kit's Liberty at the same corner, slew and load, CI step times from
 build/signoff_times.tsv (written by ``riglet signoff``).
 Run: ``riglet report`` (after ``riglet signoff``).
 """
+import os
 import re
 from pathlib import Path
 
@@ -62,9 +63,13 @@ def write(out=None):
         for line in tsv.read_text().splitlines():
             c, s, t, ok = line.split("\t")
             L.append(f"| {c} | {s} | {t} |")
-    blk = BUILD / "block_time.txt"
-    if blk.is_file():
-        L += ["", f"Routed block (`riglet block`): {blk.read_text().strip()}"]
+    stages = BUILD / "ci_times.tsv"
+    if stages.is_file():
+        L += ["", "## CI time per stage", "", "Measured by `make test` (build/ci_times.tsv), on "
+              f"{os.cpu_count()} cores.", "", "| stage | seconds |", "|---|---|"]
+        for line in stages.read_text().splitlines():
+            name, t = line.split("\t")
+            L.append(f"| {name} | {t} |")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(L) + "\n")
     return out

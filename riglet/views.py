@@ -56,6 +56,8 @@ def build_views(cell, to_lib=False, root=None, built=None, log=print):
         files += list(libs.values())
         v = verilog.write_model(d / f"{cell}.v", cell, libs["tt"])
         files.append(v)
+    from riglet import datasheet
+    files.append(datasheet.write(cell, d, built["notes"]))
     if to_lib:
         dst = LIB / cell
         dst.mkdir(parents=True, exist_ok=True)

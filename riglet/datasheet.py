@@ -1,0 +1,67 @@
+"""A one-page datasheet per cell (lib/<cell>/<cell>.md), written from the
+cell's own views and measurements, never typed by hand.
+
+Sources: LEF (size, pins), CDL (devices), Liberty (delays, transitions,
+capacitances, setup/hold; riglet's ngspice runs on the Magic RC extraction),
+the layout (storage-pair separation, contact notes). Written by
+``riglet views CELL``.
+"""
+from pathlib import Path
+
+from riglet import cells
+
+
+def _lef_size(lef, cell):
+    import re
+    m = re.search(rf"MACRO {cell}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", Path(lef).read_text(), re.S)
+    return float(m.group(1)), float(m.group(2))
+
+
+def text(cell, vd, notes):
+    vd = Path(vd)
+    mod = cells.CELLS[cell]
+    w, h = _lef_size(vd / f"{cell}.lef", cell)
+    cdl = (vd / f"{cell}.cdl").read_text().splitlines()
+    ndev = sum(1 for l in cdl if l.startswith("X"))
+    L = [f"# {cell}", "", (mod.__doc__ or "").strip().splitlines()[0], "",
+         f"- Size: {w:.2f} x {h:.2f} um ({w * h:.2f} um^2), double height on site "
+         f"riglet_unitdh (0.46 x 5.44 um); VGND on both outer rails, VPWR on the middle rail.",
+         f"- Devices: {ndev} (sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt), from the CDL.",
+         f"- Pins: {', '.join(mod.PORTS)}.", ""]
+    if cells.has_devices(cell):
+        from riglet.signoff import liberty, storage
+        ok, res = storage.check(cells.built(cell, "kit"), mod.STORAGE_PAIRS)
+        L += ["## Hardening", "",
+              "Storage nodes of each redundant pair are in different rows; separation is the "
+              "smallest edge distance between their drain diffusions, measured on the layout "
+              "(riglet.signoff.storage, `riglet signoff` step storage_pairs):", ""]
+        L += [f"- {a} (row {ra[0]}) / {c} (row {rc[0]}): {d:.3f} um" for a, c, ra, rc, d in res]
+        L += ["", "Single-node upset: `riglet signoff` step upset_single_node strikes each "
+              "storage node of the RC-extracted netlist at tt and ss.", ""]
+        L += ["## Timing (Liberty, this folder)", "",
+              "| corner | arc | slew (ns) | load (pF) | delay rise / fall (ps) | transition rise / fall (ps) |",
+              "|---|---|---|---|---|---|"]
+        for corner in ("tt", "ss"):
+            lib = vd / liberty.liberty_name(cell, corner)
+            f = liberty.read_figures(lib, cell)
+            for rel, tt in (("GATE", "rising_edge"), ("D", "combinational")):
+                for i, j in ((0, 0), (1, 1), (2, 2)):
+                    k = f"Q/{rel}:{tt}"
+                    L.append(f"| {liberty.CORNERS[corner]['name']} | {rel}->Q | {liberty.SLEWS[i]:.4g} | "
+                             f"{liberty.LOADS[j]:.4g} | {f[f'{k}/cell_rise[{i},{j}]'] * 1e3:.1f} / "
+                             f"{f[f'{k}/cell_fall[{i},{j}]'] * 1e3:.1f} | "
+                             f"{f[f'{k}/rise_transition[{i},{j}]'] * 1e3:.1f} / "
+                             f"{f[f'{k}/fall_transition[{i},{j}]'] * 1e3:.1f} |")
+            caps = ", ".join(f"{p} {f[f'{p}/capacitance'] * 1e3:.2f} fF" for p in ("D", "GATE"))
+            L.append(f"| {liberty.CORNERS[corner]['name']} | pin capacitance | | | {caps} | |")
+        L += ["", "Setup and hold of D to GATE falling: tables in the Liberty files.", ""]
+    L += ["## Contacts", "", "Where a contact has a single cut, the generator records why:", ""]
+    L += [f"- {n}" for n in Path(notes).read_text().splitlines() if "one " in n]
+    L += ["", f"Regenerate: `riglet views {cell} --lib`."]
+    return "\n".join(L) + "\n"
+
+
+def write(cell, vd, notes):
+    p = Path(vd) / f"{cell}.md"
+    p.write_text(text(cell, vd, notes))
+    return p

@@ -1,0 +1,122 @@
+# riglet
+
+A Python generator and sign-off flow for soft-error-hardened standard cells on
+SKY130 (`sky130A` under `$PDK_ROOT`). Cells are double height (5.44 um, two
+rows on riglet's own 0.46 um site `riglet_unitdh`) and abut
+`sky130_fd_sc_hd` rows. A cell counts when it is clean in Magic DRC and in the
+kit's KLayout deck, matches its schematic in netgen LVS, works after RC
+extraction at tt and ss, and routes in a real block.
+
+Cells today: `riglet_dicelat_1` (DICE latch, active-high enable) and
+`riglet_tapdh` (double-height tap). The full specification is
+`../shared/SPEC.md`; open figures are in [GAPS.md](GAPS.md).
+
+## Set-up on a fresh machine
+
+Install everything and build the library (cells, then their views into `lib/`):
+
+    make
+
+Run the tests (every sign-off step on cells rebuilt from source, the routed
+block, the unit and damaged-copy tests; prints GAPS.md):
+
+    make test
+
+`.ci/run` calls `make test`. Both need the tools of this machine (Magic,
+netgen, KLayout, ngspice, Icarus, OpenROAD/OpenSTA, ORFS in `$FLOW_HOME`) and
+PyPI for the Python packages. Parallel work is sized from `nproc`.
+
+## Commands
+
+    riglet build CELL|all [--mode kit|relaxed]   layout (GDS, .mag) and CDL into build/<cell>/
+    riglet check CELL [--gds PATH] [--array]     DRC (Magic drc(full) + KLayout deck, between taps) and LVS
+    riglet views CELL|all [--lib]                CDL, LEF, Liberty (tt, ss), Verilog, datasheet
+    riglet signoff [CELL ...]                    every sign-off step, one line each with its figure
+    riglet block                                 the routed block (ORFS sky130hd) and its checks
+    riglet report                                reports/spine.md from the measured files
+    riglet --kit NAME ...                        any kit but sky130A stops with "nokit: NAME"
+
+`riglet check riglet_dicelat_1 --gds PATH` checks any GDS of the cell (a copy
+damaged by hand is caught the same way); the exit status is non-zero on any
+error. The tools exit 0 on failure, so every check reads the tool's result
+(Magic's box list, the `.lyrdb` items, netgen's JSON) and sets the exit code.
+
+## Tree
+
+    riglet/tech/       rules.yaml (kit and relaxed modes, each rule named), layers.yaml, loaders
+    riglet/pcell/      geometry model (Layout), MOS chain/fingered FET, ties, via stacks, .mag writer
+    riglet/route/      the in-cell maze router (li1 columns, met1 tracks, negotiated congestion)
+    riglet/cells/      template (double height), stick builder, one file per cell family
+    riglet/netlist/    device tables, Hdl21 source (own venv), plain fallback, CDL
+    riglet/signoff/    DRC, LVS, extraction, LEF, Liberty, Verilog, OpenSTA, XOR, storage check;
+                       Tcl and SPICE templates beside the Python that runs them
+    riglet/flow.py     the CI sign-off sequence; views.py, datasheet.py, report.py
+    lib/<cell>/        shipped views: CDL, LEF, Liberty per corner, Verilog, datasheet
+    block/             the routed block: ORFS config, RTL, SDC, hooks
+    tests/             pytest; tests/cases/ inputs riglet writes itself, tests/fixtures/ taken from elsewhere
+
+Data (rule table, layer map, device tables, stick diagrams) is kept apart from
+the code that reads it.
+
+## How a cell is made
+
+1. The device table (`riglet/netlist/table.py`) is the one place for W/L; the
+   schematic is written from it by Hdl21 + sky130-hdl21 (in `.hdl21-venv`;
+   if that install fails the plain-Python writer is the fallback and the
+   netlist header says which wrote it). The CDL for LVS comes from that
+   netlist, never from layout.
+2. The stick diagram (`riglet/cells/dicelat.py`) orders the gate columns;
+   each column names up to four devices (bottom n, bottom p, top p, top n).
+   One poly line joins same-net gates of a column, also across the two rows:
+   that is how the DICE cross-coupling is wired. Each gate strip gets a
+   contact in every row gap it reaches; the two contacts are equivalent pins.
+3. The router wires li1 columns and met1 tracks on a grid derived from the
+   rule table, with every shape's real extent checked against the rules, so
+   what it emits is rule-clean as it stands (no compactor). It is the
+   spine's simple router; the paper's non-uniform-grid router is the next step.
+   It tries the narrowest width first and adds sites until it routes; pass
+   counts, never time, bound the search, so runs are reproducible.
+4. The template gives the outer VGND rails an li1 rail with one mcon per site
+   centre and ends the implants where hd cells do, so hd cells can share the
+   rails.
+
+Contacts are double-cut where the geometry allows; each place where it does
+not is recorded with its reason in `build/<cell>/<cell>.notes` and in the
+datasheet.
+
+## Sign-off (each step fails CI on a miss)
+
+- Magic `drc(full)` and the kit's `sky130A_mr.drc` (feol, beol, offgrid): the
+  cell between two `riglet_tapdh`, and a 2 x 4 abutment array (alternate
+  double-rows mirrored, taps so that every diffusion is within 15 um of a tie).
+- netgen LVS of the Magic extraction against the CDL, judged from the JSON.
+  The tap cell has no devices (LVS would pass vacuously): its check is that
+  extraction ties VPWR to the n-well and VGND to the substrate.
+- Storage pairs of the DICE in different rows, separation measured on the layout.
+- Magic RC extraction, then ngspice at tt and ss (one session per corner, one
+  thread): outputs sampled on a vector set match the Verilog model run on the
+  same vectors in Icarus; a single-node upset check on every storage node.
+- LEF by Magic, compared with `lib/` by parsed content and geometry.
+- Liberty (tt_025C_1v80, ss_100C_1v60; 3 slews x 3 loads, pin capacitance,
+  setup/hold) from riglet's ngspice runs on the RC extraction; each figure
+  held within 1 % or 0.5 ps of `lib/`, one arc re-simulated within 5 % or 2 ps.
+- Verilog `specify` delays read from the Liberty by code; OpenSTA reads the
+  Liberty and reports the arcs.
+- KLayout XOR of diff, poly, li1 and met1 against every sky130_fd_sc_hd cell.
+- The routed block: 4 DICE latches among hd cells, merged GDS clean in both
+  DRC tools, LVS against the power-aware netlist, OpenSTA with our Liberty.
+
+Damaged copies in `tests/` that the checks must catch: a met1 space below the
+rule (DRC), the only contact of a gate removed (LVS), D and GATE swapped
+(LVS), a cross-coupling poly cut (LVS; the functional simulation cannot see
+it, the upset check does), a LEF pin moved, a Liberty delay halved, a
+Verilog delay not from the Liberty, a broken .mag, a tap without its well tie,
+damaged block GDS and netlists.
+
+## Models and tools used
+
+ngspice uses `libs.tech/combined/sky130.lib.spice` (faster to load than
+`libs.tech/ngspice`; the two give different figures). Python packages:
+gdstk, klayout, numpy, pyyaml, liberty-parser, pytest (project venv `.venv`);
+hdl21 and sky130-hdl21 7.0.0 (own venv `.hdl21-venv`). All packages the
+spec names were served; none was replaced.

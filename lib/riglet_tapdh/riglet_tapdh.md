@@ -1,0 +1,15 @@
+# riglet_tapdh
+
+riglet_tapdh: double-height tap cell.
+
+- Size: 0.92 x 5.44 um (5.00 um^2), double height on site riglet_unitdh (0.46 x 5.44 um); VGND on both outer rails, VPWR on the middle rail.
+- Devices: 0 (sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt), from the CDL.
+- Pins: VGND, VNB, VPB, VPWR.
+
+## Contacts
+
+Where a contact has a single cut, the generator records why:
+
+- riglet_tapdh: one mcon on the VPWR rail: a 170 nm li1 line holds one cut
+
+Regenerate: `riglet views riglet_tapdh --lib`.
