@@ -14,6 +14,7 @@ import klayout.db as kdb
 from riglet import tech
 
 UNIT = 5  # nm per Magic unit (magscale 1 2)
+VIA1_SURROUND = 55  # nm: Magic's sky130A via1 contact type = cut + this on each side
 
 
 def _region(lay, name):
@@ -51,9 +52,12 @@ def magic_types(lay):
     out["poly"] = (poly - diff) - licon
     out["viali"] = R["mcon"]
     out["locali"] = (R["li1"] - licon) - R["mcon"]
-    out["via1"] = R["via"]
-    out["metal1"] = (R["met1"] - R["mcon"]) - R["via"]
-    out["metal2"] = R["met2"] - R["via"]
+    # Magic's via1 type covers the cut and its 55 nm metal surround (its GDS
+    # output shrinks it back); mcon (viali) and licon types are cut-sized
+    via1 = R["via"].sized(VIA1_SURROUND)
+    out["via1"] = via1
+    out["metal1"] = (R["met1"] - R["mcon"]) - via1
+    out["metal2"] = R["met2"] - via1
     return out
 
 
