@@ -56,10 +56,12 @@ def main(argv=None):
             build_cell(cells.TAP)
         gds = a.gds or built["gds"]
         cdl = out_dir(cell) / f"{cell}.cdl"
-        if not cdl.exists():
+        notes = out_dir(cell) / f"{cell}.notes"
+        if not cdl.exists() or not notes.exists():
             build_cell(cell)
         from riglet.signoff.checks import check
-        steps = check(cell, gds, cdl, tap_gds(), BUILD / cell / "run" / "check", array=a.array)
+        steps = check(cell, gds, cdl, tap_gds(), BUILD / cell / "run" / "check", array=a.array,
+                      notes=notes)
         for st in steps:
             print(st.line())
         bad = [st for st in steps if not st.ok]

@@ -3,7 +3,7 @@ cell's own views and measurements, never typed by hand.
 
 Sources: LEF (size, pins), CDL (devices), Liberty (delays, transitions,
 capacitances, setup/hold; riglet's ngspice runs on the Magic RC extraction),
-the layout (storage-pair separation, contact notes). Written by
+the layout (storage-pair separation, single-cut contacts and their recorded reasons). Written by
 ``riglet views CELL``.
 """
 from pathlib import Path
@@ -17,7 +17,7 @@ def _lef_size(lef, cell):
     return float(m.group(1)), float(m.group(2))
 
 
-def text(cell, vd, notes):
+def text(cell, vd, notes, gds=None):
     vd = Path(vd)
     mod = cells.CELLS[cell]
     w, h = _lef_size(vd / f"{cell}.lef", cell)
@@ -55,13 +55,20 @@ def text(cell, vd, notes):
             caps = ", ".join(f"{p} {f[f'{p}/capacitance'] * 1e3:.2f} fF" for p in ("D", "GATE"))
             L.append(f"| {liberty.CORNERS[corner]['name']} | pin capacitance | | | {caps} | |")
         L += ["", "Setup and hold of D to GATE falling: tables in the Liberty files.", ""]
-    L += ["## Contacts", "", "Where a contact has a single cut, the generator records why:", ""]
-    L += [f"- {n}" for n in Path(notes).read_text().splitlines() if "one " in n]
+    L += ["## Contacts", ""]
+    if gds:
+        from riglet.signoff import contacts
+        res = contacts.check(gds, cell, notes)
+        L += ["Single-cut contacts of each kind, measured on the layout (riglet.signoff.contacts, "
+              f"`riglet signoff` step contacts): {res.summary().split(': ', 1)[1]}.", ""]
+    L += ["Where a kind of contact has a single cut, the generator records why:", ""]
+    L += [f"- {n[len('single '):]}" for n in Path(notes).read_text().splitlines()
+          if n.startswith("single ")]
     L += ["", f"Regenerate: `riglet views {cell} --lib`."]
     return "\n".join(L) + "\n"
 
 
-def write(cell, vd, notes):
+def write(cell, vd, notes, gds=None):
     p = Path(vd) / f"{cell}.md"
-    p.write_text(text(cell, vd, notes))
+    p.write_text(text(cell, vd, notes, gds))
     return p

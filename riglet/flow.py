@@ -12,7 +12,7 @@ from pathlib import Path
 from riglet import cells
 from riglet.build import build_cell, out_dir
 from riglet.paths import BUILD, LIB
-from riglet.signoff.checks import Step, drc_steps, lvs_step, tie_step
+from riglet.signoff.checks import Step, contacts_step, drc_steps, lvs_step, tie_step
 
 
 def _timed(cell, name, fn):
@@ -43,13 +43,6 @@ def storage_step(cell):
         ok, res = storage.check(cells.built(cell, "kit"), mod.STORAGE_PAIRS)
         return ok, "; ".join(f"{a} rows {ra} / {c} rows {rc}: {d:.3f} um" for a, c, ra, rc, d in res)
     return _timed(cell, "storage_pairs", fn)
-
-
-def notes_step(cell, b):
-    def fn():
-        notes = [n for n in Path(b["notes"]).read_text().splitlines() if "one " in n]
-        return True, f"{len(notes)} single-cut notes (reasons in {Path(b['notes']).name})"
-    return _timed(cell, "contact_notes", fn)
 
 
 def xor_step(cell, b):
@@ -147,7 +140,7 @@ def signoff(cell_names):
         new = physical(cell, b, tap)
         if getattr(cells.CELLS[cell], "STORAGE_PAIRS", None):
             new.append(storage_step(cell))
-        new += [notes_step(cell, b), xor_step(cell, b)]
+        new += [contacts_step(cell, b["gds"], b["notes"]), xor_step(cell, b)]
         for s in new:
             print(s.line(), flush=True)
         steps += new

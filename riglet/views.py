@@ -57,7 +57,7 @@ def build_views(cell, to_lib=False, root=None, built=None, log=print):
         v = verilog.write_model(d / f"{cell}.v", cell, libs["tt"])
         files.append(v)
     from riglet import datasheet
-    files.append(datasheet.write(cell, d, built["notes"]))
+    files.append(datasheet.write(cell, d, built["notes"], built["gds"]))
     if to_lib:
         dst = LIB / cell
         dst.mkdir(parents=True, exist_ok=True)

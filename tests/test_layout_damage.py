@@ -13,7 +13,8 @@ CELL = dicelat.NAME
 
 def _run(built, gds, tmp_path, array=False):
     b = built[CELL]
-    steps = check(CELL, gds, b["cdl"], built[TAP]["gds"], tmp_path / "run", array=array)
+    steps = check(CELL, gds, b["cdl"], built[TAP]["gds"], tmp_path / "run", array=array,
+                  notes=b["notes"])
     for s in steps:
         print(s.line())
     return {s.name: s for s in steps}
@@ -47,6 +48,34 @@ def test_only_contact_removed_fails_lvs(built, tmp_path):
     res = _run(built, bad, tmp_path)
     assert res["drc_magic_ctx"].ok          # still rule-clean: only LVS can see it
     assert not res["lvs"].ok
+
+
+def test_one_cut_of_a_doubled_contact_removed_is_flagged(built, tmp_path):
+    # a diffusion column with two licon1 cuts: remove the upper one
+    r = Rules("kit")
+    lay = built[CELL]["layout"]
+    cuts = set(lay.rects["licon1"])
+    pair = next((a, b) for a in sorted(cuts) for b in sorted(cuts)
+                if a[0] == b[0] and b[1] == a[3] + r.licon_space
+                and any(d[0] <= a[0] and a[2] <= d[2] and d[1] <= a[1] and b[3] <= d[3]
+                        for d in lay.rects["diff"]))
+    x1, y1, x2, y2 = pair[1]
+    bad = dmg.remove_cut(built[CELL]["gds"], CELL, tmp_path / "bad.gds", dmg.LICON,
+                         (x1 + x2) // 2, (y1 + y2) // 2)
+    res = _run(built, bad, tmp_path)
+    assert res["drc_magic_ctx"].ok and res["drc_klayout_ctx"].ok and res["lvs"].ok  # they cannot see it
+    assert not res["contacts"].ok
+    assert "licon1/diff" in res["contacts"].figure
+
+
+def test_contact_check_needs_the_notes_and_a_cell(built, tmp_path):
+    from riglet.signoff import contacts
+    b = built[CELL]
+    assert contacts.check(b["gds"], CELL, b["notes"]).ok
+    assert not contacts.check(b["gds"], CELL, tmp_path / "missing.notes").ok
+    (tmp_path / "empty.notes").write_text("")
+    assert not contacts.check(b["gds"], CELL, tmp_path / "empty.notes").ok   # reasons are data
+    assert not contacts.check(b["gds"], "no_such_cell", b["notes"]).ok
 
 
 def test_d_and_gate_swapped_fails_lvs(built, tmp_path):

@@ -202,8 +202,8 @@ def build_at(r: Rules, name, devices, stick, io, extra_sites=0, order=None, iter
                 lo, hi = min(lo, pad[1]), max(hi, pad[3])
                 pins.append(Pin(net, c, gaps[row] - h, gaps[row] + h, group=group))
             lay.add("poly", x - l // 2, lo, x + l // 2, hi)
-    lay.notes.append(f"{name}: poly contacts have one licon each: the gap between the "
-                     f"n and p diffusions ({g.pdiff[0] - g.ndiff[1]} nm) holds one cut")
+    lay.single("licon1/poly", f"poly contacts have one licon each: the gap between the "
+                              f"n and p diffusions ({g.pdiff[0] - g.ndiff[1]} nm) holds one cut")
 
     # routing grid: levels are the rails and both rows' tracks
     ys = sorted({0, T.ROW_H, T.CELL_H} | set(g.tracks) | {T.mirror(t) for t in g.tracks})
@@ -226,8 +226,10 @@ def build_at(r: Rules, name, devices, stick, io, extra_sites=0, order=None, iter
     routes = router.run(order)
     emit(r, lay, grid, routes, router)
     label_io(r, lay, grid, pins, io)
-    lay.notes.append(f"{name}: routed in {router.passes} pass(es); mcon cuts are single: "
-                     f"a {P} nm li1 column holds one cut")
+    lay.notes.append(f"{name}: routed in {router.passes} pass(es)")
+    two = 2 * r.mcon_size + r.mcon_space
+    lay.single("mcon", f"router mcons are single: two cuts need {two} nm, more than the "
+                       f"{P} nm li1 column pitch and the {g.track_w} nm met1 track")
     return Built(lay, routes, grid, pins, storage)
 
 

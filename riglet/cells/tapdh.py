@@ -51,5 +51,5 @@ def build(r: Rules):
     # VGND strap: li1 from one outer li1 rail to the other, under the VPWR rail
     xs = 185
     lay.add("li1", xs - w, 0, xs + w, T.CELL_H)
-    lay.notes.append(f"{NAME}: one mcon on the VPWR rail: a {r.li_width} nm li1 line holds one cut")
+    lay.single("mcon", f"one mcon on the VPWR rail: a {r.li_width} nm li1 line holds one cut")
     return lay

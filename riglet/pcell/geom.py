@@ -40,6 +40,11 @@ class Layout:
             self.rects.setdefault(layer, []).append((x1, y1, x2, y2))
         return self
 
+    def single(self, kind, reason):
+        """Record why contacts of ``kind`` (see riglet.signoff.contacts.KINDS)
+        have one cut here; the contact check reads these lines."""
+        self.notes.append(f"single {kind}: {self.name}: {reason}")
+
     def add_label(self, text, layer, rect, direction="inout", use="signal"):
         self.labels.append(Label(text, layer, tuple(rect), direction, use))
 

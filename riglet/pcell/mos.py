@@ -79,8 +79,8 @@ def mos_chain(r: Rules, kind, w, l, gates, nets, contacted=None, name="chain", l
         lay.add("li1", x - r.li_width // 2, lo, x + r.li_width // 2, hi)
         ch.diff_cols.append((x, net, (lo, hi), len(ys)))
         if len(ys) < 2:
-            ch.notes.append(f"{name}: diffusion column {i} ({net}) has one licon: "
-                            f"w={w} nm holds one cut")
+            ch.notes.append(f"single licon1/diff: {name}: diffusion column {i} ({net}) "
+                            f"has one licon: w={w} nm holds one cut")
     for i, g in enumerate(gates):
         x = 2 * P * i + P
         lay.add("poly", x - l // 2, -r.poly_endcap, x + l // 2, w + r.poly_endcap)
@@ -133,5 +133,5 @@ def mos(r: Rules, kind, w, l, nf=1, name=None):
         e = r.hvtp_enc_pdiff
         lay.add("hvtp", x1 - e, y1 - e, x2 + e, y2 + e)
     lay.notes.extend(ch.notes)
-    lay.notes.append(f"{name}: poly contacts have one licon each (pad height)")
+    lay.single("licon1/poly", "poly contacts have one licon each (pad height)")
     return lay

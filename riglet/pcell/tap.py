@@ -26,5 +26,5 @@ def tie(r: Rules, kind, x1, y1, x2, y2, name="tie"):
     lay.add("li1", xs[0] - h, ys[0] - h - r.li_enc_licon_end,
             xs[-1] + h, ys[-1] + h + r.li_enc_licon_end)
     if len(xs) * len(ys) < 2:
-        lay.notes.append(f"{name}: one licon: tap {x2 - x1}x{y2 - y1} nm holds one cut")
+        lay.single("licon1/tap", f"one licon: tap {x2 - x1}x{y2 - y1} nm holds one cut")
     return lay

@@ -29,5 +29,5 @@ def via_stack(r: Rules, x1, y1, x2, y2, top="met1", name="via"):
         lay.add(lo, x1, y1, x2, y2)
         lay.add(hi, x1, y1, x2, y2)
         if len(xs) * len(ys) < 2:
-            lay.notes.append(f"{name}: one {cut}: {x2 - x1}x{y2 - y1} nm holds one cut")
+            lay.single(cut, f"one {cut}: {x2 - x1}x{y2 - y1} nm holds one cut")
     return lay

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from riglet import cells
-from riglet.signoff import context, drc, extract, lvs
+from riglet.signoff import contacts, context, drc, extract, lvs
 
 
 LATCHUP_UM = 15.0   # LU.2/LU.3: every diffusion within 15 um of a tie
@@ -73,13 +73,23 @@ def lvs_step(cell, gds, cdl, rundir):
     return Step(cell, "lvs", res.ok, fig, time.time() - t0)
 
 
-def check(cell, gds, cdl, tap_gds, rundir, array=False):
-    """DRC (both tools, between taps; array if asked) and LVS of any GDS of the cell."""
+def contacts_step(cell, gds, notes):
+    """Every single-cut contact measured on the layout has a recorded reason."""
+    t0 = time.time()
+    res = contacts.check(gds, cell, notes)
+    return Step(cell, "contacts", res.ok, res.summary(), time.time() - t0)
+
+
+def check(cell, gds, cdl, tap_gds, rundir, array=False, notes=None):
+    """DRC (both tools, between taps; array if asked), LVS (or the tap's ties) and,
+    given the generator's notes, contact redundancy of any GDS of the cell."""
     steps = drc_steps(cell, gds, tap_gds, rundir, array=array)
     if cells.has_devices(cell):
         steps.append(lvs_step(cell, gds, cdl, rundir))
     else:
         steps.append(tie_step(cell, gds, rundir))
+    if notes:
+        steps.append(contacts_step(cell, gds, notes))
     return steps
 
 

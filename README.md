@@ -29,15 +29,16 @@ PyPI for the Python packages. Parallel work is sized from `nproc`.
 ## Commands
 
     riglet build CELL|all [--mode kit|relaxed]   layout (GDS, .mag) and CDL into build/<cell>/
-    riglet check CELL [--gds PATH] [--array]     DRC (Magic drc(full) + KLayout deck, between taps) and LVS
+    riglet check CELL [--gds PATH] [--array]     DRC (Magic drc(full) + KLayout deck, between taps), LVS, contacts
     riglet views CELL|all [--lib]                CDL, LEF, Liberty (tt, ss), Verilog, datasheet
     riglet signoff [CELL ...]                    every sign-off step, one line each with its figure
     riglet block                                 the routed block (ORFS sky130hd) and its checks
     riglet report                                reports/spine.md from the measured files
     riglet --kit NAME ...                        any kit but sky130A stops with "nokit: NAME"
 
-`riglet check riglet_dicelat_1 --gds PATH` checks any GDS of the cell (a copy
-damaged by hand is caught the same way); the exit status is non-zero on any
+`riglet check riglet_dicelat_1 --gds PATH` checks any GDS of the cell (DRC,
+LVS, contact redundancy; a copy damaged by hand is caught the same way); the
+exit status is non-zero on any
 error. The tools exit 0 on failure, so every check reads the tool's result
 (Magic's box list, the `.lyrdb` items, netgen's JSON) and sets the exit code.
 
@@ -80,9 +81,11 @@ the code that reads it.
    centre and ends the implants where hd cells do, so hd cells can share the
    rails.
 
-Contacts are double-cut where the geometry allows; each place where it does
-not is recorded with its reason in `build/<cell>/<cell>.notes` and in the
-datasheet.
+Contacts are double-cut where the geometry allows; where a kind of contact
+cannot be, the generator records why (`single KIND: reason` lines in
+`build/<cell>/<cell>.notes`, copied into the datasheet). Today the poly
+contacts and the router's mcons are single (reasons in the datasheet); every
+diffusion and tap contact is doubled.
 
 ## Sign-off (each step fails CI on a miss)
 
@@ -93,6 +96,10 @@ datasheet.
   The tap cell has no devices (LVS would pass vacuously): its check is that
   extraction ties VPWR to the n-well and VGND to the substrate.
 - Storage pairs of the DICE in different rows, separation measured on the layout.
+- Contact redundancy measured on the GDS: every contact (cuts joining the same
+  two pieces of metal or diffusion) is counted and each single-cut one listed;
+  a single cut of a kind with no recorded reason fails (one cut of a doubled
+  pair removed is caught here; LVS cannot see it).
 - Magic RC extraction, then ngspice at tt and ss (one session per corner, one
   thread): outputs sampled on a vector set match the Verilog model run on the
   same vectors in Icarus; a single-node upset check on every storage node.
@@ -107,7 +114,8 @@ datasheet.
   DRC tools, LVS against the power-aware netlist, OpenSTA with our Liberty.
 
 Damaged copies in `tests/` that the checks must catch: a met1 space below the
-rule (DRC), the only contact of a gate removed (LVS), D and GATE swapped
+rule (DRC), the only contact of a gate removed (LVS), one cut of a doubled
+diffusion contact removed (contact redundancy), D and GATE swapped
 (LVS), a cross-coupling poly cut (LVS; the functional simulation cannot see
 it, the upset check does), a LEF pin moved, a Liberty delay halved, a
 Verilog delay not from the Liberty, a broken .mag, a tap without its well tie,

@@ -10,8 +10,8 @@ riglet_dicelat_1: DICE latch, active-high enable (D, GATE -> Q).
 
 Storage nodes of each redundant pair are in different rows; separation is the smallest edge distance between their drain diffusions, measured on the layout (riglet.signoff.storage, `riglet signoff` step storage_pairs):
 
-- X1 (row [0]) / X3 (row [1]): 2.415 um
-- X2 (row [0]) / X4 (row [1]): 1.794 um
+- X1 (row 0) / X3 (row 1): 2.415 um
+- X2 (row 0) / X4 (row 1): 1.794 um
 
 Single-node upset: `riglet signoff` step upset_single_node strikes each storage node of the RC-extracted netlist at tt and ss.
 
@@ -38,9 +38,11 @@ Setup and hold of D to GATE falling: tables in the Liberty files.
 
 ## Contacts
 
-Where a contact has a single cut, the generator records why:
+Single-cut contacts of each kind, measured on the layout (riglet.signoff.contacts, `riglet signoff` step contacts): licon1/diff 0/35, licon1/poly 22/22, mcon 45/47.
 
-- riglet_dicelat_1: poly contacts have one licon each: the gap between the n and p diffusions (595 nm) holds one cut
-- riglet_dicelat_1: routed in 55 pass(es); mcon cuts are single: a 340 nm li1 column holds one cut
+Where a kind of contact has a single cut, the generator records why:
+
+- licon1/poly: riglet_dicelat_1: poly contacts have one licon each: the gap between the n and p diffusions (595 nm) holds one cut
+- mcon: riglet_dicelat_1: router mcons are single: two cuts need 530 nm, more than the 340 nm li1 column pitch and the 230 nm met1 track
 
 Regenerate: `riglet views riglet_dicelat_1 --lib`.

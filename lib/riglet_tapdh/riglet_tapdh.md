@@ -8,8 +8,10 @@ riglet_tapdh: double-height tap cell.
 
 ## Contacts
 
-Where a contact has a single cut, the generator records why:
+Single-cut contacts of each kind, measured on the layout (riglet.signoff.contacts, `riglet signoff` step contacts): licon1/tap 0/3, mcon 1/3.
 
-- riglet_tapdh: one mcon on the VPWR rail: a 170 nm li1 line holds one cut
+Where a kind of contact has a single cut, the generator records why:
+
+- mcon: riglet_tapdh: one mcon on the VPWR rail: a 170 nm li1 line holds one cut
 
 Regenerate: `riglet views riglet_tapdh --lib`.
