@@ -36,34 +36,34 @@ Measured by `riglet signoff` (build/signoff_times.tsv).
 
 | cell | step | seconds |
 |---|---|---|
-| riglet_tapdh | build_from_source | 0.9 |
-| riglet_tapdh | drc_magic_ctx | 0.8 |
-| riglet_tapdh | drc_klayout_ctx | 2.6 |
-| riglet_tapdh | drc_magic_array | 0.7 |
-| riglet_tapdh | drc_klayout_array | 2.5 |
-| riglet_tapdh | ties | 0.3 |
-| riglet_tapdh | contact_notes | 0.0 |
-| riglet_tapdh | kit_xor | 0.2 |
-| riglet_tapdh | views_regenerated | 1.1 |
+| riglet_tapdh | build_from_source | 1.3 |
+| riglet_tapdh | drc_magic_ctx | 1.1 |
+| riglet_tapdh | drc_klayout_ctx | 3.8 |
+| riglet_tapdh | drc_magic_array | 1.0 |
+| riglet_tapdh | drc_klayout_array | 3.1 |
+| riglet_tapdh | ties | 0.4 |
+| riglet_tapdh | contacts | 0.0 |
+| riglet_tapdh | kit_xor | 0.4 |
+| riglet_tapdh | views_regenerated | 1.7 |
 | riglet_tapdh | lef_compare | 0.0 |
-| riglet_dicelat_1 | build_from_source | 21.9 |
-| riglet_dicelat_1 | drc_magic_ctx | 0.8 |
-| riglet_dicelat_1 | drc_klayout_ctx | 2.5 |
-| riglet_dicelat_1 | drc_magic_array | 0.8 |
-| riglet_dicelat_1 | drc_klayout_array | 2.9 |
-| riglet_dicelat_1 | lvs | 0.3 |
+| riglet_dicelat_1 | build_from_source | 28.9 |
+| riglet_dicelat_1 | drc_magic_ctx | 1.1 |
+| riglet_dicelat_1 | drc_klayout_ctx | 3.9 |
+| riglet_dicelat_1 | drc_magic_array | 1.0 |
+| riglet_dicelat_1 | drc_klayout_array | 3.2 |
+| riglet_dicelat_1 | lvs | 0.4 |
 | riglet_dicelat_1 | storage_pairs | 0.0 |
-| riglet_dicelat_1 | contact_notes | 0.0 |
-| riglet_dicelat_1 | kit_xor | 0.3 |
-| riglet_dicelat_1 | views_regenerated | 65.0 |
+| riglet_dicelat_1 | contacts | 0.0 |
+| riglet_dicelat_1 | kit_xor | 0.5 |
+| riglet_dicelat_1 | views_regenerated | 93.5 |
 | riglet_dicelat_1 | lef_compare | 0.0 |
-| riglet_dicelat_1 | function_tt_ss | 6.3 |
-| riglet_dicelat_1 | upset_single_node | 8.2 |
+| riglet_dicelat_1 | function_tt_ss | 13.0 |
+| riglet_dicelat_1 | upset_single_node | 18.3 |
 | riglet_dicelat_1 | liberty_tt | 0.0 |
 | riglet_dicelat_1 | liberty_ss | 0.0 |
-| riglet_dicelat_1 | resim_arc | 4.9 |
+| riglet_dicelat_1 | resim_arc | 10.1 |
 | riglet_dicelat_1 | verilog_specify | 0.0 |
-| riglet_dicelat_1 | opensta | 0.0 |
+| riglet_dicelat_1 | opensta | 0.1 |
 
 ## CI time per stage
 
@@ -71,6 +71,6 @@ Measured by `make test` (build/ci_times.tsv), on 8 cores.
 
 | stage | seconds |
 |---|---|
-| riglet signoff | 124 |
-| riglet block | 54 |
-| pytest tests | 221 |
+| riglet signoff | 188 |
+| riglet block | 93 |
+| pytest tests | 350 |
