@@ -1,34 +1,16 @@
 """The .mag written by riglet loads in Magic with the same DRC count and netlist as the GDS."""
 import shutil
-import subprocess
 from pathlib import Path
 
-from riglet import kit
+from magic_run import drc_and_extract
 from riglet.cells import TAP, dicelat
 from riglet.signoff import drc, lvs
-
-TCL = """
-load {top}
-select top cell
-drc style drc(full); drc check; drc catchup
-set n 0
-foreach {{why boxes}} [drc listall why] {{ foreach b $boxes {{ incr n }} }}
-puts "DRC_COUNT {top} $n"
-extract do local; extract all
-ext2spice lvs; ext2spice -o {top}.spice
-quit -noprompt
-"""
 
 
 def _mag_run(mag, top, rundir):
     rundir.mkdir(parents=True)
     shutil.copy(mag, rundir / f"{top}.mag")
-    (rundir / "run.tcl").write_text(TCL.format(top=top))
-    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), "run.tcl"],
-                       cwd=rundir, capture_output=True, text=True, timeout=300)
-    counts = [l.split()[-1] for l in p.stdout.splitlines() if l.startswith(f"DRC_COUNT {top} ")]
-    assert counts, p.stdout[-2000:] + p.stderr[-2000:]
-    return int(counts[0]), rundir / f"{top}.spice"
+    return drc_and_extract(rundir, f"load {top}", f"{top}.spice")
 
 
 def test_mag_same_drc_and_netlist(built, tmp_path):

@@ -2,11 +2,10 @@
 they fit (a reason recorded where not), and their .mag gives Magic the same
 DRC count and the same extracted devices as their GDS."""
 import re
-import subprocess
 
 import pytest
 
-from riglet import kit
+from magic_run import drc_and_extract
 from riglet.pcell.geom import Layout
 from riglet.pcell.magwrite import write_mag
 from riglet.pcell.mos import mos
@@ -15,29 +14,11 @@ from riglet.pcell.via import via_stack
 from riglet.signoff import drc
 from riglet.tech.rules import MODES, Rules
 
-TCL = """
-{load}
-select top cell
-drc style drc(full); drc check; drc catchup
-set n 0
-foreach {{why boxes}} [drc listall why] {{ foreach b $boxes {{ incr n }} }}
-puts "DRC_COUNT $n"
-extract do local; extract all
-ext2spice lvs; ext2spice -o out.spice
-quit -noprompt
-"""
-
 
 def _magic(rundir, load):
-    rundir.mkdir(parents=True, exist_ok=True)
-    (rundir / "run.tcl").write_text(TCL.format(load=load))
-    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), "run.tcl"],
-                       cwd=rundir, capture_output=True, text=True, timeout=300)
-    n = [int(l.split()[1]) for l in p.stdout.splitlines() if l.startswith("DRC_COUNT ")]
-    assert n, p.stdout[-1500:] + p.stderr[-1500:]
-    devs = sorted(re.sub(r"^X\S+ ", "", l) for l in (rundir / "out.spice").read_text().splitlines()
-                  if l.startswith("X"))
-    return n[0], devs
+    n, sp = drc_and_extract(rundir, load)
+    devs = sorted(re.sub(r"^X\S+ ", "", l) for l in sp.read_text().splitlines() if l.startswith("X"))
+    return n, devs
 
 
 def _pcells(r):
