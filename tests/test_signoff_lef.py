@@ -102,3 +102,17 @@ def test_undeclared_or_unknown_pin_refused(made, tmp_path):
         lef.write_lef(g, "rinv", dict(PINS, Z="input"), tmp_path / "y", **SITE)
     with pytest.raises(SignoffError):  # 1.38 x 2.72 does not sit on the 5.44 site
         lef.write_lef(g, "rinv", PINS, tmp_path / "z")
+
+
+def test_tied_body_pins_are_on_their_wells(built, tmp_path):
+    """The tap ties VPB/VNB to its rails: Magic would write them on li1 with
+    no cut to the rail, which OpenROAD's power-grid check (PSM-0069) finds
+    unconnected in a block. They are on their wells, the li1 in OBS; a cell
+    without ties (the latch) keeps Magic's own well pins."""
+    from riglet import views
+    for cell in ("riglet_tapdh", "riglet_dicelat_1"):
+        out = lef.write_lef(built[cell]["gds"], cell, views.lef_pins(cell), tmp_path / cell)
+        m = lef.read_lef(out)["macros"][cell]
+        assert set(m["pins"]["VPB"]["geometry"]) == {"nwell"}, cell
+        assert set(m["pins"]["VNB"]["geometry"]) == {"pwell"}, cell
+        assert "li1" in m["obs"], cell

@@ -73,9 +73,67 @@ def write_lef(gds, top, pins, rundir, site="riglet_unitdh", site_size=None,
                            + (p.stderr.strip().splitlines() or ["?"])[-1])
     text = out.read_text()
     i = text.find("MACRO ")
-    out.write_text(text[:i] + site_text(site, size) + text[i:])
+    text = text[:i] + site_text(site, size) + text[i:]
+    out.write_text(_body_pins_on_wells(text, gds, top))
     _sanity(out, top, spec, size)
     return out
+
+
+# body pins: the layer of the well they bias, and the GDS pin shape under their label
+BODY_PINS = {"VPB": ("nwell", (64, 16)), "VNB": ("pwell", (122, 16))}
+
+
+def _body_pins_on_wells(text, gds, top):
+    """A cell that ties a body to its supply (a tap) is one net for Magic,
+    which then writes that body pin on li1 (the tie) while the cut joining
+    it to the rail is in no pin: in a block, OpenROAD's power-grid check finds
+    the pin unconnected (PSM-0069 in ORFS's final report). Such a pin gets its
+    well as geometry (the pin shape under its label in the GDS), as the kit's
+    cells and riglet's cells without ties have it, and the shapes Magic had
+    put in it go to OBS. Pins Magic already wrote on their well are kept."""
+    import klayout.db as kdb
+    ly = None
+    for pin, (well, (gl, gd)) in BODY_PINS.items():
+        m = re.search(rf"^(\s*)PIN {pin}\n(.*?)^\s*END {pin}\n", text, re.M | re.S)
+        if not m:
+            continue
+        body = m.group(2)
+        port = re.search(r"^(\s*)PORT\n(.*?)^\s*END\n", body, re.M | re.S)
+        if not port:
+            continue
+        layers = re.findall(r"^\s*LAYER (\S+) ;", port.group(2), re.M)
+        if not layers or well in layers:
+            continue
+        if ly is None:
+            ly = kdb.Layout()
+            ly.read(str(gds))
+        li = ly.find_layer(gl, gd)
+        cell = ly.cell(top)
+        shapes = kdb.Region(cell.begin_shapes_rec(li)).merged() if li is not None and cell else kdb.Region()
+        if shapes.is_empty():
+            raise SignoffError(f"write_lef {top}: pin {pin} is on {', '.join(layers)} and the GDS has "
+                               f"no {gl}/{gd} pin shape to put it on {well}")
+        ind = port.group(1)
+        geo = [f"{ind}  LAYER {well} ;"]
+        for poly in shapes.each():
+            if poly.is_box():
+                b = poly.bbox()
+                geo.append(f"{ind}    RECT {b.left * ly.dbu:.3f} {b.bottom * ly.dbu:.3f} "
+                           f"{b.right * ly.dbu:.3f} {b.top * ly.dbu:.3f} ;")
+            else:
+                pts = " ".join(f"{q.x * ly.dbu:.3f} {q.y * ly.dbu:.3f}" for q in poly.each_point_hull())
+                geo.append(f"{ind}    POLYGON {pts} ;")
+        new_body = body[:port.start(2)] + "\n".join(geo) + "\n" + body[port.end(2):]
+        text = text[:m.start(2)] + new_body + text[m.end(2):]
+        # the shapes Magic had put in the pin: obstructions
+        obs = port.group(2).rstrip("\n") + "\n"
+        om = re.search(rf"^(\s*)OBS\n", text, re.M)
+        if om:
+            text = text[:om.end()] + obs + text[om.end():]
+        else:
+            end = re.search(rf"^END {re.escape(top)}\s*$", text, re.M)
+            text = text[:end.start()] + f"{m.group(1)}OBS\n{obs}{m.group(1)}END\n" + text[end.start():]
+    return text
 
 
 def _sanity(path, top, spec, size):
