@@ -22,7 +22,7 @@ def _run(built, gds, tmp_path, array=False):
 
 def _gate_x(col):
     r = Rules("kit")
-    return x0_of(r) + pitch(r) * (2 * col + 1)
+    return x0_of(r, T.row_geom(r)) + pitch(r) * (2 * col + 1)
 
 
 def test_good_cell_passes(built, tmp_path):

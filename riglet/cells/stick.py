@@ -80,11 +80,13 @@ def strips(col, devices):
     return out
 
 
-def x0_of(r: Rules):
-    """x of column 0: diffusion and met1 keep half their space from the cell edge."""
+def x0_of(r: Rules, g=None):
+    """x of column 0: diffusion and met1 keep half their space from the cell edge,
+    and diffusion the template's edge distance (g.edge_x, the n implant step)."""
     ext = r.licon_size // 2 + r.diff_enc_licon_end
     m1 = r.licon_size // 2 + r.m1_enc_mcon_end
-    x0 = max(r.diff_space // 2 + ext, r.m1_space // 2 + m1, r.li_space // 2 + r.li_width // 2)
+    x0 = max(r.diff_space // 2 + ext, r.m1_space // 2 + m1, r.li_space // 2 + r.li_width // 2,
+             (g.edge_x if g else 0) + ext)
     return x0 + (-x0) % 5
 
 
@@ -136,7 +138,7 @@ def build_at(r: Rules, name, devices, stick, io, extra_sites=0, order=None, iter
     if sorted(used) != sorted(want):
         raise ValueError("stick must place every device once per finger")
     g = T.row_geom(r, wn.pop(), wp.pop())
-    x0 = x0_of(r)
+    x0 = x0_of(r, g)
     last_x = x0 + P * 2 * len(stick)
     width = last_x + x0
     width = -(-width // T.SITE_W) * T.SITE_W + extra_sites * T.SITE_W

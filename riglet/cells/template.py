@@ -7,9 +7,35 @@ so one n-well band covers both rows' p devices. The n-well edge sits at
 1.305 um from the outer rails, as in sky130_fd_sc_hd rows, so the bands
 meet those of hd cells abutting the rows.
 
+Row interface (S8: riglet cells abut sky130_fd_sc_hd cells). Like the site,
+these lines are the contract of the row that every cell beside or above ours
+keeps, not geometry of any one cell: at a left or right cell edge, n implant
+of the p-well band ends at or below HD_NSDM_TOP and p implant of the n-well
+band starts at or above HD_PSDM_BOT; a neighbour's li1 rails run up to the
+shared edge (VGND y = -0.085..0.085, VPWR 2.635..2.805). From these lines and
+the kit's rule table follow the rest (kit values: the neighbours are kit cells):
+
+* implant past the outer VGND edges: SDM_EDGE = half the implant minimum
+  width (nsd.1), so two rows sharing a VGND rail form one band of at least the
+  minimum width, and a row at the edge of an array ends where hd rows end;
+* a tie's implant islands at a left/right edge: p implant under the VGND
+  band up to TIE_PSDM_TOP (one implant space, nsd.2, below HD_PSDM_BOT), n
+  implant in the n-well band from TIE_NSDM_BOT (one space above HD_NSDM_TOP);
+  n implant from -SDM_EDGE to +SDM_EDGE at the VGND edge keeps the row's n band;
+* n-well past the left/right edges by NWELL enclosure of p diffusion (difftap.8)
+  less the half diffusion space that the generator keeps from the edge, so a
+  cell may end a row with nothing beside it;
+* where a rule mode needs the n implant above HD_NSDM_TOP (relaxed), it steps
+  down to HD_NSDM_TOP over ``nsdm_notch`` nm at each left/right edge: far
+  enough that the step keeps one implant space from a neighbour's n-tie
+  implant at TIE_NSDM_BOT, and at least half an implant space, so that the
+  steps of two such cells side by side leave a full space; diffusion keeps
+  ``edge_x`` nm from the edge.
+
 ``RowGeom`` gives the y positions (nm, bottom row) that the stick-diagram
 builder and the router use; they are derived from the rule table.
 """
+import math
 from dataclasses import dataclass
 
 from riglet.pcell.geom import Layout
@@ -21,13 +47,22 @@ ROW_H = 2720
 CELL_H = 2 * ROW_H
 RAIL_HALF = 240          # met1 rails 0.48 um wide
 NWELL_Y = 1305           # n-well edge from each outer rail, as in hd rows
-# Outline shared with sky130_fd_sc_hd rows, so that hd cells abut our outer
-# rails cleanly: the n implant ends and the p implant starts where hd's do,
-# and the outer VGND rails carry an li1 rail with one mcon per site at the
-# site centre (hd cells sharing the rail put theirs at the same places).
+# Outline shared with sky130_fd_sc_hd rows (the row interface above): the outer
+# VGND rails carry an li1 rail with one mcon per site at the site centre (hd
+# cells sharing the rail put theirs at the same places).
 HD_NSDM_TOP = 1015
 HD_PSDM_BOT = 1355
 LI_RAIL_HALF = 85
+_KIT = Rules("kit")
+SDM_EDGE = _KIT.sdm_width // 2                     # 190
+TIE_PSDM_TOP = HD_PSDM_BOT - _KIT.sdm_space        # 975
+TIE_NSDM_BOT = HD_NSDM_TOP + _KIT.sdm_space        # 1395
+
+
+def nwell_overhang(r: Rules):
+    """n-well past the left/right edges: p diffusion sits at least half a diffusion
+    space from the edge, and the n-well must enclose it by difftap.8."""
+    return max(0, snap_up(r.nwell_enc_pdiff - r.diff_space // 2))
 
 
 @dataclass(frozen=True)
@@ -39,6 +74,8 @@ class RowGeom:
     pad_y: int       # centre of the poly-contact cut in the gap
     tracks: tuple    # met1 track centres in the row
     track_w: int     # met1 track width (encloses an mcon)
+    nsdm_notch: int = 0   # n implant steps down to HD_NSDM_TOP this far from each edge
+    edge_x: int = 0       # diffusion keeps this far from the left/right edges
 
 
 def row_geom(r: Rules, wn=650, wp=650):
@@ -69,8 +106,20 @@ def row_geom(r: Rules, wn=650, wp=650):
         y += step
     nsdm_top = max(HD_NSDM_TOP, ndiff_top + r.sdm_enc_diff)
     psdm_bot = min(HD_PSDM_BOT, pdiff_bot - r.sdm_enc_diff)
+    notch = 0
+    if nsdm_top > HD_NSDM_TOP:
+        # a neighbour's n-tie implant may start at TIE_NSDM_BOT right at the edge
+        dy = TIE_NSDM_BOT - nsdm_top
+        if dy < _KIT.sdm_space:
+            # the step keeps one implant space from that implant, and the steps of
+            # two such cells abutting leave a gap of at least one implant space
+            sp = _KIT.sdm_space
+            notch = snap_up(max(math.ceil(math.sqrt(sp ** 2 - dy ** 2)), -(-sp // 2)))
+    if psdm_bot < HD_PSDM_BOT:
+        raise ValueError(f"p implant below the row interface at {psdm_bot} nm")
+    edge_x = notch + r.sdm_enc_diff if notch else 0
     return RowGeom((ndiff_top - wn, ndiff_top), (pdiff_bot, pdiff_top), nsdm_top, psdm_bot,
-                   pad_y, tuple(tracks), track_w)
+                   pad_y, tuple(tracks), track_w, notch, edge_x)
 
 
 def mirror(y):
@@ -91,7 +140,8 @@ def frame(r: Rules, name, width, g: RowGeom, implants=True):
         for k in range(width // SITE_W):
             xc = k * SITE_W + SITE_W // 2
             lay.add("mcon", xc - h, yc - h, xc + h, yc + h)
-    lay.add("nwell", 0, NWELL_Y, width, CELL_H - NWELL_Y)
+    ov = nwell_overhang(r)
+    lay.add("nwell", -ov, NWELL_Y, width + ov, CELL_H - NWELL_Y)
     lay.add_label("VGND", "met1", (0, -RAIL_HALF, width, RAIL_HALF), "inout", "ground")
     lay.add_label("VGND", "met1", (0, CELL_H - RAIL_HALF, width, CELL_H + RAIL_HALF),
                   "inout", "ground")
@@ -101,7 +151,15 @@ def frame(r: Rules, name, width, g: RowGeom, implants=True):
     lay.add_label("VNB", "pwell_label", (0, 0, width, 340), "inout", "ground")
     if implants:
         lay.add("hvtp", 0, NWELL_Y, width, CELL_H - NWELL_Y)
-        lay.add("nsdm", 0, 0, width, g.nsdm_top)
-        lay.add("nsdm", 0, mirror(g.nsdm_top), width, CELL_H)
+        n = g.nsdm_notch
+        for lo, hi in ((-SDM_EDGE, g.nsdm_top), (mirror(g.nsdm_top), CELL_H + SDM_EDGE)):
+            if n:
+                if width < 2 * n + _KIT.sdm_width:
+                    raise ValueError(f"{name}: too narrow for the n implant step")
+                elo, ehi = (lo, HD_NSDM_TOP) if lo < 0 else (mirror(HD_NSDM_TOP), hi)
+                lay.add("nsdm", 0, elo, width, ehi)
+                lay.add("nsdm", n, lo, width - n, hi)
+            else:
+                lay.add("nsdm", 0, lo, width, hi)
         lay.add("psdm", 0, g.psdm_bot, width, mirror(g.psdm_bot))
     return lay
