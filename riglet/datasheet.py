@@ -17,6 +17,47 @@ def _lef_size(lef, cell):
     return float(m.group(1)), float(m.group(2))
 
 
+def _physical(cell, vd):
+    """A cell with no logic: leakage from its Liberty; a decap's capacitance per
+    um^2 beside the kit's decap_4, measured the same way (riglet.signoff.decap)."""
+    from riglet.signoff import decap, liberty
+    L = []
+    js = vd / decap.json_name(cell)
+    if js.is_file():
+        d = decap.read_committed(js)
+        k = d["kit"]
+        L += ["## Capacitance (VPWR to VGND)", "",
+              f"Measured by ngspice on the Magic RC extraction, one session per corner: "
+              f"{d['method']}. The kit's `{k['cell']}` is measured the same way on the Magic RC "
+              f"extraction of its own GDS cell; area from LEF SIZE. "
+              f"Command: `{d['command']}` (prints both); `riglet signoff` step decap_cap "
+              f"holds it within 1 % of this folder's `{js.name}`.", "",
+              f"| corner | {cell} (fF) | fF/um^2 ({d['area_um2']:.2f} um^2) | "
+              f"{k['cell']} (fF) | fF/um^2 ({k['area_um2']:.2f} um^2) | ratio per um^2 | leakage (nW) |",
+              "|---|---|---|---|---|---|---|"]
+        for cn, f in sorted(d["corners"].items(), reverse=True):
+            g = k["corners"][cn]
+            L.append(f"| {cn} | {f['cap_fF']:.2f} | {f['cap_fF_per_um2']:.3f} | {g['cap_fF']:.2f} | "
+                     f"{g['cap_fF_per_um2']:.3f} | {f['cap_fF_per_um2'] / g['cap_fF_per_um2']:.2f}x | "
+                     f"{max(0.0, f['leak_nW']):.6f} |")
+        L += ["", f"Minimum (decap_cap fails below it): decap_4's fF/um^2 at the same corner x "
+                  f"{d['area_um2']:.2f} um^2.", ""]
+    leaks = []
+    for corner in ("tt", "ss"):
+        lib = vd / liberty.liberty_name(cell, corner)
+        if lib.is_file():
+            f = liberty.read_figures(lib, cell)
+            leaks.append(f"{liberty.CORNERS[corner]['name']} {f['cell/cell_leakage_power']:.6f} nW")
+    if leaks:
+        L += ["## Liberty (physical cell, no signal pins)", "",
+              "Area, pg_pins VPWR/VGND/VPB/VNB and cell_leakage_power (DC current out of VPWR at "
+              "VDD times VDD, ngspice on the extraction): " + ", ".join(leaks) + ". Zero here means "
+              "below the bench's 1e-6 nW: every device's source and drain sit at its body's "
+              "potential, the combined models carry no gate-tunnelling current (igcmod = 0) and "
+              "the extraction has no well diode.", ""]
+    return L
+
+
 def text(cell, vd, notes, gds=None):
     vd = Path(vd)
     mod = cells.CELLS[cell]
@@ -28,7 +69,9 @@ def text(cell, vd, notes, gds=None):
          f"riglet_unitdh (0.46 x 5.44 um); VGND on both outer rails, VPWR on the middle rail.",
          f"- Devices: {ndev} (sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt), from the CDL.",
          f"- Pins: {', '.join(mod.PORTS)}.", ""]
-    if cells.has_devices(cell):
+    if not cells.has_logic(cell):
+        L += _physical(cell, vd)
+    if cells.has_logic(cell):
         from riglet.signoff import liberty, storage
         ok, res = storage.check(cells.built(cell, "kit"), mod.STORAGE_PAIRS)
         L += ["## Hardening", "",
@@ -63,7 +106,7 @@ def text(cell, vd, notes, gds=None):
               f"`riglet signoff` step contacts): {res.summary().split(': ', 1)[1]}.", ""]
     L += ["Where a kind of contact has a single cut, the generator records why:", ""]
     L += [f"- {n[len('single '):]}" for n in Path(notes).read_text().splitlines()
-          if n.startswith("single ")]
+          if n.startswith("single ")] or ["- none: every contact has two or more cuts"]
     L += ["", f"Regenerate: `riglet views {cell} --lib`."]
     return "\n".join(L) + "\n"
 

@@ -54,6 +54,21 @@ def xor_step(cell, b):
     return _timed(cell, "kit_xor", fn)
 
 
+def abut_steps(cell, b):
+    """S8: the cell among sky130_fd_sc_hd cells (riglet.signoff.abut), in each
+    rule mode; the relaxed build goes to build/relaxed/."""
+    from riglet.signoff import abut
+    from riglet.tech.rules import MODES
+    steps = []
+    for mode in MODES:
+        def fn(mode=mode):
+            gds = b["gds"] if mode == "kit" else build_cell(cell, mode, root=BUILD / mode)["gds"]
+            res = abut.check(gds, cell, mode, out_dir(cell) / "run" / f"abut_{mode}")
+            return res.ok, res.figure()
+        steps.append(_timed(cell, f"abut_kit_{mode}", fn))
+    return steps
+
+
 def lef_step(cell, vd):
     from riglet.signoff import lef
 
@@ -122,6 +137,32 @@ def timing_steps(cell, b, vd):
     return steps
 
 
+def nologic_steps(cell, b, vd):
+    """A cell with no logic (tap, decap): its Liberty (area, leakage) within 1 % of
+    lib/ and read by OpenSTA; a decap's capacitance (riglet.signoff.decap, run by
+    views_regenerated) within 1 % of lib/ and at least the stated minimum."""
+    from riglet.signoff import decap, liberty
+    from riglet.views import CORNERS
+    steps = []
+    for c in CORNERS:
+        name = liberty.liberty_name(cell, c)
+
+        def cmp(name=name):
+            probs = liberty.compare_liberty(LIB / cell / name, vd / name, cell)
+            f = liberty.read_figures(vd / name, cell)
+            fig = (f"area {f['cell/area']:.4f} um^2, leakage {f['cell/cell_leakage_power']:.6f} nW; "
+                   + (f"{len(probs)} figures off: {probs[:3]}" if probs else "all figures within 1 %"))
+            return not probs, fig
+        steps.append(_timed(cell, f"liberty_{c}", cmp))
+    steps.append(_timed(cell, "opensta", lambda: decap.sta_reads(
+        LIB / cell / liberty.liberty_name(cell, "tt"), cell, out_dir(cell) / "run" / "sta")))
+    if cells.has_devices(cell):
+        js = decap.json_name(cell)
+        steps.append(_timed(cell, "decap_cap", lambda: decap.check_record(
+            decap.read_committed(vd / js), decap.read_committed(LIB / cell / js))))
+    return steps
+
+
 def signoff(cell_names):
     from riglet.views import build_views
     t_all = time.time()
@@ -137,7 +178,7 @@ def signoff(cell_names):
         if cell == cells.TAP:
             tap = b["gds"]
         tap = tap or build_cell(cells.TAP)["gds"]
-        new = physical(cell, b, tap)
+        new = physical(cell, b, tap) + abut_steps(cell, b)
         if getattr(cells.CELLS[cell], "STORAGE_PAIRS", None):
             new.append(storage_step(cell))
         new += [contacts_step(cell, b["gds"], b["notes"]), xor_step(cell, b)]
@@ -156,8 +197,10 @@ def signoff(cell_names):
                           "LEF, Liberty, Verilog rebuilt" if ok else err, time.time() - t0))
         print(steps[-1].line(), flush=True)
         new = [lef_step(cell, vd)]
-        if ok and cells.has_devices(cell):
+        if ok and cells.has_logic(cell):
             new += timing_steps(cell, b, vd)
+        elif ok:
+            new += nologic_steps(cell, b, vd)
         for s in new:
             print(s.line(), flush=True)
         steps += new

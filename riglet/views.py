@@ -47,7 +47,7 @@ def build_views(cell, to_lib=False, root=None, built=None, log=print):
     lp = lef.write_lef(built["gds"], cell, lef_pins(cell), run / "lef")
     shutil.copy(lp, d / f"{cell}.lef")
     files.append(d / f"{cell}.lef")
-    if cells.has_devices(cell):
+    if cells.has_logic(cell):
         from riglet.signoff import liberty, verilog
         rc = extract.extract_rc(built["gds"], cell, run / "rc")
         w, h = size_um(built["layout"])
@@ -56,6 +56,9 @@ def build_views(cell, to_lib=False, root=None, built=None, log=print):
         files += list(libs.values())
         v = verilog.write_model(d / f"{cell}.v", cell, libs["tt"])
         files.append(v)
+    else:       # no logic (tap, decap): Liberty with area and leakage; a decap's capacitance
+        from riglet.signoff import decap
+        files += decap.physical_views(cell, built, d, run / "physical", CORNERS, log=log)
     from riglet import datasheet
     files.append(datasheet.write(cell, d, built["notes"], built["gds"]))
     if to_lib:

@@ -1,10 +1,10 @@
 """riglet's cells: name -> module with NAME, PORTS and a layout builder."""
 import functools
 
-from riglet.cells import dicelat, tapdh
+from riglet.cells import decapdh, dicelat, tapdh
 
 TAP = tapdh.NAME
-CELLS = {dicelat.NAME: dicelat, tapdh.NAME: tapdh}
+CELLS = {dicelat.NAME: dicelat, tapdh.NAME: tapdh, decapdh.NAME: decapdh}
 
 
 @functools.lru_cache(maxsize=None)
@@ -23,9 +23,19 @@ def layout(cell, r):
         raise KeyError(f"riglet has no cell {cell!r} (cells: {', '.join(CELLS)})")
     if cell == TAP:
         return tapdh.build(r)
+    if cell == decapdh.NAME:
+        return decapdh.build(r)
     return built(cell, r.mode).layout
 
 
 def has_devices(cell):
     from riglet.netlist import spec
     return bool(spec(cell)["devices"])
+
+
+def has_logic(cell):
+    """A cell with signal pins (inputs or outputs): it gets the functional,
+    upset and timing checks. A decap has devices but no logic."""
+    from riglet.netlist import spec
+    s = spec(cell)
+    return bool(s["inputs"] or s["outputs"])

@@ -60,6 +60,21 @@ def _dicelat_devices():
     return devs
 
 
+# Double-height decap (riglet_decapdh): one long gate per device; the sizes
+# fit under both rule modes (riglet/cells/decapdh.py raises if they do not).
+# n: held below hd's n-implant edge (0.60 um); p: across both rows through the
+# n-well, centred on the VPWR rail (2.40 um); L: what 12 sites leave.
+DECAP_L = 3.65
+
+
+def _decapdh_devices():
+    return [
+        _dev("MN0", "n", "VGND", "VPWR", "VGND", w=0.60, l=DECAP_L),    # bottom row
+        _dev("MN1", "n", "VGND", "VPWR", "VGND", w=0.60, l=DECAP_L),    # top row
+        _dev("MP0", "p", "VPWR", "VGND", "VPWR", w=2.40, l=DECAP_L),    # both rows
+    ]
+
+
 CELLS = {
     "riglet_dicelat_1": {
         "ports": ["D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"],
@@ -68,6 +83,13 @@ CELLS = {
         "devices": _dicelat_devices(),
         # storage nodes, in DICE order; redundant pairs (X1,X3) and (X2,X4)
         "storage": ["X1", "X2", "X3", "X4"],
+    },
+    "riglet_decapdh": {
+        "ports": ["VGND", "VNB", "VPB", "VPWR"],
+        "inputs": [],
+        "outputs": [],
+        "devices": _decapdh_devices(),
+        "storage": [],
     },
     "riglet_tapdh": {
         "ports": ["VGND", "VNB", "VPB", "VPWR"],

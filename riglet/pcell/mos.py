@@ -41,16 +41,21 @@ class Chain:
     notes: list = field(default_factory=list)
 
 
-def mos_chain(r: Rules, kind, w, l, gates, nets, contacted=None, name="chain", li_lo=None):
+def mos_chain(r: Rules, kind, w, l, gates, nets, contacted=None, name="chain", li_lo=None,
+              col_pitch=None):
     """gates: gate nets (len G); nets: diffusion nets (len G+1), left to right.
 
     contacted[i] False leaves diffusion column i without cuts (a series node).
     li_lo: lowest y the li1 over the cuts may reach (to keep li1 space from a
     rail below); the cut stack moves up as far as the diffusion enclosure allows.
+    col_pitch: distance between a diffusion column and the next gate (default:
+    one li1 pitch); a larger one makes room for long gates (a decap's).
     """
     assert len(nets) == len(gates) + 1
     contacted = contacted or [True] * len(nets)
-    P = pitch(r)
+    P = col_pitch or pitch(r)
+    if col_pitch and l > 2 * P - r.licon_size - 2 * r.licon_space_gate:
+        raise ValueError(f"{name}: l={l} nm does not fit between contacted columns at pitch {P} nm")
     lay = Layout(name)
     half = r.licon_size // 2
     x_last = 2 * P * len(gates)

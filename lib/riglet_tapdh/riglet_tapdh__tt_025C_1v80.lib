@@ -1,0 +1,51 @@
+/* riglet_tapdh at tt_025C_1v80: physical cell without signal pins (riglet).
+   cell_leakage_power: DC current out of VPWR at VDD times VDD, ngspice (combined
+   sky130 models, section tt) on netlist riglet_tapdh.spice
+   (riglet/signoff/decap.py; measured -0.000000 nW, negative noise written as 0). */
+library ("riglet__tt_025C_1v80") {
+  technology ("cmos");
+  delay_model : "table_lookup";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  pulling_resistance_unit : "1kohm";
+  leakage_power_unit : "1nW";
+  capacitive_load_unit (1, "pf");
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 1.8;
+  voltage_map ("VPWR", 1.8);
+  voltage_map ("VPB", 1.8);
+  voltage_map ("VGND", 0);
+  voltage_map ("VNB", 0);
+  operating_conditions ("tt_025C_1v80") {
+    process : 1;
+    temperature : 25;
+    voltage : 1.8;
+  }
+  default_operating_conditions : "tt_025C_1v80";
+  cell ("riglet_tapdh") {
+    area : 5.0048;
+    cell_leakage_power : 0.000000;
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      voltage_name : "VGND";
+      related_bias_pin : "VNB";
+    }
+    pg_pin ("VNB") {
+      pg_type : "pwell";
+      physical_connection : "device_layer";
+      voltage_name : "VNB";
+    }
+    pg_pin ("VPB") {
+      pg_type : "nwell";
+      physical_connection : "device_layer";
+      voltage_name : "VPB";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      voltage_name : "VPWR";
+      related_bias_pin : "VPB";
+    }
+  }
+}
