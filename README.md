@@ -7,8 +7,9 @@ rows on riglet's own 0.46 um site `riglet_unitdh`) and abut
 kit's KLayout deck, matches its schematic in netgen LVS, works after RC
 extraction at tt and ss, and routes in a real block.
 
-Cells today: `riglet_dicelat_1` (DICE latch, active-high enable) and
-`riglet_tapdh` (double-height tap). The full specification is
+Cells today: `riglet_dicelat_1` (DICE latch, active-high enable),
+`riglet_tapdh` (double-height tap) and `riglet_decapdh` (double-height decap,
+about 1.3x the capacitance per um^2 of the kit's `decap_4`, measured the same way). The full specification is
 `../shared/SPEC.md`; open figures are in [GAPS.md](GAPS.md).
 
 ## Set-up on a fresh machine
@@ -103,6 +104,13 @@ diffusion and tap contact is doubled.
 - Magic RC extraction, then ngspice at tt and ss (one session per corner, one
   thread): outputs sampled on a vector set match the Verilog model run on the
   same vectors in Icarus; a single-node upset check on every storage node.
+- Cells with no logic (tap, decap) get a DC and transient bench instead of the
+  functional check (`riglet/signoff/decap.py`, `python -m riglet.signoff.decap`):
+  on the RC extraction at tt and ss, the charge drawn by a 20 mV ramp of VPWR
+  over VDD gives the capacitance, the DC current the leakage. Step `decap_cap`
+  holds the decap's capacitance within 1 % of `lib/` and at or above the kit
+  `decap_4`'s capacitance per um^2 (measured the same way) times its area; their
+  Liberty (area, pg_pins, leakage) is held within 1 % and read by OpenSTA.
 - LEF by Magic, compared with `lib/` by parsed content and geometry.
 - Liberty (tt_025C_1v80, ss_100C_1v60; 3 slews x 3 loads, pin capacitance,
   setup/hold) from riglet's ngspice runs on the RC extraction; each figure
