@@ -78,3 +78,20 @@ def cut_poly(src, top, dst, x_nm, y_lo_nm, y_hi_nm):
     cell.add(*kept)
     lib.write_gds(str(dst))
     return dst
+
+
+NSDM, PSDM, NWELL = (93, 44), (94, 20), (64, 20)
+
+
+def replace_rect(src, top, dst, layer, old_nm, new_nm):
+    """Replace the rectangle ``old_nm`` (x1, y1, x2, y2) of ``layer`` by ``new_nm``:
+    a shape moved or an edge pulled in, located from the generator's own Layout."""
+    lib, cell = _load(src, top)
+    for p, x1, y1, x2, y2 in _rects(cell, layer):
+        if (x1, y1, x2, y2) == tuple(old_nm):
+            cell.remove(p)
+            a, b, c, d = (v / 1000 for v in new_nm)
+            cell.add(gdstk.rectangle((a, b), (c, d), layer=layer[0], datatype=layer[1]))
+            lib.write_gds(str(dst))
+            return dst
+    raise ValueError(f"no {layer} rectangle {old_nm}")
