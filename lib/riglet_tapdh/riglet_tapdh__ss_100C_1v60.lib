@@ -1,7 +1,7 @@
 /* riglet_tapdh at ss_100C_1v60: physical cell without signal pins (riglet).
    cell_leakage_power: DC current out of VPWR at VDD times VDD, ngspice (combined
    sky130 models, section ss) on netlist riglet_tapdh.spice
-   (riglet/signoff/decap.py; measured -0.000000 nW, negative noise written as 0). */
+   (riglet/signoff/decap.py; measured -0 nW; below 1e-6 nW written as 0). */
 library ("riglet__ss_100C_1v60") {
   technology ("cmos");
   delay_model : "table_lookup";
