@@ -15,6 +15,12 @@ libs.tech/combined/sky130.lib.spice at tt (25 C, 1.80 V) and ss (100 C, 1.60 V):
   between VPWR and VGND at the operating point, with the cell's own series
   resistance settled out.
 
+A cell without devices (the tap) runs the same bench on its LVS extraction:
+Magic's resistance extraction stops on a cell with no devices; its leakage is
+then that of the extraction (zero). Leakage of the decap is zero too, below the
+bench's 1e-6 nW: each device's source and drain sit at its body's potential and
+the combined models have no gate-tunnelling current (igcmod = 0).
+
 The kit's sky130_fd_sc_hd__decap_4 is measured with the same bench on its own
 Magic RC extraction (from the kit's GDS, in a scratch run folder), so the two
 capacitances per um^2 (area from LEF SIZE) compare like with like.
