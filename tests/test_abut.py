@@ -124,12 +124,18 @@ def test_cell_clean_beside_kit_cells(built, cell, tmp_path):
     assert res.placements >= 4 * 2 * 2 * len(abut.NEIGHBOURS)
 
 
+def _say(capsys, what, res):
+    """The damaged copy's figure, printed in the CI log (not captured)."""
+    with capsys.disabled():
+        print(f"\n[abut_kit damaged copy] {what}: {'PASS' if res.ok else 'FAIL'} {res.figure()}")
+
+
 def _own_arrays(built, cell, gds, tmp_path):
     steps = check(cell, gds, built[cell]["cdl"], built[TAP]["gds"], tmp_path / "own", array=True)
     return {s.name: s for s in steps if s.name.startswith("drc_")}
 
 
-def test_tap_li1_strap_moved_toward_edge(built, tmp_path):
+def test_tap_li1_strap_moved_toward_edge(built, tmp_path, capsys):
     lay = built[TAP]["layout"]
     strap = next(r for r in lay.rects["li1"] if r[1] == 0 and r[3] == T.CELL_H)
     assert strap[0] == 170, "the strap sits one li1 space (li.3) from the edge: the limit"
@@ -138,12 +144,12 @@ def test_tap_li1_strap_moved_toward_edge(built, tmp_path):
     own = _own_arrays(built, TAP, bad, tmp_path)
     assert all(s.ok for s in own.values()), [s.line() for s in own.values()]
     res = abut.check(bad, TAP, "kit", tmp_path / "abut")
-    print(res.figure())
+    _say(capsys, "riglet_tapdh, VGND li1 strap 0.01 um toward its left edge", res)
     assert not res.ok
     assert "li.3" in res.klayout.by_rule and any("li.3" in k for k in res.magic.by_rule)
 
 
-def test_latch_nwell_pulled_in_from_its_edges(built, tmp_path):
+def test_latch_nwell_pulled_in_from_its_edges(built, tmp_path, capsys):
     lay = built[LAT]["layout"]
     nw = next(iter(lay.rects["nwell"]))
     assert nw[0] < 0 and nw[2] > lay.size[0], "the n-well passes the left and right edges"
@@ -152,12 +158,12 @@ def test_latch_nwell_pulled_in_from_its_edges(built, tmp_path):
     own = _own_arrays(built, LAT, bad, tmp_path)
     assert all(s.ok for s in own.values()), [s.line() for s in own.values()]
     res = abut.check(bad, LAT, "kit", tmp_path / "abut")
-    print(res.figure())
+    _say(capsys, "riglet_dicelat_1, n-well 0.01 um in from its left and right edges", res)
     assert not res.ok
     assert any("diff/tap.8" in k for k in res.magic.by_rule)
 
 
-def test_tap_p_implant_pulled_in_from_its_edge(built, tmp_path):
+def test_tap_p_implant_pulled_in_from_its_edge(built, tmp_path, capsys):
     lay = built[TAP]["layout"]
     band = next(r for r in lay.rects["psdm"] if r[1] == T.SDM_EDGE)
     assert band[0] == 0 and band[3] == T.TIE_PSDM_TOP
@@ -167,5 +173,5 @@ def test_tap_p_implant_pulled_in_from_its_edge(built, tmp_path):
     lat = check(LAT, built[LAT]["gds"], built[LAT]["cdl"], bad, tmp_path / "lat", array=True)
     assert all(s.ok for s in lat if s.name.startswith("drc_")), [s.line() for s in lat]
     res = abut.check(bad, TAP, "kit", tmp_path / "abut")
-    print(res.figure())
+    _say(capsys, "riglet_tapdh, p implant 0.01 um in from its left edge", res)
     assert not res.ok and "psdm.1" in res.klayout.by_rule
