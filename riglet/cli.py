@@ -1,7 +1,8 @@
 """riglet command line.
 
   riglet build CELL|all [--mode kit|relaxed]   layout, .mag and CDL into build/<cell>/
-  riglet check CELL [--gds PATH] [--array]     DRC (Magic + KLayout, between taps) and LVS
+  riglet check CELL [--gds PATH] [--array] [--mode kit|relaxed]
+                                               DRC (Magic + KLayout, between taps) and LVS
   riglet views CELL|all [--lib]                LEF, Liberty, Verilog (into lib/ with --lib)
   riglet signoff [CELL ...]                    every sign-off step, one line each
   riglet block                                 the routed block and its checks
@@ -29,6 +30,8 @@ def main(argv=None):
     c.add_argument("cell")
     c.add_argument("--gds")
     c.add_argument("--array", action="store_true")
+    c.add_argument("--mode", default="kit", choices=["kit", "relaxed"],
+                   help="rule mode of the cell and of the taps around it")
     v = sub.add_parser("views")
     v.add_argument("cell")
     v.add_argument("--lib", action="store_true", help="write the shipped views under lib/")
@@ -51,14 +54,14 @@ def main(argv=None):
         cell = a.cell
         if cell not in cells.CELLS:
             raise SystemExit(f"riglet has no cell {cell!r}")
-        built = build_cell(cell) if not a.gds else None
+        built = build_cell(cell, a.mode) if not a.gds else None
         if cell != cells.TAP:
-            build_cell(cells.TAP)
+            build_cell(cells.TAP, a.mode)
         gds = a.gds or built["gds"]
         cdl = out_dir(cell) / f"{cell}.cdl"
         notes = out_dir(cell) / f"{cell}.notes"
         if not cdl.exists() or not notes.exists():
-            build_cell(cell)
+            build_cell(cell, a.mode)
         from riglet.signoff.checks import check
         steps = check(cell, gds, cdl, tap_gds(), BUILD / cell / "run" / "check", array=a.array,
                       notes=notes)
