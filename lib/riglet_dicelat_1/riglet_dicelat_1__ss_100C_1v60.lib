@@ -125,7 +125,7 @@ library ("riglet__ss_100C_1v60") {
       related_ground_pin : "VGND";
       capacitance : 0.009776;
       rise_capacitance : 0.009776;
-      fall_capacitance : 0.009755;
+      fall_capacitance : 0.009756;
     }
     pin ("Q") {
       direction : "output";
@@ -140,30 +140,30 @@ library ("riglet__ss_100C_1v60") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.436736, 0.479593, 0.667726", \
-                 "0.485825, 0.528688, 0.716819", \
-                 "0.750256, 0.793190, 0.981255");
+          values("0.436753, 0.479612, 0.667747", \
+                 "0.485842, 0.528706, 0.716840", \
+                 "0.750271, 0.793207, 0.981274");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.071441, 0.103883, 0.323401", \
-                 "0.071451, 0.103900, 0.323402", \
-                 "0.071691, 0.104098, 0.323447");
+          values("0.071443, 0.103887, 0.323402", \
+                 "0.071454, 0.103903, 0.323403", \
+                 "0.071693, 0.104101, 0.323448");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.625172, 0.649694, 0.738163", \
-                 "0.676267, 0.700797, 0.789263", \
-                 "0.913477, 0.937996, 1.026470");
+          values("0.625203, 0.649726, 0.738196", \
+                 "0.676298, 0.700829, 0.789296", \
+                 "0.913506, 0.938026, 1.026500");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.045216, 0.058052, 0.126459", \
-                 "0.045221, 0.058061, 0.126462", \
-                 "0.045211, 0.058049, 0.126451");
+          values("0.045216, 0.058055, 0.126461", \
+                 "0.045221, 0.058062, 0.126463", \
+                 "0.045211, 0.058051, 0.126452");
         }
       }
       timing () {
@@ -173,30 +173,30 @@ library ("riglet__ss_100C_1v60") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.310650, 0.351823, 0.537835", \
-                 "0.359207, 0.400463, 0.586576", \
-                 "0.638176, 0.679276, 0.865224");
+          values("0.310644, 0.351817, 0.537830", \
+                 "0.359201, 0.400458, 0.586571", \
+                 "0.638174, 0.679275, 0.865225");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.067822, 0.099917, 0.322689", \
-                 "0.068006, 0.100120, 0.322726", \
-                 "0.068063, 0.100151, 0.322715");
+          values("0.067823, 0.099918, 0.322690", \
+                 "0.068006, 0.100121, 0.322726", \
+                 "0.068064, 0.100152, 0.322716");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.353634, 0.378139, 0.466682", \
-                 "0.405520, 0.430039, 0.518581", \
-                 "0.690251, 0.714755, 0.803162");
+          values("0.353626, 0.378134, 0.466683", \
+                 "0.405519, 0.430038, 0.518581", \
+                 "0.690256, 0.714760, 0.803168");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.045451, 0.058217, 0.126451", \
-                 "0.045433, 0.058214, 0.126460", \
-                 "0.045412, 0.058191, 0.126515");
+          values("0.045464, 0.058232, 0.126459", \
+                 "0.045434, 0.058215, 0.126461", \
+                 "0.045413, 0.058192, 0.126517");
         }
       }
     }

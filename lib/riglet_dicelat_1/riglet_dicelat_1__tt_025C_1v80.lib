@@ -96,7 +96,7 @@ library ("riglet__tt_025C_1v80") {
           index_2("0.0100000, 0.1224745, 0.6507428");
           values("0.309936, 0.357788, 0.560303", \
                  "0.349244, 0.397095, 0.599609", \
-                 "0.657715, 0.700440, 0.879883");
+                 "0.658569, 0.700440, 0.880738");
         }
       }
       timing () {
@@ -125,7 +125,7 @@ library ("riglet__tt_025C_1v80") {
       related_ground_pin : "VGND";
       capacitance : 0.009919;
       rise_capacitance : 0.009919;
-      fall_capacitance : 0.009897;
+      fall_capacitance : 0.009898;
     }
     pin ("Q") {
       direction : "output";
@@ -140,30 +140,30 @@ library ("riglet__tt_025C_1v80") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.273542, 0.303136, 0.434352", \
-                 "0.319066, 0.348677, 0.479903", \
-                 "0.574000, 0.603374, 0.734015");
+          values("0.273553, 0.303148, 0.434365", \
+                 "0.319076, 0.348688, 0.479916", \
+                 "0.574010, 0.603386, 0.734028");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.048289, 0.071144, 0.229704", \
-                 "0.048335, 0.071189, 0.229711", \
-                 "0.048411, 0.070933, 0.229649");
+          values("0.048291, 0.071146, 0.229705", \
+                 "0.048338, 0.071192, 0.229712", \
+                 "0.048412, 0.070935, 0.229650");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.396489, 0.414144, 0.476345", \
-                 "0.446359, 0.464008, 0.526212", \
-                 "0.654266, 0.671910, 0.734110");
+          values("0.396509, 0.414165, 0.476366", \
+                 "0.446380, 0.464029, 0.526233", \
+                 "0.654283, 0.671927, 0.734128");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.031977, 0.041379, 0.087697", \
-                 "0.031978, 0.041381, 0.087704", \
-                 "0.031916, 0.041335, 0.087682");
+          values("0.031978, 0.041380, 0.087699", \
+                 "0.031978, 0.041381, 0.087705", \
+                 "0.031916, 0.041336, 0.087682");
         }
       }
       timing () {
@@ -173,30 +173,30 @@ library ("riglet__tt_025C_1v80") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.199318, 0.227767, 0.357665", \
-                 "0.247248, 0.275925, 0.406082", \
-                 "0.498366, 0.526378, 0.655636");
+          values("0.199315, 0.227764, 0.357663", \
+                 "0.247246, 0.275923, 0.406080", \
+                 "0.498369, 0.526381, 0.655640");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.045908, 0.068627, 0.229346", \
+          values("0.045908, 0.068627, 0.229347", \
                  "0.046359, 0.069123, 0.229417", \
-                 "0.045947, 0.068445, 0.229152");
+                 "0.045948, 0.068447, 0.229152");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.226183, 0.243844, 0.306109", \
-                 "0.278584, 0.296249, 0.358500", \
-                 "0.525954, 0.543014, 0.604207");
+          values("0.226180, 0.243842, 0.306108", \
+                 "0.278584, 0.296249, 0.358501", \
+                 "0.525958, 0.543018, 0.604212");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.032167, 0.041526, 0.087717", \
-                 "0.032125, 0.041497, 0.087724", \
-                 "0.031079, 0.040298, 0.086935");
+          values("0.032168, 0.041527, 0.087718", \
+                 "0.032125, 0.041497, 0.087725", \
+                 "0.031079, 0.040298, 0.086936");
         }
       }
     }
