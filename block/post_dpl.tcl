@@ -11,32 +11,9 @@ set dbu [$block getDefUnits]
 set ::riglet_clr [expr {int(0.30 * $dbu) + 10}]
 set check_layers {via met2 via2 met3 via3 met4 via4 met5}
 
-# PDN shapes per layer: list of {x1 y1 x2 y2}
-# hooks are sourced inside a proc: keep shared data in globals
-array unset ::riglet_pdn
-array set ::riglet_pdn {}
-foreach net [$block getNets] {
-  if {[$net getSigType] ni {POWER GROUND}} { continue }
-  foreach sw [$net getSWires] {
-    foreach sb [$sw getWires] {
-      if {[$sb isVia]} {
-        lassign [$sb getViaXY] vx vy
-        set v [$sb getBlockVia]
-        if {$v eq "NULL"} { set v [$sb getTechVia] }
-        foreach bx [$v getBoxes] {
-          set ln [[$bx getTechLayer] getName]
-          if {$ln ni $check_layers} { continue }
-          lappend ::riglet_pdn($ln) [list [expr {[$bx xMin]+$vx}] [expr {[$bx yMin]+$vy}] \
-                                 [expr {[$bx xMax]+$vx}] [expr {[$bx yMax]+$vy}]]
-        }
-      } else {
-        set ln [[$sb getTechLayer] getName]
-        if {$ln ni $check_layers} { continue }
-        lappend ::riglet_pdn($ln) [list [$sb xMin] [$sb yMin] [$sb xMax] [$sb yMax]]
-      }
-    }
-  }
-}
+# PDN shapes per layer (::riglet_pdn), see riglet_pdn.tcl
+source [file join [file dirname [info script]] riglet_pdn.tcl]
+riglet_collect_pdn $check_layers
 
 proc riglet_xform {orient w h x y} {
   switch -- $orient {
@@ -74,6 +51,9 @@ set riglet_insts {}
 foreach inst [$block getInsts] {
   set m [$inst getMaster]
   if {![string match riglet_* [$m getName]]} { continue }
+  # physical cells (tap, decap) were inserted fixed (FIRM, DEF FIXED) clear of the PDN vias
+  # by riglet_phys.tcl: leave them where they are
+  if {[$inst isFixed]} { continue }
   lappend riglet_insts $inst
   set obs {}
   foreach o [$m getObstructions] {
@@ -116,4 +96,4 @@ if {$moved} {
   set v [check_placement -verbose]
   puts "riglet: re-legalised after moving $moved cells, placement violations: $v"
 }
-puts "riglet: [llength $riglet_insts] riglet instances fixed (FIRM), $moved moved off PDN vias"
+puts "riglet: [llength $riglet_insts] placed riglet instances fixed (FIRM), $moved moved off PDN vias"
