@@ -4,21 +4,31 @@ double-height cells among kit hd cells, then sign-off of the merged GDS.
     python -m riglet.block            # flow + all checks (make -C block does this)
     python -m riglet.block --checks-only
 
+The block uses every cell riglet ships (riglet.cells.CELLS, read at import:
+a new cell is picked up with no change here). Cells with signal pins (the
+DICE latch) are instantiated in block/src/riglet_block.v; cells without
+(riglet_tapdh, the decap) are inserted by the flow hook block/riglet_phys.tcl.
 Flow inputs live in block/ (config.mk, RTL, SDC, hook Tcl). Everything the
 flow writes goes to build/block/ (never committed). The cell views are found
-under lib/ and build/ (see VIEWS); --view KIND=PATH overrides one (e.g. to
-try a placeholder). Checks, each judged from the tool's result, never from
-its exit code:
-  * flow: riglet instances >= 4 on riglet_unitdh rows, placement legal,
-    detailed route 0 violations (read from the final ODB and the route log);
+under lib/ and build/ (see VIEWS; a Liberty only for cells with signal
+pins); --view KIND=PATH overrides one (e.g. to try a placeholder). Checks,
+each judged from the tool's result, never from its exit code:
+  * flow: every cell of CELLS placed (the physical ones RIGLET_PHYS_PER_CELL
+    times each, the RTL ones >= 4 together), all on riglet_unitdh rows,
+    placement legal, detailed route 0 violations (read from the final ODB
+    and the route log); each riglet cell in the merged GDS as often as in
+    the ODB, with the same shapes as its view GDS;
   * Magic drc(full) and the kit KLayout deck (feol, beol, offgrid; pin
     datatype 16 copied to 20 first) on the merged 6_final.gds: 0 each;
   * netgen LVS of the Magic extraction against [kit hd spice, our CDL,
-    write_verilog -include_pwr_gnd of 6_final.odb], read from lvs.json, and
-    the riglet cells must be compared as cells (not flattened away);
+    write_verilog -include_pwr_gnd of 6_final.odb], read from lvs.json and
+    a unique match in lvs.out; the riglet cells with devices must be
+    compared as cells (not flattened away); a cell without devices (the tap)
+    is flattened by netgen, so its placement is checked from the ODB and GDS;
   * OpenSTA with our Liberty: the riglet arcs (D->Q, GATE->Q) are timed and
     setup/hold slacks are not negative.
-Exit status 0 only if every check passes.
+Exit status 0 only if every check passes. A full run writes reports/block.md
+from the measured figures.
 """
 import argparse
 import os
@@ -29,6 +39,7 @@ import sys
 import time
 from pathlib import Path
 
+from riglet import cells as _riglet_cells
 from riglet import kit
 from riglet.paths import BUILD, ROOT
 
@@ -37,8 +48,10 @@ TOP = "riglet_block"
 DH_SITE = "riglet_unitdh"
 MIN_RIGLET_INSTS = 4
 
-# Cells of ours the block uses, and where their views may be (first found wins).
-CELLS = ("riglet_dicelat_1",)
+# Cells of ours the block uses: every cell riglet ships.
+CELLS = tuple(_riglet_cells.CELLS)
+# Where their views may be (first found wins). A Liberty is required only for
+# cells with signal pins (read from the cell's LEF): a tap or decap has none.
 VIEWS = {
     "lef": ["lib/{c}/{c}.lef", "build/{c}/{c}.lef"],
     "lib": ["lib/{c}/{c}__tt.lib", "lib/{c}/{c}__tt_025C_1v80.lib", "lib/{c}/{c}.lib",
@@ -52,8 +65,39 @@ class BlockError(RuntimeError):
     pass
 
 
-def find_views(overrides=None):
-    """{kind: [paths]} for every cell of CELLS; raise BlockError naming what is missing."""
+def lef_macros(lef):
+    """{macro: [signal pin names]} of a LEF file (USE POWER/GROUND pins are not
+    signal pins; a pin without USE is a signal pin, as LEF defines)."""
+    text = Path(lef).read_text()
+    out = {}
+    for m in re.finditer(r"^\s*MACRO\s+(\S+)(.*?)^\s*END\s+\1\s*$", text, re.M | re.S):
+        sig = []
+        for pm in re.finditer(r"^\s*PIN\s+(\S+)(.*?)^\s*END\s+\1\s*$", m.group(2), re.M | re.S):
+            use = re.search(r"^\s*USE\s+(\w+)", pm.group(2), re.M)
+            if not use or use.group(1).upper() not in ("POWER", "GROUND"):
+                sig.append(pm.group(1))
+        out[m.group(1)] = sig
+    return out
+
+
+def signal_cells(lefs, cells=None):
+    """Names (of `cells`, default CELLS) whose macro in `lefs` has signal pins."""
+    cells = CELLS if cells is None else cells
+    macros = {}
+    for f in lefs:
+        macros.update(lef_macros(f))
+    return tuple(c for c in cells if macros.get(c))
+
+
+def find_views(overrides=None, cells=None, root=None):
+    """{kind: [paths]} for the cells of `cells` (default CELLS) that have a
+    LEF; raise BlockError naming what is missing. A cell with no LEF yet is
+    left out of the block (block_cells tells which are in; main prints the
+    rest). A Liberty may be absent only for a cell whose LEF has no signal
+    pin (tap, decap): such a cell has no timing and OpenROAD takes it as a
+    physical-only cell."""
+    cells = CELLS if cells is None else tuple(cells)
+    root = ROOT if root is None else Path(root)
     if overrides is None:
         # RIGLET_BLOCK_VIEWS="gds=/a.gds lef=/a.lef ..." (development with other views)
         overrides = {}
@@ -61,22 +105,49 @@ def find_views(overrides=None):
             k, _, p = tok.partition("=")
             if k in VIEWS and p:
                 overrides.setdefault(k, []).append(p)
+
+    def lookup(kind, c):
+        return next((root / p.format(c=c) for p in VIEWS[kind] if (root / p.format(c=c)).is_file()), None)
+
     out, missing = {}, []
-    for kind, pats in VIEWS.items():
+    if "lef" in overrides:
+        out["lef"] = [Path(p).resolve() for p in overrides["lef"]]
+        missing += [f"lef: {p}" for p in out["lef"] if not p.is_file()]
+    else:
+        out["lef"] = [p for p in (lookup("lef", c) for c in cells) if p is not None]
+    if missing:
+        raise BlockError("cell views missing:\n  " + "\n  ".join(missing))
+    inside = block_cells(out["lef"], cells)
+    sig = set(signal_cells(out["lef"], cells))
+    for kind in VIEWS:
+        if kind == "lef":
+            continue
         if kind in overrides:
             out[kind] = [Path(p).resolve() for p in overrides[kind]]
             missing += [f"{kind}: {p}" for p in out[kind] if not p.is_file()]
             continue
         out[kind] = []
-        for c in CELLS:
-            hit = next((ROOT / p.format(c=c) for p in pats if (ROOT / p.format(c=c)).is_file()), None)
-            if hit is None:
-                missing.append(f"{kind} of {c}: one of " + ", ".join(p.format(c=c) for p in pats))
-            else:
+        for c in inside:
+            hit = lookup(kind, c)
+            if hit is not None:
                 out[kind].append(hit)
+            elif kind != "lib" or c in sig:
+                missing.append(f"{kind} of {c}"
+                               + (" (it has signal pins)" if kind == "lib" else "")
+                               + ": one of " + ", ".join(p.format(c=c) for p in VIEWS[kind]))
     if missing:
         raise BlockError("cell views missing:\n  " + "\n  ".join(missing))
     return out
+
+
+def block_cells(lefs, cells=None):
+    """The cells of `cells` (default CELLS) that a LEF of `lefs` defines: the
+    cells the block places, each of which it must place."""
+    cells = CELLS if cells is None else cells
+    macros = set()
+    for f in lefs:
+        macros.update(lef_macros(f))
+    return tuple(c for c in cells if c in macros)
 
 
 def work_dir():
@@ -98,7 +169,7 @@ def _flow_home():
     return Path(fh)
 
 
-def run_flow(views, work, cores):
+def run_flow(views, work, cores, cells=None):
     """Run ORFS from scratch in work/flow; return seconds. Raises BlockError on failure."""
     work = Path(work)
     flow = work / "flow"
@@ -111,7 +182,7 @@ def run_flow(views, work, cores):
            "RIGLET_LEFS=" + " ".join(map(str, views["lef"])),
            "RIGLET_LIBS=" + " ".join(map(str, views["lib"])),
            "RIGLET_GDS=" + " ".join(map(str, views["gds"])),
-           "RIGLET_CELLS=" + " ".join(CELLS)]
+           "RIGLET_CELLS=" + " ".join(cells or block_cells(views["lef"]))]
     log = work / "flow.log"
     stamp = work / "views.txt"
     stamp.unlink(missing_ok=True)
@@ -145,17 +216,39 @@ def _openroad(script_text, rundir, name):
     return p
 
 
-def check_odb(work, rundir):
-    """Placement facts from 6_final.odb; writes the power-aware netlist lvs.v.
+def config_value(name, config=None):
+    """The value block/config.mk gives `name` (`export NAME = v` or `?= v`)."""
+    text = Path(config or BLOCK_SRC / "config.mk").read_text()
+    m = re.search(rf"^(?:export\s+)?{re.escape(name)}\s*\??=\s*(.*?)\s*$", text, re.M)
+    if not m:
+        raise BlockError(f"{name} not set in {config or BLOCK_SRC / 'config.mk'}")
+    return m.group(1)
 
-    Returns (ok, lines, lvs_v)."""
-    odb = results_dir(work) / "6_final.odb"
+
+def phys_per_cell():
+    return int(config_value("RIGLET_PHYS_PER_CELL"))
+
+
+def check_odb(work, rundir, odb=None, cells=None, facts=None):
+    """Placement facts from the final ODB (default 6_final.odb of `work`);
+    writes the power-aware netlist for LVS.
+
+    Returns (ok, lines, lvs_v); facts (a dict), if given, gets 'placed'."""
+    cells = CELLS if cells is None else tuple(cells)
+    odb = Path(odb) if odb else results_dir(work) / "6_final.odb"
     lvs_v = Path(rundir) / f"{TOP}.pwr.v"
     lvs_v.unlink(missing_ok=True)
     script = f"""
 read_db {{{odb}}}
+set db [ord::get_db]
 set b [ord::get_db_block]
-set n 0
+foreach c {{{' '.join(cells)}}} {{
+  set m [$db findMaster $c]
+  if {{$m eq "NULL"}} {{ puts "RIGLET_MASTER $c missing"; continue }}
+  set sig 0
+  foreach mt [$m getMTerms] {{ if {{[$mt getSigType] ni {{POWER GROUND}}}} {{ set sig 1 }} }}
+  puts "RIGLET_MASTER $c signal=$sig"
+}}
 foreach i [$b getInsts] {{
   set m [$i getMaster]
   if {{[string match riglet_* [$m getName]]}} {{
@@ -180,36 +273,130 @@ puts ODB_DONE
 """
     p = _openroad(script, rundir, "odb_check")
     out = p.stdout
-    lines, ok = [], True
     if "ODB_DONE" not in out or not lvs_v.is_file():
         return False, [f"flow: odb check failed, see {rundir}/odb_check.log"], None
-    insts = re.findall(r"^RIGLET_INST (\S+) (\S+) (\S+) (\d+) (\d+) site=(\S+) row=(\S+) dt=(\d) (\S+)",
-                       out, re.M)
-    bad_site = [i[0] for i in insts if i[5] != DH_SITE]
-    if len(insts) < MIN_RIGLET_INSTS:
-        ok = False
-        lines.append(f"flow: only {len(insts)} riglet instances (need {MIN_RIGLET_INSTS})")
-    if bad_site:
-        ok = False
-        lines.append(f"flow: riglet instances not on site {DH_SITE}: {bad_site}")
-    dh_rows = int(re.search(r"^DH_ROWS (\d+)", out, re.M).group(1))
-    if dh_rows == 0:
-        ok = False
-        lines.append(f"flow: no {DH_SITE} rows in the final ODB")
-    m = re.search(r"^PLACEMENT_CHECK (\d+)", out, re.M)
-    if not m or m.group(1) != "0" or re.search(r"\[ERROR DPL", out + p.stderr):
-        ok = False
-        lines.append("flow: check_placement failed")
+    if re.search(r"\[ERROR DPL", p.stderr):
+        out += "\nPLACEMENT_CHECK 1 (DPL error on stderr)"
     # detailed route: the last 'Number of violations' of 5_2_route must be 0
     route_log = logs_dir(work) / "5_2_route.log"
     viol = re.findall(r"Number of violations = (\d+)", route_log.read_text()) if route_log.is_file() else []
-    if not viol or viol[-1] != "0":
-        ok = False
-        lines.append(f"flow: detailed route violations {viol[-1] if viol else '?'} (see {route_log})")
-    lines.insert(0, f"flow: {len(insts)} riglet instances on {dh_rows} {DH_SITE} rows "
-                    f"({', '.join(sorted({i[1] for i in insts}))}), route violations "
-                    f"{viol[-1] if viol else '?'}")
+    ok, lines, placed = judge_odb(out, cells, phys_per_cell(), viol[-1] if viol else None)
+    if viol[-1:] != ["0"]:
+        lines.append(f"  (see {route_log})")
+    if facts is not None:
+        facts["placed"] = placed
     return ok, lines, lvs_v
+
+
+def judge_odb(out, cells, per_phys, route_viol):
+    """Judge the odb_check output (RIGLET_MASTER / RIGLET_INST / DH_ROWS /
+    PLACEMENT_CHECK lines) and the last detailed-route violation count.
+
+    Every cell of `cells` must be read (a master) and placed: a cell without
+    signal pins (inserted by riglet_phys.tcl) at least `per_phys` times, the
+    cells with signal pins (from the RTL) at least MIN_RIGLET_INSTS times
+    together and each at least once; every riglet instance on a riglet_unitdh
+    row. Returns (ok, lines, placed) with placed = {cell: {"n": count,
+    "signal": bool, "orient": {orient: count}}} for the cells of `cells`."""
+    ok, lines = True, []
+    masters = dict(re.findall(r"^RIGLET_MASTER (\S+) (\S+)", out, re.M))
+    insts = re.findall(r"^RIGLET_INST (\S+) (\S+) (\S+) (-?\d+) (-?\d+) site=(\S+) row=(\S+) dt=(\d) (\S+)",
+                       out, re.M)
+    placed = {}
+    for c in cells:
+        sig = masters.get(c) == "signal=1"
+        mine = [i for i in insts if i[1] == c]
+        orient = {}
+        for i in mine:
+            orient[i[2]] = orient.get(i[2], 0) + 1
+        placed[c] = {"n": len(mine), "signal": sig, "orient": dict(sorted(orient.items()))}
+        if c not in masters or masters[c] == "missing":
+            ok = False
+            lines.append(f"flow: FAIL riglet cell {c} not in the design (no LEF read)")
+        elif not mine:
+            ok = False
+            lines.append(f"flow: FAIL riglet cell {c} not placed (the block must use every cell riglet ships)")
+        elif not sig and len(mine) < per_phys:
+            ok = False
+            lines.append(f"flow: FAIL riglet cell {c} placed {len(mine)} times (need {per_phys}, "
+                         "RIGLET_PHYS_PER_CELL)")
+    nsig = sum(v["n"] for v in placed.values() if v["signal"])
+    if nsig < MIN_RIGLET_INSTS:
+        ok = False
+        lines.append(f"flow: only {nsig} riglet instances with signal pins (need {MIN_RIGLET_INSTS})")
+    bad_site = [i[0] for i in insts if i[5] != DH_SITE or i[6] != DH_SITE]
+    if bad_site:
+        ok = False
+        lines.append(f"flow: riglet instances not on {DH_SITE} rows: {bad_site}")
+    m = re.search(r"^DH_ROWS (\d+)", out, re.M)
+    dh_rows = int(m.group(1)) if m else 0
+    if dh_rows == 0:
+        ok = False
+        lines.append(f"flow: no {DH_SITE} rows in the final ODB")
+    pc = re.findall(r"^PLACEMENT_CHECK (\d+)", out, re.M)
+    if not pc or any(v != "0" for v in pc):
+        ok = False
+        lines.append("flow: check_placement failed")
+    if route_viol != "0":
+        ok = False
+        lines.append(f"flow: detailed route violations {route_viol if route_viol is not None else '?'}")
+    head = [f"flow: {len(insts)} riglet instances on {dh_rows} {DH_SITE} rows, "
+            f"route violations {route_viol if route_viol is not None else '?'}"]
+    for c, v in placed.items():
+        how = "RTL" if v["signal"] else "riglet_phys.tcl"
+        head.append(f"placed {c}: {v['n']} ({how}; "
+                    + (", ".join(f"{o} {n}" for o, n in v["orient"].items()) or "none") + ")")
+    return ok, head + lines, placed
+
+
+def check_gds_cells(gds, placed, view_gds):
+    """Each placed riglet cell is in the merged GDS's top cell as often as in
+    the ODB, and its cell there holds the same shapes (count per layer) as
+    the view GDS it came from (the merge used real layout, not an abstract).
+    Returns (ok, lines)."""
+    import klayout.db as db
+
+    def shapes(ly, cell):
+        out = {}
+        for li in ly.layer_indexes():
+            n, it = 0, cell.begin_shapes_rec(li)
+            while not it.at_end():
+                n += 1
+                it.next()
+            if n:
+                info = ly.get_info(li)
+                out[(info.layer, info.datatype)] = n
+        return out
+
+    ok, lines = True, []
+    if not Path(gds).is_file():
+        return False, [f"GDS: no merged GDS {gds}"]
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(TOP)
+    if top is None:
+        return False, [f"GDS: no cell {TOP} in {gds}"]
+    counts = {}
+    for inst in top.each_inst():
+        counts[inst.cell.name] = counts.get(inst.cell.name, 0) + inst.cell_inst.size()
+    views = {}
+    for f in view_gds:
+        vl = db.Layout()
+        vl.read(str(f))
+        for c in vl.each_cell():
+            views.setdefault(c.name, (vl, c))
+    for c, v in placed.items():
+        n = counts.get(c, 0)
+        merged = ly.cell(c)
+        got = shapes(ly, merged) if merged is not None else {}
+        want = shapes(*views[c]) if c in views else None
+        good = n == v["n"] and bool(got) and got == want
+        lines.append(f"GDS {c}: {n} instances in the merged GDS (ODB {v['n']}), "
+                     f"{sum(got.values())} shapes" + ("" if good else " FAIL")
+                     + ("" if want is None or got == want else " (cell differs from its view GDS)")
+                     + (" (no view GDS)" if want is None else ""))
+        ok &= good
+    return ok, lines
 
 
 def pins_to_drawing(gds_in, gds_out):
@@ -258,11 +445,34 @@ def check_drc(gds, rundir, threads=1):
     return ok, lines, counts
 
 
-def check_lvs(gds, lvs_v, cdls, rundir):
-    """(ok, lines): Magic extraction + netgen against kit spice + our CDL + lvs_v."""
+def cdl_devices(cdls):
+    """{subckt: number of device lines} over CDL/SPICE files (X, M, R, C, D, Q)."""
+    out = {}
+    for f in cdls:
+        text = re.sub(r"\n\+", " ", Path(f).read_text())
+        for m in re.finditer(r"^\.subckt\s+(\S+)(.*?)^\.ends", text, re.M | re.I | re.S):
+            out[m.group(1)] = sum(1 for ln in m.group(2).splitlines()[1:]
+                                  if ln[:1].upper() in ("X", "M", "R", "C", "D", "Q"))
+    return out
+
+
+def verilog_instances(v, cell):
+    """Number of instances of `cell` in a structural Verilog netlist."""
+    return len(re.findall(rf"^\s*{re.escape(cell)}\s+\S+\s*\(", Path(v).read_text(), re.M))
+
+
+def check_lvs(gds, lvs_v, cdls, rundir, cells=None, facts=None):
+    """(ok, lines): Magic extraction + netgen against kit spice + our CDL + lvs_v.
+
+    Besides netgen's verdict (lvs.json) the top must be a unique match
+    (lvs.out), and every riglet cell with devices must be compared as a cell,
+    as many instances on each side as lvs_v holds. A cell without devices (the
+    tap) is flattened by netgen: LVS cannot see it (placement is checked from
+    the ODB and the merged GDS); it must still be in lvs_v."""
     from riglet.signoff import extract, lvs
     from riglet.signoff._tools import SignoffError
     import json
+    cells = CELLS if cells is None else tuple(cells)
     rundir = Path(rundir)
     try:
         spice = extract.extract_lvs(gds, TOP, rundir / "extract")
@@ -272,26 +482,61 @@ def check_lvs(gds, lvs_v, cdls, rundir):
     r = lvs.lvs(spice, TOP, schem, TOP, rundir / "netgen")
     lines = [r.summary] + [f"  {d}" for d in r.details[:10]]
     ok = r.ok
-    # the riglet cells must be compared as cells with devices, not vanish
+    # a unique match of the top (netgen can match with unresolved symmetries)
+    out = rundir / "netgen" / "lvs.out"
+    final = re.findall(r"^Final result:\s*(.*)$", out.read_text(), re.M) if out.is_file() else []
+    unique = bool(final) and final[-1].strip() == "Circuits match uniquely."
+    lines.append(f"LVS final result: {final[-1].strip() if final else 'none'}")
+    if not unique:
+        ok = False
+        lines.append("LVS: FAIL: not a unique match")
+    if facts is not None:
+        facts["lvs"] = "unique match" if ok else "FAIL"
+    # the riglet cells with devices must be compared as cells, not vanish
+    ndev = cdl_devices(cdls)
     try:
         data = json.loads((rundir / "netgen" / "lvs.json").read_text())
         top = next(c for c in data if c.get("name", [None])[0] == TOP)
         lay, sch = ({n: k for n, k in d} for d in top["devices"])
-        for c in CELLS:
-            nl, ns = lay.get(c, 0), sch.get(c, 0)
-            lines.append(f"LVS {c}: {nl} layout / {ns} schematic instances compared")
-            if nl < MIN_RIGLET_INSTS or nl != ns:
-                ok = False
-                lines.append(f"LVS {c}: FAIL: expected >= {MIN_RIGLET_INSTS} on both sides "
-                             "(a cell without devices is flattened away and passes vacuously)")
     except (OSError, ValueError, StopIteration, KeyError, TypeError) as e:
+        return False, lines + [f"LVS: cannot read top comparison from lvs.json: {e!r}"]
+    compared = 0
+    for c in cells:
+        nv = verilog_instances(lvs_v, c)
+        if c not in ndev:
+            ok = False
+            lines.append(f"LVS {c}: FAIL: no .subckt {c} in the CDL given")
+            continue
+        if nv == 0:
+            ok = False
+            lines.append(f"LVS {c}: FAIL: not in the power-aware netlist")
+        if ndev[c] == 0:
+            lines.append(f"LVS {c}: no devices, flattened by netgen; its {nv} instances are "
+                         "checked from the ODB and the merged GDS")
+            continue
+        nl, ns = lay.get(c, 0), sch.get(c, 0)
+        compared += nl
+        lines.append(f"LVS {c}: {nl} layout / {ns} schematic instances compared as cells")
+        if nl != nv or ns != nv:
+            ok = False
+            lines.append(f"LVS {c}: FAIL: expected {nv} (the netlist's instances) on both sides "
+                         "(a cell flattened away would pass vacuously)")
+    if compared < MIN_RIGLET_INSTS:
         ok = False
-        lines.append(f"LVS: cannot read top comparison from lvs.json: {e!r}")
+        lines.append(f"LVS: FAIL: only {compared} riglet cells with devices compared as cells "
+                     f"(need {MIN_RIGLET_INSTS})")
+    if facts is not None and not ok:
+        facts["lvs"] = "FAIL"
     return ok, lines
 
 
-def check_sta(work, libs, rundir):
-    """(ok, lines): OpenSTA reads kit + our Liberty, times the riglet arcs."""
+def check_sta(work, libs, rundir, cells=None, facts=None):
+    """(ok, lines): OpenSTA reads kit + our Liberty, times the riglet arcs of
+    the riglet cells with signal pins (`cells`, default: those of CELLS
+    whose LEF has signal pins; the tap and decap have no arcs)."""
+    if cells is None:
+        lefs = find_views()["lef"]
+        cells = signal_cells(lefs, block_cells(lefs))
     res = results_dir(work)
     spef = res / "6_final.spef"
     hd_lib = kit.hd_file("lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
@@ -306,7 +551,7 @@ set n 0
 set qpins {{}}
 foreach c [get_cells -hierarchical *] {{
   set ref [get_property $c ref_name]
-  if {{![string match riglet_* $ref]}} continue
+  if {{[lsearch -exact {{{' '.join(cells)}}} $ref] < 0}} continue
   incr n
   set cn [get_full_name $c]
   lappend qpins {{*}}[get_pins -quiet $cn/Q]
@@ -360,6 +605,8 @@ puts STA_DONE
     if ws < 0 or wh < 0:
         ok = False
         lines.append("STA: negative slack")
+    if facts is not None:
+        facts["sta"] = {"cells": ncell, "setup": ws, "hold": wh, "spef": spef.is_file()}
     return ok, lines
 
 
@@ -389,40 +636,95 @@ def parse_dcalc(out):
     return arcs
 
 
-def run_checks(work, views, cores=1):
-    """All checks on a finished flow in `work`. Returns (ok, lines)."""
+def run_checks(work, views, cores=1, facts=None):
+    """All checks on a finished flow in `work`. Returns (ok, lines); `facts`
+    (a dict), if given, gets the measured figures for the report."""
     work = Path(work)
+    facts = {} if facts is None else facts
     chk = work / "checks"
     if chk.exists():
         shutil.rmtree(chk)
     gds = results_dir(work) / "6_final.gds"
+    cells = block_cells(views["lef"])
+    sig = signal_cells(views["lef"], cells)
+    facts["cells"] = cells
+    facts["no_lef"] = tuple(c for c in CELLS if c not in cells)
     all_ok, lines = True, []
-    ok, ls, lvs_v = check_odb(work, chk / "odb")
+    if facts["no_lef"]:
+        lines.append("cells not in the block (no LEF yet): " + " ".join(facts["no_lef"]))
+    ok, ls, lvs_v = check_odb(work, chk / "odb", cells=cells, facts=facts)
     all_ok &= ok
     lines += ls
-    ok, ls, _ = check_drc(gds, chk, threads=cores)
+    ok, ls = check_gds_cells(gds, facts.get("placed", {}), views["gds"])
+    all_ok &= ok
+    lines += ls
+    ok, ls, facts["drc"] = check_drc(gds, chk, threads=cores)
     all_ok &= ok
     lines += ls
     if lvs_v is None:
         all_ok = False
+        facts["lvs"] = "not run"
         lines.append("LVS: skipped, no power-aware netlist")
     else:
-        ok, ls = check_lvs(gds, lvs_v, views["cdl"], chk / "lvs")
+        ok, ls = check_lvs(gds, lvs_v, views["cdl"], chk / "lvs", cells=cells, facts=facts)
         all_ok &= ok
         lines += ls
-    ok, ls = check_sta(work, views["lib"], chk / "sta")
+    ok, ls = check_sta(work, views["lib"], chk / "sta", cells=sig, facts=facts)
     all_ok &= ok
     lines += ls
+    facts["ok"] = all_ok
     return all_ok, lines
+
+
+def _rel(p):
+    p = Path(p)
+    return str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else str(p)
+
+
+def report_text(facts):
+    """reports/block.md from the figures of one measured run (facts of run_checks/main)."""
+    L = ["# Routed block: riglet cells among sky130_fd_sc_hd", "",
+         "Written by `riglet block` (riglet/block.py, report_text) from the run it "
+         "measured; numbers are not typed by hand.", "",
+         f"Verdict: **{'PASS' if facts.get('ok') else 'FAIL'}**. ORFS sky130hd, "
+         + (f"flow {facts['flow_s']:.0f} s on NUM_CORES={facts['cores']}, " if "flow_s" in facts else "")
+         + f"whole run {facts.get('total_s', 0):.0f} s.", "",
+         "| riglet cell | placed | orientations | how |", "|---|---|---|---|"]
+    for c, v in facts.get("placed", {}).items():
+        L.append(f"| {c} | {v['n']} | " + (", ".join(f"{o} {n}" for o, n in v["orient"].items()) or "-")
+                 + f" | {'RTL instance' if v['signal'] else 'inserted by block/riglet_phys.tcl (FIXED)'} |")
+    drc = facts.get("drc", {})
+    sta = facts.get("sta", {})
+    fmt = (lambda v: "no result" if v is None else str(v))
+    for c in facts.get("no_lef", ()):
+        L.append(f"| {c} | 0 | - | not in the block: no LEF yet |")
+    L += ["", "| check on the merged GDS | result |", "|---|---|",
+          f"| Magic drc(full) errors | {fmt(drc.get('magic'))} |",
+          f"| KLayout sky130A_mr (feol beol offgrid) errors | {fmt(drc.get('klayout'))} |",
+          f"| netgen LVS (Magic extraction vs power-aware netlist) | {facts.get('lvs', 'not run')} |"]
+    if sta:
+        L += [f"| OpenSTA worst setup slack (tt, {'SPEF' if sta['spef'] else 'no SPEF'}) | {sta['setup']:.3f} ns |",
+              f"| OpenSTA worst hold slack | {sta['hold']:.3f} ns |"]
+    if facts.get("views"):
+        L += ["", "Views used:", ""]
+        for k, paths in facts["views"].items():
+            L.append(f"- {k}: " + ", ".join(f"`{_rel(p)}`" for p in paths))
+    L += ["", "A cell without devices (the tap) is flattened by netgen, so LVS cannot see it; "
+          "its placement is checked from the final ODB and its instances and shapes in the merged GDS.",
+          ""]
+    return "\n".join(L)
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="riglet block", description=__doc__.split("\n")[0])
     ap.add_argument("--work", default=str(work_dir()), help="run folder (default build/block)")
     ap.add_argument("--checks-only", action="store_true", help="check an existing flow run")
-    ap.add_argument("--cores", type=int, default=os.cpu_count() or 1, help="NUM_CORES (default nproc)")
+    ap.add_argument("--cores", type=int, default=len(os.sched_getaffinity(0)),
+                    help="NUM_CORES (default: the CPUs this process may use)")
     ap.add_argument("--view", action="append", default=[], metavar="KIND=PATH",
                     help="override a view (lef, lib, gds, cdl); repeat for several files")
+    ap.add_argument("--report", default=str(ROOT / "reports" / "block.md"),
+                    help="write the measured figures here after a full run ('' for none)")
     a = ap.parse_args(argv)
     ov = None if not a.view else {}
     for v in a.view:
@@ -431,21 +733,31 @@ def main(argv=None):
             ap.error(f"--view {v}: KIND must be one of {', '.join(VIEWS)}")
         ov.setdefault(k, []).append(p)
     t0 = time.time()
+    facts = {"cores": a.cores}
     try:
         kit.kit_root()
         views = find_views(ov)
+        facts["views"] = views
+        inside = block_cells(views["lef"])
+        print("cells: " + " ".join(inside)
+              + "".join(f" (not {c}: no LEF yet)" for c in CELLS if c not in inside))
         for k in VIEWS:
             print(f"view {k}: " + " ".join(str(p) for p in views[k]))
         if not a.checks_only:
-            dt = run_flow(views, a.work, a.cores)
-            print(f"flow: ORFS sky130hd finished in {dt:.0f} s (NUM_CORES={a.cores})")
-        ok, lines = run_checks(a.work, views, a.cores)
+            facts["flow_s"] = run_flow(views, a.work, a.cores)
+            print(f"flow: ORFS sky130hd finished in {facts['flow_s']:.0f} s (NUM_CORES={a.cores})")
+        ok, lines = run_checks(a.work, views, a.cores, facts)
     except BlockError as e:
         print(f"BLOCK FAIL: {e}", file=sys.stderr)
         return 2
     for ln in lines:
         print(ln)
-    print(f"block: {'PASS' if ok else 'FAIL'} in {time.time() - t0:.0f} s")
+    facts["total_s"] = time.time() - t0
+    if a.report and not a.checks_only:
+        Path(a.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(a.report).write_text(report_text(facts))
+        print(f"report: {a.report}")
+    print(f"block: {'PASS' if ok else 'FAIL'} in {facts['total_s']:.0f} s")
     return 0 if ok else 1
 
 
