@@ -6,11 +6,15 @@ build/block (from `make -C block`) when it is newer than block/ and the cell
 views, else they run the flow (about a minute); without the cell views they
 fail. Damaged copies that must each fail: a met1 spacing cut in the merged
 GDS (Magic and KLayout), a via removed from the routing (LVS), two nets
-swapped in the power-aware netlist (LVS), our Liberty without the latch (STA).
+swapped in the power-aware netlist (LVS), our Liberty without the latch (STA),
+the final ODB and the merged GDS without the tap cells (placement), and
+odb_check output without the tap or with a cell of CELLS left out.
 """
 import os
 import re
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -55,6 +59,139 @@ def test_rtl_instantiates_four_dice_latches():
     assert "riglet_dicelat_1 u_lat" in rtl
 
 
+def test_block_cells_are_riglet_cells():
+    """The block's cell list is riglet.cells.CELLS, read at import: a cell
+    added there is in the block with no change to riglet.block."""
+    from riglet import cells
+    assert B.CELLS == tuple(cells.CELLS)
+    code = ("import riglet.cells as c; c.CELLS['riglet_newdh'] = None; "
+            "import riglet.block as B; print(' '.join(B.CELLS))")
+    out = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True)
+    assert out.returncode == 0, out.stderr
+    assert "riglet_newdh" in out.stdout.split()
+
+
+def _lef_of(cell, text):
+    """A copy of the committed LEF of riglet_tapdh or riglet_dicelat_1 renamed to `cell`."""
+    return re.sub(r"\b(riglet_tapdh|riglet_dicelat_1)\b", cell, text)
+
+
+def test_new_cell_views_are_found_and_liberty_needed_only_with_signal_pins(tmp_path):
+    """A new cell (in `cells`, as riglet.cells.CELLS would hold it) is in the
+    block as soon as its LEF exists; a physical one needs no Liberty, one with
+    signal pins does; a cell with no LEF yet is left out (main names it)."""
+    tap = (ROOT / "lib/riglet_tapdh/riglet_tapdh.lef").read_text()
+    lat = (ROOT / "lib/riglet_dicelat_1/riglet_dicelat_1.lef").read_text()
+    for c, text in (("riglet_physdh", tap), ("riglet_logicdh", lat)):
+        d = tmp_path / "lib" / c
+        d.mkdir(parents=True)
+        (d / f"{c}.lef").write_text(_lef_of(c, text))
+        (d / f"{c}.cdl").write_text(f"* x\n.SUBCKT {c} VGND VNB VPB VPWR\n.ENDS\n")
+        b = tmp_path / "build" / c
+        b.mkdir(parents=True)
+        (b / f"{c}.gds").write_bytes(b"")
+    cells = ("riglet_physdh", "riglet_logicdh", "riglet_nolefdh")
+    with pytest.raises(B.BlockError, match=r"lib of riglet_logicdh \(it has signal pins\)") as e:
+        B.find_views(overrides={}, cells=cells, root=tmp_path)
+    assert "riglet_physdh" not in str(e.value)
+    lib = tmp_path / "lib/riglet_logicdh/riglet_logicdh__tt_025C_1v80.lib"
+    lib.write_text("library (x) {}\n")
+    v = B.find_views(overrides={}, cells=cells, root=tmp_path)
+    assert B.block_cells(v["lef"], cells) == ("riglet_physdh", "riglet_logicdh")
+    assert B.signal_cells(v["lef"], cells) == ("riglet_logicdh",)
+    assert v["lib"] == [lib]
+    assert len(v["gds"]) == len(v["cdl"]) == 2
+
+
+def test_lef_signal_pins_of_shipped_cells():
+    tap = B.lef_macros(ROOT / "lib/riglet_tapdh/riglet_tapdh.lef")
+    lat = B.lef_macros(ROOT / "lib/riglet_dicelat_1/riglet_dicelat_1.lef")
+    assert tap == {"riglet_tapdh": []}
+    assert sorted(lat["riglet_dicelat_1"]) == ["D", "GATE", "Q"]
+
+
+def test_config_hooks_insert_the_physical_cells():
+    """config.mk exports what riglet_phys.tcl reads; post_pdn.tcl sources it
+    after restoring the rows and before do-not-touch; the driver passes the
+    block's cells; the RTL holds the cells with signal pins, not the others."""
+    cfg = _config()
+    assert re.search(r"^export RIGLET_CELLS\s*$", cfg, re.M)
+    assert B.phys_per_cell() >= 2
+    assert re.search(r"^export RIGLET_PHYS_PER_CELL\s*\?=\s*\d+\s*$", cfg, re.M)
+    phys = (BLOCK / "riglet_phys.tcl").read_text()
+    for var in ("RIGLET_CELLS", "RIGLET_PHYS_PER_CELL"):
+        assert f"$::env({var})" in phys
+    post = (BLOCK / "post_pdn.tcl").read_text()
+    i_rows, i_phys, i_dt = (post.find(k) for k in ("dbRow_create", "riglet_phys.tcl]", "riglet_set_dont_touch 1"))
+    assert 0 <= i_rows < i_phys < i_dt
+    for hook in ("riglet_phys.tcl", "post_dpl.tcl"):
+        assert "riglet_pdn.tcl" in (BLOCK / hook).read_text()
+    assert "isFixed" in (BLOCK / "post_dpl.tcl").read_text(), "post_dpl must leave fixed cells"
+    import inspect
+    assert "RIGLET_CELLS=" in inspect.getsource(B.run_flow)
+    rtl = (BLOCK / "src" / "riglet_block.v").read_text()
+    lefs = [p for p in (ROOT / f"lib/{c}/{c}.lef" for c in B.CELLS) if p.is_file()]
+    sig = B.signal_cells(lefs)
+    for c in B.block_cells(lefs):
+        inst = re.search(rf"^\s*{c}\s+\w+\s*\(", rtl, re.M)
+        assert bool(inst) == (c in sig), f"{c}: in the RTL iff it has signal pins"
+
+
+def test_cores_from_affinity():
+    src = Path(B.__file__).read_text()
+    assert "os.cpu_count" not in src and "sched_getaffinity" in src
+
+
+def _odb_out(tap=4, latch=4, masters=("riglet_dicelat_1", "riglet_tapdh")):
+    lines = []
+    for m in masters:
+        lines.append(f"RIGLET_MASTER {m} signal={int(m == 'riglet_dicelat_1')}")
+    for k in range(latch):
+        lines.append(f"RIGLET_INST g_lat[{k}].u_lat riglet_dicelat_1 {'R0' if k % 2 else 'MX'} "
+                     f"{10000 + 20000 * k} 5440 site=riglet_unitdh row=riglet_unitdh dt=1 FIRM")
+    for k in range(tap):
+        lines.append(f"RIGLET_INST riglet_phys_riglet_tapdh_{k} riglet_tapdh {['R0', 'MY', 'MX', 'R180'][k % 4]} "
+                     f"{30000 + 920 * k} 10880 site=riglet_unitdh row=riglet_unitdh dt=1 FIRM")
+    lines += ["DH_ROWS 10", "PLACEMENT_CHECK 0 ", "ODB_DONE"]
+    return "\n".join(lines) + "\n"
+
+
+CELLS2 = ("riglet_dicelat_1", "riglet_tapdh")
+
+
+def test_judge_odb_lists_cells_and_needs_the_tap():
+    ok, lines, placed = B.judge_odb(_odb_out(), CELLS2, 4, "0")
+    assert ok, lines
+    assert placed["riglet_tapdh"] == {"n": 4, "signal": False,
+                                      "orient": {"MX": 1, "MY": 1, "R0": 1, "R180": 1}}
+    assert any(ln.startswith("placed riglet_tapdh: 4 ") for ln in lines)
+    # damaged copies: no tap; fewer taps than inserted; tap not read; a new cell not placed
+    for out, cells, why in ((_odb_out(tap=0), CELLS2, "riglet_tapdh not placed"),
+                            (_odb_out(tap=1), CELLS2, "riglet_tapdh placed 1 times"),
+                            (_odb_out(masters=("riglet_dicelat_1",)), CELLS2, "riglet_tapdh not in the design"),
+                            (_odb_out(), CELLS2 + ("riglet_newdh",), "riglet_newdh not")):
+        ok, lines, _ = B.judge_odb(out, cells, 4, "0")
+        assert not ok and any(why in ln for ln in lines), lines
+    ok, lines, _ = B.judge_odb(_odb_out(latch=3), CELLS2, 4, "0")
+    assert not ok
+    ok, lines, _ = B.judge_odb(_odb_out(), CELLS2, 4, "2")
+    assert not ok
+    ok, lines, _ = B.judge_odb(_odb_out().replace("row=riglet_unitdh", "row=none", 1), CELLS2, 4, "0")
+    assert not ok
+
+
+def test_cdl_devices_and_report():
+    devs = B.cdl_devices([ROOT / "lib/riglet_dicelat_1/riglet_dicelat_1.cdl",
+                          ROOT / "lib/riglet_tapdh/riglet_tapdh.cdl"])
+    assert devs["riglet_tapdh"] == 0 and devs["riglet_dicelat_1"] > 0
+    _, _, placed = B.judge_odb(_odb_out(), CELLS2, 4, "0")
+    text = B.report_text({"ok": True, "placed": placed, "drc": {"magic": 0, "klayout": 0},
+                          "lvs": "unique match", "sta": {"setup": 1.2, "hold": 0.5, "spef": True},
+                          "flow_s": 80, "cores": 3, "total_s": 100, "no_lef": ("riglet_x",)})
+    assert "| riglet_tapdh | 4 | MX 1, MY 1, R0 1, R180 1 |" in text
+    assert "| riglet_x | 0 |" in text and "unique match" in text
+
+
 def test_parse_dcalc():
     out = """RIGLET_ARC u1 riglet_dicelat_1 D Q
 Library: x
@@ -94,22 +231,128 @@ def flow(tmp_path_factory):
     stamp = work / "views.txt"
     same_views = stamp.is_file() and stamp.read_text() == B.views_stamp(views)
     if not same_views or not gds.is_file() or gds.stat().st_mtime < _newest(inputs):
-        B.run_flow(views, work, os.cpu_count() or 1)
+        B.run_flow(views, work, len(os.sched_getaffinity(0)))
     return work, views
 
 
 @pytest.fixture(scope="module")
 def lvs_v(flow, tmp_path_factory):
-    work, _ = flow
-    ok, lines, v = B.check_odb(work, tmp_path_factory.mktemp("odb"))
+    work, views = flow
+    ok, lines, v = B.check_odb(work, tmp_path_factory.mktemp("odb"), cells=B.block_cells(views["lef"]))
     assert ok, lines
     return v
 
 
 def test_good_block_passes_all_checks(flow, tmp_path):
     work, views = flow
-    ok, lines = B.run_checks(work, views)
+    facts = {}
+    ok, lines = B.run_checks(work, views, facts=facts)
     assert ok, "\n".join(lines)
+    # every cell riglet ships (with a LEF) placed, the tap among them, 0 / 0 DRC, LVS match
+    cells = B.block_cells(views["lef"])
+    assert "riglet_tapdh" in cells and set(facts["placed"]) == set(cells)
+    assert all(v["n"] >= 1 for v in facts["placed"].values())
+    assert facts["placed"]["riglet_tapdh"]["n"] >= B.phys_per_cell() >= 2
+    assert facts["drc"] == {"magic": 0, "klayout": 0} and facts["lvs"] == "unique match"
+    assert any(ln.startswith("placed riglet_tapdh:") for ln in lines)
+
+
+def _odb_without(src, dst, master, rundir):
+    """A copy of the final ODB with every instance of `master` destroyed."""
+    p = B._openroad(f"""
+read_db {{{src}}}
+set n 0
+foreach i [[ord::get_db_block] getInsts] {{
+  if {{[[$i getMaster] getName] eq "{master}"}} {{ $i setDoNotTouch 0; odb::dbInst_destroy $i; incr n }}
+}}
+puts "DESTROYED $n"
+write_db {{{dst}}}
+""", rundir, "damage_odb")
+    assert re.search(r"^DESTROYED [1-9]", p.stdout, re.M), p.stdout + p.stderr
+    return dst
+
+
+def test_final_odb_without_tap_fails(flow, tmp_path):
+    work, views = flow
+    bad = _odb_without(B.results_dir(work) / "6_final.odb", tmp_path / "notap.odb", "riglet_tapdh", tmp_path)
+    ok, lines, _ = B.check_odb(work, tmp_path / "chk", odb=bad, cells=B.block_cells(views["lef"]))
+    assert not ok and any("riglet_tapdh not placed" in ln for ln in lines), lines
+
+
+def test_merged_gds_without_tap_fails(flow, tmp_path):
+    import klayout.db as db
+    work, views = flow
+    facts = {}
+    ok, lines, _ = B.check_odb(work, tmp_path / "chk", cells=B.block_cells(views["lef"]), facts=facts)
+    gds = B.results_dir(work) / "6_final.gds"
+    ok, lines = B.check_gds_cells(gds, facts["placed"], views["gds"])
+    assert ok, lines
+    ly = db.Layout()
+    ly.read(str(gds))
+    gone = [i for i in ly.cell(B.TOP).each_inst() if i.cell.name == "riglet_tapdh"]
+    assert gone
+    gone[0].delete()
+    bad = tmp_path / "notap.gds"
+    ly.write(str(bad))
+    ok, lines = B.check_gds_cells(bad, facts["placed"], views["gds"])
+    assert not ok and any(ln.startswith("GDS riglet_tapdh:") and "FAIL" in ln for ln in lines), lines
+
+
+def test_hook_inserts_any_new_physical_cell(flow, tmp_path):
+    """riglet_phys.tcl places every cell of RIGLET_CELLS without signal pins,
+    whatever its name: a renamed copy of the tap LEF (as a new riglet cell
+    would be) is inserted RIGLET_PHYS_PER_CELL times on legal sites."""
+    work, views = flow
+    tap_lef = next(p for p in views["lef"] if "riglet_tapdh" in B.lef_macros(p))
+    new = tmp_path / "riglet_newdh.lef"
+    new.write_text(_lef_of("riglet_newdh", tap_lef.read_text()))
+    odb = B.results_dir(work) / "2_floorplan.odb"
+    env = dict(os.environ, RIGLET_CELLS="riglet_dicelat_1 riglet_tapdh riglet_newdh",
+               RIGLET_PHYS_PER_CELL="2")
+    tcl = tmp_path / "t.tcl"
+    tcl.write_text(f"""
+read_db {{{odb}}}
+read_lef {{{new}}}
+foreach i [[ord::get_db_block] getInsts] {{
+  if {{[string match riglet_phys_* [$i getName]]}} {{ $i setDoNotTouch 0; odb::dbInst_destroy $i }}
+}}
+source {{{BLOCK / 'riglet_phys.tcl'}}}
+# legal: on a riglet_unitdh row, on its site grid, in an orientation of the
+# row (R0/MY or MX/R180), overlapping no other placed instance (the rest of
+# the design is not placed yet at this stage, so check_placement cannot judge)
+set b [ord::get_db_block]
+foreach i [$b getInsts] {{
+  if {{![string match riglet_phys_* [$i getName]]}} continue
+  set ib [$i getBBox]
+  set legal 0
+  foreach r [$b getRows] {{
+    if {{[[$r getSite] getName] ne "riglet_unitdh"}} continue
+    set rb [$r getBBox]
+    lassign [$r getOrigin] rx ry
+    set ok_or [expr {{[$r getOrient] eq "R0" ? {{R0 MY}} : {{MX R180}}}}]
+    if {{[$ib yMin] == $ry && [$ib xMin] >= [$rb xMin] && [$ib xMax] <= [$rb xMax]
+         && ([$ib xMin] - $rx) % [[$r getSite] getWidth] == 0 && [$i getOrient] in $ok_or}} {{ set legal 1 }}
+  }}
+  foreach o [$b getInsts] {{
+    if {{$o eq $i || [$o getPlacementStatus] in {{NONE UNPLACED}}}} continue
+    set ob [$o getBBox]
+    if {{[$ob xMin] < [$ib xMax] && [$ob xMax] > [$ib xMin] && [$ob yMin] < [$ib yMax] && [$ob yMax] > [$ib yMin]}} {{
+      set legal 0
+    }}
+  }}
+  puts "PHYS [[$i getMaster] getName] [$i getOrient] [$i getPlacementStatus] legal=$legal"
+}}
+""")
+    p = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1", str(tcl)], cwd=tmp_path,
+                       env=env, capture_output=True, text=True, timeout=300)
+    got = re.findall(r"^PHYS (\S+) (\S+) (\S+) legal=(\d)", p.stdout, re.M)
+    assert sum(1 for g in got if g[0] == "riglet_newdh") == 2, p.stdout + p.stderr
+    assert sum(1 for g in got if g[0] == "riglet_tapdh") == 2, p.stdout
+    assert all(g[2] == "FIRM" and g[3] == "1" for g in got), got
+    assert not any(g[0] == "riglet_dicelat_1" for g in got)
+    for m in ("riglet_tapdh", "riglet_newdh"):   # alternate instances flipped about y
+        o = {g[1] for g in got if g[0] == m}
+        assert o & {"R0", "MX"} and o & {"MY", "R180"}, (m, o)
 
 
 def _spacing_cut(src, dst):
@@ -159,8 +402,8 @@ def _drop_top_via(src, dst):
 def test_open_via_fails_lvs(flow, lvs_v, tmp_path):
     work, views = flow
     bad = _drop_top_via(B.results_dir(work) / "6_final.gds", tmp_path / "open.gds")
-    ok, lines = B.check_lvs(bad, lvs_v, views["cdl"], tmp_path)
-    assert not ok, lines
+    ok, lines = B.check_lvs(bad, lvs_v, views["cdl"], tmp_path, cells=B.block_cells(views["lef"]))
+    assert not ok and "LVS riglet_block/riglet_block: FAIL" in lines[0], lines
 
 
 def test_swapped_nets_fail_lvs(flow, lvs_v, tmp_path):
@@ -176,8 +419,9 @@ def test_swapped_nets_fail_lvs(flow, lvs_v, tmp_path):
     new = body.replace(f".D({d})", ".D(@@)").replace(f".RESET_B({r})", f".RESET_B({d})").replace(".D(@@)", f".D({r})")
     bad = tmp_path / "bad.v"
     bad.write_text(text.replace(body, new, 1))
-    ok, lines = B.check_lvs(B.results_dir(work) / "6_final.gds", bad, views["cdl"], tmp_path / "run")
-    assert not ok, lines
+    ok, lines = B.check_lvs(B.results_dir(work) / "6_final.gds", bad, views["cdl"], tmp_path / "run",
+                            cells=B.block_cells(views["lef"]))
+    assert not ok and "LVS riglet_block/riglet_block: FAIL" in lines[0], lines
 
 
 def test_sta_needs_our_liberty(flow, tmp_path):
