@@ -118,8 +118,14 @@ diffusion and tap contact is doubled.
 - Verilog `specify` delays read from the Liberty by code; OpenSTA reads the
   Liberty and reports the arcs.
 - KLayout XOR of diff, poly, li1 and met1 against every sky130_fd_sc_hd cell.
-- The routed block: 4 DICE latches among hd cells, merged GDS clean in both
-  DRC tools, LVS against the power-aware netlist, OpenSTA with our Liberty.
+- The routed block uses every cell of `riglet.cells.CELLS` that has a LEF:
+  4 DICE latches from the RTL, and the cells without signal pins (tap,
+  decap) inserted by a flow hook (`block/riglet_phys.tcl`) as fixed
+  instances on the double-height rows, among hd cells. It fails if any of
+  them is not placed (from the final ODB) or missing from the merged GDS;
+  merged GDS clean in both DRC tools, LVS a unique match against the
+  power-aware netlist (the latches compared as cells), OpenSTA with our
+  Liberty. `reports/block.md` is written from each full run.
 
 Damaged copies in `tests/` that the checks must catch: a met1 space below the
 rule (DRC), the only contact of a gate removed (LVS), one cut of a doubled
@@ -127,7 +133,7 @@ diffusion contact removed (contact redundancy), D and GATE swapped
 (LVS), a cross-coupling poly cut (LVS; the functional simulation cannot see
 it, the upset check does), a LEF pin moved, a Liberty delay halved, a
 Verilog delay not from the Liberty, a broken .mag, a tap without its well tie,
-damaged block GDS and netlists.
+damaged block GDS and netlists, the block's final ODB and merged GDS without the tap.
 
 ## Models and tools used
 
