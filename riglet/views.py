@@ -44,7 +44,8 @@ def build_views(cell, to_lib=False, root=None, built=None, log=print):
     p.write_text(netlist.cdl(cell))
     files.append(p)
     # LEF by Magic
-    lp = lef.write_lef(built["gds"], cell, lef_pins(cell), run / "lef")
+    lp = lef.write_lef(built["gds"], cell, lef_pins(cell), run / "lef",
+                       lef_class=getattr(cells.CELLS[cell], "LEF_CLASS", "CORE"))
     shutil.copy(lp, d / f"{cell}.lef")
     files.append(d / f"{cell}.lef")
     if cells.has_logic(cell):

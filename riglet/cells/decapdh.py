@@ -50,6 +50,7 @@ from riglet.pcell.mos import mos_chain, poly_contact
 from riglet.tech.rules import Rules, snap_up
 
 NAME = "riglet_decapdh"
+LEF_CLASS = "CORE SPACER"          # as the kit's decap_4
 PORTS = CELLS[NAME]["ports"]
 IO = {}                      # no signal pins: no logic (riglet.cells.has_logic)
 SITES = 12

@@ -20,6 +20,7 @@ from riglet.pcell.tap import tie
 from riglet.tech.rules import Rules, snap_up
 
 NAME = "riglet_tapdh"
+LEF_CLASS = "CORE WELLTAP"          # as the kit's tapvpwrvgnd_1
 PORTS = ["VGND", "VNB", "VPB", "VPWR"]
 WIDTH = 2 * T.SITE_W
 

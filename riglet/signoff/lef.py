@@ -1,6 +1,7 @@
 """LEF abstracts by Magic, and a LEF comparison by content.
 
-write_lef: Magic writes the macro (CLASS CORE, SITE, SYMMETRY, pin
+write_lef: Magic writes the macro (CLASS, CORE unless the cell says CORE WELLTAP
+or CORE SPACER as the kit's taps and decaps do; SITE, SYMMETRY, pin
 DIRECTION/USE/SHAPE, pins on their top layer, the rest as OBS); the SITE
 definition is put in front so the file alone is enough for OpenROAD.
 
@@ -47,8 +48,11 @@ def _pinspec(pins):
     return spec
 
 
+LEF_CLASSES = ("CORE", "CORE WELLTAP", "CORE SPACER")
+
+
 def write_lef(gds, top, pins, rundir, site="riglet_unitdh", site_size=None,
-              symmetry="X Y"):
+              symmetry="X Y", lef_class="CORE"):
     """Write <rundir>/<top>.lef with the SITE definition in front; return its path.
 
     pins: the signal pins, name -> 'input'|'output'|'inout'|'clock' or a
@@ -58,6 +62,8 @@ def write_lef(gds, top, pins, rundir, site="riglet_unitdh", site_size=None,
     """
     kit.kit_root()
     gds = need_file(gds, "write_lef")
+    if lef_class not in LEF_CLASSES:
+        raise ValueError(f"write_lef {top}: CLASS {lef_class!r} is not one of {LEF_CLASSES}")
     size = site_size or SITES.get(site)
     if size is None:
         raise ValueError(f"unknown site {site}: give site_size=(w, h)")
@@ -67,6 +73,7 @@ def write_lef(gds, top, pins, rundir, site="riglet_unitdh", site_size=None,
     out.unlink(missing_ok=True)
     spec = _pinspec(pins)
     p, _ = magic("lef.tcl", rundir, "lef", GDS=gds, TOP=top, SITE=site, SYMMETRY=symmetry,
+                 LEFCLASS=lef_class,
                  PINSPEC="\n".join(" ".join(v for v in (n,) + s) for n, s in spec.items()))
     if f"LEF_DONE {top}" not in p.stdout or not out.is_file():
         raise SignoffError(f"write_lef {top}: no LEF (see {rundir / 'lef.log'}): "
@@ -75,7 +82,7 @@ def write_lef(gds, top, pins, rundir, site="riglet_unitdh", site_size=None,
     i = text.find("MACRO ")
     text = text[:i] + site_text(site, size) + text[i:]
     out.write_text(_body_pins_on_wells(text, gds, top))
-    _sanity(out, top, spec, size)
+    _sanity(out, top, spec, size, lef_class)
     return out
 
 
@@ -136,11 +143,13 @@ def _body_pins_on_wells(text, gds, top):
     return text
 
 
-def _sanity(path, top, spec, size):
+def _sanity(path, top, spec, size, lef_class="CORE"):
     lef = read_lef(path)
     m = lef["macros"].get(top)
     if not m:
         raise SignoffError(f"{path}: no MACRO {top}")
+    if m.get("CLASS") != lef_class:
+        raise SignoffError(f"{path}: CLASS {m.get('CLASS')!r}, not {lef_class!r}")
     w, h = m.get("SIZE", (0, 0))
     sw, sh = size
     if abs(h - sh) > 1e-6 or abs(w / sw - round(w / sw)) > 1e-6:

@@ -5,7 +5,7 @@ if {![file readable $gds]} {puts stderr "LEF_FAIL NO GDS $gds"; exit 2}
 gds read $gds
 if {[lsearch -exact [cellname list allcells] $top] < 0} {puts stderr "LEF_FAIL NO CELL $top"; exit 3}
 load $top; select top cell
-property LEFclass CORE
+property LEFclass $::env(LEFCLASS)
 property LEFsite $::env(SITE)
 property LEFsymmetry $::env(SYMMETRY)
 foreach line [split [string trim $::env(PINSPEC)] "\n"] {
