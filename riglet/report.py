@@ -66,7 +66,7 @@ def write(out=None):
     stages = BUILD / "ci_times.tsv"
     if stages.is_file():
         L += ["", "## CI time per stage", "", "Measured by `make test` (build/ci_times.tsv), on "
-              f"{os.cpu_count()} cores.", "", "| stage | seconds |", "|---|---|"]
+              f"{len(os.sched_getaffinity(0))} cores.", "", "| stage | seconds |", "|---|---|"]
         for line in stages.read_text().splitlines():
             name, t = line.split("\t")
             L.append(f"| {name} | {t} |")

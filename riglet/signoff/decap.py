@@ -35,6 +35,7 @@ API
 """
 import json
 import re
+import os
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
@@ -127,7 +128,7 @@ def measure(netlist, cell, corners=("tt", "ss"), workdir=None, jobs=2):
     if workdir is None:
         from riglet.paths import run_dir
         workdir = run_dir(cell, "decap")
-    with ThreadPoolExecutor(max(1, min(jobs, len(corners)))) as ex:
+    with ThreadPoolExecutor(max(1, min(jobs, len(corners), len(os.sched_getaffinity(0))))) as ex:
         futs = {c: ex.submit(_one, netlist, cell, c, workdir) for c in corners}
         return {c: f.result() for c, f in futs.items()}
 

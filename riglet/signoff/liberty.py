@@ -24,7 +24,7 @@ Input pin capacitance: charge drawn from the ideal source over an edge
 
 Sessions per corner: one for the delay tables and pin capacitances, one per
 GATE slew for the constraint tables (4 in all); all sessions of all corners
-run as parallel processes, as many at once as nproc allows.
+run as parallel processes, as many at once as the cores this process may use (os.sched_getaffinity).
 
 API
     SLEWS, LOADS, CORNERS

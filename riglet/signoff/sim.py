@@ -1,7 +1,7 @@
 """Functional ngspice check of riglet's DICE latch against its Verilog model.
 
 One ngspice session per corner (one thread each; corners in parallel
-processes sized from nproc).  The netlist may be the schematic SPICE or the
+processes sized from os.sched_getaffinity).  The netlist may be the schematic SPICE or the
 Magic-extracted RC netlist: the DUT is connected by port *name* read from
 its ``.subckt`` line, never by position.
 
@@ -63,7 +63,7 @@ PORT_NETS = {"D": "d", "GATE": "gate", "Q": "q", "VPWR": "vpwr",
 
 
 def jobs_default(n):
-    return max(1, min(n, os.cpu_count() or 1))
+    return max(1, min(n, len(os.sched_getaffinity(0))))
 
 
 def spiceinit():

@@ -25,7 +25,8 @@ block, the unit and damaged-copy tests; prints GAPS.md):
 
 `.ci/run` calls `make test`. Both need the tools of this machine (Magic,
 netgen, KLayout, ngspice, Icarus, OpenROAD/OpenSTA, ORFS in `$FLOW_HOME`) and
-PyPI for the Python packages. Parallel work is sized from `nproc`.
+PyPI for the Python packages. Parallel work is sized from the cores this
+process may use (`os.sched_getaffinity`).
 
 ## Commands
 
@@ -78,9 +79,18 @@ the code that reads it.
    spine's simple router; the paper's non-uniform-grid router is the next step.
    It tries the narrowest width first and adds sites until it routes; pass
    counts, never time, bound the search, so runs are reproducible.
-4. The template gives the outer VGND rails an li1 rail with one mcon per site
-   centre and ends the implants where hd cells do, so hd cells can share the
-   rails.
+4. The template (`riglet/cells/template.py`) keeps the row interface of
+   `sky130_fd_sc_hd` rows, so kit cells can sit beside, above and below a
+   riglet cell (S8): the outer VGND rails carry an li1 rail with one mcon per
+   site centre; at a left/right edge the n implant ends at or below
+   1.015 um and the p implant starts at or above 1.355 um (hd's lines); the
+   rest follows from the rule table: n implant half its minimum width
+   (0.19 um) past the VGND edges, n-well past the left/right edges by the
+   difftap.8 enclosure less the half diffusion space kept from the edge, tie
+   implants one implant space from hd's lines, and in relaxed mode (n
+   diffusion higher) the n implant stepped down to 1.015 um near each edge.
+   The tap's VGND strap keeps one li1 space from its edge, where an hd
+   neighbour's VPWR li1 rail ends.
 
 Contacts are double-cut where the geometry allows; where a kind of contact
 cannot be, the generator records why (`single KIND: reason` lines in
@@ -93,6 +103,15 @@ diffusion and tap contact is doubled.
 - Magic `drc(full)` and the kit's `sky130A_mr.drc` (feol, beol, offgrid): the
   cell between two `riglet_tapdh`, and a 2 x 4 abutment array (alternate
   double-rows mirrored, taps so that every diffusion is within 15 um of a tie).
+- `abut_kit` (S8), per cell and rule mode (`riglet/signoff/abut.py`): the cell
+  in R0, MX, MY and R180, at even and odd sites, beside each of `inv_1`,
+  `dfxtp_1`, `tapvpwrvgnd_1`, `decap_4`, `fill_1` (plain and mirrored, left
+  and right, in both of its rows), with hd rows above and below sharing its
+  VGND rails, in the outermost rows of an array and at row ends: 264
+  placements in one layout, Magic `drc(full)` and the KLayout deck, 0 errors
+  each. The contexts are read back from the placed geometry; a missing one
+  fails the step. Kit cells are referenced from the kit's GDS as neighbours
+  only.
 - netgen LVS of the Magic extraction against the CDL, judged from the JSON.
   The tap cell has no devices (LVS would pass vacuously): its check is that
   extraction ties VPWR to the n-well and VGND to the substrate.
@@ -133,7 +152,12 @@ diffusion contact removed (contact redundancy), D and GATE swapped
 (LVS), a cross-coupling poly cut (LVS; the functional simulation cannot see
 it, the upset check does), a LEF pin moved, a Liberty delay halved, a
 Verilog delay not from the Liberty, a broken .mag, a tap without its well tie,
-damaged block GDS and netlists, the block's final ODB and merged GDS without the tap.
+damaged block GDS and netlists, the block's final ODB and merged GDS without the tap;
+for `abut_kit`, copies that riglet's own arrays pass: the tap's VGND li1 strap
+0.01 um toward its edge (li.3 beside an hd VPWR li1 rail), the latch's n-well
+0.01 um in from its edges (difftap.8 at a row end), the tap's p implant 0.01 um
+in from its edge (psdm spacing beside the kit tap; the tap's own array sees it
+too, the latch's arrays do not).
 
 ## Models and tools used
 
