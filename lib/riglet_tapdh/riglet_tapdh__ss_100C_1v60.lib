@@ -27,25 +27,25 @@ library ("riglet__ss_100C_1v60") {
   cell ("riglet_tapdh") {
     area : 5.0048;
     cell_leakage_power : 0.000000;
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      voltage_name : "VPWR";
+      related_bias_pin : "VPB";
+    }
     pg_pin ("VGND") {
       pg_type : "primary_ground";
       voltage_name : "VGND";
       related_bias_pin : "VNB";
-    }
-    pg_pin ("VNB") {
-      pg_type : "pwell";
-      physical_connection : "device_layer";
-      voltage_name : "VNB";
     }
     pg_pin ("VPB") {
       pg_type : "nwell";
       physical_connection : "device_layer";
       voltage_name : "VPB";
     }
-    pg_pin ("VPWR") {
-      pg_type : "primary_power";
-      voltage_name : "VPWR";
-      related_bias_pin : "VPB";
+    pg_pin ("VNB") {
+      pg_type : "pwell";
+      physical_connection : "device_layer";
+      voltage_name : "VNB";
     }
   }
 }

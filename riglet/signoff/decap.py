@@ -42,6 +42,7 @@ from pathlib import Path
 
 from riglet import kit
 from riglet.netlist import read_subckt
+from riglet.signoff.liberty import PG_PINS, corner_text
 from riglet.signoff.sim import CORNERS, parse_results, run_ngspice
 
 HERE = Path(__file__).resolve().parent
@@ -226,43 +227,10 @@ library ("riglet__{name}") {{
   pulling_resistance_unit : "1kohm";
   leakage_power_unit : "1nW";
   capacitive_load_unit (1, "pf");
-  nom_process : 1;
-  nom_temperature : {c['temp']:g};
-  nom_voltage : {v:g};
-  voltage_map ("VPWR", {v:g});
-  voltage_map ("VPB", {v:g});
-  voltage_map ("VGND", 0);
-  voltage_map ("VNB", 0);
-  operating_conditions ("{name}") {{
-    process : 1;
-    temperature : {c['temp']:g};
-    voltage : {v:g};
-  }}
-  default_operating_conditions : "{name}";
-  cell ("{cell}") {{
+{corner_text(name, c, v)}  cell ("{cell}") {{
     area : {area:.4f};
     cell_leakage_power : {leak:.6f};
-    pg_pin ("VGND") {{
-      pg_type : "primary_ground";
-      voltage_name : "VGND";
-      related_bias_pin : "VNB";
-    }}
-    pg_pin ("VNB") {{
-      pg_type : "pwell";
-      physical_connection : "device_layer";
-      voltage_name : "VNB";
-    }}
-    pg_pin ("VPB") {{
-      pg_type : "nwell";
-      physical_connection : "device_layer";
-      voltage_name : "VPB";
-    }}
-    pg_pin ("VPWR") {{
-      pg_type : "primary_power";
-      voltage_name : "VPWR";
-      related_bias_pin : "VPB";
-    }}
-  }}
+{PG_PINS}  }}
 }}
 """
 

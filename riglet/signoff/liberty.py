@@ -378,6 +378,51 @@ def _table(name, tmpl, a, i1, i2, ind):
             f"{ind}  {_vals(a, ind + '  ')}\n{ind}}}\n")
 
 
+def corner_text(name, c, v):
+    """Operating point, supplies and operating conditions of a corner's library
+    (shared by every riglet Liberty, the physical cells' too)."""
+    return f"""\
+  nom_process : 1;
+  nom_temperature : {c['temp']:g};
+  nom_voltage : {v:g};
+  voltage_map ("VPWR", {v:g});
+  voltage_map ("VPB", {v:g});
+  voltage_map ("VGND", 0);
+  voltage_map ("VNB", 0);
+  operating_conditions ("{name}") {{
+    process : 1;
+    temperature : {c['temp']:g};
+    voltage : {v:g};
+  }}
+  default_operating_conditions : "{name}";
+"""
+
+
+# supply pins of every riglet cell, as the kit names them
+PG_PINS = """\
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      voltage_name : "VPWR";
+      related_bias_pin : "VPB";
+    }
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      voltage_name : "VGND";
+      related_bias_pin : "VNB";
+    }
+    pg_pin ("VPB") {
+      pg_type : "nwell";
+      physical_connection : "device_layer";
+      voltage_name : "VPB";
+    }
+    pg_pin ("VNB") {
+      pg_type : "pwell";
+      physical_connection : "device_layer";
+      voltage_name : "VNB";
+    }
+"""
+
+
 def liberty_text(cell, corner, tab, caps, cons, area, source):
     c = CORNERS[corner]
     name = c["name"]
@@ -430,20 +475,7 @@ library ("riglet__{name}") {{
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
   default_max_transition : 1.5;
-  nom_process : 1;
-  nom_temperature : {c['temp']:g};
-  nom_voltage : {v:g};
-  voltage_map ("VPWR", {v:g});
-  voltage_map ("VPB", {v:g});
-  voltage_map ("VGND", 0);
-  voltage_map ("VNB", 0);
-  operating_conditions ("{name}") {{
-    process : 1;
-    temperature : {c['temp']:g};
-    voltage : {v:g};
-  }}
-  default_operating_conditions : "{name}";
-  lu_table_template ("del_3_3") {{
+{corner_text(name, c, v)}  lu_table_template ("del_3_3") {{
     variable_1 : "input_net_transition";
     variable_2 : "total_output_net_capacitance";
     index_1({_idx(SLEWS)});
@@ -461,27 +493,7 @@ library ("riglet__{name}") {{
       enable : "GATE";
       data_in : "D";
     }}
-    pg_pin ("VPWR") {{
-      pg_type : "primary_power";
-      voltage_name : "VPWR";
-      related_bias_pin : "VPB";
-    }}
-    pg_pin ("VGND") {{
-      pg_type : "primary_ground";
-      voltage_name : "VGND";
-      related_bias_pin : "VNB";
-    }}
-    pg_pin ("VPB") {{
-      pg_type : "nwell";
-      physical_connection : "device_layer";
-      voltage_name : "VPB";
-    }}
-    pg_pin ("VNB") {{
-      pg_type : "pwell";
-      physical_connection : "device_layer";
-      voltage_name : "VNB";
-    }}
-    pin ("D") {{
+{PG_PINS}    pin ("D") {{
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
