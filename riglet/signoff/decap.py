@@ -42,7 +42,7 @@ from pathlib import Path
 
 from riglet import kit
 from riglet.netlist import read_subckt
-from riglet.signoff.liberty import PG_PINS, corner_text
+from riglet.signoff.liberty import PG_PINS, UNITS, corner_text
 from riglet.signoff.sim import CORNERS, parse_results, run_ngspice
 
 HERE = Path(__file__).resolve().parent
@@ -219,15 +219,7 @@ def liberty_text(cell, corner, area, leak_nw, source):
    sky130 models, section {c['lib']}) on netlist {source}
    (riglet/signoff/decap.py; measured {leak_nw:.3g} nW; below 1e-6 nW written as 0). */
 library ("riglet__{name}") {{
-  technology ("cmos");
-  delay_model : "table_lookup";
-  time_unit : "1ns";
-  voltage_unit : "1V";
-  current_unit : "1mA";
-  pulling_resistance_unit : "1kohm";
-  leakage_power_unit : "1nW";
-  capacitive_load_unit (1, "pf");
-{corner_text(name, c, v)}  cell ("{cell}") {{
+{UNITS}{corner_text(name, c, v)}  cell ("{cell}") {{
     area : {area:.4f};
     cell_leakage_power : {leak:.6f};
 {PG_PINS}  }}

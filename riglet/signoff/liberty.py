@@ -398,6 +398,18 @@ def corner_text(name, c, v):
 """
 
 
+# units of every riglet library
+UNITS = """\
+  technology ("cmos");
+  delay_model : "table_lookup";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  pulling_resistance_unit : "1kohm";
+  leakage_power_unit : "1nW";
+  capacitive_load_unit (1, "pf");
+"""
+
 # supply pins of every riglet cell, as the kit names them
 PG_PINS = """\
     pg_pin ("VPWR") {
@@ -457,15 +469,7 @@ def liberty_text(cell, corner, tab, caps, cons, area, source):
    Setup: 10 % push-out of D->Q; hold: Q never crosses 50 %.
    Constraint tables at load {CONSTRAINT_LOAD} pF, {BISECT_ITERS} bisection steps. */
 library ("riglet__{name}") {{
-  technology ("cmos");
-  delay_model : "table_lookup";
-  time_unit : "1ns";
-  voltage_unit : "1V";
-  current_unit : "1mA";
-  pulling_resistance_unit : "1kohm";
-  leakage_power_unit : "1nW";
-  capacitive_load_unit (1, "pf");
-  input_threshold_pct_rise : 50;
+{UNITS}  input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
   output_threshold_pct_rise : 50;
   output_threshold_pct_fall : 50;
