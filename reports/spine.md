@@ -36,34 +36,57 @@ Measured by `riglet signoff` (build/signoff_times.tsv).
 
 | cell | step | seconds |
 |---|---|---|
-| riglet_tapdh | build_from_source | 1.3 |
-| riglet_tapdh | drc_magic_ctx | 1.1 |
-| riglet_tapdh | drc_klayout_ctx | 3.8 |
-| riglet_tapdh | drc_magic_array | 1.0 |
-| riglet_tapdh | drc_klayout_array | 3.1 |
+| riglet_tapdh | build_from_source | 0.9 |
+| riglet_tapdh | drc_magic_ctx | 0.9 |
+| riglet_tapdh | drc_klayout_ctx | 3.2 |
+| riglet_tapdh | drc_magic_array | 0.9 |
+| riglet_tapdh | drc_klayout_array | 3.2 |
 | riglet_tapdh | ties | 0.4 |
+| riglet_tapdh | abut_kit_kit | 7.1 |
+| riglet_tapdh | abut_kit_relaxed | 7.1 |
 | riglet_tapdh | contacts | 0.0 |
-| riglet_tapdh | kit_xor | 0.4 |
-| riglet_tapdh | views_regenerated | 1.7 |
+| riglet_tapdh | kit_xor | 0.2 |
+| riglet_tapdh | views_regenerated | 5.2 |
 | riglet_tapdh | lef_compare | 0.0 |
-| riglet_dicelat_1 | build_from_source | 28.9 |
-| riglet_dicelat_1 | drc_magic_ctx | 1.1 |
-| riglet_dicelat_1 | drc_klayout_ctx | 3.9 |
-| riglet_dicelat_1 | drc_magic_array | 1.0 |
-| riglet_dicelat_1 | drc_klayout_array | 3.2 |
-| riglet_dicelat_1 | lvs | 0.4 |
+| riglet_tapdh | liberty_tt | 0.0 |
+| riglet_tapdh | liberty_ss | 0.0 |
+| riglet_tapdh | opensta | 0.0 |
+| riglet_dicelat_1 | build_from_source | 29.1 |
+| riglet_dicelat_1 | drc_magic_ctx | 0.9 |
+| riglet_dicelat_1 | drc_klayout_ctx | 3.0 |
+| riglet_dicelat_1 | drc_magic_array | 0.9 |
+| riglet_dicelat_1 | drc_klayout_array | 2.9 |
+| riglet_dicelat_1 | lvs | 0.3 |
+| riglet_dicelat_1 | abut_kit_kit | 17.9 |
+| riglet_dicelat_1 | abut_kit_relaxed | 35.2 |
 | riglet_dicelat_1 | storage_pairs | 0.0 |
 | riglet_dicelat_1 | contacts | 0.0 |
-| riglet_dicelat_1 | kit_xor | 0.5 |
-| riglet_dicelat_1 | views_regenerated | 93.5 |
+| riglet_dicelat_1 | kit_xor | 0.3 |
+| riglet_dicelat_1 | views_regenerated | 64.1 |
 | riglet_dicelat_1 | lef_compare | 0.0 |
-| riglet_dicelat_1 | function_tt_ss | 13.0 |
-| riglet_dicelat_1 | upset_single_node | 18.3 |
+| riglet_dicelat_1 | function_tt_ss | 7.2 |
+| riglet_dicelat_1 | upset_single_node | 8.4 |
 | riglet_dicelat_1 | liberty_tt | 0.0 |
 | riglet_dicelat_1 | liberty_ss | 0.0 |
-| riglet_dicelat_1 | resim_arc | 10.1 |
+| riglet_dicelat_1 | resim_arc | 4.2 |
 | riglet_dicelat_1 | verilog_specify | 0.0 |
-| riglet_dicelat_1 | opensta | 0.1 |
+| riglet_dicelat_1 | opensta | 0.0 |
+| riglet_decapdh | build_from_source | 0.7 |
+| riglet_decapdh | drc_magic_ctx | 0.6 |
+| riglet_decapdh | drc_klayout_ctx | 2.3 |
+| riglet_decapdh | drc_magic_array | 0.6 |
+| riglet_decapdh | drc_klayout_array | 2.1 |
+| riglet_decapdh | lvs | 0.3 |
+| riglet_decapdh | abut_kit_kit | 8.5 |
+| riglet_decapdh | abut_kit_relaxed | 9.8 |
+| riglet_decapdh | contacts | 0.0 |
+| riglet_decapdh | kit_xor | 0.1 |
+| riglet_decapdh | views_regenerated | 9.2 |
+| riglet_decapdh | lef_compare | 0.0 |
+| riglet_decapdh | liberty_tt | 0.0 |
+| riglet_decapdh | liberty_ss | 0.0 |
+| riglet_decapdh | opensta | 0.0 |
+| riglet_decapdh | decap_cap | 0.0 |
 
 ## CI time per stage
 
@@ -71,6 +94,6 @@ Measured by `make test` (build/ci_times.tsv), on 8 cores.
 
 | stage | seconds |
 |---|---|
-| riglet signoff | 188 |
-| riglet block | 93 |
-| pytest tests | 350 |
+| riglet signoff | 239 |
+| riglet block | 66 |
+| pytest tests | 409 |
