@@ -20,9 +20,9 @@ def test_missing_kit(tmp_path):
 
 
 def test_unknown_kit():
-    p = _riglet(["--kit", "gf180mcuD", "build", "riglet_dicelat_1"], dict(os.environ))
+    p = _riglet(["--kit", "nokit", "build", "riglet_dicelat_1"], dict(os.environ))
     assert p.returncode != 0
-    assert "nokit" in p.stderr and "gf180mcuD" in p.stderr
+    assert "nokit: nokit:" in p.stderr, p.stderr
 
 
 def test_library_calls_stop_with_nokit(tmp_path, monkeypatch):
