@@ -27,21 +27,14 @@ proc riglet_xform {orient w h x y} {
 
 # OBS of a master placed at (ox, oy) with orient: origin as getTransform gives
 proc riglet_clashes {obs orient ox oy} {
-  upvar #0 ::riglet_pdn pdn ::riglet_clr clr
   set n 0
   foreach o $obs {
     lassign $o ln x1 y1 x2 y2
-    if {![info exists pdn($ln)]} { continue }
     lassign [riglet_xform $orient 0 0 $x1 $y1] ax ay
     lassign [riglet_xform $orient 0 0 $x2 $y2] bx by
-    set X1 [expr {min($ax,$bx)+$ox}]; set X2 [expr {max($ax,$bx)+$ox}]
-    set Y1 [expr {min($ay,$by)+$oy}]; set Y2 [expr {max($ay,$by)+$oy}]
-    foreach p $pdn($ln) {
-      lassign $p px1 py1 px2 py2
-      if {$px1 < $X2 + $clr && $px2 > $X1 - $clr && $py1 < $Y2 + $clr && $py2 > $Y1 - $clr} {
-        incr n
-      }
-    }
+    set box [list [expr {min($ax,$bx)+$ox}] [expr {min($ay,$by)+$oy}] \
+                  [expr {max($ax,$bx)+$ox}] [expr {max($ay,$by)+$oy}]]
+    incr n [riglet_pdn_near $box $::riglet_clr [list $ln]]
   }
   return $n
 }

@@ -29,11 +29,14 @@ proc riglet_collect_pdn {layers} {
   }
 }
 
-# Number of PDN shapes (any collected layer) within clr of box {x1 y1 x2 y2}.
-proc riglet_pdn_near {box clr} {
+# Number of PDN shapes within clr of box {x1 y1 x2 y2}, on the given layers
+# (default: every collected layer).
+proc riglet_pdn_near {box clr {layers {}}} {
   lassign $box X1 Y1 X2 Y2
+  if {![llength $layers]} { set layers [array names ::riglet_pdn] }
   set n 0
-  foreach ln [array names ::riglet_pdn] {
+  foreach ln $layers {
+    if {![info exists ::riglet_pdn($ln)]} { continue }
     foreach p $::riglet_pdn($ln) {
       lassign $p px1 py1 px2 py2
       if {$px1 < $X2 + $clr && $px2 > $X1 - $clr && $py1 < $Y2 + $clr && $py2 > $Y1 - $clr} {

@@ -90,10 +90,10 @@ def signal_cells(lefs, cells=None):
 
 
 def find_views(overrides=None, cells=None, root=None):
-    """{kind: [paths]} for the cells of `cells` (default CELLS) that have a
-    LEF; raise BlockError naming what is missing. A cell with no LEF yet is
-    left out of the block (block_cells tells which are in; main prints the
-    rest). A Liberty may be absent only for a cell whose LEF has no signal
+    """{kind: [paths]} for the cells of `cells` (default CELLS); raise
+    BlockError naming what is missing: the block uses every cell riglet ships,
+    so a cell without a LEF is an error (only LEFs given as overrides, for
+    development, choose the cells). A Liberty may be absent only for a cell whose LEF has no signal
     pin (tap, decap): such a cell has no timing and OpenROAD takes it as a
     physical-only cell."""
     cells = CELLS if cells is None else tuple(cells)
@@ -115,6 +115,8 @@ def find_views(overrides=None, cells=None, root=None):
         missing += [f"lef: {p}" for p in out["lef"] if not p.is_file()]
     else:
         out["lef"] = [p for p in (lookup("lef", c) for c in cells) if p is not None]
+        missing += [f"lef of {c}: one of " + ", ".join(p.format(c=c) for p in VIEWS["lef"])
+                    for c in cells if lookup("lef", c) is None]
     if missing:
         raise BlockError("cell views missing:\n  " + "\n  ".join(missing))
     inside = block_cells(out["lef"], cells)

@@ -130,9 +130,15 @@ def _say(capsys, what, res):
         print(f"\n[abut_kit damaged copy] {what}: {'PASS' if res.ok else 'FAIL'} {res.figure()}")
 
 
-def _own_arrays(built, cell, gds, tmp_path):
-    steps = check(cell, gds, built[cell]["cdl"], built[TAP]["gds"], tmp_path / "own", array=True)
-    return {s.name: s for s in steps if s.name.startswith("drc_")}
+def _only_abut_catches(built, cell, bad, tmp_path, capsys, what):
+    """riglet's own arrays of ``cell`` pass the damaged copy; abut_kit fails it. Its result."""
+    steps = check(cell, bad, built[cell]["cdl"], built[TAP]["gds"], tmp_path / "own", array=True)
+    own = [s for s in steps if s.name.startswith("drc_")]
+    assert own and all(s.ok for s in own), [s.line() for s in own]
+    res = abut.check(bad, cell, "kit", tmp_path / "abut")
+    _say(capsys, what, res)
+    assert not res.ok
+    return res
 
 
 def test_tap_li1_strap_moved_toward_edge(built, tmp_path, capsys):
@@ -141,11 +147,8 @@ def test_tap_li1_strap_moved_toward_edge(built, tmp_path, capsys):
     assert strap[0] == 170, "the strap sits one li1 space (li.3) from the edge: the limit"
     bad = dmg.replace_rect(built[TAP]["gds"], TAP, tmp_path / "bad.gds", dmg.LI1, strap,
                            (strap[0] - 10, strap[1], strap[2] - 10, strap[3]))
-    own = _own_arrays(built, TAP, bad, tmp_path)
-    assert all(s.ok for s in own.values()), [s.line() for s in own.values()]
-    res = abut.check(bad, TAP, "kit", tmp_path / "abut")
-    _say(capsys, "riglet_tapdh, VGND li1 strap 0.01 um toward its left edge", res)
-    assert not res.ok
+    res = _only_abut_catches(built, TAP, bad, tmp_path, capsys,
+                             "riglet_tapdh, VGND li1 strap 0.01 um toward its left edge")
     assert "li.3" in res.klayout.by_rule and any("li.3" in k for k in res.magic.by_rule)
 
 
@@ -155,11 +158,8 @@ def test_latch_nwell_pulled_in_from_its_edges(built, tmp_path, capsys):
     assert nw[0] < 0 and nw[2] > lay.size[0], "the n-well passes the left and right edges"
     bad = dmg.replace_rect(built[LAT]["gds"], LAT, tmp_path / "bad.gds", dmg.NWELL, nw,
                            (nw[0] + 10, nw[1], nw[2] - 10, nw[3]))
-    own = _own_arrays(built, LAT, bad, tmp_path)
-    assert all(s.ok for s in own.values()), [s.line() for s in own.values()]
-    res = abut.check(bad, LAT, "kit", tmp_path / "abut")
-    _say(capsys, "riglet_dicelat_1, n-well 0.01 um in from its left and right edges", res)
-    assert not res.ok
+    res = _only_abut_catches(built, LAT, bad, tmp_path, capsys,
+                             "riglet_dicelat_1, n-well 0.01 um in from its left and right edges")
     assert any("diff/tap.8" in k for k in res.magic.by_rule)
 
 

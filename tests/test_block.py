@@ -79,7 +79,7 @@ def _lef_of(cell, text):
 def test_new_cell_views_are_found_and_liberty_needed_only_with_signal_pins(tmp_path):
     """A new cell (in `cells`, as riglet.cells.CELLS would hold it) is in the
     block as soon as its LEF exists; a physical one needs no Liberty, one with
-    signal pins does; a cell with no LEF yet is left out (main names it)."""
+    signal pins does; a cell with no LEF fails (the block uses every cell)."""
     tap = (ROOT / "lib/riglet_tapdh/riglet_tapdh.lef").read_text()
     lat = (ROOT / "lib/riglet_dicelat_1/riglet_dicelat_1.lef").read_text()
     for c, text in (("riglet_physdh", tap), ("riglet_logicdh", lat)):
@@ -90,7 +90,9 @@ def test_new_cell_views_are_found_and_liberty_needed_only_with_signal_pins(tmp_p
         b = tmp_path / "build" / c
         b.mkdir(parents=True)
         (b / f"{c}.gds").write_bytes(b"")
-    cells = ("riglet_physdh", "riglet_logicdh", "riglet_nolefdh")
+    with pytest.raises(B.BlockError, match=r"lef of riglet_nolefdh"):
+        B.find_views(overrides={}, cells=("riglet_physdh", "riglet_nolefdh"), root=tmp_path)
+    cells = ("riglet_physdh", "riglet_logicdh")
     with pytest.raises(B.BlockError, match=r"lib of riglet_logicdh \(it has signal pins\)") as e:
         B.find_views(overrides={}, cells=cells, root=tmp_path)
     assert "riglet_physdh" not in str(e.value)

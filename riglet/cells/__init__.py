@@ -1,4 +1,5 @@
-"""riglet's cells: name -> module with NAME, PORTS and a layout builder."""
+"""riglet's cells: name -> module with NAME, PORTS and either a layout builder
+``build(rules)`` or a stick diagram (STICK, devices(), IO) for the router."""
 import functools
 
 from riglet.cells import decapdh, dicelat, tapdh
@@ -21,10 +22,9 @@ def layout(cell, r):
     """The cell's Layout (riglet.pcell.geom) under rule mode r."""
     if cell not in CELLS:
         raise KeyError(f"riglet has no cell {cell!r} (cells: {', '.join(CELLS)})")
-    if cell == TAP:
-        return tapdh.build(r)
-    if cell == decapdh.NAME:
-        return decapdh.build(r)
+    mod = CELLS[cell]
+    if hasattr(mod, "build"):          # drawn by its own builder (tap, decap), no stick
+        return mod.build(r)
     return built(cell, r.mode).layout
 
 

@@ -137,7 +137,7 @@ diffusion and tap contact is doubled.
 - Verilog `specify` delays read from the Liberty by code; OpenSTA reads the
   Liberty and reports the arcs.
 - KLayout XOR of diff, poly, li1 and met1 against every sky130_fd_sc_hd cell.
-- The routed block uses every cell of `riglet.cells.CELLS` that has a LEF:
+- The routed block uses every cell of `riglet.cells.CELLS` (a cell without a LEF fails it):
   4 DICE latches from the RTL, and the cells without signal pins (tap,
   decap) inserted by a flow hook (`block/riglet_phys.tcl`) as fixed
   instances on the double-height rows, among hd cells. It fails if any of

@@ -2,7 +2,7 @@
 
 Written by `riglet block` (riglet/block.py, report_text) from the run it measured; numbers are not typed by hand.
 
-Verdict: **PASS**. ORFS sky130hd, flow 54 s on NUM_CORES=4, whole run 72 s.
+Verdict: **PASS**. ORFS sky130hd, flow 36 s on NUM_CORES=4, whole run 50 s.
 
 | riglet cell | placed | orientations | how |
 |---|---|---|---|
