@@ -7,6 +7,7 @@
   riglet signoff [CELL ...]                    every sign-off step, one line each
   riglet block                                 the routed block and its checks
   riglet report                                reports/spine.md from the measured files
+  riglet grid                                  reports/grid.md: uniform and non-uniform grids
 Exit status is non-zero on any failed check.
 """
 import argparse
@@ -39,6 +40,8 @@ def main(argv=None):
     s.add_argument("cells", nargs="*")
     sub.add_parser("block")
     sub.add_parser("report")
+    gr = sub.add_parser("grid")
+    gr.add_argument("--out", help="where to write the report (default reports/grid.md)")
     a = ap.parse_args(argv)
     kit.kit_root(a.kit)          # nokit: stops here with the kit's name
 
@@ -82,6 +85,10 @@ def main(argv=None):
     if a.cmd == "report":
         from riglet.report import write
         print(f"wrote {write()}")
+        return 0
+    if a.cmd == "grid":
+        from riglet.gridreport import write as write_grid
+        print(f"wrote {write_grid(a.out)}")
         return 0
     if a.cmd == "block":
         from riglet.block import main as block_main

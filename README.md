@@ -36,6 +36,7 @@ process may use (`os.sched_getaffinity`).
     riglet signoff [CELL ...]                    every sign-off step, one line each with its figure
     riglet block                                 the routed block (ORFS sky130hd) and its checks
     riglet report                                reports/spine.md from the measured files
+    riglet grid                                  reports/grid.md: uniform vs non-uniform grid over the latch
     riglet --kit NAME ...                        any kit but sky130A stops with "nokit: NAME"
 
 `riglet check riglet_dicelat_1 --gds PATH` checks any GDS of the cell (DRC,
@@ -46,9 +47,14 @@ error. The tools exit 0 on failure, so every check reads the tool's result
 
 ## Tree
 
-    riglet/tech/       rules.yaml (kit and relaxed modes, each rule named), layers.yaml, loaders
+    riglet/tech/       rules.yaml (kit and relaxed modes, each rule named), layers.yaml,
+                       stack.yaml (routing layers and cuts by rule name), loaders
     riglet/pcell/      geometry model (Layout), MOS chain/fingered FET, ties, via stacks, .mag writer
-    riglet/route/      the in-cell maze router (li1 columns, met1 tracks, negotiated congestion)
+    riglet/route/      the seed paper's router, one module per stage: tracks.py (tracks per
+                       layer, uniform and non-uniform), grid.py (grid lines, capacities,
+                       track-overlap graph, lookups), mapping.py (track origin, pins with
+                       blocking lists, obstacles, equivalent and virtual pins); maze.py is
+                       the spine's router, which the cells still use until it is retired
     riglet/cells/      template (double height), stick builder, one file per cell family
     riglet/netlist/    device tables, Hdl21 source (own venv), plain fallback, CDL
     riglet/signoff/    DRC, LVS, extraction, LEF, Liberty, Verilog, OpenSTA, XOR, storage check;
@@ -79,6 +85,14 @@ the code that reads it.
    spine's simple router; the paper's non-uniform-grid router is the next step.
    It tries the narrowest width first and adds sites until it routes; pass
    counts, never time, bound the search, so runs are reproducible.
+   The paper's non-uniform grid is built (`riglet/route/tracks.py`,
+   `grid.py`, `mapping.py`; `riglet grid` writes `reports/grid.md`): poly is
+   laid at its pitch, li1 and met1 track by track over the layer below by the
+   previous/next reference-track and track-spacing conditions, and an li1
+   track may run between two gates where its diffusion cut keeps licon.11
+   from both, so gate, contact, gate is 0.43 um in kit mode (the uniform grid:
+   0.84 um; the spine's router: 0.68 um). The router that routes on it is
+   the next step.
 4. The template (`riglet/cells/template.py`) keeps the row interface of
    `sky130_fd_sc_hd` rows, so kit cells can sit beside, above and below a
    riglet cell (S8): the outer VGND rails carry an li1 rail with one mcon per
