@@ -133,7 +133,7 @@ def test_uniform_mode():
         assert len(ax.overlap_graph()) == 2 * len(ax)
 
 
-def test_contacted_gate_pitch():
+def test_contacted_gate_pitch(capsys):
     """Kit mode: gate, diffusion contact, gate = 0.15 + 2 x 0.055 + 0.17 = 0.43 um <= the kit's 0.46."""
     non = G.build_axis(KIT, 0, 20000, "x")
     uni = G.build_axis(KIT, 0, 20000, "x", kind="uniform")
@@ -144,8 +144,9 @@ def test_contacted_gate_pitch():
     rel = G.build_axis(REL, 0, 20000, "x")
     r = Rules("relaxed")
     assert G.contacted_gate_pitch(rel) == r.poly_width + 2 * r.licon_space_gate + r.licon_size == 480
-    print(f"\ncontacted gate pitch: kit non-uniform {G.contacted_gate_pitch(non)} nm, "
-          f"uniform {G.contacted_gate_pitch(uni)} nm; relaxed non-uniform {G.contacted_gate_pitch(rel)} nm")
+    with capsys.disabled():
+        print(f"\n[grid] contacted gate pitch: kit non-uniform {G.contacted_gate_pitch(non)} nm, "
+              f"uniform {G.contacted_gate_pitch(uni)} nm; relaxed non-uniform {G.contacted_gate_pitch(rel)} nm")
 
 
 def test_nonuniform_tracks_keep_every_condition():
@@ -198,7 +199,7 @@ def test_no_kit_layer_typo():
 
 
 # ---- Tech2 -------------------------------------------------------------------------------
-def test_tech2_paper_example():
+def test_tech2_paper_example(capsys):
     case, st = tech2()
     hi = case["extent"] - case["grid"]
     uni = G.build_axis(st, 0, hi, "x", case["spacing"], "uniform")
@@ -210,8 +211,9 @@ def test_tech2_paper_example():
     for i in range(len(non)):
         caps[non.capacity(i)] = caps.get(non.capacity(i), 0) + 1
     split = " + ".join(f"{n} x {c}" for c, n in sorted(caps.items(), reverse=True))
-    print(f"\nTech2 over 300 units: uniform {len(uni)} lines, {uni.count()} tracks; non-uniform "
-          f"{non.count()} tracks = {split} (paper: 67 = 17 x 3 + 8 x 2)")
+    with capsys.disabled():
+        print(f"\n[grid] Tech2 over 300 units: uniform {len(uni)} lines, {uni.count()} tracks; non-uniform "
+              f"{non.count()} tracks = {split} (paper: 67 = 17 x 3 + 8 x 2)")
     assert non.count() > 60
 
 
@@ -231,14 +233,15 @@ def test_pin_cases_exist():
 
 
 @pytest.mark.parametrize("name", sorted(PIN_CASES))
-def test_pin_mapping(name):
+def test_pin_mapping(name, capsys):
     case = PIN_CASES[name]
     _c, st = tech2()
     pb = _tech2_problem(case["pins"])
     if "error" in case:
         with pytest.raises(M.UnassignablePin, match=case["error"]) as e:
             M.map_problem(st, pb, T.CUT_TO_CUT, "uniform", origin=(0, 0))
-        print(f"\n{name}: {e.value}")
+        with capsys.disabled():
+            print(f"\n[grid] {name}: {e.value}")
         return
     m = M.map_problem(st, pb, T.CUT_TO_CUT, "uniform", origin=(0, 0))
     for pin, pts in case.get("blocks", {}).items():

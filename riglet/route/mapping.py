@@ -188,7 +188,7 @@ def map_problem(st, problem, spacing=T.WIRE_TO_CUT, kind="nonuniform", origin=No
         pts = [(i, j) for i in ii for j in jj]
         if not pts:
             raise UnassignablePin(f"pin {p.name} of net {p.net}: no {p.layer} grid point near "
-                                  f"{_um(p.rect)} in the region")
+                                  f"{_fmt(st, p.rect)} in the region")
         m.points[p.name] = pts
         aligned[p.name] = ax and ay
         if p.virtual:
@@ -209,7 +209,7 @@ def map_problem(st, problem, spacing=T.WIRE_TO_CUT, kind="nonuniform", origin=No
         if not free:
             others = sorted({q for pt in pts for q in m.blocking[pt] if nets[q] != p.net})
             raise UnassignablePin(
-                f"pin {p.name} of net {p.net} ({p.layer} at {_um(p.rect)}) cannot be assigned: "
+                f"pin {p.name} of net {p.net} ({p.layer} at {_fmt(st, p.rect)}) cannot be assigned: "
                 f"each of its grid points {pts} is also blocked by "
                 + ", ".join(f"{q} (net {nets[q]})" for q in others))
         cx, cy = (p.rect[0] + p.rect[2]) / 2, (p.rect[1] + p.rect[3]) / 2
@@ -229,8 +229,10 @@ def map_problem(st, problem, spacing=T.WIRE_TO_CUT, kind="nonuniform", origin=No
     return m
 
 
-def _um(rect):
-    return "(" + ", ".join(f"{v / 1000:g}" for v in rect) + ") um"
+def _fmt(st, rect):
+    if st.unit == "nm":
+        return "(" + ", ".join(f"{v / 1000:g}" for v in rect) + ") um"
+    return "(" + ", ".join(f"{v:g}" for v in rect) + f") {st.unit}"
 
 
 # ---- obstacles ------------------------------------------------------------------
