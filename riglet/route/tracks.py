@@ -39,7 +39,9 @@ Two kinds of track beyond the paper, each made by the same conditions:
   (no cut down on it).
 
 When several positions are legal, the lowest wins; at equal positions one
-that moves fewer lower tracks, then on > between > free.
+that moves fewer lower tracks, then on > between > free. Last, each ``on``
+track moves toward the centre of its lower track as far as every condition
+allows (the counts stay; a cut on it then lands mid-wire where there is room).
 
 ``uniform`` gives every layer the pitch of the coarsest one, all on one line
 (the paper's uniform grid, riglet's comparison mode).
@@ -406,7 +408,30 @@ def place_layer(st, refs, upper, lo, hi, spacing=WIRE_TO_CUT, movable=False, bet
             for r in refs[j + 1:]:
                 r.moved(amount)
         out.append(Track(upper, x, kind, j))
+    _centre(st, out, refs, cut, spacing)
     return out, moves
+
+
+def _centre(st, out, refs, cut, spacing):
+    """Move each 'on' track, last first, toward the centre of the lower track it
+    sits on as far as every condition still holds: the count stays, and a cut
+    on it lands on the middle of the lower wire where the rules leave room."""
+    for k in range(len(out) - 1, -1, -1):
+        t = out[k]
+        if t.kind != "on":
+            continue
+        ref = refs[t.ref]
+        step = st.grid if ref.x > t.x else -st.grid
+        while t.x != ref.x:
+            x = t.x + step
+            ok = (overlap_ok(st, ref.layer, ref.x, t.layer, x) and touches(st, cut, ref, x)
+                  and all(ref_ok(st, cut, refs[m], x, spacing) for m in (t.ref - 1, t.ref + 1)
+                          if 0 <= m < len(refs))
+                  and (k == 0 or track_gap_ok(st, t.layer, out[k - 1], x, spacing))
+                  and (k + 1 == len(out) or track_gap_ok(st, t.layer, x, out[k + 1], spacing)))
+            if not ok:
+                break
+            t.x = t.wire = x
 
 
 def place(st, lo, hi, axis="x", spacing=WIRE_TO_CUT, kind="nonuniform"):
