@@ -128,12 +128,12 @@ def test_ends_landings_and_corners(env):
     e = r.npc_enc_polycon
     assert _rects(shp, "npc") == [(cut[0] - e, cut[1] - e, cut[2] + e, cut[3] + e)]
 
-    # stacked: both cuts on one place; li1 a stub landing along li1's preferred direction
+    # stacked: both cuts on one place; li1 a stub landing along riglet.route.space.stub_direction
     shp = E.shapes(g, C.stacked(g)[0], r)
     assert _rects(shp, "licon1") == _rects(shp, "mcon")
     (ls,) = _rects(shp, "li1")
-    assert ls[2] - ls[0] == lc.size + 2 * lc.enc_above          # 'either' -> vertical
-    assert ls[3] - ls[1] >= lc.size + 2 * lc.enc_above_end
+    assert ls[3] - ls[1] == lc.size + 2 * lc.enc_above          # 'either' -> horizontal (stub_direction)
+    assert ls[2] - ls[0] >= lc.size + 2 * lc.enc_above_end
 
     # bends: square corners (the vertical wire ends flush with the horizontal one)
     routed, _ = C.bend(g)

@@ -42,7 +42,7 @@ class Chain:
 
 
 def mos_chain(r: Rules, kind, w, l, gates, nets, contacted=None, name="chain", li_lo=None,
-              col_pitch=None):
+              col_pitch=None, li_bounds=None):
     """gates: gate nets (len G); nets: diffusion nets (len G+1), left to right.
 
     contacted[i] False leaves diffusion column i without cuts (a series node).
@@ -50,6 +50,9 @@ def mos_chain(r: Rules, kind, w, l, gates, nets, contacted=None, name="chain", l
     rail below); the cut stack moves up as far as the diffusion enclosure allows.
     col_pitch: distance between a diffusion column and the next gate (default:
     one li1 pitch); a larger one makes room for long gates (a decap's).
+    li_bounds: net -> (lo, hi), the y range (None: open) that the li1 over a
+    column of that net must stay in; its cuts are as many as fit there, as low
+    as they can sit. It replaces li_lo for the columns it is given.
     """
     assert len(nets) == len(gates) + 1
     contacted = contacted or [True] * len(nets)
@@ -73,10 +76,22 @@ def mos_chain(r: Rules, kind, w, l, gates, nets, contacted=None, name="chain", l
             if ys[-1] + half + up > w - r.diff_enc_licon:
                 raise ValueError(f"{name}: no room for the cuts above li1 y={li_lo}")
             ys = [y + up for y in ys]
+    base_ys = ys
     for i, net in enumerate(nets):
         x = 2 * P * i
         if not contacted[i]:
             continue
+        ys = base_ys
+        if li_bounds is not None:
+            blo, bhi = li_bounds(net)
+            e = r.li_enc_licon_end
+            a = max(r.diff_enc_licon, (blo + e) if blo is not None else r.diff_enc_licon)
+            b = min(w - r.diff_enc_licon, (bhi - e) if bhi is not None else w)
+            n = max(0, (b - a + r.licon_space) // (r.licon_size + r.licon_space))
+            if n == 0:
+                raise ValueError(f"{name}: no licon fits for {net} between li1 y={blo} and {bhi}")
+            ys = [a + half + k * (r.licon_size + r.licon_space) for k in range(n)]
+            ys = [y + (-y) % 5 for y in ys]
         for y in ys:
             lay.add("licon1", x - half, y - half, x + half, y + half)
         lo = ys[0] - half - r.li_enc_licon_end

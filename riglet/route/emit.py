@@ -22,8 +22,8 @@ Geometry (every figure from the stack or the rule table):
   Each layer gets a landing centred on the cut: enclosure across on two
   opposite sides, the end enclosure on the other two, its long sides along the
   net's wire of that layer through the point (two landings where it has wires
-  both ways; a stub with none: the layer's preferred direction, 'either' =
-  vertical). A licon1 gets npc around its cut (licon.15); npc shapes closer
+  both ways; a stub with none: riglet.route.space.stub_direction, the layer's
+  preferred direction, 'either' = horizontal, along the row gaps). A licon1 gets npc around its cut (licon.15); npc shapes closer
   than npc.2 merge into their bounding box (npc is a mask; a band's net is
   the names of the nets it covers, joined by commas).
 * Same-net shapes of one layer closer than its space without touching are
@@ -49,6 +49,7 @@ from dataclasses import dataclass
 import yaml
 
 from riglet.route import tracks as T
+from riglet.route.space import stub_direction
 from riglet.tech.rules import GRID
 
 ROUTING = ("poly", "li1", "met1")
@@ -274,8 +275,7 @@ def _route_shapes(grid, routed):
             landing_at.setdefault((v.net, layer, v.at), []).append((cut, c))
             dirs = through.get((v.net, layer, v.at))
             if not dirs:
-                d = st.layer(layer).direction
-                dirs = {"h"} if d == "horizontal" else {"v"}
+                dirs = {stub_direction(st.layer(layer))}
             for o in sorted(dirs):
                 out.append((layer, v.net, _landing(cut, layer, c, o)))
 

@@ -166,8 +166,8 @@ class Axis:
         return new
 
 
-def build_axis(st, lo, hi, axis="x", spacing=T.WIRE_TO_CUT, kind="nonuniform"):
-    return Axis(st, T.place(st, lo, hi, axis, spacing, kind), axis, spacing, kind, lo, hi)
+def build_axis(st, lo, hi, axis="x", spacing=T.WIRE_TO_CUT, kind="nonuniform", required=None):
+    return Axis(st, T.place(st, lo, hi, axis, spacing, kind, required), axis, spacing, kind, lo, hi)
 
 
 class Grid:

@@ -214,18 +214,8 @@ def map_problem(st, problem, spacing=T.WIRE_TO_CUT, kind="nonuniform", origin=No
                 + ", ".join(f"{q} (net {nets[q]})" for q in others))
         cx, cy = (p.rect[0] + p.rect[2]) / 2, (p.rect[1] + p.rect[3]) / 2
         m.assigned[p.name] = [min(free, key=lambda pt: (abs(grid.x.pos[pt[0]] - cx) + abs(grid.y.pos[pt[1]] - cy), pt))]
-    for ob in problem.obstacles:
-        r = virtual_rect(grid, ob)
-        m.rects.append((ob, r))
-        if r is None:
-            continue
-        i0, i1, j0, j1 = r
-        d = m.obstacles.setdefault(ob.layer, {})
-        for i in range(i0, i1 + 1):
-            for j in range(j0, j1 + 1):
-                if _hit(grid, ob, i, j):
-                    mine = {ob.net} if ob.net else set()
-                    d[(i, j)] = mine if (i, j) not in d else d[(i, j)] & mine
+    om = obstacle_map(grid, problem.obstacles)
+    m.obstacles, m.rects = om.obstacles, om.rects
     return m
 
 
@@ -308,3 +298,21 @@ def wiring_obstacles(st, r, diffusions=(), contact_li1=()):
     out += [Obstacle("li1", rect, "wiring", net=net, space=st.layer("li1").space,
                      why="li1 over an arrayed diffusion contact (li.3)") for net, rect in contact_li1]
     return out
+
+
+def obstacle_map(grid, obstacles):
+    """A Mapped holding only ``obstacles`` on ``grid`` (pins given elsewhere)."""
+    m = Mapped(grid, (0, 0), (0, 0))
+    for ob in obstacles:
+        r = virtual_rect(grid, ob)
+        m.rects.append((ob, r))
+        if r is None:
+            continue
+        i0, i1, j0, j1 = r
+        d = m.obstacles.setdefault(ob.layer, {})
+        for i in range(i0, i1 + 1):
+            for j in range(j0, j1 + 1):
+                if _hit(grid, ob, i, j):
+                    mine = {ob.net} if ob.net else set()
+                    d[(i, j)] = mine if (i, j) not in d else d[(i, j)] & mine
+    return m

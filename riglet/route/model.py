@@ -65,6 +65,8 @@ class Terminal:
     layer: str
     points: tuple          # ((i, j), ...): any one reaches the pin (equivalent)
     component: tuple       # (net, group)
+    virtual: bool = False  # optional: ends a search, never starts one, blocks nothing
+    port: bool = False     # an area port: no shape of its own, the route draws it there
 
 
 @dataclass

@@ -272,6 +272,7 @@ class Track:
     kind: str = "ref"        # ref (bottom layer) | on | between | free
     ref: int = None          # index of the lower track it sits on ('on') or after ('between')
     wire: int = None         # centre of the wire: x unless the next-reference condition moved it
+    fixed: bool = False      # a required track: never moved
 
     def __post_init__(self):
         if self.wire is None:
@@ -302,17 +303,30 @@ def _axis_dir(axis):
     return {"x": "vertical", "y": "horizontal"}[axis]
 
 
-def place_reference(st, layer, lo, hi, spacing):
+def place_reference(st, layer, lo, hi, spacing, required=()):
+    """The bottom layer at its pitch from lo, with a track at each ``required``
+    position (a track that would crowd one gives way to it)."""
     P = st.pitch(layer, spacing)
+    req = sorted(set(required))
     out, x = [], lo
-    while x <= hi:
+    while x <= hi or req:
+        r = req[0] if req else None
+        if r is not None and (x > r or not track_gap_ok(st, layer, x, r, spacing)):
+            if out and not track_gap_ok(st, layer, out[-1], r, spacing):
+                raise ValueError(f"required {layer} tracks at {out[-1].x} and {r} are too close")
+            out.append(Track(layer, r, fixed=True))
+            req.pop(0)
+            x = r + P
+            continue
+        if x > hi:
+            break
         out.append(Track(layer, x))
         x += P
     return out
 
 
 def place_layer(st, refs, upper, lo, hi, spacing=WIRE_TO_CUT, movable=False, between=False,
-                free=False):
+                free=False, required=()):
     """Tracks of ``upper`` over the lower tracks ``refs``, placed from ``lo`` to
     ``hi``. The next-reference-track condition first moves the wire of the next
     lower track within its track (where its own spacings still hold), else, if
@@ -325,6 +339,7 @@ def place_layer(st, refs, upper, lo, hi, spacing=WIRE_TO_CUT, movable=False, bet
     reach = U.track_width + (st.layer(lower).track_width if refs else 0)
     far = 4 * (st.pitch(upper, spacing) + reach)
     out, moves = [], 0
+    req = sorted(set(required))
 
     def wire_fix(j, ok):
         """Smallest move (away from the new track) of lower track j's wire that makes
@@ -346,8 +361,10 @@ def place_layer(st, refs, upper, lo, hi, spacing=WIRE_TO_CUT, movable=False, bet
         prev = out[-1] if out else None
         lb = lo if prev is None else _first(lambda x: track_gap_ok(st, upper, prev, x, spacing),
                                             prev.x + step, step, prev.x + far)
-        if lb is None or lb > hi:
+        if (lb is None or lb > hi) and not req:
             break
+        if lb is None:
+            lb = hi + step
         best = None   # (key, kind, j, fix)
 
         def consider(x, fix, order, kind, j):
@@ -366,7 +383,7 @@ def place_layer(st, refs, upper, lo, hi, spacing=WIRE_TO_CUT, movable=False, bet
             d = wire_fix(j, ok)
             if d is not None:
                 return ("wire", d)
-            if not movable or (prev is not None and refs[j].x <= prev.x):
+            if not movable or (prev is not None and refs[j].x <= prev.x) or any(r.fixed for r in refs[j:]):
                 return None
             p = step
             while not ok(Track(lower, refs[j].x + p, wire=refs[j].wire + p)):
@@ -398,6 +415,19 @@ def place_layer(st, refs, upper, lo, hi, spacing=WIRE_TO_CUT, movable=False, bet
                              1, "between", j)
         if free or not refs:
             consider(lb, ("none", 0), 2, "free", None)
+        if req and (best is None or best[0][0] > req[0]
+                    or not track_gap_ok(st, upper, best[0][0], req[0], spacing)):
+            r = req.pop(0)
+            if prev is not None and not track_gap_ok(st, upper, prev, r, spacing):
+                raise ValueError(f"required {upper} track at {r} is too close to the one at {prev.x}")
+            kind, j = "free", None
+            for m, t in enumerate(refs):
+                if overlap_ok(st, lower, t.x, upper, r) and touches(st, cut, t, r) and all(
+                        ref_ok(st, cut, refs[k], r, spacing) for k in (m - 1, m + 1) if 0 <= k < len(refs)):
+                    kind, j = "on", m
+                    break
+            out.append(Track(upper, r, kind, j, fixed=True))
+            continue
         if best is None:
             break
         (x, *_k), kind, j, (fix, amount) = best
@@ -418,7 +448,7 @@ def _centre(st, out, refs, cut, spacing):
     on it lands on the middle of the lower wire where the rules leave room."""
     for k in range(len(out) - 1, -1, -1):
         t = out[k]
-        if t.kind != "on":
+        if t.kind != "on" or t.fixed:
             continue
         ref = refs[t.ref]
         step = st.grid if ref.x > t.x else -st.grid
@@ -434,25 +464,41 @@ def _centre(st, out, refs, cut, spacing):
             t.x = t.wire = x
 
 
-def place(st, lo, hi, axis="x", spacing=WIRE_TO_CUT, kind="nonuniform"):
+def place(st, lo, hi, axis="x", spacing=WIRE_TO_CUT, kind="nonuniform", required=None):
     """Tracks of every layer of ``st`` with centres in [lo, hi] along ``axis``
-    ('x': vertical tracks, 'y': horizontal ones)."""
+    ('x': vertical tracks, 'y': horizontal ones). ``required``: {layer: [positions]}
+    where a track of that layer must be (non-uniform grid only)."""
+    required = required or {}
     if spacing not in SPACINGS:
         raise ValueError(f"track spacing {spacing!r}: one of {SPACINGS}")
     if kind == "uniform":
+        # every layer on every line, the lines at the coarsest layer's pitch (a
+        # required position of any layer takes the place of a line it would crowd)
         P = max(st.pitch(L.name, spacing) for L in st.layers)
+        req = sorted({x for v in required.values() for x in v})
+        xs, x = [], lo
+        while x <= hi or req:
+            if req and (x > req[0] or req[0] - x < P):
+                if xs and req[0] - xs[-1] < P:
+                    raise ValueError(f"required tracks at {xs[-1]} and {req[0]} are closer than the uniform pitch {P}")
+                xs.append(req.pop(0))
+                x = xs[-1] + P
+                continue
+            if x > hi:
+                break
+            xs.append(x)
+            x += P
         res = Placement()
-        n = (hi - lo) // P + 1
         for k, L in enumerate(st.layers):
-            res.tracks[L.name] = [Track(L.name, lo + i * P, "ref" if k == 0 else "on", None if k == 0 else i)
-                                  for i in range(n)]
+            res.tracks[L.name] = [Track(L.name, x, "ref" if k == 0 else "on", None if k == 0 else i)
+                                  for i, x in enumerate(xs)]
         return res
     if kind != "nonuniform":
         raise ValueError(f"grid kind {kind!r}: one of {KINDS}")
     d = _axis_dir(axis)
     res = Placement()
     base = st.layers[0].name
-    res.tracks[base] = place_reference(st, base, lo, hi, spacing)
+    res.tracks[base] = place_reference(st, base, lo, hi, spacing, required.get(base, ()))
     for k in range(1, len(st.layers)):
         lower, upper = st.layers[k - 1], st.layers[k]
         c = st.cut_between(lower.name, upper.name)
@@ -460,7 +506,8 @@ def place(st, lo, hi, axis="x", spacing=WIRE_TO_CUT, kind="nonuniform"):
                                 movable=(k == 1),
                                 between=(c.between is not None and lower.direction == d),
                                 free=(lower.direction not in (d, "either")
-                                      and st.pitch(upper.name, spacing) < st.pitch(lower.name, spacing)))
+                                      and st.pitch(upper.name, spacing) < st.pitch(lower.name, spacing)),
+                                required=required.get(upper.name, ()))
         res.tracks[upper.name] = tr
         res.moves += moves
     # the bottom layer's tracks moved past the region's end are dropped (a track

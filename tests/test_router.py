@@ -1,0 +1,166 @@
+"""The seed paper's router stage by stage (initial routing, layer assignment
+graph, routing modification) and whole (inverter chains of 16 to 48
+transistors routed, emitted, DRC- and LVS-clean)."""
+import pytest
+
+import inv_chain
+from riglet.cells.stick import place_and_route
+from riglet.route import layers, modify
+from riglet.route import grid as G
+from riglet.route.initial import InitialRouter, RoutingFailed, Topo, UnionFind
+from riglet.route.model import Run, Terminal
+from riglet.route.route import route
+from riglet.route.space import Space
+from riglet.route.tracks import sky130_stack
+from riglet.tech.rules import Rules
+
+KIT = Rules("kit")
+
+
+def _grid(w=3000, h=3000):
+    return G.build_grid(sky130_stack(KIT), (0, 0, w, h))
+
+
+def _li1_points(g):
+    return [(i, j) for i in g.x.lines_of("li1") for j in g.y.lines_of("li1")]
+
+
+def test_union_find():
+    uf = UnionFind()
+    uf.union("a", "b")
+    uf.union("c", "d")
+    assert uf.find("a") == uf.find("b") != uf.find("c")
+    uf.union("b", "d")
+    assert len({uf.find(k) for k in "abcd"}) == 1
+
+
+def test_runs_of_cut_at_bends_branches_and_pins():
+    t = Topo("A", {((0, 0), (0, 1)), ((0, 1), (0, 2)), ((0, 2), (1, 2)), ((1, 2), (2, 2)),
+                   ((0, 1), (1, 1))})
+    runs = sorted(layers.runs_of(t, split={(1, 2)}), key=lambda r: (r.axis, r.line, r.lo))
+    assert runs == [Run("A", "h", 1, 0, 1), Run("A", "h", 2, 0, 1), Run("A", "h", 2, 1, 2),
+                    Run("A", "v", 0, 0, 1), Run("A", "v", 0, 1, 2)]
+
+
+def _terms(g, pairs):
+    """Two-pin nets on li1 points: [(net, p, q)]."""
+    out = []
+    for net, p, q in pairs:
+        out.append(Terminal(f"{net}a", net, "li1", (p,), (net, "a")))
+        out.append(Terminal(f"{net}b", net, "li1", (q,), (net, "b")))
+    return out
+
+
+def test_initial_routing_connects_within_capacity():
+    g = _grid()
+    sp = Space(g)
+    xs, ys = g.x.lines_of("li1"), g.y.lines_of("li1")
+    pairs = [("A", (xs[0], ys[1]), (xs[-1], ys[1])), ("B", (xs[1], ys[0]), (xs[1], ys[-1])),
+             ("C", (xs[2], ys[2]), (xs[-2], ys[-2]))]
+    terms = _terms(g, pairs)
+    res = InitialRouter(g, sp, terms, seed=1).run()
+    assert res.overflow == []
+    for net, p, q in pairs:
+        uf = UnionFind()
+        for a, b in res.routes[net].edges:
+            uf.union(a, b)
+        assert uf.find(p) == uf.find(q), net
+    # density never above capacity: a step in a direction uses one layer there
+    dens = {}
+    for net, t in res.routes.items():
+        for a, b in t.edges:
+            d = "v" if a[0] == b[0] else "h"
+            for x in (a, b):
+                dens.setdefault((x, d), set()).add(net)
+    ir = InitialRouter(g, sp, terms)
+    for (x, d), nets in dens.items():
+        assert len(nets) <= max(ir.mu(n, x, d) for n in nets)
+
+
+def test_initial_routing_is_deterministic():
+    g = _grid()
+    xs, ys = g.x.lines_of("li1"), g.y.lines_of("li1")
+    terms = _terms(g, [("A", (xs[0], ys[0]), (xs[-1], ys[-1])), ("B", (xs[-1], ys[0]), (xs[0], ys[-1]))])
+    a = InitialRouter(g, Space(g), terms, seed=3).run()
+    b = InitialRouter(g, Space(g), terms, seed=3).run()
+    assert {n: sorted(t.edges) for n, t in a.routes.items()} == {n: sorted(t.edges) for n, t in b.routes.items()}
+
+
+def test_no_path_names_the_net():
+    g = _grid(1500, 1500)
+    xs, ys = g.x.lines_of("li1"), g.y.lines_of("li1")
+    # B's pin point is walled in by another net's shapes on every side and layer
+    p = (xs[1], ys[1])
+    x, y = Space(g).place("li1", p)
+    fixed = [(L, "W", r) for L in ("poly", "li1", "met1") for r in (
+        (x - 700, y - 700, x + 700, y - 400), (x - 700, y + 400, x + 700, y + 700),
+        (x - 700, y - 700, x - 400, y + 700), (x + 400, y - 700, x + 700, y + 700))]
+    sp = Space(g, None, fixed)
+    terms = [Terminal("Ba", "B", "li1", (p,), ("B", "a")), Terminal("Bb", "B", "li1", ((xs[-1], ys[-1]),), ("B", "b"))]
+    with pytest.raises(RoutingFailed, match="net B"):
+        InitialRouter(g, sp, terms).run()
+
+
+def test_modification_removes_a_conflict():
+    """Two nets put on one li1 track by hand: the error list names the pair; after
+    routing modification it is empty and both nets are still connected."""
+    g = _grid()
+    xs, ys = g.x.lines_of("li1"), g.y.lines_of("li1")
+    j = ys[2]
+    terms = _terms(g, [("A", (xs[0], j), (xs[2], j)), ("B", (xs[1], j), (xs[3], j))])
+    from riglet.route.model import Routed, Wire
+    bad = Routed([Wire(Run("A", "h", j, xs[0], xs[2]), "li1"), Wire(Run("B", "h", j, xs[1], xs[3]), "li1")], [])
+    sp = Space(g)
+    for n in bad.nets():
+        modify.occupy(sp, n, bad.of(n), g)
+    errs = modify.errors(sp, bad, g, terms)
+    assert errs and {e[:2] for e in errs} == {("A", "B")}
+    fixed_sp = Space(g)
+    out, errs, st = modify.modify(g, fixed_sp, bad, terms)
+    assert errs == [] and st.passes >= 1
+    assert all(modify.connected(out.of(n), terms, n, g.st) for n in ("A", "B"))
+
+
+def test_route_rejects_an_unknown_method():
+    g = _grid()
+    with pytest.raises(ValueError, match="nosuch"):
+        route(g, Space(g), [], method="nosuch")
+
+
+def _chain(n, mode="kit", method="anneal", kind="nonuniform"):
+    devs, stick = inv_chain.chain(n)
+    return devs, place_and_route(Rules(mode), f"invchain{n}", devs, stick, inv_chain.IO,
+                                 kind=kind, method=method)
+
+
+@pytest.mark.parametrize("n", [8, 12, 24])
+def test_inverter_chains_route(n, capsys):
+    """16, 24 and 48 transistors: routed with no spacing error; counts, not seconds."""
+    devs, p = _chain(n)
+    res = p.result
+    assert res.errors == []          # and place_and_route found no violation in the emitted shapes
+    with capsys.disabled():
+        print(f"\n[router] inverter chain of {2 * n} transistors: {p.width_sites} sites; initial "
+              f"{res.initial.searches} searches, {res.initial.ripups} rip-ups; assignment "
+              f"{res.assignment.method} {res.assignment.iterations} iterations, cost "
+              f"{res.assignment.cost.total:.0f} ({res.assignment.cost.overlaps} overlaps); "
+              f"modification {res.modify.passes} passes, {res.modify.reroutes} reroutes")
+
+
+@pytest.mark.parametrize("mode,method,kind", [("kit", "anneal", "nonuniform"), ("kit", "tabu", "nonuniform"),
+                                              ("relaxed", "anneal", "nonuniform"), ("kit", "anneal", "uniform")])
+def test_chain_signoff(mode, method, kind, tmp_path, capsys):
+    """A 16-transistor chain: Magic and KLayout DRC between taps, netgen LVS."""
+    from riglet.build import tap_gds
+    from riglet.signoff.checks import drc_steps, lvs_step
+    devs, p = _chain(8, mode, method, kind)
+    name = "invchain8"
+    gds = p.layout.write_gds(tmp_path / f"{name}.gds")
+    cdl = tmp_path / f"{name}.cdl"
+    cdl.write_text(inv_chain.cdl(name, devs))
+    tap = tap_gds(mode, tmp_path / "tap")
+    steps = drc_steps(name, gds, tap, tmp_path / "run", array=False) + [lvs_step(name, gds, cdl, tmp_path / "run")]
+    with capsys.disabled():
+        print(f"\n[router] {name} {mode} {method} {kind}: {p.width_sites} sites; "
+              + "; ".join(s.line() for s in steps))
+    assert all(s.ok for s in steps), [s.line() for s in steps if not s.ok]
