@@ -53,8 +53,9 @@ error. The tools exit 0 on failure, so every check reads the tool's result
     riglet/route/      the seed paper's router, one module per stage: tracks.py (tracks per
                        layer, uniform and non-uniform), grid.py (grid lines, capacities,
                        track-overlap graph, lookups), mapping.py (track origin, pins with
-                       blocking lists, obstacles, equivalent and virtual pins); maze.py is
-                       the spine's router, which the cells still use until it is retired
+                       blocking lists, obstacles, equivalent and virtual pins), initial.py,
+                       layers.py + assign.py, modify.py (+ space.py), emit.py, route.py;
+                       maze.py is the spine's router, which the DICE latch still uses
     riglet/cells/      template (double height), stick builder, one file per cell family
     riglet/netlist/    device tables, Hdl21 source (own venv), plain fallback, CDL
     riglet/signoff/    DRC, LVS, extraction, LEF, Liberty, Verilog, OpenSTA, XOR, storage check;
@@ -91,8 +92,21 @@ the code that reads it.
    previous/next reference-track and track-spacing conditions, and an li1
    track may run between two gates where its diffusion cut keeps licon.11
    from both, so gate, contact, gate is 0.43 um in kit mode (the uniform grid:
-   0.84 um; the spine's router: 0.68 um). The router that routes on it is
-   the next step.
+   0.84 um; the spine's router: 0.68 um).
+   The paper's routing stages run on it, one module each in `riglet/route/`:
+   initial routing on the grid's capacities (`initial.py`), layer assignment
+   as graph colouring (`layers.py` builds the graph, `assign.py` colours it by
+   simulated annealing or tabu search, weights in `assign.WEIGHTS`), routing
+   modification by negotiated rip-up and reroute with layers (`modify.py`,
+   on the room model of `space.py`), emission and a rule checker (`emit.py`);
+   `route.py` runs them in order and `riglet.cells.stick.place_and_route`
+   puts a stick on the grid (gates on poly lines, diffusion contacts on the li1
+   lines between them) and routes it. Inverter chains of 16 to 48 transistors
+   route with it and a 16-transistor chain is DRC- and LVS-clean in both rule
+   modes, with either search and on either grid (`tests/test_router.py`). The
+   DICE latch still uses the spine's router: at the 0.43 um gate pitch a row
+   gap holds one poly contact per two gate columns, which its stick does not
+   yet respect (issue 7).
 4. The template (`riglet/cells/template.py`) keeps the row interface of
    `sky130_fd_sc_hd` rows, so kit cells can sit beside, above and below a
    riglet cell (S8): the outer VGND rails carry an li1 rail with one mcon per
