@@ -23,7 +23,7 @@ from dataclasses import dataclass
 
 from riglet.route import assign as A
 from riglet.route.model import Routed, Run, Via, Wire
-from riglet.route.space import BUCKET, Space
+from riglet.route.space import Space
 
 
 @dataclass

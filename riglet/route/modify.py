@@ -4,20 +4,22 @@ error list, until no two nets' shapes come too close.
 Seed paper: "Routing Modifications", "Local Routing Modification", "Global
 Routing Modification", "Procedure for rerouting nets".
 
-* ``errors``: every pair of nets whose shapes on one layer break its space
-  (riglet.route.space: wire squares, landing squares at vias, the fixed
-  shapes), the paper's error list of net pairs.
-* ``reroute``: the initial routing's search, but over (point, layer): along a
-  layer's track, or through a cut to the next layer where the cut may stand
-  and both landings have room; a wire or landing is only placed where the
-  net's shape keeps the space from every other net's. Equivalent pins and
-  virtual pins as in the initial routing. Costs: length x the layer's cost
-  (x NONPREF off its preferred direction), a via VIA, a stacked via more.
-* ``modify``: for each erroneous pair (a, b), a is ripped up and rerouted; if
-  that fails, both are ripped up and rerouted one after the other; if either
-  fails, the old routes come back. ``passes`` bounds the rounds (a count).
-  The shove-aside of the paper (moving a wire to the next track) is what a
-  reroute at the least cost does to a net next to a conflict.
+* ``errors``: every pair of nets whose shapes on one layer (or whose cuts)
+  break the space (riglet.route.space: wire squares, landings along their
+  wire, cuts, the fixed shapes), and every net left open: the paper's error
+  list.
+* ``Rerouter``: the initial routing's search, but over (point, layer,
+  direction): along a layer's track, or through a cut to the next layer where
+  the cut may stand and both landings have room. Equivalent pins, area ports
+  and virtual pins as in the initial routing. Costs: length x the layer's
+  cost (x NONPREF off its preferred direction), a via VIA.
+* ``modify``: each pass rips up every net of the error list and reroutes it;
+  a route may still cross another net's shape, at a cost that grows each pass
+  (present conflicts) plus the history of the place (negotiated congestion),
+  so that the nets settle where they do not meet. Obstacles and fixed shapes
+  are never crossed. ``passes`` bounds the rounds (a count). The paper's
+  shove-aside (a wire moved to the next track) is what the least-cost reroute
+  of a net next to a conflict does.
 """
 import heapq
 from collections import defaultdict
@@ -395,8 +397,3 @@ def connected(routed_net, terminals, net, st):
         for s in lst[1:]:
             uf.union(lst[0], s)
     return len({uf.find(sorted(pts)[0]) for pts in comps.values()}) == 1
-
-
-def errors_between(space, nets, pair, grid, terminals):
-    sub = Routed([w for n in pair for w in nets[n][0]], [v for n in pair for v in nets[n][1]])
-    return [e for e in errors(space, sub, grid, terminals) if e[0] in pair or e[1] in pair]
