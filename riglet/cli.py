@@ -8,6 +8,8 @@
   riglet block                                 the routed block and its checks
   riglet report                                reports/spine.md from the measured files
   riglet grid                                  reports/grid.md: uniform and non-uniform grids
+  riglet router [--chains N ...] [--cells CELL ...]
+                                               reports/router.md: the router over the stick cells
 Exit status is non-zero on any failed check.
 """
 import argparse
@@ -42,6 +44,10 @@ def main(argv=None):
     sub.add_parser("report")
     gr = sub.add_parser("grid")
     gr.add_argument("--out", help="where to write the report (default reports/grid.md)")
+    ro = sub.add_parser("router")
+    ro.add_argument("--out", help="where to write the report (default reports/router.md)")
+    ro.add_argument("--chains", type=int, nargs="*", help="inverter chains to build (inverters each)")
+    ro.add_argument("--cells", nargs="*", help="stick cells to build (default: all)")
     a = ap.parse_args(argv)
     kit.kit_root(a.kit)          # nokit: stops here with the kit's name
 
@@ -89,6 +95,13 @@ def main(argv=None):
     if a.cmd == "grid":
         from riglet.gridreport import write as write_grid
         print(f"wrote {write_grid(a.out)}")
+        return 0
+    if a.cmd == "router":
+        from riglet import routereport
+        chains = routereport.CHAINS if a.chains is None else tuple(a.chains)
+        path, _cs, _runs = routereport.write(a.out, chains, a.cells,
+                                             progress=lambda m: print(m, flush=True))
+        print(f"wrote {path}")
         return 0
     if a.cmd == "block":
         from riglet.block import main as block_main
