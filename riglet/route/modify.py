@@ -199,19 +199,16 @@ class Rerouter:
                 if not self._cut_ok(net, p, L, L2):
                     continue
                 cut = self.st.cut_between(*sorted((L, L2), key=self.names.index)).name
-                e1 = 0.0
-                if (p, L) not in own_pts:
-                    e1 = self._penalty(net, L, p, f"landing-{o}/{cut}", fo)
-                    if e1 is None:
-                        continue
+                # a landing may be larger than the pin it sits on: always checked
+                e1 = self._penalty(net, L, p, f"landing-{o}/{cut}", fo)
+                if e1 is None:
+                    continue
                 for o2 in ("h", "v"):
                     if (p, L2) in targets and (p, L2) not in shaped and o2 != sp.stub[L2]:
                         continue     # ends here: a landing with no wire lies the stub way
-                    e2 = 0.0
-                    if (p, L2) not in shaped:
-                        e2 = self._penalty(net, L2, p, f"landing-{o2}/{cut}", fo)
-                        if e2 is None:
-                            continue
+                    e2 = self._penalty(net, L2, p, f"landing-{o2}/{cut}", fo)
+                    if e2 is None:
+                        continue
                     e3 = self._penalty(net, cut, p, "cut", fo)
                     if e3 is None:
                         continue
