@@ -16,11 +16,13 @@ def out_dir(cell, root=None):
     return d
 
 
-def build_cell(cell, mode="kit", root=None):
-    """Write <cell>.gds, <cell>.mag, <cell>.cdl and <cell>.notes; return their paths."""
+def build_cell(cell, mode="kit", root=None, grid=None, assign="anneal"):
+    """Write <cell>.gds, <cell>.mag, <cell>.cdl and <cell>.notes; return their paths.
+    grid (uniform | nonuniform): build a stick cell with the seed paper's router on
+    that grid, layer assignment by ``assign``, instead of the cell's shipped builder."""
     kit.kit_root()
     d = out_dir(cell, root)
-    lay = cells.layout(cell, Rules(mode))
+    lay = cells.routed(cell, mode, grid, assign).layout if grid else cells.layout(cell, Rules(mode))
     gds = lay.write_gds(d / f"{cell}.gds")
     mag = write_mag(lay, d / f"{cell}.mag")
     cdl = d / f"{cell}.cdl"

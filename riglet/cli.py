@@ -1,6 +1,8 @@
 """riglet command line.
 
-  riglet build CELL|all [--mode kit|relaxed]   layout, .mag and CDL into build/<cell>/
+  riglet build CELL|all [--mode kit|relaxed] [--grid uniform|nonuniform] [--assign anneal|tabu]
+                                               layout, .mag and CDL into build/<cell>/ (--grid:
+                                               a stick cell by the seed paper's router)
   riglet check CELL [--gds PATH] [--array] [--mode kit|relaxed]
                                                DRC (Magic + KLayout, between taps) and LVS
   riglet views CELL|all [--lib]                LEF, Liberty, Verilog (into lib/ with --lib)
@@ -29,6 +31,10 @@ def main(argv=None):
     b = sub.add_parser("build")
     b.add_argument("cell")
     b.add_argument("--mode", default="kit", choices=["kit", "relaxed"])
+    b.add_argument("--grid", choices=["uniform", "nonuniform"],
+                   help="route a stick cell with the seed paper's router on this grid")
+    b.add_argument("--assign", default="anneal", choices=["anneal", "tabu"],
+                   help="layer assignment search (with --grid)")
     c = sub.add_parser("check")
     c.add_argument("cell")
     c.add_argument("--gds")
@@ -53,8 +59,15 @@ def main(argv=None):
 
     if a.cmd == "build":
         from riglet.build import build_cell
+        from riglet.route.initial import RoutingFailed
         for cell in _cells(a.cell):
-            out = build_cell(cell, a.mode)
+            if a.grid and not hasattr(cells.CELLS.get(cell), "STICK"):
+                continue                  # drawn by its own builder: nothing to route
+            try:
+                out = build_cell(cell, a.mode, grid=a.grid, assign=a.assign)
+            except RoutingFailed as e:
+                print(f"riglet build {cell}: {e}", file=sys.stderr)
+                return 1
             print(f"built {cell}: {out['gds']}")
         return 0
     if a.cmd == "check":

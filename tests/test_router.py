@@ -164,3 +164,28 @@ def test_chain_signoff(mode, method, kind, tmp_path, capsys):
         print(f"\n[router] {name} {mode} {method} {kind}: {p.width_sites} sites; "
               + "; ".join(s.line() for s in steps))
     assert all(s.ok for s in steps), [s.line() for s in steps if not s.ok]
+
+
+def test_build_cli_grid_and_assign(tmp_path):
+    """riglet build --grid/--assign: a cell without a stick is left to its own
+    builder; a routing failure is one line naming the cell, never a traceback;
+    an unknown search is refused naming it."""
+    import os
+    import subprocess
+    import sys
+    env = dict(os.environ, RIGLET_BUILD=str(tmp_path / "build"))
+
+    def run(*args):
+        return subprocess.run([sys.executable, "-m", "riglet.cli", "build", *args], cwd=tmp_path,
+                              env=env, capture_output=True, text=True, timeout=600)
+    p = run("riglet_tapdh", "--grid", "nonuniform")
+    assert p.returncode == 0 and "built" not in p.stdout
+    p = run("riglet_dicelat_1", "--assign", "nosuch")
+    assert p.returncode == 2 and "nosuch" in p.stderr
+    p = run("riglet_dicelat_1", "--grid", "uniform", "--assign", "tabu")
+    assert "Traceback" not in p.stderr
+    if p.returncode:
+        lines = p.stderr.strip().splitlines()
+        assert p.returncode == 1 and len(lines) == 1 and lines[0].startswith("riglet build riglet_dicelat_1:")
+    else:
+        assert "built riglet_dicelat_1" in p.stdout

@@ -18,6 +18,20 @@ def built(cell, mode):
     return stick.build(Rules(mode), mod.NAME, mod.devices(), mod.STICK, mod.IO)
 
 
+def routed(cell, mode, grid="nonuniform", assign="anneal"):
+    """A stick cell placed and routed by the seed paper's router (riglet.route) on
+    the ``grid`` (uniform | nonuniform) with layer assignment by ``assign``
+    (anneal | tabu): riglet.cells.stick.Placed. Raises RoutingFailed where the
+    router leaves errors."""
+    from riglet.cells import stick
+    from riglet.tech.rules import Rules
+    mod = CELLS[cell]
+    if not hasattr(mod, "STICK"):
+        raise ValueError(f"{cell} has no stick diagram: it is drawn by its own builder")
+    return stick.place_and_route(Rules(mode), mod.NAME, mod.devices(), mod.STICK, mod.IO,
+                                 kind=grid, method=assign)
+
+
 def layout(cell, r):
     """The cell's Layout (riglet.pcell.geom) under rule mode r."""
     if cell not in CELLS:
