@@ -31,12 +31,15 @@ process may use (`os.sched_getaffinity`).
 ## Commands
 
     riglet build CELL|all [--mode kit|relaxed]   layout (GDS, .mag) and CDL into build/<cell>/
+          [--grid uniform|nonuniform] [--assign anneal|tabu]
+                                                 (a stick cell routed by the seed paper's router)
     riglet check CELL [--gds PATH] [--array]     DRC (Magic drc(full) + KLayout deck, between taps), LVS, contacts
     riglet views CELL|all [--lib]                CDL, LEF, Liberty (tt, ss), Verilog, datasheet
     riglet signoff [CELL ...]                    every sign-off step, one line each with its figure
     riglet block                                 the routed block (ORFS sky130hd) and its checks
     riglet report                                reports/spine.md from the measured files
     riglet grid                                  reports/grid.md: uniform vs non-uniform grid over the latch
+    riglet router                                reports/router.md: the router on the stick cells and inverter chains
     riglet --kit NAME ...                        any kit but sky130A stops with "nokit: NAME"
 
 `riglet check riglet_dicelat_1 --gds PATH` checks any GDS of the cell (DRC,
