@@ -142,7 +142,7 @@ class Rerouter:
         pres, hist = self.soft
         return (pres * len(conf) + hist.get((L, p), 0.0)) * self.unit
 
-    def search(self, net, sources, targets, own_pts, ignore=False):
+    def search(self, net, sources, targets, own_pts, ignore=False, landed=None):
         """Cheapest path over states (point, layer, o, v) from ``sources`` to
         ``targets`` (sets of (point, layer)): o the direction of the layer at the
         point ('h' or 'v': of the wire, or of the landing a cut put there), v
@@ -153,9 +153,17 @@ class Rerouter:
         shaped = targets - self.ports     # pin points with a shape of their own
         dist, prev = {}, {}
         heap = []
+        landed = landed or {}
         for (p, L) in sorted(sources):
-            for o in ("h", "v"):
-                s = (p, L, o, "")
+            # where the net's own route already put a landing, it lies along its wire:
+            # leaving that way is free, turning needs the landing's room both ways
+            kind = landed.get((p, L))
+            starts = [(o, "") for o in ("h", "v")]
+            if kind and kind.startswith("landing-"):
+                base, cuts = kind.split("/")
+                starts = [(base[-1], cuts)]
+            for o, v0 in starts:
+                s = (p, L, o, v0)
                 dist[s] = 0.0
                 heapq.heappush(heap, (0.0, s))
         end = None
@@ -263,9 +271,11 @@ class Rerouter:
             own = {s for s, k in where.items() if uf.find(k) == src}
             targets = {s for s, k in where.items() if uf.find(k) != src}
             targets |= {s for s, k in vwhere.items() if uf.find(k) != src}
-            path = self.search(net, own, targets, own - self.ports)
+            ws, vs = to_wires(net, paths, self.g)
+            landed = footprint((ws, vs), self.g)
+            path = self.search(net, own, targets, own - self.ports, landed=landed)
             if path is None:
-                alt = self.search(net, own, targets, own - self.ports, ignore=True)
+                alt = self.search(net, own, targets, own - self.ports, ignore=True, landed=landed)
                 self.blockers = set()
                 if alt is not None:
                     ws, vs = to_wires(net, [alt], self.g)
