@@ -183,20 +183,14 @@ def _pairs(items, reach, key=lambda it: it[1]):
 
 def _components(rects):
     """Connected groups (lists of indices) of rectangles of one net."""
-    parent = list(range(len(rects)))
-
-    def find(a):
-        while parent[a] != a:
-            parent[a] = parent[parent[a]]
-            a = parent[a]
-        return a
-
+    from riglet.route.initial import UnionFind
+    uf = UnionFind()
     for a, b in _pairs(rects, 1, key=lambda r: r):
         if _touch(rects[a], rects[b]):
-            parent[find(a)] = find(b)
+            uf.union(a, b)
     groups = {}
     for k in range(len(rects)):
-        groups.setdefault(find(k), []).append(k)
+        groups.setdefault(uf.find(k), []).append(k)
     return sorted(groups.values())
 
 
