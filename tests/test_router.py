@@ -189,3 +189,16 @@ def test_build_cli_grid_and_assign(tmp_path):
         assert p.returncode == 1 and len(lines) == 1 and lines[0].startswith("riglet build riglet_dicelat_1:")
     else:
         assert "built riglet_dicelat_1" in p.stdout
+
+
+def test_strip_crossing_a_neighbours_diffusion_is_refused():
+    """A gate strip that crosses an empty row position runs one gate pitch from the
+    contact of that position's neighbour: the stick is refused, naming both."""
+    from riglet.cells.stick import Device
+    devs = {"MN0": Device("MN0", "n", "X", "IN", "VGND", 650, 150),
+            "MP0": Device("MP0", "p", "X", "IN", "VPWR", 650, 150),
+            "MNA": Device("MNA", "n", "A", "X", "VGND", 650, 150),
+            "MPB": Device("MPB", "p", "B", "X", "VPWR", 650, 150)}
+    bad = [("MN0", "MP0", None, None), ("MNA", None, "MPB", None)]
+    with pytest.raises(ValueError, match=r"X gate strip of column 1 crosses r0p, where column 0 has MP0.*poly.4"):
+        place_and_route(KIT, "xcross", devs, bad, {"IN": ("input", "signal")})

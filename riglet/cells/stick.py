@@ -430,6 +430,19 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
                                       tuple((i, j) for j in ylines(ya_, yb_)), (net, f"c{i}.{ya_}")))
     span = {pos: (bands[pos][2][0] - r.poly_endcap, bands[pos][2][1] + r.poly_endcap)
             for pos in range(4)}
+    # a strip crossing a row position that is empty in its column runs one gate
+    # pitch from the contacts of that position's neighbours: their diffusion would
+    # reach under it (poly.4)
+    for ci, col in enumerate(stick):
+        for net, poss in strips(col, devices):
+            for q in range(min(poss) + 1, max(poss)):
+                if col[q] is None:
+                    for cj in (ci - 1, ci + 1):
+                        if 0 <= cj < len(stick) and stick[cj][q]:
+                            raise ValueError(
+                                f"{name}: the {net} gate strip of column {ci} crosses {POS[q]}, where "
+                                f"column {cj} has {stick[cj][q]}: its diffusion would reach under the "
+                                f"strip (poly.4); leave {POS[q]} of column {cj} empty or move the strip")
     gate_pts = []
     for ci, col in enumerate(stick):
         x = gxs[ci]

@@ -321,14 +321,15 @@ def to_wires(net, paths, grid):
     return wires, sorted(vias, key=lambda v: (v.at, v.cut))
 
 
-PRES0, GROWTH, HIST_STEP = 0.5, 1.5, 0.3
+PRES0, GROWTH, HIST_STEP, PRES_MAX = 0.5, 1.2, 0.5, 20.0
 
 
 def modify(grid, space, routed, terminals, passes=30):
     """Rip up the nets of the error list and reroute them with layers, one by
     one, by negotiation: a route may still cross another net's shape, at a cost
-    that grows each pass (present conflicts x PRES0 x GROWTH^pass) plus the
-    history of the place (HIST_STEP for every pass it was in conflict), until
+    that grows each pass (present conflicts x PRES0 x GROWTH^pass, at most
+    PRES_MAX, so that the search keeps telling paths apart) plus the history of
+    the place (HIST_STEP for every pass it was in conflict), until
     the error list is empty or ``passes`` rounds are done (a count). Obstacles
     and fixed shapes are never crossed. ``space`` holds the fixed shapes;
     returns (routed, errors, Stats)."""
@@ -370,7 +371,7 @@ def modify(grid, space, routed, terminals, passes=30):
                 st.failed += 1
             space.release(n)
             occupy(space, n, nets[n], grid)
-        pres *= GROWTH
+        pres = min(pres * GROWTH, PRES_MAX)
         errs = all_errors()
     rr.soft = None
     return current(), errs, st

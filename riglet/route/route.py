@@ -26,7 +26,7 @@ class RouteResult:
     notes: list = field(default_factory=list)
 
 
-def route(grid, space: Space, terminals, method="anneal", seed=1, passes=60, rounds=3,
+def route(grid, space: Space, terminals, method="anneal", seed=1, passes=200, rounds=1,
           rip_limit=None):
     """Route every net of ``terminals`` on ``grid``; ``space`` holds the fixed
     shapes and obstacles. Raises RoutingFailed where errors remain."""
