@@ -7,7 +7,7 @@ from its own Liberty and LEF at the same point (`riglet report` writes them to r
 
 | figure | target | measured | command |
 |---|---|---|---|
-| DICE latch x1 area vs `sky130_fd_sc_hd__dlxtp_1` | <= 1.5x | 55.05 / 15.01 um^2 = 3.67x (spine router, 22 sites); the seed paper's router does not route its 13-column stick yet: 22 spacing errors left on the non-uniform grid, 1 on the uniform grid (issue 7) | `riglet report` (LEF SIZE); `riglet router` |
+| DICE latch x1 area vs `sky130_fd_sc_hd__dlxtp_1` | <= 1.5x | 55.05 / 15.01 um^2 = 3.67x (spine router, 22 sites); the seed paper's router does not route its 13-column stick on the non-uniform grid yet (12 spacing errors left); on the uniform grid it routes at 25 sites (issue 7) | `riglet report` (LEF SIZE); `riglet router` |
 | DICE latch x1 D->Q fall vs dlxtp_1 | <= 1.1x | 464.0 / 260.8 ps = 1.78x | `riglet report` (Liberty tt) |
 | DICE latch x1 setup (D fall / D rise, GATE falling) vs dlxtp_1 | <= 1.5x | 397.1 / 34.0 ps = 11.7x; 339.8 / 194.0 ps = 1.75x | `riglet views riglet_dicelat_1` (Liberty tt, setup_falling [1,1]) |
 | DICE latch x1 energy per output transition vs dlxtp_1 | <= 1.3x | not measured (no internal_power in riglet's Liberty yet) | - |
