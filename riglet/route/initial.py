@@ -96,11 +96,6 @@ class InitialRouter:
         sy = (grid.y.pos[-1] - grid.y.pos[0]) / max(1, ny - 1)
         self.bend = self.BEND * (sx + sy) / 2
         self._mu = {}
-        self.pin_at = {}                 # point -> set of nets with a pin there
-        for t in self.terms:
-            if not _virtual(t):
-                for p in t.points:
-                    self.pin_at.setdefault(p, set()).add(t.net)
 
     # ---- capacity ---------------------------------------------------------------
     def mu(self, net, p, d):
@@ -108,11 +103,6 @@ class InitialRouter:
         if k not in self._mu:
             self._mu[k] = len(self.space.layers_at(net, p, d))
         return self._mu[k]
-
-    def _nets_at(self, p):
-        s = set(self.pin_at.get(p, ()))
-        s |= self.dens[(p, "v")] | self.dens[(p, "h")]
-        return s
 
     def can(self, net, p, d, ignore=False):
         """Entrance/exit condition at p in direction d."""
