@@ -74,11 +74,7 @@ def runs_of(topo, split):
     return runs
 
 
-def _points_in(run):
-    return run.points()
-
-
-def prepare(grid, space: Space, topos, terminals, weights_layers=None):
+def prepare(grid, space: Space, topos, terminals):
     """The layer-assignment graph of topological routes ``topos`` {net: Topo}."""
     st = grid.st
     names = list(st.names)
