@@ -68,6 +68,12 @@ def main(argv=None):
             except RoutingFailed as e:
                 print(f"riglet build {cell}: {e}", file=sys.stderr)
                 return 1
+            except ValueError as e:
+                if not a.grid:
+                    raise
+                # a stick the router's grid cannot take (e.g. two diffusions one column apart)
+                print(f"riglet build {cell}: {e}", file=sys.stderr)
+                return 1
             print(f"built {cell}: {out['gds']}")
         return 0
     if a.cmd == "check":

@@ -4,7 +4,10 @@ Every figure is read from a file this run measured or from the kit:
 cell size from the committed LEF, device count from the CDL, delays from
 the committed Liberty (riglet's own ngspice runs on the RC extraction) and
 the kit's Liberty at the same corner, slew and load, CI step times from
-build/signoff_times.tsv (written by ``riglet signoff``).
+build/signoff_times.tsv (written by ``riglet signoff``), pin access (S10) on
+the GDS of every riglet cell with signal pins, built from source into
+build/<cell>/ when the command runs, and on the kit's GDS of dlxtp_1
+(riglet.signoff.access).
 Run: ``riglet report`` (after ``riglet signoff``).
 """
 import os
@@ -22,6 +25,63 @@ def lef_size(path, macro):
     t = Path(path).read_text()
     m = re.search(rf"MACRO {macro}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", t, re.S)
     return float(m.group(1)), float(m.group(2))
+
+
+def _shown(path):
+    """A path as the report prints it: relative to the repository, or under $PDK_ROOT."""
+    path = Path(path)
+    if path.is_relative_to(ROOT):
+        return str(path.relative_to(ROOT))
+    pdk = os.environ.get("PDK_ROOT")
+    if pdk and path.is_relative_to(pdk):
+        return "$PDK_ROOT/" + str(path.relative_to(pdk))
+    return str(path)
+
+
+def access_lines(targets, minimum=3):
+    """The "Pin access (S10)" section: ``targets`` is [(cell, gds or None, what)], a
+    None GDS (a build that failed) giving a row that says why (``what``)."""
+    from riglet.signoff import access
+    from riglet.tech.rules import GRID
+    t = access.hd_tracks()
+    L = ["## Pin access (S10)", "",
+         f"A signal pin's access points are the mcon positions on the hd met1 horizontal tracks "
+         f"(y = {t.y_offset} + {t.y_pitch} k nm), at any x on the {GRID} nm grid, inside the pin's "
+         f"li1, at mcon space from every mcon and with a met1 landing at met1 space from every "
+         f"met1 shape and rail, points closer than one met1 pitch ({t.x_pitch} nm) counted once "
+         f"(riglet/signoff/access.py). Target: at least {minimum} per signal pin (SPEC S10; a row "
+         f"of GAPS.md, not a sign-off step).", "",
+         f"| cell | pin | access points | >= {minimum} |", "|---|---|---|---|"]
+    cmds = []
+    for cell, gds, what in targets:
+        if gds is None:
+            L.append(f"| {cell} | - | {what.replace('|', '/')} | - |")
+            continue
+        cmd = f"python -m riglet.signoff.access {_shown(gds)} {cell} --minimum {minimum}"
+        if what == "built from source":
+            cmd = f"riglet build {cell} && {cmd}"
+        cmds.append(f"- {cell} ({what}): `{cmd}`")
+        try:
+            pts = access.access_points(gds, cell)
+        except (OSError, ValueError) as err:
+            L.append(f"| {cell} | - | {type(err).__name__}: {str(err).replace('|', '/')} | - |")
+            continue
+        if not pts:
+            L.append(f"| {cell} | - | no signal pin on li1 | - |")
+        for pin, v in sorted(pts.items()):
+            L.append(f"| {cell} | {pin} | {len(v)} | {'yes' if len(v) >= minimum else 'no'} |")
+    return L + ["", "Commands (the same figures, with the points in nm):", ""] + cmds
+
+
+def access_targets():
+    """[(cell, gds, what)]: each riglet cell with signal pins built from source into
+    build/<cell>/ (a build that fails stops the report), then the kit's dlxtp_1."""
+    from riglet import cells
+    from riglet.build import build_cell
+    out = [(cell, build_cell(cell, "kit")["gds"], "built from source")
+           for cell in cells.CELLS if cells.has_logic(cell)]
+    hd = kit.hd_file("gds/sky130_fd_sc_hd.gds")
+    return out + [(KIT, hd, "the kit's GDS, read only")]
 
 
 def write(out=None):
@@ -56,6 +116,7 @@ def write(out=None):
           "figures are interpolated in its own table at the same point "
           "(riglet.signoff.liberty.kit_reference). riglet: ngspice on the Magic RC extraction, "
           "libs.tech/combined models; kit: its published Liberty.", ""]
+    L += access_lines(access_targets()) + [""]
     tsv = BUILD / "signoff_times.tsv"
     if tsv.is_file():
         L += ["## CI time per step", "", "Measured by `riglet signoff` (build/signoff_times.tsv).", "",

@@ -121,6 +121,28 @@ def test_modification_removes_a_conflict():
     assert all(modify.connected(out.of(n), terms, n, g.st) for n in ("A", "B"))
 
 
+def test_an_area_port_joins_nothing():
+    """An area port (a net's li1 pin wherever it has room) is reached at one point:
+    two pins of the net each wired to a different point of the port are not joined,
+    so the net is open; with one wire to the port and one between the pins it is
+    connected; and the rerouter joins the pins themselves, reaching the port once."""
+    from riglet.route.model import Routed, Wire
+    g = _grid()
+    xs, ys = g.x.lines_of("li1"), g.y.lines_of("li1")
+    a, b = (xs[0], ys[0]), (xs[0], ys[-1])
+    pa, pb = (xs[-1], ys[0]), (xs[-1], ys[-1])
+    terms = [Terminal("Da", "D", "li1", (a,), ("D", "a")), Terminal("Db", "D", "li1", (b,), ("D", "b")),
+             Terminal("D:port", "D", "li1", (pa, pb), ("D", "port"), port=True)]
+    split = Routed([Wire(Run("D", "h", ys[0], xs[0], xs[-1]), "li1"),
+                    Wire(Run("D", "h", ys[-1], xs[0], xs[-1]), "li1")], [])
+    assert not modify.connected(split.of("D"), terms, "D", g.st)
+    joined = Routed([Wire(Run("D", "h", ys[0], xs[0], xs[-1]), "li1"),
+                     Wire(Run("D", "v", xs[0], ys[0], ys[-1]), "li1")], [])
+    assert modify.connected(joined.of("D"), terms, "D", g.st)
+    wires, vias = modify.Rerouter(g, Space(g), terms).route("D")
+    assert modify.connected((wires, vias), terms, "D", g.st)
+
+
 def test_route_rejects_an_unknown_method():
     g = _grid()
     with pytest.raises(ValueError, match="nosuch"):
@@ -191,14 +213,39 @@ def test_build_cli_grid_and_assign(tmp_path):
         assert "built riglet_dicelat_1" in p.stdout
 
 
-def test_strip_crossing_a_neighbours_diffusion_is_refused():
-    """A gate strip that crosses an empty row position runs one gate pitch from the
-    contact of that position's neighbour: the stick is refused, naming both."""
-    from riglet.cells.stick import Device
+def test_strip_crosses_an_empty_position_only_where_the_neighbours_leave_it_empty():
+    """Two gates of one net in a column with an empty position between them share
+    one poly strip only where both neighbouring columns leave that position empty
+    too: a neighbour's diffusion ends one contact beyond its gate and would reach
+    under the strip (poly.4). Otherwise each gate gets a strip of its own (and a
+    contact of its own), one position's difference deciding it."""
+    from riglet.cells.stick import Device, beside, strips
     devs = {"MN0": Device("MN0", "n", "X", "IN", "VGND", 650, 150),
             "MP0": Device("MP0", "p", "X", "IN", "VPWR", 650, 150),
             "MNA": Device("MNA", "n", "A", "X", "VGND", 650, 150),
             "MPB": Device("MPB", "p", "B", "X", "VPWR", 650, 150)}
-    bad = [("MN0", "MP0", None, None), ("MNA", None, "MPB", None)]
-    with pytest.raises(ValueError, match=r"X gate strip of column 1 crosses r0p, where column 0 has MP0.*poly.4"):
-        place_and_route(KIT, "xcross", devs, bad, {"IN": ("input", "signal")})
+    blocked = [("MN0", "MP0", None, None), ("MNA", None, "MPB", None)]
+    assert strips(blocked[1], devs, beside(blocked, 1)) == [("X", [0]), ("X", [2])]
+    clear = [("MN0", None, None, None), ("MNA", None, "MPB", None)]
+    assert strips(clear[1], devs, beside(clear, 1)) == [("X", [0, 2])]
+    other = [(None, None, None, "MN0"), ("MNA", None, "MPB", None)]
+    assert strips(other[1], devs, beside(other, 1)) == [("X", [0, 2])]
+
+
+def test_one_empty_column_between_two_diffusions_is_refused():
+    """Two diffusions at one row position with a single empty gate column between
+    them end 140 nm apart at the non-uniform grid's pitch (each runs a licon and
+    its end enclosure past its last contact): the stick is refused, naming the
+    column and difftap.3; with two empty columns it builds."""
+    from riglet.cells.stick import Device
+    devs = {"MN0": Device("MN0", "n", "X", "IN", "VGND", 650, 150),
+            "MP0": Device("MP0", "p", "X", "IN", "VPWR", 650, 150),
+            "MN1": Device("MN1", "n", "OUT", "X", "VGND", 650, 150),
+            "MP1": Device("MP1", "p", "OUT", "X", "VPWR", 650, 150)}
+    io = {"IN": ("input", "signal"), "OUT": ("output", "signal")}
+    one = [("MN0", "MP0", None, None), (None, None, None, None), ("MN1", "MP1", None, None)]
+    with pytest.raises(ValueError, match=r"r0n of column 1 is the only empty place.*140 nm.*difftap.3"):
+        place_and_route(KIT, "gap1", devs, one, io)
+    two = [("MN0", "MP0", None, None), (None, None, None, None), (None, None, None, None),
+           ("MN1", "MP1", None, None)]
+    assert place_and_route(KIT, "gap2", devs, two, io).width_sites >= 4

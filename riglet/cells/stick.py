@@ -22,7 +22,7 @@ from riglet.cells import template as T
 from riglet.pcell.geom import Layout
 from riglet.pcell.mos import mos_chain, pitch, poly_contact
 from riglet.route.maze import Grid, Pin, Router, RoutingFailed
-from riglet.tech.rules import Rules
+from riglet.tech.rules import Rules, snap_up
 
 
 @dataclass(frozen=True)
@@ -63,21 +63,29 @@ def islands(columns, pos):
         yield run
 
 
-def strips(col, devices):
-    """Poly strips of one column: [(net, [positions])], checked against the rules above."""
+def strips(col, devices, beside=()):
+    """Poly strips of one column: [(net, [positions])], checked against the rules above.
+    ``beside``: the neighbouring columns; two gates of one net with an empty
+    position between them share a strip only where the neighbours leave that
+    position empty too (their diffusion would reach under the strip: poly.4)."""
     out = []
     for pos, dev in enumerate(col):
         if not dev:
             continue
         net = devices[dev].g
-        if out and out[-1][0] == net:
+        if out and out[-1][0] == net and not any(
+                nb[q] for q in range(out[-1][1][-1] + 1, pos) for nb in beside):
             out[-1][1].append(pos)
         else:
             if out and (pos, out[-1][1][-1]) not in ((2, 1), (2, 0), (3, 1), (3, 0)) and \
-                    not (out[-1][1][-1] <= 1 < pos):
+                    not (out[-1][1][-1] <= 1 < pos) and out[-1][0] != net:
                 raise ValueError(f"column {col}: gates {out[-1][0]} and {net} meet inside a row")
             out.append((net, [pos]))
     return out
+
+
+def beside(stick, i):
+    return [stick[j] for j in (i - 1, i + 1) if 0 <= j < len(stick)]
 
 
 def row_of(r: Rules, devices, stick):
@@ -350,6 +358,25 @@ def _cell_axis(st, kind, n_gates, x0, extra_sites):
     return ax, [c + d for c in cx], [g + d for g in gx], half, width
 
 
+def mid_lines(r: Rules, g):
+    """y lines between the two rows' p diffusions (the n-well band under the VPWR
+    rail): (poly-contact rows, li1 lines). A licon1 there keeps licon.9 + psdm.5a
+    from the p diffusion beside it: one contact row next to each row's p
+    diffusion where their pads keep the poly space apart, else only the lower
+    one; li1 lines at the same places where they keep the li1 pitch, else one in
+    the middle."""
+    lo = snap_up(g.pdiff[1] + r.polycon_space_pdiff + r.licon_size // 2)
+    hi = T.mirror(lo)
+    if hi < lo:
+        return [], [T.ROW_H]
+    li = [lo, hi] if hi - lo >= r.li_width + r.li_space else [T.ROW_H]
+    pad_w = r.licon_size + 2 * r.poly_enc_licon
+    poly = [lo, hi] if hi - lo >= pad_w + r.poly_space else [lo]
+    if li == [T.ROW_H]:
+        poly = [T.ROW_H]
+    return poly, li
+
+
 def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", method="anneal",
                     extra_sites=0, seed=1):
     """The stick's devices on the grid (gates on poly lines, diffusion contacts on
@@ -368,7 +395,9 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
     # y lines: the rails, and the poly-contact row of each row gap (the only y at
     # which a licon1 fits between the n and p diffusions) are lines of their own
     pads = [g.pad_y, T.mirror(g.pad_y)]
-    req = {"poly": pads, "li1": [0, T.ROW_H, T.CELL_H] + pads, "met1": [0, T.ROW_H, T.CELL_H]}
+    mids, mid_li = mid_lines(r, g)
+    req = {"poly": pads + mids, "li1": sorted({0, T.CELL_H} | set(pads + mid_li)),
+           "met1": sorted({0, T.CELL_H} | set(mid_li))}
     ya = G.build_axis(st, 0, T.CELL_H, "y", kind=kind, required=req)
     grid = G.Grid(xa, ya)
 
@@ -391,6 +420,17 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
                 return i
         raise ValueError(f"{name}: no {layer} track at x={x} nm")
 
+    # two diffusions at one row position with one empty column between them: each
+    # runs a licon and its end enclosure past its last contact
+    gap1 = 2 * (half - r.licon_size // 2 - r.diff_enc_licon_end)
+    for pos in range(4):
+        runs = list(islands(stick, pos))
+        for a, b in zip(runs, runs[1:]):
+            if b[0] - a[-1] < 3 and gap1 < r.diff_space:
+                raise ValueError(
+                    f"{name}: {POS[pos]} of column {a[-1] + 1} is the only empty place between two "
+                    f"diffusions: their ends would be {gap1} nm apart on the {kind} grid (difftap.3 "
+                    f"needs {r.diff_space}); leave two columns empty or join them")
     for pos in range(4):
         row, kd, band = bands[pos]
         for run in islands(stick, pos):
@@ -430,25 +470,12 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
                                       tuple((i, j) for j in ylines(ya_, yb_)), (net, f"c{i}.{ya_}")))
     span = {pos: (bands[pos][2][0] - r.poly_endcap, bands[pos][2][1] + r.poly_endcap)
             for pos in range(4)}
-    # a strip crossing a row position that is empty in its column runs one gate
-    # pitch from the contacts of that position's neighbours: their diffusion would
-    # reach under it (poly.4)
-    for ci, col in enumerate(stick):
-        for net, poss in strips(col, devices):
-            for q in range(min(poss) + 1, max(poss)):
-                if col[q] is None:
-                    for cj in (ci - 1, ci + 1):
-                        if 0 <= cj < len(stick) and stick[cj][q]:
-                            raise ValueError(
-                                f"{name}: the {net} gate strip of column {ci} crosses {POS[q]}, where "
-                                f"column {cj} has {stick[cj][q]}: its diffusion would reach under the "
-                                f"strip (poly.4); leave {POS[q]} of column {cj} empty or move the strip")
     gate_pts = []
     for ci, col in enumerate(stick):
         x = gxs[ci]
         i = xline(x, "poly") if any(xa.lines[k].tracks.get("poly") and xa.lines[k].tracks["poly"].x == x
                                    for k in range(len(xa))) else None
-        for k, (net, poss) in enumerate(strips(col, devices)):
+        for k, (net, poss) in enumerate(strips(col, devices, beside(stick, ci))):
             l = devices[col[poss[0]]].l
             lo = min(span[p][0] for p in poss)
             hi = max(span[p][1] for p in poss)
@@ -457,6 +484,21 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
             for (a, b), yc in (((0, 1), g.pad_y), ((3, 2), T.mirror(g.pad_y))):
                 if ({a, b} & set(poss)) and all(col[q] is None or q in poss for q in (a, b)):
                     lo, hi = min(lo, yc - l // 2), max(hi, yc + l // 2)
+            # the contact rows between the p diffusions: reached where the other
+            # row's gate in this column (if any) keeps poly.2 from the pad
+            if {1, 2} & set(poss):
+                pad_h = r.licon_size // 2 + r.poly_enc_licon_end
+                for yc in mids:
+                    if all(q in poss for q in (1, 2)):
+                        ok = True
+                    elif 1 in poss:
+                        ok = col[2] is None or span[2][0] - (yc + pad_h) >= r.poly_space
+                        ok = ok and yc > span[1][1] - pad_h
+                    else:
+                        ok = col[1] is None or (yc - pad_h) - span[1][1] >= r.poly_space
+                        ok = ok and yc < span[2][0] + pad_h
+                    if ok:
+                        lo, hi = min(lo, yc - l // 2), max(hi, yc + l // 2)
             rect = (x - l // 2, lo, x + l // 2, hi)
             lay.add("poly", *rect)
             fixed.append(("poly", net, rect))
@@ -482,11 +524,13 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
         for L in lays:
             hw = T.RAIL_HALF if L == "met1" else T.LI_RAIL_HALF
             fixed.append((L, net, (0, yc - hw, width, yc + hw)))
-            js = [j for j in range(len(ya)) if ya.pos[j] == yc]
+            # the rail's lines: those whose landing on L overlaps the rail
+            land = st.layer(L).track_width // 2
+            js = [j for j in range(len(ya)) if L in ya.lines[j].tracks
+                  and yc - hw < ya.pos[j] + land and ya.pos[j] - land < yc + hw]
             if not js:
                 raise ValueError(f"{name}: no y line on the {net} rail at y={yc} nm")
-            pts = tuple((i, js[0]) for i in range(len(xa)) if L in xa.lines[i].tracks
-                        or L in ya.lines[js[0]].tracks)
+            pts = tuple((i, j) for j in js for i in range(len(xa)))
             # the two VGND rails are one pin (equivalent): the block's power grid joins
             # them, and Magic's extraction joins its same-named labels
             terms.append(Terminal(f"{key}:{L}", net, L, pts, (net, "rail")))

@@ -250,7 +250,10 @@ class Rerouter:
                 # an area port: only where the net's shape has room now
                 pts = [p for p in pts if self.space.free(net, t.layer, p, "wire")]
             (virt if getattr(t, "virtual", False) else comps)[t.component].update((p, t.layer) for p in pts)
-        keys = sorted(comps)
+        # an area port is reached at one of its points: the others are not the net's
+        # (the port comes last, so searches start from real pins)
+        ports = {t.component for t in self.terms if t.net == net and getattr(t, "port", False)}
+        keys = sorted(comps, key=lambda k: (k in ports, k))
         if len(keys) < 2:
             return [], []
         uf = UnionFind()
@@ -264,7 +267,7 @@ class Rerouter:
         vwhere = {s: k for k in sorted(virt) for s in virt[k] if s not in where}
         paths = []
         while True:
-            real = sorted({uf.find(k) for k in keys})
+            real = sorted({uf.find(k) for k in keys}, key=lambda k: (k in ports, k))
             if len(real) < 2:
                 break
             src = real[0]
@@ -285,6 +288,8 @@ class Rerouter:
                                     + (f" (blocked by {', '.join(sorted(self.blockers))})" if self.blockers else ""))
             paths.append(path)
             dest = where.get(path[-1], vwhere.get(path[-1]))
+            if dest in ports:
+                where = {s: k for s, k in where.items() if k != dest or s == path[-1]}
             for s in path:
                 where.setdefault(s, src)
             uf.union(src, dest)
@@ -384,24 +389,40 @@ def _span(grid, terminals, net):
 
 
 def connected(routed_net, terminals, net, st):
-    """Every non-virtual component of the net is joined by its wires and vias."""
+    """Every non-virtual component of the net is joined by its wires and vias; an
+    area port (a terminal with ``port``) is reached where one of its points lies
+    on the joined route."""
     comps = {}
+    ports = set()
     for t in terminals:
-        if t.net == net and not getattr(t, "virtual", False):
+        if t.net != net or getattr(t, "virtual", False):
+            continue
+        if getattr(t, "port", False):
+            ports.update((p, t.layer) for p in t.points)
+        else:
             comps.setdefault(t.component, set()).update((p, t.layer) for p in t.points)
-    if len(comps) < 2:
+    if len(comps) < 2 and not ports:
         return True
     wires, vias = routed_net
     uf = UnionFind()
+    on_route = set()
     for w in wires:
         pts = w.run.points()
+        on_route.update((a, w.layer) for a in pts)
         for a, b in zip(pts, pts[1:]):
             uf.union((a, w.layer), (b, w.layer))
     for v in vias:
         c = st.cut(v.cut)
+        on_route.update({(v.at, c.below), (v.at, c.above)})
         uf.union((v.at, c.below), (v.at, c.above))
     for pts in comps.values():
         lst = sorted(pts)
         for s in lst[1:]:
             uf.union(lst[0], s)
-    return len({uf.find(sorted(pts)[0]) for pts in comps.values()}) == 1
+    roots = {uf.find(sorted(pts)[0]) for pts in comps.values()}
+    if len(roots) > 1:
+        return False
+    if ports:
+        reached = {uf.find(s) for s in ports & on_route}
+        return bool(reached) and (not roots or roots <= reached)
+    return True

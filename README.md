@@ -106,10 +106,24 @@ the code that reads it.
    puts a stick on the grid (gates on poly lines, diffusion contacts on the li1
    lines between them) and routes it. Inverter chains of 16 to 48 transistors
    route with it and a 16-transistor chain is DRC- and LVS-clean in both rule
-   modes, with either search and on either grid (`tests/test_router.py`). The
-   DICE latch still uses the spine's router: at the 0.43 um gate pitch a row
-   gap holds one poly contact per two gate columns, which its stick does not
-   yet respect (issue 7).
+   modes, with either search and on either grid (`tests/test_router.py`).
+   On this grid a stick must keep three rules, which `place_and_route` checks
+   and names when broken: a row gap holds one poly-contact row, so two
+   neighbouring gate columns cannot both take a contact in the same gap; two
+   same-net gates of a column share a strip across an empty row position only
+   where the neighbouring columns leave it empty too (else each gets its own
+   strip: poly.4); and two diffusions at one row position need two empty
+   columns between them (one leaves their ends 140 nm apart: difftap.3).
+   Between the two rows' p diffusions, under the VPWR rail, the grid has a
+   poly-contact row and an li1 line beside each row's p diffusion (kit: contact
+   rows and li1 lines at 2.455 and 2.985 um; relaxed: a contact row at 2.535
+   um only, li1 lines at 2.535 and 2.905 um): a p gate strip reaches one where
+   the other row's gate in its column keeps poly.2. met1 on those lines is the
+   VPWR rail's. An area port (the li1 pin of a net with no li1 of its own) is
+   reached at one point: two pins joined only through two points of it are
+   open. The DICE latch still uses the spine's router (22 sites): no stick of
+   13 or 14 columns that keeps the three rules has routed yet (issue 7; see
+   GAPS.md).
 4. The template (`riglet/cells/template.py`) keeps the row interface of
    `sky130_fd_sc_hd` rows, so kit cells can sit beside, above and below a
    riglet cell (S8): the outer VGND rails carry an li1 rail with one mcon per
@@ -161,6 +175,12 @@ diffusion and tap contact is doubled.
   holds the decap's capacitance within 1 % of `lib/` and at or above the kit
   `decap_4`'s capacitance per um^2 (measured the same way) times its area; their
   Liberty (area, pg_pins, leakage) is held within 1 % and read by OpenSTA.
+- Pin access (S10) is measured, not yet a sign-off step (a row of GAPS.md):
+  `python -m riglet.signoff.access GDS CELL` counts, per signal pin, the mcon
+  positions on the hd met1 horizontal tracks that fit inside the pin's li1
+  with their met1 landing clear of every met1 shape of the cell and of the
+  rails (points closer than a met1 pitch count once); `riglet report`
+  tabulates it for riglet's cells and the kit's `dlxtp_1`.
 - LEF by Magic, compared with `lib/` by parsed content and geometry.
 - Liberty (tt_025C_1v80, ss_100C_1v60; 3 slews x 3 loads, pin capacitance,
   setup/hold) from riglet's ngspice runs on the RC extraction; each figure
