@@ -2,7 +2,7 @@
 
 Command: `riglet router`
 
-Written by riglet/routereport.py: every number below is measured by that command when it runs (riglet.cells.stick.place_and_route, kit rule mode, seed 1); none is typed by hand. Build times are wall-clock seconds of one place_and_route (time.perf_counter) on this machine (CPython 3.11.7, 8 core(s) available, one used), reported only, never used as a limit. Whole run: 918.4 s; source: commit d93edeb, no uncommitted changes under riglet/route, riglet/cells, riglet/pcell, riglet/tech.
+Written by riglet/routereport.py: every number below is measured by that command when it runs (riglet.cells.stick.place_and_route, kit rule mode, seed 1); none is typed by hand. Build times are wall-clock seconds of one place_and_route (time.perf_counter) on this machine (CPython 3.11.7, 3 core(s) available, one used), reported only, never used as a limit. Whole run: 223.4 s; source: commit 78c0821, no uncommitted changes under riglet/route, riglet/cells, riglet/pcell, riglet/tech.
 
 Cases: the riglet cells with a stick diagram (`riglet_dicelat_1`) and the inverter chains of tests/cases/inv_chain.py (`chain(n)`: n inverters, 2n transistors). Transistors: devices in the cell's table (a device of several fingers counts once).
 
@@ -12,22 +12,22 @@ Tracks per layer in x (vertical tracks, `grid.x.count(L)`) and y (horizontal, `g
 
 | cell | transistors | grid | x: poly | x: li1 | x: met1 | y: poly | y: li1 | y: met1 | vias licon1 | vias mcon | width (sites) | build (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| riglet_dicelat_1 | 26 | uniform | 27 | 27 | 27 | 11 | 11 | 11 | 20 | 24 | 25 | 26.83 |
-| riglet_dicelat_1 | 26 | nonuniform | does not route: RoutingFailed: 12 spacing error(s) left after 1 round(s) of routing modification, e.g. nets D and GATE on li1 at grid point (7, 17) | | | | | | | | | 166.34 |
-| inv_chain(1) | 2 | uniform | 4 | 4 | 4 | 11 | 11 | 11 | 1 | 1 | 4 | 0.02 |
-| inv_chain(1) | 2 | nonuniform | 2 | 3 | 3 | 12 | 15 | 15 | 1 | 1 | 3 | 0.15 |
-| inv_chain(2) | 4 | uniform | 5 | 5 | 5 | 11 | 11 | 11 | 2 | 2 | 5 | 0.03 |
-| inv_chain(2) | 4 | nonuniform | 3 | 4 | 4 | 12 | 15 | 15 | 2 | 4 | 4 | 0.52 |
-| inv_chain(8) | 16 | uniform | 23 | 24 | 23 | 11 | 11 | 11 | 8 | 7 | 22 | 0.63 |
-| inv_chain(8) | 16 | nonuniform | 12 | 12 | 12 | 12 | 15 | 15 | 8 | 9 | 12 | 5.96 |
-| inv_chain(16) | 32 | uniform | 47 | 48 | 48 | 11 | 11 | 11 | 16 | 14 | 44 | 3.04 |
-| inv_chain(16) | 32 | nonuniform | 23 | 24 | 24 | 12 | 15 | 15 | 16 | 17 | 23 | 18.37 |
-| inv_chain(24) | 48 | uniform | 72 | 72 | 72 | 11 | 11 | 11 | 24 | 22 | 66 | 7.19 |
-| inv_chain(24) | 48 | nonuniform | 35 | 36 | 36 | 12 | 15 | 15 | 24 | 25 | 34 | 37.15 |
-| inv_chain(32) | 64 | uniform | 96 | 96 | 96 | 11 | 11 | 11 | 32 | 26 | 88 | 11.40 |
-| inv_chain(32) | 64 | nonuniform | 48 | 49 | 49 | 12 | 15 | 15 | 32 | 35 | 46 | 37.80 |
-| inv_chain(56) | 112 | uniform | 167 | 167 | 167 | 11 | 11 | 11 | 56 | 53 | 153 | 40.90 |
-| inv_chain(56) | 112 | nonuniform | 83 | 84 | 84 | 12 | 15 | 15 | 56 | 57 | 79 | 154.45 |
+| riglet_dicelat_1 | 26 | uniform | 27 | 27 | 27 | 12 | 12 | 12 | 21 | 28 | 25 | 10.42 |
+| riglet_dicelat_1 | 26 | nonuniform | does not route: ValueError: riglet_dicelat_1: r1p of column 9 is the only empty place between two diffusions: their ends would be 140 nm apart on the nonuniform grid (difftap.3 needs 270); leave two columns empty or join them | | | | | | | | | 0.41 |
+| inv_chain(1) | 2 | uniform | 4 | 4 | 4 | 12 | 12 | 12 | 1 | 1 | 4 | 0.01 |
+| inv_chain(1) | 2 | nonuniform | 2 | 3 | 3 | 12 | 14 | 14 | 1 | 1 | 3 | 0.06 |
+| inv_chain(2) | 4 | uniform | 5 | 5 | 5 | 12 | 12 | 12 | 2 | 2 | 5 | 0.03 |
+| inv_chain(2) | 4 | nonuniform | 3 | 4 | 4 | 12 | 14 | 14 | 2 | 2 | 4 | 0.16 |
+| inv_chain(8) | 16 | uniform | 23 | 24 | 23 | 12 | 12 | 12 | 8 | 8 | 22 | 0.26 |
+| inv_chain(8) | 16 | nonuniform | 12 | 12 | 12 | 12 | 14 | 14 | 8 | 8 | 12 | 1.66 |
+| inv_chain(16) | 32 | uniform | 47 | 48 | 48 | 12 | 12 | 12 | 16 | 16 | 44 | 0.81 |
+| inv_chain(16) | 32 | nonuniform | 23 | 24 | 24 | 12 | 14 | 14 | 16 | 16 | 23 | 5.35 |
+| inv_chain(24) | 48 | uniform | 72 | 72 | 72 | 12 | 12 | 12 | 24 | 24 | 66 | 1.94 |
+| inv_chain(24) | 48 | nonuniform | 35 | 36 | 36 | 12 | 14 | 14 | 24 | 24 | 34 | 10.79 |
+| inv_chain(32) | 64 | uniform | 96 | 96 | 96 | 12 | 12 | 12 | 32 | 32 | 88 | 3.70 |
+| inv_chain(32) | 64 | nonuniform | 48 | 49 | 49 | 12 | 14 | 14 | 32 | 32 | 46 | 18.34 |
+| inv_chain(56) | 112 | uniform | 167 | 167 | 167 | 12 | 12 | 12 | 56 | 56 | 153 | 17.15 |
+| inv_chain(56) | 112 | nonuniform | 83 | 84 | 84 | 12 | 14 | 14 | 56 | 56 | 79 | 57.31 |
 
 ## 2. Annealing against tabu search (non-uniform grid)
 
@@ -35,22 +35,22 @@ The layer assignment's final cost (`result.assignment.cost`: total, overlaps, vi
 
 | cell | transistors | method | cost total | overlaps | vias | stacked | grid-vias | iterations | modification passes | build (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| riglet_dicelat_1 | 26 | anneal | does not route: RoutingFailed: 12 spacing error(s) left after 1 round(s) of routing modification, e.g. nets D and GATE on li1 at grid point (7, 17) | | | | | | | 166.34 |
-| riglet_dicelat_1 | 26 | tabu | does not route: RoutingFailed: 12 spacing error(s) left after 1 round(s) of routing modification, e.g. nets D and GATE on li1 at grid point (7, 17) | | | | | | | 166.06 |
-| inv_chain(1) | 2 | anneal | 34.28 | 0 | 3 | 0 | 0 | 1120 | 6 | 0.15 |
-| inv_chain(1) | 2 | tabu | 34.28 | 0 | 3 | 0 | 0 | 2000 | 6 | 0.15 |
-| inv_chain(2) | 4 | anneal | 103.15 | 0 | 7 | 0 | 0 | 13280 | 10 | 0.52 |
-| inv_chain(2) | 4 | tabu | 103.15 | 0 | 7 | 0 | 0 | 2000 | 10 | 0.52 |
-| inv_chain(8) | 16 | anneal | 760.92 | 0 | 36 | 3 | 0 | 58080 | 13 | 5.96 |
-| inv_chain(8) | 16 | tabu | 760.92 | 0 | 36 | 3 | 0 | 2000 | 13 | 5.50 |
-| inv_chain(16) | 32 | anneal | 1548.42 | 0 | 74 | 5 | 0 | 114400 | 13 | 18.37 |
-| inv_chain(16) | 32 | tabu | 1548.42 | 0 | 74 | 5 | 0 | 2000 | 13 | 18.77 |
-| inv_chain(24) | 48 | anneal | 2335.92 | 0 | 112 | 7 | 0 | 170720 | 13 | 37.15 |
-| inv_chain(24) | 48 | tabu | 2335.92 | 0 | 112 | 7 | 0 | 2000 | 13 | 27.75 |
-| inv_chain(32) | 64 | anneal | 3117.47 | 0 | 151 | 8 | 0 | 223520 | 13 | 37.80 |
-| inv_chain(32) | 64 | tabu | 3117.47 | 0 | 151 | 8 | 0 | 2000 | 13 | 38.15 |
-| inv_chain(56) | 112 | anneal | 5509.72 | 0 | 260 | 19 | 0 | 410080 | 13 | 154.45 |
-| inv_chain(56) | 112 | tabu | 5509.72 | 0 | 260 | 19 | 0 | 2000 | 13 | 150.72 |
+| riglet_dicelat_1 | 26 | anneal | does not route: ValueError: riglet_dicelat_1: r1p of column 9 is the only empty place between two diffusions: their ends would be 140 nm apart on the nonuniform grid (difftap.3 needs 270); leave two columns empty or join them | | | | | | | 0.41 |
+| riglet_dicelat_1 | 26 | tabu | does not route: ValueError: riglet_dicelat_1: r1p of column 9 is the only empty place between two diffusions: their ends would be 140 nm apart on the nonuniform grid (difftap.3 needs 270); leave two columns empty or join them | | | | | | | 0.20 |
+| inv_chain(1) | 2 | anneal | 13.07 | 0 | 1 | 0 | 0 | 320 | 1 | 0.06 |
+| inv_chain(1) | 2 | tabu | 13.07 | 0 | 1 | 0 | 0 | 2000 | 1 | 0.07 |
+| inv_chain(2) | 4 | anneal | 57.99 | 0 | 5 | 0 | 0 | 6320 | 7 | 0.16 |
+| inv_chain(2) | 4 | tabu | 57.99 | 0 | 5 | 0 | 0 | 2000 | 7 | 0.16 |
+| inv_chain(8) | 16 | anneal | 288.27 | 0 | 23 | 0 | 0 | 27200 | 7 | 1.66 |
+| inv_chain(8) | 16 | tabu | 288.27 | 0 | 23 | 0 | 0 | 2000 | 7 | 1.68 |
+| inv_chain(16) | 32 | anneal | 595.31 | 0 | 47 | 0 | 0 | 53120 | 7 | 5.35 |
+| inv_chain(16) | 32 | tabu | 595.31 | 0 | 47 | 0 | 0 | 2000 | 7 | 5.26 |
+| inv_chain(24) | 48 | anneal | 902.35 | 0 | 71 | 0 | 0 | 84480 | 7 | 10.79 |
+| inv_chain(24) | 48 | tabu | 902.35 | 0 | 71 | 0 | 0 | 2000 | 7 | 9.92 |
+| inv_chain(32) | 64 | anneal | 1209.39 | 0 | 95 | 0 | 0 | 107520 | 7 | 18.34 |
+| inv_chain(32) | 64 | tabu | 1209.39 | 0 | 95 | 0 | 0 | 2000 | 7 | 17.47 |
+| inv_chain(56) | 112 | anneal | 2130.51 | 0 | 167 | 0 | 0 | 197120 | 7 | 57.31 |
+| inv_chain(56) | 112 | tabu | 2130.51 | 0 | 167 | 0 | 0 | 2000 | 7 | 60.22 |
 
 Both methods routed 7 of 8 cases; the two final costs are equal (every term) in 7 of those 7.
 
@@ -58,17 +58,17 @@ Both methods routed 7 of 8 cases; the two final costs are equal (every term) in 
 
 | inverters | transistors | build (s) | s per transistor |
 |---|---|---|---|
-| 1 | 2 | 0.15 | 0.076 |
-| 2 | 4 | 0.52 | 0.131 |
-| 8 | 16 | 5.96 | 0.373 |
-| 16 | 32 | 18.37 | 0.574 |
-| 24 | 48 | 37.15 | 0.774 |
-| 32 | 64 | 37.80 | 0.591 |
-| 56 | 112 | 154.45 | 1.379 |
+| 1 | 2 | 0.06 | 0.032 |
+| 2 | 4 | 0.16 | 0.041 |
+| 8 | 16 | 1.66 | 0.104 |
+| 16 | 32 | 5.35 | 0.167 |
+| 24 | 48 | 10.79 | 0.225 |
+| 32 | 64 | 18.34 | 0.287 |
+| 56 | 112 | 57.31 | 0.512 |
 
 ## 4. `riglet_dicelat_1` (non-uniform grid) beside `sky130_fd_sc_hd__dlxtp_1`
 
-`riglet_dicelat_1` does not route on the non-uniform grid: RoutingFailed: 12 spacing error(s) left after 1 round(s) of routing modification, e.g. nets D and GATE on li1 at grid point (7, 17)
+`riglet_dicelat_1` does not route on the non-uniform grid: ValueError: riglet_dicelat_1: r1p of column 9 is the only empty place between two diffusions: their ends would be 140 nm apart on the nonuniform grid (difftap.3 needs 270); leave two columns empty or join them
 
 `sky130_fd_sc_hd__dlxtp_1` (kit LEF SIZE): 5.52 x 2.72 um, 15.01 um^2.
 
