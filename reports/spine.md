@@ -30,6 +30,24 @@ Written by `riglet report` from measured files (see riglet/report.py); numbers a
 
 Delays at input slew 0.1224745 ns (20-80 %) and load 3.42 fF; the kit's figures are interpolated in its own table at the same point (riglet.signoff.liberty.kit_reference). riglet: ngspice on the Magic RC extraction, libs.tech/combined models; kit: its published Liberty.
 
+## Pin access (S10)
+
+A signal pin's access points are the mcon positions on the hd met1 horizontal tracks (y = 170 + 340 k nm), at any x on the 5 nm grid, inside the pin's li1, at mcon space from every mcon and with a met1 landing at met1 space from every met1 shape and rail, points closer than one met1 pitch (340 nm) counted once (riglet/signoff/access.py). Target: at least 3 per signal pin (SPEC S10; a row of GAPS.md, not a sign-off step).
+
+| cell | pin | access points | >= 3 |
+|---|---|---|---|
+| riglet_dicelat_1 | D | 0 | no |
+| riglet_dicelat_1 | GATE | 0 | no |
+| riglet_dicelat_1 | Q | 2 | no |
+| sky130_fd_sc_hd__dlxtp_1 | D | 1 | no |
+| sky130_fd_sc_hd__dlxtp_1 | GATE | 2 | no |
+| sky130_fd_sc_hd__dlxtp_1 | Q | 6 | yes |
+
+Commands (the same figures, with the points in nm):
+
+- riglet_dicelat_1 (built from source): `riglet build riglet_dicelat_1 && python -m riglet.signoff.access build/riglet_dicelat_1/riglet_dicelat_1.gds riglet_dicelat_1 --minimum 3`
+- sky130_fd_sc_hd__dlxtp_1 (the kit's GDS, read only): `python -m riglet.signoff.access $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds sky130_fd_sc_hd__dlxtp_1 --minimum 3`
+
 ## CI time per step
 
 Measured by `riglet signoff` (build/signoff_times.tsv).
@@ -37,51 +55,51 @@ Measured by `riglet signoff` (build/signoff_times.tsv).
 | cell | step | seconds |
 |---|---|---|
 | riglet_tapdh | build_from_source | 0.9 |
-| riglet_tapdh | drc_magic_ctx | 0.9 |
-| riglet_tapdh | drc_klayout_ctx | 3.2 |
-| riglet_tapdh | drc_magic_array | 0.9 |
-| riglet_tapdh | drc_klayout_array | 3.2 |
-| riglet_tapdh | ties | 0.4 |
-| riglet_tapdh | abut_kit_kit | 7.1 |
-| riglet_tapdh | abut_kit_relaxed | 7.1 |
+| riglet_tapdh | drc_magic_ctx | 0.7 |
+| riglet_tapdh | drc_klayout_ctx | 3.0 |
+| riglet_tapdh | drc_magic_array | 0.8 |
+| riglet_tapdh | drc_klayout_array | 2.9 |
+| riglet_tapdh | ties | 0.3 |
+| riglet_tapdh | abut_kit_kit | 6.6 |
+| riglet_tapdh | abut_kit_relaxed | 8.6 |
 | riglet_tapdh | contacts | 0.0 |
 | riglet_tapdh | kit_xor | 0.2 |
-| riglet_tapdh | views_regenerated | 5.2 |
+| riglet_tapdh | views_regenerated | 6.0 |
 | riglet_tapdh | lef_compare | 0.0 |
 | riglet_tapdh | liberty_tt | 0.0 |
 | riglet_tapdh | liberty_ss | 0.0 |
 | riglet_tapdh | opensta | 0.0 |
-| riglet_dicelat_1 | build_from_source | 29.1 |
-| riglet_dicelat_1 | drc_magic_ctx | 0.9 |
+| riglet_dicelat_1 | build_from_source | 23.5 |
+| riglet_dicelat_1 | drc_magic_ctx | 0.8 |
 | riglet_dicelat_1 | drc_klayout_ctx | 3.0 |
 | riglet_dicelat_1 | drc_magic_array | 0.9 |
 | riglet_dicelat_1 | drc_klayout_array | 2.9 |
-| riglet_dicelat_1 | lvs | 0.3 |
-| riglet_dicelat_1 | abut_kit_kit | 17.9 |
-| riglet_dicelat_1 | abut_kit_relaxed | 35.2 |
+| riglet_dicelat_1 | lvs | 0.4 |
+| riglet_dicelat_1 | abut_kit_kit | 20.4 |
+| riglet_dicelat_1 | abut_kit_relaxed | 36.8 |
 | riglet_dicelat_1 | storage_pairs | 0.0 |
 | riglet_dicelat_1 | contacts | 0.0 |
 | riglet_dicelat_1 | kit_xor | 0.3 |
-| riglet_dicelat_1 | views_regenerated | 64.1 |
+| riglet_dicelat_1 | views_regenerated | 69.2 |
 | riglet_dicelat_1 | lef_compare | 0.0 |
-| riglet_dicelat_1 | function_tt_ss | 7.2 |
-| riglet_dicelat_1 | upset_single_node | 8.4 |
+| riglet_dicelat_1 | function_tt_ss | 8.3 |
+| riglet_dicelat_1 | upset_single_node | 10.7 |
 | riglet_dicelat_1 | liberty_tt | 0.0 |
 | riglet_dicelat_1 | liberty_ss | 0.0 |
-| riglet_dicelat_1 | resim_arc | 4.2 |
+| riglet_dicelat_1 | resim_arc | 5.9 |
 | riglet_dicelat_1 | verilog_specify | 0.0 |
 | riglet_dicelat_1 | opensta | 0.0 |
-| riglet_decapdh | build_from_source | 0.7 |
-| riglet_decapdh | drc_magic_ctx | 0.6 |
-| riglet_decapdh | drc_klayout_ctx | 2.3 |
-| riglet_decapdh | drc_magic_array | 0.6 |
-| riglet_decapdh | drc_klayout_array | 2.1 |
+| riglet_decapdh | build_from_source | 0.9 |
+| riglet_decapdh | drc_magic_ctx | 0.8 |
+| riglet_decapdh | drc_klayout_ctx | 2.9 |
+| riglet_decapdh | drc_magic_array | 0.8 |
+| riglet_decapdh | drc_klayout_array | 2.8 |
 | riglet_decapdh | lvs | 0.3 |
-| riglet_decapdh | abut_kit_kit | 8.5 |
-| riglet_decapdh | abut_kit_relaxed | 9.8 |
+| riglet_decapdh | abut_kit_kit | 10.2 |
+| riglet_decapdh | abut_kit_relaxed | 11.4 |
 | riglet_decapdh | contacts | 0.0 |
 | riglet_decapdh | kit_xor | 0.1 |
-| riglet_decapdh | views_regenerated | 9.2 |
+| riglet_decapdh | views_regenerated | 12.3 |
 | riglet_decapdh | lef_compare | 0.0 |
 | riglet_decapdh | liberty_tt | 0.0 |
 | riglet_decapdh | liberty_ss | 0.0 |
@@ -94,6 +112,6 @@ Measured by `make test` (build/ci_times.tsv), on 8 cores.
 
 | stage | seconds |
 |---|---|
-| riglet signoff | 239 |
-| riglet block | 66 |
-| pytest tests | 409 |
+| riglet signoff | 257 |
+| riglet block | 71 |
+| pytest tests | 567 |
