@@ -123,7 +123,7 @@ def write(out=None):
             L.append(f"| {m['mode']} | {kind} | {_um(k['pitch'])} | {_um(k['span'])} | {_um(m['edge'])} | "
                      f"{_um(k['width'])} | {k['sites']} |")
     sp = 2 * spine_pitch(Rules("kit"))
-    L += ["", f"The spine's router (riglet/route/maze.py) puts gates on every other li1 column: "
+    L += ["", f"The spine's router (retired; it put the first DICE latch together) put gates on every other li1 column: "
           f"contacted gate pitch 2 x (li1 width + space) = {_um(sp)} um (riglet.pcell.mos.pitch, kit). "
           "The kit's sky130_fd_sc_hd cells use 0.46 um (their site).", ""]
     un, ut, nt, caps, nl = tech2()

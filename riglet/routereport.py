@@ -293,8 +293,8 @@ def write(out=None, chains=CHAINS, cells=None, progress=None):
         shipped = LIB / LATCH / f"{LATCH}.lef"
         if shipped.is_file():
             sw, sh = lef_size(shipped, LATCH)
-            L += ["", f"For reference only (not this router): the shipped `{LATCH}` (spine maze "
-                  f"router, {shipped.relative_to(ROOT)} SIZE) is {sw:.2f} x {sh:.2f} um, "
+            L += ["", f"For reference only (not this router): the shipped `{LATCH}` (as shipped, "
+                  f"{shipped.relative_to(ROOT)} SIZE) is {sw:.2f} x {sh:.2f} um, "
                   f"{sw * sh:.2f} um^2, {sw * sh / (kw * kh):.2f} x the kit latch's area."]
     else:
         w = lat.placed.width_sites * T.SITE_W / 1000

@@ -11,9 +11,11 @@ def _digest(lay):
 
 
 def test_same_inputs_same_cell():
+    """Two routings of one stick in one process give the same shapes (fixed seed,
+    every search limit a count)."""
     r = Rules("kit")
-    a = stick.build(r, dicelat.NAME, dicelat.devices(), dicelat.STICK, dicelat.IO)
-    b = stick.build(r, dicelat.NAME, dicelat.devices(), dicelat.STICK, dicelat.IO)
+    a = stick.place_and_route(r, dicelat.NAME, dicelat.devices(), dicelat.STICK, dicelat.IO)
+    b = stick.place_and_route(r, dicelat.NAME, dicelat.devices(), dicelat.STICK, dicelat.IO)
     assert _digest(a.layout) == _digest(b.layout)
 
 

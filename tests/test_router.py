@@ -188,6 +188,36 @@ def test_chain_signoff(mode, method, kind, tmp_path, capsys):
     assert all(s.ok for s in steps), [s.line() for s in steps if not s.ok]
 
 
+@pytest.mark.parametrize("mode,method", [("kit", "anneal"), ("kit", "tabu"), ("relaxed", "anneal"),
+                                         ("relaxed", "tabu")])
+def test_latch_routes_clean(mode, method, tmp_path, capsys):
+    """The DICE latch on the non-uniform grid, either search, either rule mode: after
+    layer assignment (fixed seed; the overlaps it leaves are printed) and routing
+    modification no overlap or spacing error is left, and the emitted cell is
+    clean in Magic and KLayout between taps and in netgen LVS against the
+    schematic (the shipped build is kit/anneal: riglet.cells.built)."""
+    from riglet import netlist
+    from riglet.build import tap_gds
+    from riglet.cells import routed
+    from riglet.signoff.checks import drc_steps, lvs_step
+    name = "riglet_dicelat_1"
+    p = routed(name, mode, "nonuniform", method)
+    res = p.result
+    assert res.errors == [] and res.modify.passes >= 1
+    gds = p.layout.write_gds(tmp_path / f"{name}.gds")
+    cdl = tmp_path / f"{name}.cdl"
+    cdl.write_text(netlist.cdl(name))
+    tap = tap_gds(mode, tmp_path / "tap")
+    steps = drc_steps(name, gds, tap, tmp_path / "run", array=False) + [lvs_step(name, gds, cdl, tmp_path / "run")]
+    with capsys.disabled():
+        print(f"\n[router] {name} {mode} {method}: {p.width_sites} sites, assignment cost "
+              f"{res.assignment.cost.total:.0f} ({res.assignment.cost.overlaps} overlaps left for routing "
+              f"modification, {res.assignment.iterations} iterations), modification {res.modify.passes} "
+              f"passes, 0 errors; "
+              + "; ".join(s.line() for s in steps))
+    assert all(s.ok for s in steps), [s.line() for s in steps if not s.ok]
+
+
 def test_build_cli_grid_and_assign(tmp_path):
     """riglet build --grid/--assign: a cell without a stick is left to its own
     builder; a routing failure is one line naming the cell, never a traceback;

@@ -22,9 +22,9 @@ module riglet_dicelat_1 (
   end
   buf (Q, IQ);
   specify
-    (D => Q) = (0.3487, 0.4640);
-    (posedge GATE => (Q +: D)) = (0.2759, 0.2962);
-    $setuphold(negedge GATE, D, 0.3971, -0.3145);
+    (D => Q) = (0.3339, 0.4766);
+    (posedge GATE => (Q +: D)) = (0.2758, 0.2978);
+    $setuphold(negedge GATE, D, 0.4202, -0.3135);
   endspecify
 endmodule
 `endcelldefine

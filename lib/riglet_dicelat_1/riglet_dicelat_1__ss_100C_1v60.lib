@@ -49,7 +49,7 @@ library ("riglet__ss_100C_1v60") {
     index_2("0.0100000, 0.1224745, 0.6507428");
   }
   cell ("riglet_dicelat_1") {
-    area : 55.0528;
+    area : 47.5456;
     latch ("IQ", "IQN") {
       enable : "GATE";
       data_in : "D";
@@ -78,25 +78,25 @@ library ("riglet__ss_100C_1v60") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.005925;
-      rise_capacitance : 0.005925;
-      fall_capacitance : 0.005925;
+      capacitance : 0.004237;
+      rise_capacitance : 0.004236;
+      fall_capacitance : 0.004237;
       timing () {
         related_pin : "GATE";
         timing_type : "setup_falling";
         rise_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("0.393677, 0.441529, 0.698731", \
-                 "0.443238, 0.491090, 0.749146", \
-                 "0.755981, 0.800416, 1.044800");
+          values("0.375732, 0.423584, 0.680787", \
+                 "0.427857, 0.475708, 0.732056", \
+                 "0.747436, 0.791871, 1.035400");
         }
         fall_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("0.484253, 0.533814, 0.765381", \
-                 "0.527832, 0.577392, 0.809815", \
-                 "0.813233, 0.860230, 1.083250");
+          values("0.508178, 0.557740, 0.799561", \
+                 "0.550904, 0.600463, 0.843141", \
+                 "0.839723, 0.886719, 1.121700");
         }
       }
       timing () {
@@ -105,16 +105,16 @@ library ("riglet__ss_100C_1v60") {
         rise_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("-0.355469, -0.405274, -0.669922", \
-                 "-0.402344, -0.451172, -0.716797", \
-                 "-0.648438, -0.698243, -0.963867");
+          values("-0.347657, -0.397462, -0.660157", \
+                 "-0.393556, -0.443360, -0.706055", \
+                 "-0.653321, -0.703125, -0.965821");
         }
         fall_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("-0.456054, -0.506836, -0.745118", \
-                 "-0.503906, -0.554688, -0.791993", \
-                 "-0.750976, -0.801759, -1.039070");
+          values("-0.481446, -0.532227, -0.779297", \
+                 "-0.528321, -0.579102, -0.827149", \
+                 "-0.784181, -0.834962, -1.082030");
         }
       }
     }
@@ -123,9 +123,9 @@ library ("riglet__ss_100C_1v60") {
       clock : "true";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.009776;
-      rise_capacitance : 0.009776;
-      fall_capacitance : 0.009756;
+      capacitance : 0.008197;
+      rise_capacitance : 0.008193;
+      fall_capacitance : 0.008197;
     }
     pin ("Q") {
       direction : "output";
@@ -140,30 +140,30 @@ library ("riglet__ss_100C_1v60") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.436753, 0.479612, 0.667747", \
-                 "0.485842, 0.528706, 0.716840", \
-                 "0.750271, 0.793207, 0.981274");
+          values("0.411368, 0.455652, 0.640953", \
+                 "0.460381, 0.504668, 0.689964", \
+                 "0.723204, 0.767485, 0.952584");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.071443, 0.103887, 0.323402", \
-                 "0.071454, 0.103903, 0.323403", \
-                 "0.071693, 0.104101, 0.323448");
+          values("0.066144, 0.098194, 0.313620", \
+                 "0.066130, 0.098183, 0.313619", \
+                 "0.066206, 0.098192, 0.313627");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.625203, 0.649726, 0.738196", \
-                 "0.676298, 0.700829, 0.789296", \
-                 "0.913506, 0.938026, 1.026500");
+          values("0.636972, 0.661706, 0.746525", \
+                 "0.687685, 0.712424, 0.797240", \
+                 "0.935150, 0.959889, 1.044720");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.045216, 0.058055, 0.126461", \
-                 "0.045221, 0.058062, 0.126463", \
-                 "0.045211, 0.058051, 0.126452");
+          values("0.041431, 0.054057, 0.119552", \
+                 "0.041444, 0.054063, 0.119553", \
+                 "0.041430, 0.054049, 0.119536");
         }
       }
       timing () {
@@ -173,30 +173,30 @@ library ("riglet__ss_100C_1v60") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.310644, 0.351817, 0.537830", \
-                 "0.359201, 0.400458, 0.586571", \
-                 "0.638174, 0.679275, 0.865225");
+          values("0.309298, 0.351984, 0.535965", \
+                 "0.356407, 0.399123, 0.583101", \
+                 "0.631277, 0.674086, 0.857600");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.067823, 0.099918, 0.322690", \
-                 "0.068006, 0.100121, 0.322726", \
-                 "0.068064, 0.100152, 0.322716");
+          values("0.062729, 0.094639, 0.313095", \
+                 "0.062793, 0.094699, 0.313104", \
+                 "0.063442, 0.095203, 0.313188");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.353626, 0.378134, 0.466683", \
-                 "0.405519, 0.430038, 0.518581", \
-                 "0.690256, 0.714760, 0.803168");
+          values("0.344005, 0.368726, 0.453758", \
+                 "0.397684, 0.422416, 0.507416", \
+                 "0.687683, 0.712431, 0.797239");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.045464, 0.058232, 0.126459", \
-                 "0.045434, 0.058215, 0.126461", \
-                 "0.045413, 0.058192, 0.126517");
+          values("0.041677, 0.054254, 0.119496", \
+                 "0.041643, 0.054229, 0.119508", \
+                 "0.041652, 0.054228, 0.119641");
         }
       }
     }

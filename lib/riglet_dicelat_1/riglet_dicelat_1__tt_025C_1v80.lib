@@ -49,7 +49,7 @@ library ("riglet__tt_025C_1v80") {
     index_2("0.0100000, 0.1224745, 0.6507428");
   }
   cell ("riglet_dicelat_1") {
-    area : 55.0528;
+    area : 47.5456;
     latch ("IQ", "IQN") {
       enable : "GATE";
       data_in : "D";
@@ -78,25 +78,25 @@ library ("riglet__tt_025C_1v80") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.006031;
-      rise_capacitance : 0.006031;
-      fall_capacitance : 0.006031;
+      capacitance : 0.004342;
+      rise_capacitance : 0.004342;
+      fall_capacitance : 0.004342;
       timing () {
         related_pin : "GATE";
         timing_type : "setup_falling";
         rise_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("0.246704, 0.291138, 0.540650", \
-                 "0.295410, 0.339844, 0.587646", \
-                 "0.629517, 0.667114, 0.885010");
+          values("0.238160, 0.282594, 0.529541", \
+                 "0.288574, 0.333008, 0.577392", \
+                 "0.631226, 0.669678, 0.885865");
         }
         fall_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("0.309936, 0.357788, 0.560303", \
-                 "0.349244, 0.397095, 0.599609", \
-                 "0.658569, 0.700440, 0.880738");
+          values("0.333008, 0.380859, 0.596191", \
+                 "0.372314, 0.420166, 0.635498", \
+                 "0.690186, 0.732910, 0.927735");
         }
       }
       timing () {
@@ -105,16 +105,16 @@ library ("riglet__tt_025C_1v80") {
         rise_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("-0.226563, -0.272461, -0.526368", \
-                 "-0.268555, -0.314453, -0.568360", \
-                 "-0.500000, -0.545899, -0.796875");
+          values("-0.226563, -0.271484, -0.522462", \
+                 "-0.268555, -0.313477, -0.564453", \
+                 "-0.525391, -0.571290, -0.818360");
         }
         fall_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("-0.293946, -0.343750, -0.550781", \
-                 "-0.335938, -0.385743, -0.591797", \
-                 "-0.568360, -0.618165, -0.825196");
+          values("-0.316406, -0.366211, -0.585937", \
+                 "-0.359375, -0.408203, -0.627929", \
+                 "-0.611328, -0.660157, -0.879884");
         }
       }
     }
@@ -123,9 +123,9 @@ library ("riglet__tt_025C_1v80") {
       clock : "true";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.009919;
-      rise_capacitance : 0.009919;
-      fall_capacitance : 0.009898;
+      capacitance : 0.008339;
+      rise_capacitance : 0.008336;
+      fall_capacitance : 0.008339;
     }
     pin ("Q") {
       direction : "output";
@@ -140,30 +140,30 @@ library ("riglet__tt_025C_1v80") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.273553, 0.303148, 0.434365", \
-                 "0.319076, 0.348688, 0.479916", \
-                 "0.574010, 0.603386, 0.734028");
+          values("0.257689, 0.288544, 0.417533", \
+                 "0.303087, 0.333938, 0.462920", \
+                 "0.554558, 0.585227, 0.713551");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.048291, 0.071146, 0.229705", \
-                 "0.048338, 0.071192, 0.229712", \
-                 "0.048412, 0.070935, 0.229650");
+          values("0.045954, 0.068452, 0.222566", \
+                 "0.045972, 0.068468, 0.222567", \
+                 "0.046396, 0.068326, 0.222518");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.396509, 0.414165, 0.476366", \
-                 "0.446380, 0.464029, 0.526233", \
-                 "0.654283, 0.671927, 0.734128");
+          values("0.409660, 0.427465, 0.486697", \
+                 "0.458760, 0.476564, 0.535796", \
+                 "0.678746, 0.696547, 0.755830");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.031978, 0.041380, 0.087699", \
-                 "0.031978, 0.041381, 0.087705", \
-                 "0.031916, 0.041336, 0.087682");
+          values("0.029637, 0.038908, 0.082542", \
+                 "0.029643, 0.038916, 0.082535", \
+                 "0.029603, 0.038880, 0.082475");
         }
       }
       timing () {
@@ -173,30 +173,30 @@ library ("riglet__tt_025C_1v80") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.199315, 0.227764, 0.357663", \
-                 "0.247246, 0.275923, 0.406080", \
-                 "0.498369, 0.526381, 0.655640");
+          values("0.199578, 0.229299, 0.357534", \
+                 "0.245846, 0.275753, 0.404088", \
+                 "0.499807, 0.529412, 0.656606");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.045908, 0.068627, 0.229347", \
-                 "0.046359, 0.069123, 0.229417", \
-                 "0.045948, 0.068447, 0.229152");
+          values("0.043621, 0.066079, 0.222275", \
+                 "0.044020, 0.066461, 0.222322", \
+                 "0.044899, 0.066622, 0.222240");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.226180, 0.243842, 0.306108", \
-                 "0.278584, 0.296249, 0.358501", \
-                 "0.525958, 0.543018, 0.604212");
+          values("0.224631, 0.242432, 0.301826", \
+                 "0.279963, 0.297776, 0.357108", \
+                 "0.541779, 0.559135, 0.617633");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.032168, 0.041527, 0.087718", \
-                 "0.032125, 0.041497, 0.087725", \
-                 "0.031079, 0.040298, 0.086936");
+          values("0.029798, 0.039048, 0.082451", \
+                 "0.029725, 0.039003, 0.082499", \
+                 "0.029139, 0.038236, 0.082044");
         }
       }
     }

@@ -9,19 +9,11 @@ CELLS = {dicelat.NAME: dicelat, tapdh.NAME: tapdh, decapdh.NAME: decapdh}
 
 
 @functools.lru_cache(maxsize=None)
-def built(cell, mode):
-    """The routed stick-diagram build (riglet.cells.stick.Built) of a cell with
-    devices; built once per process and rule mode (the build is deterministic)."""
-    from riglet.cells import stick
-    from riglet.tech.rules import Rules
-    mod = CELLS[cell]
-    return stick.build(Rules(mode), mod.NAME, mod.devices(), mod.STICK, mod.IO)
-
-
 def routed(cell, mode, grid="nonuniform", assign="anneal"):
     """A stick cell placed and routed by the seed paper's router (riglet.route) on
     the ``grid`` (uniform | nonuniform) with layer assignment by ``assign``
-    (anneal | tabu): riglet.cells.stick.Placed. Raises RoutingFailed where the
+    (anneal | tabu): riglet.cells.stick.Placed, built once per process and
+    arguments (the build is deterministic). Raises RoutingFailed where the
     router leaves errors."""
     from riglet.cells import stick
     from riglet.tech.rules import Rules
@@ -30,6 +22,12 @@ def routed(cell, mode, grid="nonuniform", assign="anneal"):
         raise ValueError(f"{cell} has no stick diagram: it is drawn by its own builder")
     return stick.place_and_route(Rules(mode), mod.NAME, mod.devices(), mod.STICK, mod.IO,
                                  kind=grid, method=assign)
+
+
+def built(cell, mode):
+    """The shipped build of a stick cell: the non-uniform grid, layer assignment by
+    simulated annealing."""
+    return routed(cell, mode)
 
 
 def layout(cell, r):

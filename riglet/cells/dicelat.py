@@ -6,11 +6,22 @@ and X4 hold its complement. Four transmission gates write all four nodes
 while GATE is high (a four-node write: a two-node write loses to the keepers
 at slow corners). Q = not X2, two fingers.
 
-Stick: the bottom row holds the diffusions of X1 and X2, the top row those of
-X3 and X4, so each redundant pair (X1, X3) and (X2, X4) is split between the
-rows. Each cross-coupling gate is one poly line from a keeper in one row to
-a keeper in the other (columns 1, 2, 6, 7). The writes come from two
-inverters of D (DN, and DB through DI), so the D pin sees four gates.
+Stick (routed by the seed paper's router on the non-uniform grid): the bottom
+row holds the diffusions of X1 and X2, the top row those of X3 and X4, so each
+redundant pair (X1, X3) and (X2, X4) is split between the rows. Each
+cross-coupling gate is one poly line from a keeper in one row to a keeper in
+the other, through an empty position whose neighbours leave it empty too
+(poly.4): the X3 and X2 gates (columns 6, 7) from a bottom n keeper to a top p
+keeper, the X4 and X1 gates (columns 15, 16) from a bottom p keeper to a top n
+keeper. Columns 5-8 hold the bottom n diffusion (write gates and keepers of
+X2 and X1) and most of the top p one; columns 14-17 the bottom p and top n
+diffusions; the empty columns between (and beside the D column) are routing
+room. Left: the output inverter (Q, two fingers, top row), the GATE inverter
+(bottom) and the D column (both D inverters on D's one gate line across all
+four positions); column 13 the DI inverter (DB), sharing DB with the bottom p
+write gate. The stick was chosen among candidates by routing them (the
+narrowest that routes in both rule modes with either search). The writes come
+from two inverters of D (DN, and DB through DI), so the D pin sees four gates.
 """
 from riglet.cells.stick import Device
 
@@ -32,17 +43,22 @@ def devices():
 
 # Gate columns, left to right: (bottom n, bottom p, top p, top n).
 STICK = [
-    (None, "MPT1", None, "MNT3"),       # GN | GATE
-    (None, "MP_X1", None, "MN_X3"),     # X4 across the rows
-    (None, "MP_X2", None, "MN_X4"),     # X1 across the rows
-    (None, "MPT2", None, "MNT4"),       # GN | GATE
-    (None, None, "MP1", "MN1"),         # D inverter (DN, writes X2 and X4)
-    ("MNT2", None, "MPT4", None),       # GATE | GN
-    ("MN_X2", None, "MP_X4", None),     # X3 across the rows
-    ("MN_X1", None, "MP_X3", None),     # X2 across the rows
-    ("MNT1", None, "MPT3", None),       # GATE | GN
-    ("MN2", "MP2", None, None),         # DB = not DI (writes X1 and X3)
-    ("MN3", "MP3", "MPQ", "MNQ"),       # DI = not D | output inverter, finger 1
-    (None, None, "MPQ", "MNQ"),         # output inverter, finger 2
-    (None, None, "MP0", "MN0"),         # GATE inverter
+    (None, None, 'MPQ', 'MNQ'),
+    ('MN0', 'MP0', 'MPQ', 'MNQ'),
+    ('MN1', 'MP3', 'MP1', 'MN3'),
+    (None, None, None, None),
+    (None, None, None, None),
+    ('MNT2', None, 'MPT4', None),
+    ('MN_X2', None, 'MP_X4', None),
+    ('MN_X1', None, 'MP_X3', None),
+    ('MNT1', None, None, 'MNT3'),
+    (None, None, None, None),
+    (None, None, None, None),
+    (None, None, None, None),
+    (None, None, 'MPT3', None),
+    ('MN2', 'MP2', None, None),
+    (None, 'MPT1', None, None),
+    (None, 'MP_X1', None, 'MN_X3'),
+    (None, 'MP_X2', None, 'MN_X4'),
+    (None, 'MPT2', None, 'MNT4'),
 ]

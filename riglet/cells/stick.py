@@ -20,8 +20,7 @@ from dataclasses import dataclass
 
 from riglet.cells import template as T
 from riglet.pcell.geom import Layout
-from riglet.pcell.mos import mos_chain, pitch, poly_contact
-from riglet.route.maze import Grid, Pin, Router, RoutingFailed
+from riglet.pcell.mos import mos_chain
 from riglet.tech.rules import Rules, snap_up
 
 
@@ -125,194 +124,6 @@ def x0_of(r: Rules, g=None):
 
 
 @dataclass
-class Built:
-    layout: Layout
-    routes: dict
-    grid: Grid
-    pins: list
-    storage_rows: dict     # net -> set of rows holding its diffusion
-
-
-# Negotiation schedules tried in turn at each width: (passes, penalty growth,
-# history step). A fast schedule first; slower ones settle where it oscillates.
-SCHEDULES = ((60, 1.6, 0.5), (150, 1.3, 1.0), (200, 1.15, 0.3))
-
-
-def build(r: Rules, name, devices, stick, io, max_extra_sites=4):
-    """The cell at the narrowest width (in sites) at which the router finds a
-    rule-clean wiring, trying up to ``max_extra_sites`` sites more than the
-    devices need, and the schedules of SCHEDULES at each width. Deterministic:
-    pass counts, never time, bound the search; the same inputs give the same cell."""
-    err = None
-    for extra in range(max_extra_sites + 1):
-        for iterations, growth, hist_step in SCHEDULES:
-            try:
-                b = build_at(r, name, devices, stick, io, extra, iterations=iterations,
-                             growth=growth, hist_step=hist_step)
-            except RoutingFailed as e:
-                err = e
-                continue
-            b.layout.notes.append(f"{name}: {extra} site(s) added for routing; schedule "
-                                  f"{iterations} passes, growth {growth}, history {hist_step}")
-            return b
-    raise err
-
-
-def build_at(r: Rules, name, devices, stick, io, extra_sites=0, order=None, iterations=60,
-             growth=1.6, hist_step=0.5):
-    """devices: {name: Device}; stick: columns of (r0n, r0p, r1p, r1n) device names or None;
-    io: {net: (direction, use)} for the signal pins to label."""
-    P = pitch(r)
-    g = row_of(r, devices, stick)
-    x0 = x0_of(r, g)
-    last_x = x0 + P * 2 * len(stick)
-    width = last_x + x0
-    width = -(-width // T.SITE_W) * T.SITE_W + extra_sites * T.SITE_W
-    ncols = (width - 2 * x0) // P + 1
-    xs = [x0 + P * k for k in range(ncols)]
-
-    lay = T.frame(r, name, width, g)
-    pins = []
-    storage = {}
-    # position -> (row, kind, diffusion band in cell y)
-    bands = {0: (0, "n", g.ndiff), 1: (0, "p", g.pdiff),
-             2: (1, "p", (T.mirror(g.pdiff[1]), T.mirror(g.pdiff[0]))),
-             3: (1, "n", (T.mirror(g.ndiff[1]), T.mirror(g.ndiff[0])))}
-    track_ys = sorted(set(g.tracks) | {T.mirror(t) for t in g.tracks})
-    hh = r.mcon_size // 2
-    for pos in range(4):
-        row, kind, band = bands[pos]
-        for run in islands(stick, pos):
-            devs = [devices[stick[i][pos]] for i in run]
-            nets = orient(devs)
-            # n chains: li1 keeps its space from the outer li1 rail
-            li_lo = (T.LI_RAIL_HALF + r.li_space - g.ndiff[0]) if kind == "n" else None
-            ch = mos_chain(r, kind, devs[0].w, devs[0].l, [d.g for d in devs], nets,
-                           name=f"{name}_{POS[pos]}{run[0]}", li_lo=li_lo)
-            xoff = x0 + 2 * P * run[0]
-            _place_chain(lay, ch, xoff, row, band)
-            for x, net, (lo, hi), _n in ch.diff_cols:
-                ya, yb = (band[0] + lo, band[0] + hi) if row == 0 else (band[1] - hi, band[1] - lo)
-                # stretch the pin's li1 over every track that crosses its diffusion
-                for y in track_ys:
-                    if y + hh > band[0] and y - hh < band[1]:
-                        ya, yb = min(ya, y - hh), max(yb, y + hh)
-                lay.add("li1", x + xoff - r.li_width // 2, ya, x + xoff + r.li_width // 2, yb)
-                pins.append(Pin(net, (x + xoff - x0) // P, ya, yb))
-                storage.setdefault(net, set()).add(row)
-    # gates: one poly line per strip, contacts in the row gaps it reaches
-    gaps = {0: g.pad_y, 1: T.mirror(g.pad_y)}
-    span = {pos: (bands[pos][2][0] - r.poly_endcap, bands[pos][2][1] + r.poly_endcap)
-            for pos in range(4)}
-    h = r.licon_size // 2 + r.li_enc_licon_end
-    for i, col in enumerate(stick):
-        c = 2 * i + 1
-        x = xs[c]
-        for k, (net, poss) in enumerate(strips(col, devices)):
-            l = devices[col[poss[0]]].l
-            lo = min(span[p][0] for p in poss)
-            hi = max(span[p][1] for p in poss)
-            group = f"{name}:{i}:{k}"
-            for row, (a, b) in ((0, (0, 1)), (1, (3, 2))):
-                # a contact fits in this row's gap if the strip reaches it and the
-                # row's other device (if any) is on the strip
-                if not ({a, b} & set(poss)):
-                    continue
-                if any(col[p] and p not in poss for p in (a, b)):
-                    continue
-                pc, pad = poly_contact(r, x, gaps[row])
-                lay.place(pc)
-                lo, hi = min(lo, pad[1]), max(hi, pad[3])
-                pins.append(Pin(net, c, gaps[row] - h, gaps[row] + h, group=group))
-            lay.add("poly", x - l // 2, lo, x + l // 2, hi)
-    lay.single("licon1/poly", f"poly contacts have one licon each: the gap between the "
-                              f"n and p diffusions ({g.pdiff[0] - g.ndiff[1]} nm) holds one cut")
-
-    # routing grid: levels are the rails and both rows' tracks
-    ys = sorted({0, T.ROW_H, T.CELL_H} | set(g.tracks) | {T.mirror(t) for t in g.tracks})
-    lv = {y: j for j, y in enumerate(ys)}
-    tracks = {lv[t] for t in g.tracks} | {lv[T.mirror(t)] for t in g.tracks}
-    rails = {lv[T.ROW_H]: "VPWR"}     # met1 rail reached by the router's own mcons
-    grid = Grid(r, xs, ys, tracks, rails, g.track_w,
-                outer_rails={lv[0]: "VGND", lv[T.CELL_H]: "VGND"})
-    # power: the outer VGND rails' li1 (drawn by the template) and the VPWR met1
-    # rail are pins of their nets; the bottom VGND rail comes first: the tree root
-    hr = T.LI_RAIL_HALF
-    rail_pins = [Pin("VGND", c, -hr, hr, group="rail0") for c in range(len(xs))]
-    rail_pins += [Pin("VGND", c, T.CELL_H - hr, T.CELL_H + hr, group="rail1") for c in range(len(xs))]
-    rail_pins.append(Pin("VPWR", 0, 0, 0, layer="rail", level=lv[T.ROW_H]))
-    pins = rail_pins + pins
-
-    nets = sorted({p.net for p in pins})
-    order = order or sorted(nets, key=lambda n: -sum(1 for p in pins if p.net == n))
-    router = Router(grid, pins, iterations=iterations, growth=growth, hist_step=hist_step)
-    routes = router.run(order)
-    emit(r, lay, grid, routes, router)
-    label_io(r, lay, grid, pins, io)
-    lay.notes.append(f"{name}: routed in {router.passes} pass(es)")
-    two = 2 * r.mcon_size + r.mcon_space
-    lay.single("mcon", f"router mcons are single: two cuts need {two} nm, more than the "
-                       f"{P} nm li1 column pitch and the {g.track_w} nm met1 track")
-    return Built(lay, routes, grid, pins, storage)
-
-
-def _merge(ivs, space):
-    """Merge [lo, hi] intervals closer than space (same net: no notch below the rule)."""
-    out = []
-    for lo, hi in sorted(ivs):
-        if out and lo < out[-1][1] + space:
-            out[-1][1] = max(out[-1][1], hi)
-        else:
-            out.append([lo, hi])
-    return out
-
-
-def emit(r, lay, grid, routes, router):
-    """Routed shapes: li1 per column, met1 per track, one mcon per via."""
-    h = grid.half
-    for net, rt in sorted(routes.items()):
-        # li1: the net's intervals per column (pins included, so gaps close)
-        cols = {}
-        for c, j in rt.li1:
-            cols.setdefault(c, []).append((grid.ys[j] - h, grid.ys[j] + h))
-        for c, j in rt.li1_edges:
-            cols.setdefault(c, []).append((grid.ys[j] - h, grid.ys[j + 1] + h))
-        for c, ivs in cols.items():
-            own = [(a, b) for a, b, n in router.li_iv[c] if n == net]
-            for lo, hi in _merge(ivs + own, r.li_space):
-                x = grid.xs[c]
-                lay.add("li1", x - r.li_width // 2, lo, x + r.li_width // 2, hi)
-        # met1 per track
-        tr = {}
-        for c, j in rt.met1:
-            tr.setdefault(j, []).append(c)
-        ext = h + r.m1_enc_mcon_end
-        tw = grid.track_w // 2
-        for j, cs in tr.items():
-            y = grid.ys[j]
-            ivs = [(grid.xs[c] - ext, grid.xs[c] + ext) for c in cs]
-            ivs += [(grid.xs[a] - ext, grid.xs[a + 1] + ext) for a, jj in rt.met1_edges if jj == j]
-            for lo, hi in _merge(ivs, r.m1_space):
-                lay.add("met1", lo, y - tw, hi, y + tw)
-        for c, j in rt.vias:
-            x, y = grid.xs[c], grid.ys[j]
-            lay.add("mcon", x - h, y - h, x + h, y + h)
-
-
-def label_io(r, lay, grid, pins, io):
-    """Label each signal net on one of its li1 pins (the first gate pad, else a diffusion pin)."""
-    for net, (direction, use) in io.items():
-        cands = [p for p in pins if p.net == net and p.layer == "li1"]
-        if not cands:
-            raise ValueError(f"io net {net} has no li1 pin")
-        p = cands[0]
-        x = grid.xs[p.col]
-        lay.add_label(net, "li1", (x - r.li_width // 2, p.lo, x + r.li_width // 2, p.hi),
-                      direction, use)
-
-
-# ---- the seed paper's router on the non-uniform grid ---------------------------------
-@dataclass
 class Placed:
     """A stick placed on the grid and routed."""
     layout: Layout
@@ -378,7 +189,7 @@ def mid_lines(r: Rules, g):
 
 
 def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", method="anneal",
-                    extra_sites=0, seed=1):
+                    extra_sites=0, seed=1, passes=400):
     """The stick's devices on the grid (gates on poly lines, diffusion contacts on
     the li1 lines between them), routed by riglet.route (initial routing, layer
     assignment by ``method``, routing modification) and emitted."""
@@ -431,6 +242,7 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
                     f"{name}: {POS[pos]} of column {a[-1] + 1} is the only empty place between two "
                     f"diffusions: their ends would be {gap1} nm apart on the {kind} grid (difftap.3 "
                     f"needs {r.diff_space}); leave two columns empty or join them")
+    n_room = None
     for pos in range(4):
         row, kd, band = bands[pos]
         for run in islands(stick, pos):
@@ -449,6 +261,9 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
             part = _place_chain(lay, ch, xoff, row, band)
             for rect in part.rects.get("diff", []):
                 diffs.append((kd, rect))
+            if kd == "n" and any(n == 1 for _x, _net, _iv, n in ch.diff_cols):
+                n_room = (min(devs[0].w - r.diff_enc_licon, top - r.li_enc_licon_end)
+                          - max(r.diff_enc_licon, rail + r.li_enc_licon_end))
             for x, net, (lo, hi), _n in ch.diff_cols:
                 ya_, yb_ = (band[0] + lo, band[0] + hi) if row == 0 else (band[1] - hi, band[1] - lo)
                 xc = x + xoff
@@ -468,6 +283,11 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
                 i = xline(xc, "li1")
                 terms.append(Terminal(f"{net}@c{i}.{ya_}", net, "li1",
                                       tuple((i, j) for j in ylines(ya_, yb_)), (net, f"c{i}.{ya_}")))
+    if n_room is not None:
+        lay.single("licon1/diff", f"the n diffusion contacts of signal nets have one licon: their "
+                   f"li1 keeps li.3 from the VGND li1 rail and from the li1 of the row-gap contact "
+                   f"row, which leaves {n_room} nm for cuts; two need "
+                   f"{2 * r.licon_size + r.licon_space} nm")
     span = {pos: (bands[pos][2][0] - r.poly_endcap, bands[pos][2][1] + r.poly_endcap)
             for pos in range(4)}
     gate_pts = []
@@ -542,6 +362,11 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
         sp = r.polycon_space_diff if kd == "n" else r.polycon_space_pdiff
         sp = max(sp, r.npc_enc_polycon + r.npc_space_gate)
         obs.append(M.Obstacle("licon1", rect, "via", space=sp, why="licon.14 / licon.9 / npc.4"))
+    # kit cells beside the cell draw npc as bands up to the shared edge: a poly
+    # contact's npc keeps npc.2 from the left and right edges
+    edge = r.npc_enc_polycon + r.npc_space
+    for xe in (0, width):
+        obs.append(M.Obstacle("licon1", (xe, 0, xe, T.CELL_H), "via", space=edge, why="npc.2 at the edge"))
     for tm in terms:
         if not tm.points:
             raise ValueError(f"{name}: pin {tm.name} ({tm.layer}) of net {tm.net} has no grid point "
@@ -556,7 +381,7 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
                         if ("li1" in xa.lines[i].tracks or "li1" in ya.lines[j].tracks)
                         and space.free(net, "li1", (i, j), "wire", fixed_only=True))
             terms.append(Terminal(f"{net}:port", net, "li1", pts, (net, "port"), port=True))
-    res = route(grid, space, terms, method=method, seed=seed)
+    res = route(grid, space, terms, method=method, seed=seed, passes=passes)
     shp = emit.shapes(grid, res.routed, r, fixed=fixed)
     viol = emit.violations(shp, r, fixed=fixed)
     if viol:

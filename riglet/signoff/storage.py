@@ -10,17 +10,17 @@ import math
 from riglet.cells import template as T
 
 
-def drains(lay, grid, pins, net):
-    """Boxes (nm) of the drain diffusion of ``net`` around its contacted columns."""
+def drains(placed, net):
+    """Boxes (nm) of the drain diffusion of ``net`` around its contacted columns: the
+    diffusion under each of its contacts, up to the gates on either side."""
     out = []
-    diffs = lay.rects.get("diff", [])
-    for p in pins:
-        if p.net != net or p.layer != "li1":
+    diffs = placed.layout.rects.get("diff", [])
+    w = placed.col_half
+    for x, n, lo, hi, _row in placed.contacts:
+        if n != net:
             continue
-        x = grid.xs[p.col]
         for (x1, y1, x2, y2) in diffs:
-            if x1 <= x <= x2 and y1 < p.hi and p.lo < y2:
-                w = grid.xs[1] - grid.xs[0]     # one column on each side, up to the gates
+            if x1 <= x <= x2 and y1 < hi and lo < y2:
                 out.append((max(x1, x - w), y1, min(x2, x + w), y2))
     return out
 
@@ -31,12 +31,16 @@ def box_distance(a, b):
     return math.hypot(dx, dy)
 
 
-def separation(built, pairs):
-    """[(a, b, rows_a, rows_b, distance_um)] for each redundant pair."""
+def separation(placed, pairs):
+    """[(a, b, rows_a, rows_b, distance_um)] for each redundant pair of a placed and
+    routed stick cell (riglet.cells.stick.Placed)."""
     out = []
     for a, b in pairs:
-        da = drains(built.layout, built.grid, built.pins, a)
-        db = drains(built.layout, built.grid, built.pins, b)
+        da = drains(placed, a)
+        db = drains(placed, b)
+        if not da or not db:
+            raise ValueError(f"storage pair ({a}, {b}): no drain diffusion of "
+                             f"{a if not da else b} in the layout")
         ra = {0 if (y1 + y2) / 2 < T.ROW_H else 1 for (_, y1, _, y2) in da}
         rb = {0 if (y1 + y2) / 2 < T.ROW_H else 1 for (_, y1, _, y2) in db}
         d = min(box_distance(p, q) for p in da for q in db) / 1000
@@ -44,8 +48,8 @@ def separation(built, pairs):
     return out
 
 
-def check(built, pairs, min_um=1.0):
+def check(placed, pairs, min_um=1.0):
     """ok iff each pair's nodes are in disjoint rows and at least min_um apart."""
-    res = separation(built, pairs)
+    res = separation(placed, pairs)
     ok = all(not (set(ra) & set(rb)) and d >= min_um for _, _, ra, rb, d in res)
     return ok, res

@@ -32,7 +32,8 @@ process may use (`os.sched_getaffinity`).
 
     riglet build CELL|all [--mode kit|relaxed]   layout (GDS, .mag) and CDL into build/<cell>/
           [--grid uniform|nonuniform] [--assign anneal|tabu]
-                                                 (a stick cell routed by the seed paper's router)
+                                                 (a stick cell by the seed paper's router; the
+                                                 shipped build is nonuniform/anneal)
     riglet check CELL [--gds PATH] [--array]     DRC (Magic drc(full) + KLayout deck, between taps), LVS, contacts
     riglet views CELL|all [--lib]                CDL, LEF, Liberty (tt, ss), Verilog, datasheet
     riglet signoff [CELL ...]                    every sign-off step, one line each with its figure
@@ -57,8 +58,7 @@ error. The tools exit 0 on failure, so every check reads the tool's result
                        layer, uniform and non-uniform), grid.py (grid lines, capacities,
                        track-overlap graph, lookups), mapping.py (track origin, pins with
                        blocking lists, obstacles, equivalent and virtual pins), initial.py,
-                       layers.py + assign.py, modify.py (+ space.py), emit.py, route.py;
-                       maze.py is the spine's router, which the DICE latch still uses
+                       layers.py + assign.py, modify.py (+ space.py), emit.py, route.py
     riglet/cells/      template (double height), stick builder, one file per cell family
     riglet/netlist/    device tables, Hdl21 source (own venv), plain fallback, CDL
     riglet/signoff/    DRC, LVS, extraction, LEF, Liberty, Verilog, OpenSTA, XOR, storage check;
@@ -83,19 +83,19 @@ the code that reads it.
    One poly line joins same-net gates of a column, also across the two rows:
    that is how the DICE cross-coupling is wired. Each gate strip gets a
    contact in every row gap it reaches; the two contacts are equivalent pins.
-3. The router wires li1 columns and met1 tracks on a grid derived from the
-   rule table, with every shape's real extent checked against the rules, so
-   what it emits is rule-clean as it stands (no compactor). It is the
-   spine's simple router; the paper's non-uniform-grid router is the next step.
-   It tries the narrowest width first and adds sites until it routes; pass
-   counts, never time, bound the search, so runs are reproducible.
+3. The seed paper's router wires the cell on a grid derived from the rule
+   table, with every shape's real extent checked against the rules, so what
+   it emits is rule-clean as it stands (no compactor); pass counts, never
+   time, bound its searches and the seeds are fixed, so runs are
+   reproducible. (The spine's simple router, which put the first latch
+   together at 22 sites, is retired.)
    The paper's non-uniform grid is built (`riglet/route/tracks.py`,
    `grid.py`, `mapping.py`; `riglet grid` writes `reports/grid.md`): poly is
    laid at its pitch, li1 and met1 track by track over the layer below by the
    previous/next reference-track and track-spacing conditions, and an li1
    track may run between two gates where its diffusion cut keeps licon.11
    from both, so gate, contact, gate is 0.43 um in kit mode (the uniform grid:
-   0.84 um; the spine's router: 0.68 um).
+   0.84 um; the retired spine router: 0.68 um).
    The paper's routing stages run on it, one module each in `riglet/route/`:
    initial routing on the grid's capacities (`initial.py`), layer assignment
    as graph colouring (`layers.py` builds the graph, `assign.py` colours it by
@@ -121,9 +121,12 @@ the code that reads it.
    the other row's gate in its column keeps poly.2. met1 on those lines is the
    VPWR rail's. An area port (the li1 pin of a net with no li1 of its own) is
    reached at one point: two pins joined only through two points of it are
-   open. The DICE latch still uses the spine's router (22 sites): no stick of
-   13 or 14 columns that keeps the three rules has routed yet (issue 7; see
-   GAPS.md).
+   open. A poly contact's npc keeps npc.2 from the cell's left and right
+   edges (kit cells draw npc bands up to theirs). The DICE latch is built this
+   way: its stick of 18 columns routes in both rule modes with either search
+   (kit: 19 sites, 8.74 x 5.44 um; relaxed: 21 sites), DRC- and LVS-clean
+   (`tests/test_router.py::test_latch_routes_clean`); no stick of 13 or 14
+   columns that keeps the three rules has routed yet (GAPS.md).
 4. The template (`riglet/cells/template.py`) keeps the row interface of
    `sky130_fd_sc_hd` rows, so kit cells can sit beside, above and below a
    riglet cell (S8): the outer VGND rails carry an li1 rail with one mcon per
@@ -139,9 +142,11 @@ the code that reads it.
 
 Contacts are double-cut where the geometry allows; where a kind of contact
 cannot be, the generator records why (`single KIND: reason` lines in
-`build/<cell>/<cell>.notes`, copied into the datasheet). Today the poly
-contacts and the router's mcons are single (reasons in the datasheet); every
-diffusion and tap contact is doubled.
+`build/<cell>/<cell>.notes`, copied into the datasheet). Today the router's
+poly contacts and mcons are single, and so are the n diffusion contacts of
+signal nets, whose li1 keeps li.3 from the VGND li1 rail and from the row-gap
+contact row (reasons in the datasheet); every other diffusion contact and
+every tap contact is doubled.
 
 ## Sign-off (each step fails CI on a miss)
 

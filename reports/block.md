@@ -2,7 +2,7 @@
 
 Written by `riglet block` (riglet/block.py, report_text) from the run it measured; numbers are not typed by hand.
 
-Verdict: **PASS**. ORFS sky130hd, flow 36 s on NUM_CORES=4, whole run 50 s.
+Verdict: **PASS**. ORFS sky130hd, flow 64 s on NUM_CORES=8, whole run 84 s.
 
 | riglet cell | placed | orientations | how |
 |---|---|---|---|
@@ -15,8 +15,8 @@ Verdict: **PASS**. ORFS sky130hd, flow 36 s on NUM_CORES=4, whole run 50 s.
 | Magic drc(full) errors | 0 |
 | KLayout sky130A_mr (feol beol offgrid) errors | 0 |
 | netgen LVS (Magic extraction vs power-aware netlist) | unique match |
-| OpenSTA worst setup slack (tt, SPEF) | 1.400 ns |
-| OpenSTA worst hold slack | 0.604 ns |
+| OpenSTA worst setup slack (tt, SPEF) | 1.397 ns |
+| OpenSTA worst hold slack | 0.615 ns |
 
 Views used:
 

@@ -2,16 +2,16 @@
 
 Written by `riglet grid` (riglet/gridreport.py) from the rule table through riglet.route (tracks, grid); no number here is typed by hand.
 
-Region: the outline of `riglet_dicelat_1` from its committed LEF, 10.120 x 5.440 um. Track spacing wire-to-cut: a wire keeps its layer's space from a landing on the next track; wires and landings centred on their tracks. Lowest layer (poly) laid at its pitch; li1 and met1 placed track by track over the layer below (see riglet/route/tracks.py).
+Region: the outline of `riglet_dicelat_1` from its committed LEF, 8.740 x 5.440 um. Track spacing wire-to-cut: a wire keeps its layer's space from a landing on the next track; wires and landings centred on their tracks. Lowest layer (poly) laid at its pitch; li1 and met1 placed track by track over the layer below (see riglet/route/tracks.py).
 
 ## Tracks per layer
 
 | mode | grid | x: poly | x: li1 | x: met1 | x lines | y: poly | y: li1 | y: met1 | y lines | tracks | poly tracks moved |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| kit | nonuniform | 24 | 24 | 24 | 47 | 13 | 17 | 17 | 28 | 119 | 23 |
-| kit | uniform | 25 | 25 | 25 | 25 | 13 | 13 | 13 | 13 | 114 | 0 |
-| relaxed | nonuniform | 21 | 22 | 22 | 42 | 13 | 17 | 17 | 28 | 112 | 21 |
-| relaxed | uniform | 23 | 23 | 23 | 23 | 13 | 13 | 13 | 13 | 108 | 0 |
+| kit | nonuniform | 21 | 21 | 21 | 41 | 13 | 17 | 17 | 28 | 110 | 19 |
+| kit | uniform | 21 | 21 | 21 | 21 | 13 | 13 | 13 | 13 | 102 | 0 |
+| relaxed | nonuniform | 19 | 19 | 19 | 37 | 13 | 17 | 17 | 28 | 104 | 18 |
+| relaxed | uniform | 20 | 20 | 20 | 20 | 13 | 13 | 13 | 13 | 99 | 0 |
 
 Layer pitch by the track-spacing condition (um): kit: poly 0.420, li1 0.340, met1 0.325; relaxed: poly 0.450, li1 0.340, met1 0.325. The uniform grid puts every layer on the coarsest of these.
 
@@ -26,7 +26,7 @@ Gate, diffusion contact, gate: the two gate wires (poly) with an li1 track betwe
 | relaxed | nonuniform | 0.480 | 6.240 | 0.485 | 7.210 | 16 |
 | relaxed | uniform | 0.900 | 11.700 | 0.485 | 12.670 | 28 |
 
-The spine's router (riglet/route/maze.py) puts gates on every other li1 column: contacted gate pitch 2 x (li1 width + space) = 0.680 um (riglet.pcell.mos.pitch, kit). The kit's sky130_fd_sc_hd cells use 0.46 um (their site).
+The spine's router (retired; it put the first DICE latch together) put gates on every other li1 column: contacted gate pitch 2 x (li1 width + space) = 0.680 um (riglet.pcell.mos.pitch, kit). The kit's sky130_fd_sc_hd cells use 0.46 um (their site).
 
 ## The seed paper's Tech2 example (tests/cases/tech2.yaml)
 
