@@ -2,9 +2,7 @@
 import pytest
 
 import damage_layout as dmg
-from riglet.cells import TAP, dicelat, template as T
-from riglet.cells.stick import x0_of
-from riglet.pcell.mos import pitch
+from riglet.cells import TAP, built as placed, dicelat, template as T
 from riglet.signoff.checks import check
 from riglet.tech.rules import Rules
 
@@ -20,9 +18,12 @@ def _run(built, gds, tmp_path, array=False):
     return {s.name: s for s in steps}
 
 
-def _gate_x(col):
-    r = Rules("kit")
-    return x0_of(r, T.row_geom(r)) + pitch(r) * (2 * col + 1)
+def _cut_of(via):
+    """Centre (nm) of the licon1 the router emitted for ``via`` (riglet.route.model.Via)."""
+    p = placed(CELL, "kit")
+    x, y = p.grid.x.pos[via.at[0]], p.grid.y.pos[via.at[1]]
+    return min(((r[0] + r[2]) // 2, (r[1] + r[3]) // 2) for r in p.layout.rects["licon1"]
+               if abs((r[0] + r[2]) // 2 - x) <= 100 and abs((r[1] + r[3]) // 2 - y) <= 100)
 
 
 def test_good_cell_passes(built, tmp_path):
@@ -38,27 +39,29 @@ def test_spacing_cut_below_rule_fails_drc(built, tmp_path):
 
 
 def test_only_contact_removed_fails_lvs(built, tmp_path):
-    # the GATE inverter's gate has one poly contact with one cut
-    col = next(i for i, c in enumerate(dicelat.STICK) if "MN0" in c)
-    r = Rules("kit")
-    y = T.row_geom(r).pad_y
-    if dicelat.STICK[col].index("MN0") >= 2:        # top row: mirrored
-        y = T.mirror(y)
-    bad = dmg.remove_cut(built[CELL]["gds"], CELL, tmp_path / "bad.gds", dmg.LICON, _gate_x(col), y)
+    # D's one gate line (the D column) has one poly contact with one cut: the pin's
+    # only way to the gates
+    vias = [v for v in placed(CELL, "kit").result.routed.vias if v.cut == "licon1" and v.net == "D"]
+    assert len(vias) == 1
+    x, y = _cut_of(vias[0])
+    bad = dmg.remove_cut(built[CELL]["gds"], CELL, tmp_path / "bad.gds", dmg.LICON, x, y)
     res = _run(built, bad, tmp_path)
     assert res["drc_magic_ctx"].ok          # still rule-clean: only LVS can see it
     assert not res["lvs"].ok
 
 
 def test_one_cut_of_a_doubled_contact_removed_is_flagged(built, tmp_path):
-    # a diffusion column with two licon1 cuts: remove the upper one
+    # a p diffusion column with two licon1 cuts (the single ones are n contacts,
+    # with their reason recorded for n diffusion only): remove the upper one
     r = Rules("kit")
     lay = built[CELL]["layout"]
     cuts = set(lay.rects["licon1"])
     pair = next((a, b) for a in sorted(cuts) for b in sorted(cuts)
                 if a[0] == b[0] and b[1] == a[3] + r.licon_space
                 and any(d[0] <= a[0] and a[2] <= d[2] and d[1] <= a[1] and b[3] <= d[3]
-                        for d in lay.rects["diff"]))
+                        for d in lay.rects["diff"])
+                and any(d[0] <= a[0] and a[2] <= d[2] and d[1] <= a[1] and b[3] <= d[3]
+                        for d in lay.rects["psdm"]))
     x1, y1, x2, y2 = pair[1]
     bad = dmg.remove_cut(built[CELL]["gds"], CELL, tmp_path / "bad.gds", dmg.LICON,
                          (x1 + x2) // 2, (y1 + y2) // 2)
@@ -85,9 +88,10 @@ def test_d_and_gate_swapped_fails_lvs(built, tmp_path):
 
 
 def test_cross_coupling_cut_fails_lvs(built, tmp_path):
-    # column 1: the poly line carrying X4 from MP_X1 (bottom row) to MN_X3 (top row)
-    assert dicelat.STICK[1] == (None, "MP_X1", None, "MN_X3")
-    bad = dmg.cut_poly(built[CELL]["gds"], CELL, tmp_path / "bad.gds", _gate_x(1),
+    # the poly line carrying X4 from MP_X1 (bottom row) to MN_X3 (top row), cut
+    # where it crosses the middle rail
+    col = dicelat.STICK.index((None, "MP_X1", None, "MN_X3"))
+    bad = dmg.cut_poly(built[CELL]["gds"], CELL, tmp_path / "bad.gds", placed(CELL, "kit").gates[col],
                        T.ROW_H - 150, T.ROW_H + 150)
     res = _run(built, bad, tmp_path)
     assert res["drc_magic_ctx"].ok

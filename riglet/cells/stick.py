@@ -134,6 +134,7 @@ class Placed:
     width_sites: int
     kind: str
     method: str
+    gates: list = None      # x (nm) of each stick column's gate line
 
 
 def _cell_axis(st, kind, n_gates, x0, extra_sites):
@@ -284,7 +285,7 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
                 terms.append(Terminal(f"{net}@c{i}.{ya_}", net, "li1",
                                       tuple((i, j) for j in ylines(ya_, yb_)), (net, f"c{i}.{ya_}")))
     if n_room is not None:
-        lay.single("licon1/diff", f"the n diffusion contacts of signal nets have one licon: their "
+        lay.single("licon1/diff nsdm", f"the n diffusion contacts of signal nets have one licon: their "
                    f"li1 keeps li.3 from the VGND li1 rail and from the li1 of the row-gap contact "
                    f"row, which leaves {n_room} nm for cuts; two need "
                    f"{2 * r.licon_size + r.licon_space} nm")
@@ -397,7 +398,7 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
                      f"{res.modify.reroutes} reroute(s)")
     lay.single("licon1/poly", "the router's poly contacts have one licon each (doubling: issue 9)")
     lay.single("mcon", "the router's mcons are single (doubling: issue 9)")
-    return Placed(lay, grid, res, contacts, half, width // T.SITE_W, kind, method)
+    return Placed(lay, grid, res, contacts, half, width // T.SITE_W, kind, method, gxs)
 
 
 def label_pins(r, lay, shp, fixed, io):

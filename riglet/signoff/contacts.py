@@ -5,9 +5,11 @@ layer below to the same piece of the layer above, each cut within twice the
 cut spacing of another cut of the set. A contact of one cut is *single*.
 
 The generator records why a kind of contact could not be doubled (a notes
-line ``single KIND: ...``, written by ``Layout.single``). The check lists
-every single-cut contact and fails on any of a kind with no recorded reason:
-removing one cut of a doubled pair is caught here, where LVS cannot see it.
+line ``single KIND: ...``, written by ``Layout.single``), or why the diffusion
+contacts under one implant could not be (``single licon1/diff nsdm: ...``,
+likewise psdm). The check lists every single-cut contact and fails on any with
+no reason recorded for its kind (or for its kind under its implant): removing
+one cut of a doubled pair is caught here, where LVS cannot see it.
 """
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -28,13 +30,14 @@ KINDS = {
 @dataclass
 class Result:
     contacts: dict = field(default_factory=dict)   # kind -> number of contacts
-    singles: list = field(default_factory=list)    # [(kind, x_um, y_um)]
+    singles: list = field(default_factory=list)    # [(kind, x_um, y_um, implant or None)]
     reasons: dict = field(default_factory=dict)    # kind -> recorded reason
     errors: list = field(default_factory=list)
 
     @property
     def unexplained(self):
-        return [s for s in self.singles if s[0] not in self.reasons]
+        return [s for s in self.singles
+                if s[0] not in self.reasons and f"{s[0]} {s[3]}" not in self.reasons]
 
     @property
     def ok(self):
@@ -46,7 +49,7 @@ class Result:
         s = f"single/contacts: {per}"
         if self.unexplained:
             s += "; single with no recorded reason: " + ", ".join(
-                f"{k} at ({x:.3f}, {y:.3f})" for k, x, y in self.unexplained[:6])
+                f"{k} at ({x:.3f}, {y:.3f})" for k, x, y, _imp in self.unexplained[:6])
         if self.errors:
             s += "; " + "; ".join(self.errors)
         return s
@@ -59,6 +62,27 @@ def reasons(notes_text):
         if line.startswith("single "):
             kind, _, why = line[len("single "):].partition(": ")
             out.setdefault(kind, why)
+    return out
+
+
+IMPLANTS = ("nsdm", "psdm")
+
+
+def implant_at(gds, top, points):
+    """{(x_nm, y_nm): 'nsdm' | 'psdm' | None}: the implant under each point."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    lmap = tech.layers()
+    regs = {}
+    for name in IMPLANTS:
+        l_, dt = lmap[name]["gds"]
+        regs[name] = list(db.Region(cell.begin_shapes_rec(ly.layer(l_, dt))).merged().each())
+    out = {}
+    for x, y in points:
+        pt = db.Point(x, y)
+        out[(x, y)] = next((n for n in IMPLANTS if any(p.inside(pt) for p in regs[n])), None)
     return out
 
 
@@ -131,12 +155,15 @@ def check(gds, top, notes, mode="kit"):
     res = Result()
     try:
         res.reasons = reasons(Path(notes).read_text())
+        singles = []
         for kind, contacts in measure(gds, top, mode).items():
             res.contacts[kind] = len(contacts)
             for c in contacts:
                 if len(c) == 1:
                     x1, y1, x2, y2 = c[0]
-                    res.singles.append((kind, (x1 + x2) / 2000, (y1 + y2) / 2000))
+                    singles.append((kind, (x1 + x2) // 2, (y1 + y2) // 2))
+        imp = implant_at(gds, top, [(x, y) for _k, x, y in singles]) if singles else {}
+        res.singles = [(k, x / 1000, y / 1000, imp.get((x, y))) for k, x, y in singles]
     except (OSError, ValueError) as e:
         res.errors.append(f"{type(e).__name__}: {e}")
     if not res.errors and not sum(res.contacts.values()):

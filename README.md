@@ -168,8 +168,9 @@ every tap contact is doubled.
 - Storage pairs of the DICE in different rows, separation measured on the layout.
 - Contact redundancy measured on the GDS: every contact (cuts joining the same
   two pieces of metal or diffusion) is counted and each single-cut one listed;
-  a single cut of a kind with no recorded reason fails (one cut of a doubled
-  pair removed is caught here; LVS cannot see it).
+  a single cut of a kind with no recorded reason (for the kind, or for
+  diffusion contacts under one implant: `single licon1/diff nsdm`) fails (one
+  cut of a doubled p diffusion pair removed is caught here; LVS cannot see it).
 - Magic RC extraction, then ngspice at tt and ss (one session per corner, one
   thread): outputs sampled on a vector set match the Verilog model run on the
   same vectors in Icarus; a single-node upset check on every storage node.
@@ -203,7 +204,7 @@ every tap contact is doubled.
   Liberty. `reports/block.md` is written from each full run.
 
 Damaged copies in `tests/` that the checks must catch: a met1 space below the
-rule (DRC), the only contact of a gate removed (LVS), one cut of a doubled
+rule (DRC), the only contact of D's gate line removed (LVS), one cut of a doubled p
 diffusion contact removed (contact redundancy), D and GATE swapped
 (LVS), a cross-coupling poly cut (LVS; the functional simulation cannot see
 it, the upset check does), a LEF pin moved, a Liberty delay halved, a

@@ -42,7 +42,7 @@ Single-cut contacts of each kind, measured on the layout (riglet.signoff.contact
 
 Where a kind of contact has a single cut, the generator records why:
 
-- licon1/diff: riglet_dicelat_1: the n diffusion contacts of signal nets have one licon: their li1 keeps li.3 from the VGND li1 rail and from the li1 of the row-gap contact row, which leaves 495 nm for cuts; two need 510 nm
+- licon1/diff nsdm: riglet_dicelat_1: the n diffusion contacts of signal nets have one licon: their li1 keeps li.3 from the VGND li1 rail and from the li1 of the row-gap contact row, which leaves 495 nm for cuts; two need 510 nm
 - licon1/poly: riglet_dicelat_1: the router's poly contacts have one licon each (doubling: issue 9)
 - mcon: riglet_dicelat_1: the router's mcons are single (doubling: issue 9)
 
