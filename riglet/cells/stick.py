@@ -5,15 +5,18 @@ devices, in the order they meet a vertical poly line from the bottom edge up:
 (bottom-row n, bottom-row p, top-row p, top-row n); the top row is the mirror
 of the bottom one. Consecutive columns holding devices at one position form a
 diffusion island; each device is turned so that neighbours share a diffusion
-net (the stick must allow it). Column i has its gate at grid column 2i+1 and
-diffusion columns 2i and 2i+2.
+net (the stick must allow it). Two islands at one position keep two empty
+columns between them on the non-uniform grid (difftap.3).
 
-Poly: devices of one column with the same gate net share one poly line
-("strip"), also across the two rows through the n-well between them, which is
-how the DICE cross-coupling is wired without metal. A strip may only be split
-between the two rows (the gap inside a row holds a single contact). A strip
-gets a poly contact in each row gap it can reach; the two contacts of a strip
-are equivalent pins: the router needs to reach only one.
+``place_and_route`` puts the stick on the seed paper's grid (gates on poly
+lines, diffusion contacts on the li1 lines between them) and routes it with
+riglet.route. Poly: devices of one column with the same gate net share one
+poly line ("strip"), also across the two rows through the n-well between
+them, which is how the DICE cross-coupling is wired without metal, where the
+neighbouring columns leave the crossed position empty (poly.4). A strip
+reaches the contact row of each row gap, and of the band under the VPWR rail,
+that it may enter; its points off the diffusion are equivalent pins: the
+router needs to reach only one, and places the poly contact.
 """
 import itertools
 from dataclasses import dataclass
