@@ -58,21 +58,30 @@ def _physical(cell, vd):
     return L
 
 
+def _site_line(desc):
+    if desc.site == "unithd":
+        return ("single height on the kit's site unithd (0.46 x 2.72 um); VGND on the bottom "
+                "rail, VPWR on the top rail")
+    return ("double height on site riglet_unitdh (0.46 x 5.44 um); VGND on both outer rails, "
+            "VPWR on the middle rail")
+
+
 def text(cell, vd, notes, gds=None):
+    from riglet.cells.desc import describe
     vd = Path(vd)
     mod = cells.CELLS[cell]
+    desc = describe(cell)
     w, h = _lef_size(vd / f"{cell}.lef", cell)
     cdl = (vd / f"{cell}.cdl").read_text().splitlines()
     ndev = sum(1 for l in cdl if l.startswith("X"))
     L = [f"# {cell}", "", (mod.__doc__ or "").strip().splitlines()[0], "",
-         f"- Size: {w:.2f} x {h:.2f} um ({w * h:.2f} um^2), double height on site "
-         f"riglet_unitdh (0.46 x 5.44 um); VGND on both outer rails, VPWR on the middle rail.",
+         f"- Size: {w:.2f} x {h:.2f} um ({w * h:.2f} um^2), {_site_line(desc)}.",
          f"- Devices: {ndev} (sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt), from the CDL.",
          f"- Pins: {', '.join(mod.PORTS)}.", ""]
     if not cells.has_logic(cell):
         L += _physical(cell, vd)
-    if cells.has_logic(cell):
-        from riglet.signoff import liberty, storage
+    if getattr(mod, "STORAGE_PAIRS", None):
+        from riglet.signoff import storage
         ok, res = storage.check(cells.built(cell, "kit"), mod.STORAGE_PAIRS)
         L += ["## Hardening", "",
               "Storage nodes of each redundant pair are in different rows; separation is the "
@@ -81,23 +90,34 @@ def text(cell, vd, notes, gds=None):
         L += [f"- {a} (row {ra[0]}) / {c} (row {rc[0]}): {d:.3f} um" for a, c, ra, rc, d in res]
         L += ["", "Single-node upset: `riglet signoff` step upset_single_node strikes each "
               "storage node of the RC-extracted netlist at tt and ss.", ""]
+    if cells.has_logic(cell):
+        from riglet.signoff import liberty
         L += ["## Timing (Liberty, this folder)", "",
               "| corner | arc | slew (ns) | load (pF) | delay rise / fall (ps) | transition rise / fall (ps) |",
               "|---|---|---|---|---|---|"]
         for corner in ("tt", "ss"):
             lib = vd / liberty.liberty_name(cell, corner)
             f = liberty.read_figures(lib, cell)
-            for rel, tt in (("GATE", "rising_edge"), ("D", "combinational")):
+            for arc in sorted(desc.delay_arcs(), key=lambda a: a.type != "rising_edge"):
                 for i, j in ((0, 0), (1, 1), (2, 2)):
-                    k = f"Q/{rel}:{tt}"
-                    L.append(f"| {liberty.CORNERS[corner]['name']} | {rel}->Q | {liberty.SLEWS[i]:.4g} | "
+                    k = f"{arc.pin}/{arc.related}:{arc.type}"
+                    L.append(f"| {liberty.CORNERS[corner]['name']} | {arc.related}->{arc.pin} | "
+                             f"{liberty.SLEWS[i]:.4g} | "
                              f"{liberty.LOADS[j]:.4g} | {f[f'{k}/cell_rise[{i},{j}]'] * 1e3:.1f} / "
                              f"{f[f'{k}/cell_fall[{i},{j}]'] * 1e3:.1f} | "
                              f"{f[f'{k}/rise_transition[{i},{j}]'] * 1e3:.1f} / "
                              f"{f[f'{k}/fall_transition[{i},{j}]'] * 1e3:.1f} |")
-            caps = ", ".join(f"{p} {f[f'{p}/capacitance'] * 1e3:.2f} fF" for p in ("D", "GATE"))
+            caps = ", ".join(f"{p} {f[f'{p}/capacitance'] * 1e3:.2f} fF" for p in desc.inputs)
             L.append(f"| {liberty.CORNERS[corner]['name']} | pin capacitance | | | {caps} | |")
-        L += ["", "Setup and hold of D to GATE falling: tables in the Liberty files.", ""]
+            if "cell/cell_leakage_power" in f:
+                L.append(f"| {liberty.CORNERS[corner]['name']} | leakage (mean of the input "
+                         f"states) | | | {f['cell/cell_leakage_power'] * 1e3:.2f} pW | |")
+        for a in desc.check_arcs():
+            if a.type.startswith("setup"):
+                L += ["", f"Setup and hold of {a.pin} to {a.related} "
+                      f"{'falling' if a.type.endswith('falling') else 'rising'}: tables in the "
+                      f"Liberty files."]
+        L.append("")
     L += ["## Contacts", ""]
     if gds:
         from riglet.signoff import contacts

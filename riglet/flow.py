@@ -11,6 +11,7 @@ from pathlib import Path
 
 from riglet import cells
 from riglet.build import build_cell, out_dir
+from riglet.cells.desc import describe
 from riglet.paths import BUILD, LIB
 from riglet.signoff.checks import Step, contacts_step, drc_steps, lvs_step, tie_step
 
@@ -97,10 +98,11 @@ def timing_steps(cell, b, vd):
         return res.passed, fig + " (RC-extracted netlist vs Icarus run of the Verilog model)"
     steps.append(_timed(cell, "function_tt_ss", func))
 
-    def upset():
-        res = sim.check_upset(rc, cell, CORNERS, workdir=run / "upset")
-        return res.passed, res.summary() + " (each storage node struck, both values, tt and ss)"
-    steps.append(_timed(cell, "upset_single_node", upset))
+    if describe(cell).state and getattr(cells.CELLS[cell], "STORAGE_PAIRS", None):
+        def upset():
+            res = sim.check_upset(rc, cell, CORNERS, workdir=run / "upset")
+            return res.passed, res.summary() + " (each storage node struck, both values, tt and ss)"
+        steps.append(_timed(cell, "upset_single_node", upset))
 
     for c in CORNERS:
         name = liberty.liberty_name(cell, c)
@@ -109,15 +111,18 @@ def timing_steps(cell, b, vd):
             probs = liberty.compare_liberty(LIB / cell / name, vd / name, cell)
             f = liberty.read_figures(vd / name, cell)
             dl = {k: v for k, v in f.items() if k.endswith("cell_rise[1,1]") or k.endswith("cell_fall[1,1]")}
-            figs = ", ".join(f"{k.split('/')[1].split(':')[0]}->Q {k.split('/')[-1][5:9]} "
-                             f"{v * 1000:.1f} ps" for k, v in sorted(dl.items()))
+            figs = ", ".join(f"{k.split('/')[1].split(':')[0]}->{k.split('/')[0]} "
+                             f"{k.split('/')[-1][5:9]} {v * 1000:.1f} ps" for k, v in sorted(dl.items()))
             head = f"{len(probs)} figures off" if probs else "all figures within 1% / 0.5 ps"
             return not probs, f"{head}; at slew[1], load[1]: {figs}" + (f"; {probs[:3]}" if probs else "")
         steps.append(_timed(cell, f"liberty_{c}", cmp))
 
     def resim():
-        chk = liberty.resim_arc(vd / liberty.liberty_name(cell, "tt"), rc, "tt", "GATE", "cell_rise",
-                                1, 1, cell=cell, workdir=run / "resim")
+        # the clock's arc where the cell has one, else its first arc
+        arcs = describe(cell).delay_arcs()
+        arc = next((a for a in arcs if a.related == describe(cell).clock), arcs[0])
+        chk = liberty.resim_arc(vd / liberty.liberty_name(cell, "tt"), rc, "tt", arc.related,
+                                "cell_rise", 1, 1, cell=cell, workdir=run / "resim", out=arc.pin)
         return chk.passed, str(chk)
     steps.append(_timed(cell, "resim_arc", resim))
 

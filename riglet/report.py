@@ -1,13 +1,15 @@
-"""reports/spine.md: the DICE latch beside sky130_fd_sc_hd__dlxtp_1.
+"""reports/spine.md: each riglet cell with logic beside the kit cell its
+description names (``kit_ref``: sky130_fd_sc_hd__dlxtp_1 for the DICE latch,
+__maj3_1 for the voter).
 
 Every figure is read from a file this run measured or from the kit:
-cell size from the committed LEF, device count from the CDL, delays from
-the committed Liberty (riglet's own ngspice runs on the RC extraction) and
-the kit's Liberty at the same corner, slew and load, CI step times from
-build/signoff_times.tsv (written by ``riglet signoff``), pin access (S10) on
-the GDS of every riglet cell with signal pins, built from source into
-build/<cell>/ when the command runs, and on the kit's GDS of dlxtp_1
-(riglet.signoff.access).
+cell size from the committed LEF, device count from the CDL, delays, pin
+capacitances and leakage from the committed Liberty (riglet's own ngspice
+runs on the RC extraction) and the kit's Liberty at the same corner, slew and
+load, CI step times from build/signoff_times.tsv (written by ``riglet
+signoff``), pin access (S10) on the GDS of every riglet cell with signal
+pins, built from source into build/<cell>/ when the command runs, and on the
+kit's GDS of each reference cell (riglet.signoff.access).
 Run: ``riglet report`` (after ``riglet signoff``).
 """
 import os
@@ -17,8 +19,14 @@ from pathlib import Path
 from riglet import kit
 from riglet.paths import BUILD, LIB, ROOT
 
-CELL = "riglet_dicelat_1"
-KIT = "sky130_fd_sc_hd__dlxtp_1"
+
+
+def compared():
+    """[(cell, kit cell)]: riglet's cells with logic and a kit reference."""
+    from riglet import cells
+    from riglet.cells.desc import describe
+    return [(c, describe(c).kit_ref) for c in cells.CELLS
+            if cells.has_logic(c) and describe(c).kit_ref]
 
 
 def lef_size(path, macro):
@@ -81,41 +89,73 @@ def access_targets():
     out = [(cell, build_cell(cell, "kit")["gds"], "built from source")
            for cell in cells.CELLS if cells.has_logic(cell)]
     hd = kit.hd_file("gds/sky130_fd_sc_hd.gds")
-    return out + [(KIT, hd, "the kit's GDS, read only")]
+    return out + [(k, hd, "the kit's GDS, read only") for _c, k in compared()]
+
+
+def _kit_leakage(corner, kcell):
+    """The kit cell's cell_leakage_power (nW) from its Liberty."""
+    from riglet.signoff import liberty
+    path = kit.hd_file(f"lib/sky130_fd_sc_hd__{liberty.CORNERS[corner]['name']}.lib")
+    m = re.search(r"cell_leakage_power\s*:\s*([-\d.eE+]+)", liberty._kit_cell_text(path, kcell))
+    return float(m.group(1)) if m else None
+
+
+def cell_section(cell, kcell, i=1, j=1):
+    """One cell beside its kit cell: area, devices, every arc and edge at table
+    point (i, j), pin capacitances, leakage; ratio riglet / kit per row."""
+    from riglet.cells.desc import describe
+    from riglet.signoff import liberty
+    desc = describe(cell)
+    w, h = lef_size(LIB / cell / f"{cell}.lef", cell)
+    kw, kh = lef_size(kit.hd_file("lef/sky130_fd_sc_hd.lef"), kcell)
+    ndev = sum(1 for l in (LIB / cell / f"{cell}.cdl").read_text().splitlines() if l.startswith("X"))
+    kdev = sum(1 for l in kit.hd_file("cdl/sky130_fd_sc_hd.cdl").read_text().split(f".SUBCKT {kcell} ")[1]
+               .split(".ENDS")[0].splitlines() if l[:1] in "MX")
+    L = [f"## {cell} beside {kcell}", "",
+         f"| | {cell} | {kcell} | ratio | source |", "|---|---|---|---|---|",
+         f"| width x height (um) | {w:.2f} x {h:.2f} | {kw:.2f} x {kh:.2f} | | LEF SIZE |",
+         f"| area (um^2) | {w * h:.2f} | {kw * kh:.2f} | {w * h / (kw * kh):.2f}x | LEF SIZE |",
+         f"| devices | {ndev} | {kdev} | | CDL |"]
+    for corner in ("tt", "ss"):
+        cn = liberty.CORNERS[corner]["name"]
+        ours = liberty.read_figures(LIB / cell / liberty.liberty_name(cell, corner), cell)
+        ref = liberty.kit_reference(corner, kcell)
+        for arc in sorted(desc.delay_arcs(), key=lambda a: a.type != "rising_edge"):
+            for tab in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                v = ours[f"{arc.pin}/{arc.related}:{arc.type}/{tab}[{i},{j}]"] * 1000
+                k = ref[f"{arc.related}->{arc.pin}"][tab][i, j] * 1000
+                L.append(f"| {corner} {arc.related}->{arc.pin} {tab} (ps) | {v:.1f} | {k:.1f} | "
+                         f"{v / k:.2f}x | Liberty {cn} |")
+        for pin in desc.inputs:
+            v = ours[f"{pin}/capacitance"] * 1000
+            L.append(f"| {corner} {pin} capacitance (fF) | {v:.2f} | {ref['cap'][pin] * 1000:.2f} | "
+                     f"{v / (ref['cap'][pin] * 1000):.2f}x | Liberty |")
+        kl = _kit_leakage(corner, kcell)
+        if "cell/cell_leakage_power" in ours and kl:
+            v = ours["cell/cell_leakage_power"] * 1000
+            L.append(f"| {corner} leakage, mean of the input states (pW) | {v:.2f} | {kl * 1000:.2f} | "
+                     f"{v / (kl * 1000):.2f}x | Liberty |")
+        elif kl:
+            L.append(f"| {corner} leakage (pW) | not in riglet's Liberty | {kl * 1000:.2f} | | Liberty |")
+    return L + [""]
 
 
 def write(out=None):
     from riglet.signoff import liberty
     out = Path(out or ROOT / "reports" / "spine.md")
-    w, h = lef_size(LIB / CELL / f"{CELL}.lef", CELL)
-    kw, kh = lef_size(kit.hd_file("lef/sky130_fd_sc_hd.lef"), KIT)
-    ndev = sum(1 for l in (LIB / CELL / f"{CELL}.cdl").read_text().splitlines() if l.startswith("X"))
-    kdev = sum(1 for l in kit.hd_file("cdl/sky130_fd_sc_hd.cdl").read_text().split(f".SUBCKT {KIT} ")[1]
-               .split(".ENDS")[0].splitlines() if l[:1] in "MX")
     i, j = 1, 1
     slew, load = liberty.SLEWS[i], liberty.LOADS[j]
-    L = ["# Spine report: riglet_dicelat_1 beside sky130_fd_sc_hd__dlxtp_1", "",
+    pairs = compared()
+    L = ["# Spine report: riglet's cells beside the kit's", "",
          "Written by `riglet report` from measured files (see riglet/report.py); "
-         "numbers are not typed by hand.", "",
-         "| | riglet_dicelat_1 | sky130_fd_sc_hd__dlxtp_1 | source |", "|---|---|---|---|",
-         f"| width x height (um) | {w:.2f} x {h:.2f} | {kw:.2f} x {kh:.2f} | LEF SIZE |",
-         f"| area (um^2) | {w * h:.2f} | {kw * kh:.2f} | LEF SIZE |",
-         f"| devices | {ndev} | {kdev} | CDL |"]
-    for corner in ("tt", "ss"):
-        ours = liberty.read_figures(LIB / CELL / liberty.liberty_name(CELL, corner), CELL)
-        ref = liberty.kit_reference(corner)
-        for rel, tt in (("GATE", "rising_edge"), ("D", "combinational")):
-            for tab in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                v = ours[f"Q/{rel}:{tt}/{tab}[{i},{j}]"] * 1000
-                k = ref[f"{rel}->Q"][tab][i, j] * 1000
-                L.append(f"| {corner} {rel}->Q {tab} (ps) | {v:.1f} | {k:.1f} | Liberty {liberty.CORNERS[corner]['name']} |")
-        for pin in ("D", "GATE"):
-            v = ours[f"{pin}/capacitance"] * 1000
-            L.append(f"| {corner} {pin} capacitance (fF) | {v:.2f} | {ref['cap'][pin] * 1000:.2f} | Liberty |")
-    L += ["", f"Delays at input slew {slew} ns (20-80 %) and load {load * 1000:.2f} fF; the kit's "
-          "figures are interpolated in its own table at the same point "
-          "(riglet.signoff.liberty.kit_reference). riglet: ngspice on the Magic RC extraction, "
-          "libs.tech/combined models; kit: its published Liberty.", ""]
+         "numbers are not typed by hand. Cells: " + ", ".join(f"{c} beside {k}" for c, k in pairs)
+         + ".", "",
+         f"Delays at input slew {slew} ns (20-80 %) and load {load * 1000:.2f} fF (SPEC S10); the "
+         "kit's figures are interpolated in its own table at the same point "
+         "(riglet.signoff.liberty.kit_reference). riglet: ngspice on the Magic RC extraction, "
+         "libs.tech/combined models; kit: its published Liberty and LEF.", ""]
+    for cell, kcell in pairs:
+        L += cell_section(cell, kcell, i, j)
     L += access_lines(access_targets()) + [""]
     tsv = BUILD / "signoff_times.tsv"
     if tsv.is_file():

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from riglet import cells, netlist
 from riglet.build import build_cell, out_dir
+from riglet.cells.desc import describe
 from riglet.paths import LIB
 from riglet.signoff import extract, lef
 
@@ -15,9 +16,8 @@ CORNERS = ("tt", "ss")
 
 
 def lef_pins(cell):
-    mod = cells.CELLS[cell]
-    io = getattr(mod, "IO", {})
-    return {n: (d, u) for n, (d, u) in io.items()}
+    """{pin: (direction, use)} of the cell's signal pins, from its description."""
+    return describe(cell).io
 
 
 def views_dir(cell, root=None):
@@ -52,7 +52,7 @@ def build_views(cell, to_lib=False, root=None, built=None, log=print):
         from riglet.signoff import liberty, verilog
         rc = extract.extract_rc(built["gds"], cell, run / "rc")
         w, h = size_um(built["layout"])
-        libs = liberty.characterise(rc, CORNERS, out_dir=d, cell=cell, area=round(w * h, 4),
+        libs = liberty.characterise(rc, cell, CORNERS, out_dir=d, area=round(w * h, 4),
                                     workdir=run / "liberty")
         files += list(libs.values())
         v = verilog.write_model(d / f"{cell}.v", cell, libs["tt"])

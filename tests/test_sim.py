@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from riglet import netlist
+from riglet.cells.desc import describe
 from riglet.netlist import damage
 from riglet.signoff import sim, verilog
 
@@ -16,8 +17,11 @@ def sch(tmp_path_factory):
     return p
 
 
+VECTORS = describe(CELL).vectors
+
+
 def test_vectors_cover_the_latch():
-    v = sim.VECTORS
+    v = VECTORS
     # at most one input changes per step (no D/GATE race)
     assert all(sum(a != b for a, b in zip(v[k], v[k - 1])) <= 1 for k in range(1, len(v)))
     # transparent with both values, hold with both values while D toggles
@@ -25,19 +29,19 @@ def test_vectors_cover_the_latch():
 
 
 def test_verilog_expected_samples(tmp_path):
-    exp = verilog.run_vectors(sim.VECTORS, sim.PERIOD, sim.SAMPLE_AT, tmp_path)
+    exp = [s[0] for s in verilog.run_vectors(VECTORS, sim.PERIOD, sim.SAMPLE_AT, tmp_path, CELL)]
     # the model itself, folded in Python (latch: follow while GATE, else hold)
     q, ref = "x", []
-    for d, g in sim.VECTORS:
+    for d, g in VECTORS:
         q = str(d) if g else q
         ref.append(q)
     assert exp == ref
-    held = [k for k, (d, g) in enumerate(sim.VECTORS) if not g and exp[k] != str(d)]
+    held = [k for k, (d, g) in enumerate(VECTORS) if not g and exp[k] != str(d)]
     assert held, "vectors must show D changing while the latch holds"
 
 
 def test_function_passes_tt_ss(sch, tmp_path):
-    r = sim.check_function(sch, workdir=tmp_path)
+    r = sim.check_function(sch, CELL, workdir=tmp_path)
     assert r.passed, r.summary()
     assert set(r.samples) == {"tt", "ss"}
 
@@ -53,14 +57,14 @@ def test_ports_connected_by_name(sch, tmp_path):
 def test_unknown_port_fails(sch, tmp_path):
     p = tmp_path / "extra.spice"
     p.write_text(sch.read_text().replace("+ D GATE VGND", "+ D GATE VSUBS VGND"))
-    r = sim.check_function(p, corners=("tt",), workdir=tmp_path / "run")
+    r = sim.check_function(p, CELL, corners=("tt",), workdir=tmp_path / "run")
     assert not r.passed and "VSUBS" in r.summary()
 
 
 def test_swapped_d_gate_fails_function(sch, tmp_path):
     p = tmp_path / "swap.spice"
     p.write_text(damage.swap_nets(sch.read_text(), CELL, "D", "GATE"))
-    r = sim.check_function(p, corners=("tt",), workdir=tmp_path / "run")
+    r = sim.check_function(p, CELL, corners=("tt",), workdir=tmp_path / "run")
     assert not r.passed
     assert r.mismatches["tt"]
 
@@ -72,14 +76,14 @@ def test_cut_cross_coupling_needs_the_upset_check(sch, tmp_path):
     see test_netlist)."""
     p = tmp_path / "cut.spice"
     p.write_text(damage.cut_gate(sch.read_text(), CELL, "X4", "X1", "X4_cut"))
-    f = sim.check_function(p, corners=("tt",), workdir=tmp_path / "f")
+    f = sim.check_function(p, CELL, corners=("tt",), workdir=tmp_path / "f")
     assert f.passed, "a cut keeper is not visible to the functional check"
-    u = sim.check_upset(p, corners=("tt",), workdir=tmp_path / "u")
+    u = sim.check_upset(p, CELL, corners=("tt",), workdir=tmp_path / "u")
     assert not u.passed and u.failures["tt"], u.summary()
 
 
 def test_upset_intact_recovers(sch, tmp_path):
-    u = sim.check_upset(sch, corners=("tt", "ss"), workdir=tmp_path)
+    u = sim.check_upset(sch, CELL, corners=("tt", "ss"), workdir=tmp_path)
     assert u.passed, u.summary()
 
 

@@ -2,17 +2,18 @@
 ``build(rules)`` or a stick diagram (STICK, devices(), IO) for the router."""
 import functools
 
-from riglet.cells import decapdh, dicelat, tapdh
+from riglet.cells import decapdh, dicelat, maj3, tapdh
 
 TAP = tapdh.NAME
-CELLS = {dicelat.NAME: dicelat, tapdh.NAME: tapdh, decapdh.NAME: decapdh}
+CELLS = {dicelat.NAME: dicelat, maj3.NAME: maj3, tapdh.NAME: tapdh, decapdh.NAME: decapdh}
 
 
 @functools.lru_cache(maxsize=None)
 def routed(cell, mode, grid="nonuniform", assign="anneal"):
     """A stick cell placed and routed by the seed paper's router (riglet.route) on
     the ``grid`` (uniform | nonuniform) with layer assignment by ``assign``
-    (anneal | tabu): riglet.cells.stick.Placed, built once per process and
+    (anneal | tabu), single or double height by the cell's site (``rows``):
+    riglet.cells.stick.Placed, built once per process and
     arguments (the build is deterministic). Raises RoutingFailed where the
     router leaves errors."""
     from riglet.cells import stick
@@ -21,7 +22,16 @@ def routed(cell, mode, grid="nonuniform", assign="anneal"):
     if not hasattr(mod, "STICK"):
         raise ValueError(f"{cell} has no stick diagram: it is drawn by its own builder")
     return stick.place_and_route(Rules(mode), mod.NAME, mod.devices(), mod.STICK, mod.IO,
-                                 kind=grid, method=assign)
+                                 kind=grid, method=assign, rows=rows(cell))
+
+
+def rows(cell):
+    """1 for a cell on the kit's single-height site (unithd), 2 on riglet's
+    double-height site (riglet.cells.desc: the cell's DESC.site)."""
+    from riglet.cells import template
+    mod = CELLS[cell]
+    desc = getattr(mod, "DESC", None)
+    return template.rows_of_site(desc.site) if desc is not None else 2
 
 
 def built(cell, mode):
@@ -41,13 +51,13 @@ def layout(cell, r):
 
 
 def has_devices(cell):
+    """A cell with transistors (LVS has something to compare)."""
     from riglet.netlist import spec
     return bool(spec(cell)["devices"])
 
 
 def has_logic(cell):
-    """A cell with signal pins (inputs or outputs): it gets the functional,
-    upset and timing checks. A decap has devices but no logic."""
-    from riglet.netlist import spec
-    s = spec(cell)
-    return bool(s["inputs"] or s["outputs"])
+    """A cell with signal pins (its description's kind is not physical): it gets
+    the functional and timing checks. A decap has devices but no logic."""
+    from riglet.cells.desc import describe
+    return describe(cell).kind != "physical"

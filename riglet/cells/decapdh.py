@@ -48,8 +48,11 @@ from riglet.netlist.table import CELLS
 from riglet.pcell.geom import Layout
 from riglet.pcell.mos import mos_chain, poly_contact
 from riglet.tech.rules import Rules, snap_up
+from riglet.cells.desc import Desc
 
 NAME = "riglet_decapdh"
+DESC = Desc(name=NAME, kind="physical", site="riglet_unitdh", kit_ref="sky130_fd_sc_hd__decap_4",
+            summary="double-height decoupling capacitor between VPWR and VGND")
 LEF_CLASS = "CORE SPACER"          # as the kit's decap_4
 PORTS = CELLS[NAME]["ports"]
 IO = {}                      # no signal pins: no logic (riglet.cells.has_logic)

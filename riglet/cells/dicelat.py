@@ -23,13 +23,42 @@ write gate. The stick was chosen among candidates by routing them (the
 narrowest that routes in both rule modes with either search). The writes come
 from two inverters of D (DN, and DB through DI), so the D pin sees four gates.
 """
+from riglet.cells.desc import Arc, Desc, Pin
 from riglet.cells.stick import Device
-
 from riglet.netlist.table import CELLS
 
 NAME = "riglet_dicelat_1"
 PORTS = CELLS[NAME]["ports"]
-IO = {"D": ("input", "signal"), "GATE": ("input", "clock"), "Q": ("output", "signal")}
+
+DESC = Desc(
+    name=NAME, kind="latch", site="riglet_unitdh",
+    pins=(Pin("D", "input"), Pin("GATE", "input", "clock"), Pin("Q", "output")),
+    model="""\
+  reg IQ;
+  initial IQ = 1'bx;
+  always @(D or GATE) begin
+    if (GATE === 1'b1) IQ = D;
+    else if (GATE !== 1'b0 && IQ !== D) IQ = 1'bx;
+  end
+  buf (Q, IQ);
+""",
+    arcs=(Arc("D", "Q", "positive_unate", "combinational"),
+          Arc("GATE", "Q", "non_unate", "rising_edge"),
+          Arc("GATE", "D", "", "setup_falling"),
+          Arc("GATE", "D", "", "hold_falling")),
+    clock="GATE",
+    state={"enable": "GATE", "data_in": "D", "out": "Q"},
+    kit_ref="sky130_fd_sc_hd__dlxtp_1",
+    summary="DICE latch, active-high enable",
+    behaviour="Q follows D while GATE is 1; holds while GATE is 0.",
+    # (D, GATE), one per step: transparent with both data values, hold with
+    # both stored values while D toggles, re-open, follow D while open.
+    vectors=((0, 1), (1, 1), (1, 0), (0, 0), (1, 0), (0, 0),
+             (0, 1), (0, 0), (1, 0), (0, 0), (1, 0),
+             (1, 1), (0, 1), (1, 1), (0, 1), (0, 0), (1, 0),
+             (1, 1), (1, 0), (0, 0), (1, 0)),
+)
+IO = DESC.io
 STORAGE_PAIRS = [("X1", "X3"), ("X2", "X4")]
 
 

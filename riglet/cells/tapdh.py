@@ -18,8 +18,11 @@ riglet.cells.template and the rule table:
 from riglet.cells import template as T
 from riglet.pcell.tap import tie
 from riglet.tech.rules import Rules, snap_up
+from riglet.cells.desc import Desc
 
 NAME = "riglet_tapdh"
+DESC = Desc(name=NAME, kind="physical", site="riglet_unitdh", kit_ref="sky130_fd_sc_hd__tapvpwrvgnd_1",
+            summary="double-height tap: VPWR tied to the n-well, VGND to the substrate")
 LEF_CLASS = "CORE WELLTAP"          # as the kit's tapvpwrvgnd_1
 PORTS = ["VGND", "VNB", "VPB", "VPWR"]
 WIDTH = 2 * T.SITE_W

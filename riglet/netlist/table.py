@@ -75,7 +75,44 @@ def _decapdh_devices():
     ]
 
 
+# 3-input majority voter (riglet_maj3_1): a mirror majority gate driving an
+# output inverter, single height. YN = !maj(A, B, C):
+#   pull-down A-B in series, and C in series with (A || B);
+#   pull-up the mirror of it (same topology, p devices).
+# One width per polarity in a cell for now (riglet/cells/stick.py): the kit's
+# maj3_1 sizes for the gate (n 0.42, p 0.64 um hd-like); the output inverter
+# takes two fingers of each, so X is driven by n 0.84 / p 1.28 um in all.
+MAJ3_WN = 0.42
+MAJ3_WP = 0.64
+
+
+def _maj3_devices():
+    n, p = MAJ3_WN, MAJ3_WP
+    return [
+        _dev("MNA1", "n", "YN", "A", "N1", w=n),
+        _dev("MNB1", "n", "N1", "B", "VGND", w=n),
+        _dev("MNC", "n", "YN", "C", "N2", w=n),
+        _dev("MNA2", "n", "N2", "A", "VGND", w=n),
+        _dev("MNB2", "n", "N2", "B", "VGND", w=n),
+        _dev("MPA1", "p", "YN", "A", "P1", w=p),
+        _dev("MPB1", "p", "P1", "B", "VPWR", w=p),
+        _dev("MPC", "p", "YN", "C", "P2", w=p),
+        _dev("MPA2", "p", "P2", "A", "VPWR", w=p),
+        _dev("MPB2", "p", "P2", "B", "VPWR", w=p),
+        # output inverter X = !YN, two fingers (w is the total width)
+        _dev("MNX", "n", "X", "YN", "VGND", w=2 * n, nf=2),
+        _dev("MPX", "p", "X", "YN", "VPWR", w=2 * p, nf=2),
+    ]
+
+
 CELLS = {
+    "riglet_maj3_1": {
+        "ports": ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "X"],
+        "inputs": ["A", "B", "C"],
+        "outputs": ["X"],
+        "devices": _maj3_devices(),
+        "storage": [],
+    },
     "riglet_dicelat_1": {
         "ports": ["D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"],
         "inputs": ["D", "GATE"],

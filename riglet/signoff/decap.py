@@ -314,9 +314,13 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m riglet.signoff.decap",
                                  description="capacitance and leakage of a decap cell and of "
                                              f"the kit's {KIT_DECAP}, same bench")
-    ap.add_argument("cell", nargs="?", default="riglet_decapdh")
+    ap.add_argument("cell", nargs="?", default=None,
+                    help="default: the riglet cell whose description names the kit's decap")
     a = ap.parse_args(argv)
+    from riglet import cells
     from riglet.build import build_cell, out_dir
+    from riglet.cells.desc import describe
+    a.cell = a.cell or next(c for c in cells.CELLS if describe(c).kit_ref == KIT_DECAP)
     b = build_cell(a.cell)
     w, h = b["layout"].size
     area = w * h / 1e6

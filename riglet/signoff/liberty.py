@@ -1,5 +1,6 @@
-"""Liberty characterisation of riglet's DICE latch from riglet's own ngspice
-runs, and the checks on it.
+"""Liberty characterisation of a riglet cell from riglet's own ngspice runs,
+and the checks on it. The cell's pins, kind and arcs come from its
+description (riglet.cells.desc); no cell is named here.
 
 Corners (named as the kit's Liberty files, so figures compare with
 sky130_fd_sc_hd__dlxtp_1 at the same corner): tt_025C_1v80 and
@@ -10,9 +11,10 @@ Tables are 3 x 3, both indices taken from the kit's own 7-point index so
   input slew (20-80 %, ns): 0.01, 0.1224745, 0.6507428 (kit points 1, 4, 6)
   load (pF): 0.0005, 0.0034216, 0.0234143 (kit points 1, 3, 5: no load,
   about two hd inputs, about ten)
-Arcs: GATE->Q (rising_edge, non_unate) and D->Q (combinational, positive
-unate), each cell_rise/cell_fall/rise_transition/fall_transition.
-Setup/hold of D to GATE falling: 3 (GATE slew) x 3 (D slew) tables at load
+Latch (the description's state: enable GATE, data_in D, out Q, named here
+by those roles): arcs GATE->Q (rising_edge, non_unate) and D->Q
+(combinational, positive unate), each cell_rise/cell_fall/rise_transition/
+fall_transition. Setup/hold of D to GATE falling: 3 (GATE slew) x 3 (D slew) tables at load
 CONSTRAINT_LOAD, by bisection (``BISECT_ITERS`` fixed iterations) in one
 ngspice session per corner:
   setup passes when Q reaches 50 % no later than 1.1 x the D->Q delay
@@ -22,20 +24,30 @@ ngspice session per corner:
 Input pin capacitance: charge drawn from the ideal source over an edge
 (both GATE states for D), divided by VDD, at slew index 1.
 
-Sessions per corner: one for the delay tables and pin capacitances, one per
-GATE slew for the constraint tables (4 in all); all sessions of all corners
+Combinational cell: one arc per input P and output O of the description,
+timing_sense from the model's truth table (Icarus), the other inputs held at
+the first assignment, counting upward in binary over them in pin order (the
+last least significant), for which toggling P toggles O (stated in the
+Liberty's header comment); P rises then falls in a segment of its own, all
+inputs' segments in one transient per table point. Pin capacitance: the
+charge drawn by P's rising and falling edges in its segment, divided by VDD,
+at slew index 1 and load index 0.
+
+Sessions per corner: one for the delay tables and pin capacitances, and for
+a latch one per GATE slew for the constraint tables (4 in all); all sessions of all corners
 run as parallel processes, as many at once as the cores this process may use (os.sched_getaffinity).
 
 API
     SLEWS, LOADS, CORNERS
-    characterise(netlist, corners=("tt","ss"), out_dir=None, cell=CELL,
+    characterise(netlist, cell, corners=("tt","ss"), out_dir=None,
                  area=None, jobs=None) -> {corner: Path of .lib}
     liberty_name(cell, corner) -> file name
-    read_figures(liberty, cell=CELL) -> {key: float} every numeric figure
-    compare_liberty(a, b, cell=CELL) -> [problems]   (1 % or 0.5 ps)
-    resim_arc(liberty, netlist, corner, related="GATE", table="cell_rise",
-              i=1, j=1, workdir=None) -> ArcCheck   (5 % or 2 ps)
-    kit_reference(corner, slews=SLEWS, loads=LOADS) -> dict of 3x3 tables
+    read_figures(liberty, cell) -> {key: float} every numeric figure
+    compare_liberty(a, b, cell) -> [problems]   (1 % or 0.5 ps)
+    resim_arc(liberty, netlist, corner, related, table, i=1, j=1, cell=...)
+              -> ArcCheck   (5 % or 2 ps)
+    sensitisation(cell, workdir) -> {(P, O): (side inputs, sense)}
+    kit_reference(corner, cell, slews=SLEWS, loads=LOADS) -> dict of 3x3 tables
 """
 import math
 import re
@@ -47,10 +59,10 @@ from pathlib import Path
 import numpy as np
 
 from riglet import kit
+from riglet.cells.desc import describe, liberty_function
 from riglet.signoff.sim import (CORNERS, dut_line, header, jobs_default,
                                 parse_results, pwl, run_ngspice)
 
-CELL = "riglet_dicelat_1"
 SLEWS = [0.01, 0.1224745, 0.6507428]      # ns, 20-80 %
 LOADS = [0.0005, 0.0034216, 0.0234143]    # pF
 CONSTRAINT_LOAD = LOADS[1]
@@ -71,12 +83,13 @@ RESIM_REL = 0.05
 G_EDGES = [(2.0, 0), (4.5, 1), (12.0, 0), (14.5, 1)]   # (time, new value)
 D_EDGES = [(3.0, 1), (7.0, 0), (9.5, 1), (13.0, 0)]
 D_TSTOP = 17.5
-# Arcs measured in the delay run: key -> (related, out edge, input edge time)
+# Arcs measured in the latch's delay run: key -> (related pin's role, out
+# edge, input edge time); roles: "enable", "data_in" of the description's state
 ARCS = {
-    "g_rise": ("GATE", "rise", 4.5),
-    "d_fall": ("D", "fall", 7.0),
-    "d_rise": ("D", "rise", 9.5),
-    "g_fall": ("GATE", "fall", 14.5),
+    "g_rise": ("enable", "rise", 4.5),
+    "d_fall": ("data_in", "fall", 7.0),
+    "d_rise": ("data_in", "rise", 9.5),
+    "g_fall": ("enable", "fall", 14.5),
 }
 SEG = 12.0      # constraint segment length (ns)
 SEG_G = 6.0     # GATE falls (50 %) this far into a segment
@@ -101,39 +114,52 @@ def _alter_pwl(src, pts):
                                                   for t, v in pts) + " ]"
 
 
+def latch_nets(cell):
+    """The testbench nets (data_in, enable, out) of a latch: its pin names in
+    lower case, from the description's state."""
+    st = describe(cell).state
+    if not st:
+        raise ValueError(f"{cell}: its description has no latch state")
+    return tuple(st[k].lower() for k in ("data_in", "enable", "out"))
+
+
 # ---------------------------------------------------------------- decks
 def delay_deck(netlist, cell, corner, points=None):
-    """One session: for every (slew i, load j) a transient with alter."""
+    """A latch's delay tables and pin charges. One session: for every
+    (slew i, load j) a transient with alter."""
+    d, g, q = latch_nets(cell)
+    net = {"enable": g, "data_in": d}
     vdd = CORNERS[corner]["vdd"]
     vh = vdd / 2
     if points is None:
         points = [(i, j) for i in range(len(SLEWS)) for j in range(len(LOADS))]
     r0 = ramp(SLEWS[points[0][0]])
     L = header(netlist, corner)
-    L.append("Vd d 0 " + pwl(_edges_pwl(0, D_EDGES, vdd, r0)))
-    L.append("Vgate gate 0 " + pwl(_edges_pwl(1, G_EDGES, vdd, r0)))
+    L.append(f"V{d} {d} 0 " + pwl(_edges_pwl(0, D_EDGES, vdd, r0)))
+    L.append(f"V{g} {g} 0 " + pwl(_edges_pwl(1, G_EDGES, vdd, r0)))
     L.append(dut_line(netlist, cell))
-    L.append(f"Cload q 0 {LOADS[points[0][1]]}p")
+    L.append(f"Cload {q} 0 {LOADS[points[0][1]]}p")
     L.append(".control")
     for i, j in points:
         r = ramp(SLEWS[i])
-        L.append(_alter_pwl("vd", _edges_pwl(0, D_EDGES, vdd, r)))
-        L.append(_alter_pwl("vgate", _edges_pwl(1, G_EDGES, vdd, r)))
+        L.append(_alter_pwl(f"v{d}", _edges_pwl(0, D_EDGES, vdd, r)))
+        L.append(_alter_pwl(f"v{g}", _edges_pwl(1, G_EDGES, vdd, r)))
         L.append(f"alter cload = {LOADS[j] * 1e-12:.6e}")
         L.append(f"tran {TSTEP}n {D_TSTOP}n")
         for key, (rel, edge, t) in ARCS.items():
-            src = "gate" if rel == "GATE" else "d"
-            ie = "rise" if (rel == "GATE" or edge == "rise") else "fall"
+            src = net[rel]
+            ie = "rise" if (rel == "enable" or edge == "rise") else "fall"
             td = f"{t - r / 2 - 0.01:.6f}n"
             lo, hi = (0.2 * vdd, 0.8 * vdd) if edge == "rise" else (0.8 * vdd, 0.2 * vdd)
             L.append(f"meas tran {key}_d TRIG v({src}) VAL={vh} {ie.upper()}=1 TD={td} "
-                     f"TARG v(q) VAL={vh} {edge.upper()}=1 TD={td}")
-            L.append(f"meas tran {key}_t TRIG v(q) VAL={lo} {edge.upper()}=1 TD={td} "
-                     f"TARG v(q) VAL={hi} {edge.upper()}=1 TD={td}")
+                     f"TARG v({q}) VAL={vh} {edge.upper()}=1 TD={td}")
+            L.append(f"meas tran {key}_t TRIG v({q}) VAL={lo} {edge.upper()}=1 TD={td} "
+                     f"TARG v({q}) VAL={hi} {edge.upper()}=1 TD={td}")
             L.append(f"echo RIG {key}_d_{i}{j} $&{key}_d")
             L.append(f"echo RIG {key}_t_{i}{j} $&{key}_t")
         if i == CAP_SLEW and j == 0:
             # Charge windows: from an edge's start to the next edge's start.
+            # names: q_gate_* (enable), q_d_* (data_in)
             ev = sorted([(t, "gate", nv) for t, nv in G_EDGES] +
                         [(t, "d", nv) for t, nv in D_EDGES])
             for k, (t, src, nv) in enumerate(ev):
@@ -143,7 +169,8 @@ def delay_deck(netlist, cell, corner, points=None):
                     if src == "d" else None
                 name = f"q_{src}_{'r' if nv else 'f'}" + \
                     ("" if gate_hi is None else ("_gh" if gate_hi else "_gl"))
-                L.append(f"meas tran {name} INTEG i(v{src}) FROM={t1:.6f}n TO={t2:.6f}n")
+                L.append(f"meas tran {name} INTEG i(v{g if src == 'gate' else d}) "
+                         f"FROM={t1:.6f}n TO={t2:.6f}n")
                 L.append(f"echo RIG {name} $&{name}")
     L += [".endc", ".end", ""]
     return "\n".join(L)
@@ -173,16 +200,17 @@ def constraint_deck(netlist, cell, corner, gate_slews=None):
     and '&' is not AND; a 'let' vector lives in the plot current when it is
     made, and every 'tran' makes a new plot, so values that cross a 'tran'
     are kept in 'set' variables."""
+    dn, gn, qn = latch_nets(cell)
     vdd = CORNERS[corner]["vdd"]
     vh, v2, v8 = vdd / 2, 0.2 * vdd, 0.8 * vdd
     tstop = 4 * SEG
     segs = "abcd"
     tg = {s: (k * SEG + SEG_G) * 1e-9 for k, s in enumerate(segs)}
     L = header(netlist, corner)
-    L.append("Vd d 0 PWL(0 0 1n 0)")
-    L.append("Vgate gate 0 " + pwl(_cons_gate_pwl(vdd, ramp(SLEWS[0]))))
+    L.append(f"V{dn} {dn} 0 PWL(0 0 1n 0)")
+    L.append(f"V{gn} {gn} 0 " + pwl(_cons_gate_pwl(vdd, ramp(SLEWS[0]))))
     L.append(dut_line(netlist, cell))
-    L.append(f"Cload q 0 {CONSTRAINT_LOAD}p")
+    L.append(f"Cload {qn} 0 {CONSTRAINT_LOAD}p")
     L.append(".control")
 
     def run(vals, hr, ref=False):
@@ -196,25 +224,25 @@ def constraint_deck(netlist, cell, corner, gate_slews=None):
             out.append(f"let t_{s}2 = t_{s} + {hr:.6e}")
             out.append(f'set ts_{s} = "$&t_{s}"')
         out.append(
-            "alter @vd[pwl] = [ 0 0 $&t_a1 0 $&t_a2 {v} $&t_b1 {v} $&t_b2 0 "
-            "$&t_c1 0 $&t_c2 {v} $&t_d1 {v} $&t_d2 0 ]".format(v=vdd))
+            "alter @v{d}[pwl] = [ 0 0 $&t_a1 0 $&t_a2 {v} $&t_b1 {v} $&t_b2 0 "
+            "$&t_c1 0 $&t_c2 {v} $&t_d1 {v} $&t_d2 0 ]".format(v=vdd, d=dn))
         out.append(f"tran {TSTEP_CONS}n {tstop}n")
         for k, s in enumerate(segs):
             te = (k + 1) * SEG - 0.1
-            out.append(f"meas tran qe_{s} find v(q) at={te:.6f}n")
+            out.append(f"meas tran qe_{s} find v({qn}) at={te:.6f}n")
             if s in "cd":
                 fn = "max" if s == "c" else "min"
-                out.append(f"meas tran qx_{s} {fn} v(q) from={k * SEG + 3.0:.6f}n "
+                out.append(f"meas tran qx_{s} {fn} v({qn}) from={k * SEG + 3.0:.6f}n "
                            f"to={te:.6f}n")
         if ref:
             for s, e in (("a", "RISE"), ("b", "FALL")):
                 td = f"{segs.index(s) * SEG + 1.5:.6f}n"
-                out.append(f"meas tran dref_{s} TRIG v(d) VAL={vh} {e}=1 TD={td} "
-                           f"TARG v(q) VAL={vh} {e}=1 TD={td}")
+                out.append(f"meas tran dref_{s} TRIG v({dn}) VAL={vh} {e}=1 TD={td} "
+                           f"TARG v({qn}) VAL={vh} {e}=1 TD={td}")
                 out.append(f'set dref_{s} = "$&dref_{s}"')
         for s in "ab":
             out.append(f"let tq_{s} = $ts_{s} + {PUSHOUT} * $dref_{s}")
-            out.append(f"meas tran qp_{s} find v(q) at=$&tq_{s}")
+            out.append(f"meas tran qp_{s} find v({qn}) at=$&tq_{s}")
         out.append(f"let ok_a = (qp_a gt {vh}) and (qe_a gt {v8})")
         out.append(f"let ok_b = (qp_b lt {vh}) and (qe_b lt {v2})")
         out.append(f"let ok_c = (qx_c lt {vh}) and (qe_c lt {v2})")
@@ -227,7 +255,7 @@ def constraint_deck(netlist, cell, corner, gate_slews=None):
 
     for gi in (range(len(SLEWS)) if gate_slews is None else gate_slews):
         gs = SLEWS[gi]
-        L.append(_alter_pwl("vgate", _cons_gate_pwl(vdd, ramp(gs))))
+        L.append(_alter_pwl(f"v{gn}", _cons_gate_pwl(vdd, ramp(gs))))
         for di, ds in enumerate(SLEWS):
             tag = f"{gi}{di}"
             hr = ramp(ds) / 2 * 1e-9
@@ -262,15 +290,142 @@ def constraint_deck(netlist, cell, corner, gate_slews=None):
     return "\n".join(L)
 
 
+# ---------------------------------------------------------------- combinational
+COMB_SEG = 8.0      # ns per input's segment: side inputs set at 0.5, P rises at
+COMB_SIDE = 0.5     # COMB_RISE and falls at COMB_FALL into it
+COMB_RISE = 2.5
+COMB_FALL = 5.5
+
+
+def sensitisation(cell, workdir):
+    """{(P, O): (side, sense)} for every combinational arc of the description:
+    ``side`` {input: 0/1} the first assignment of the other inputs, counting
+    upward in binary over them in pin order (the last least significant), for
+    which toggling P toggles O in the model's truth table (Icarus); ``sense``
+    positive_unate when O follows P there, else negative_unate. An arc that no
+    assignment sensitises, or whose sense disagrees with the description, is an
+    error."""
+    import itertools
+    from riglet.signoff import verilog
+    desc = describe(cell)
+    ins, outs = desc.inputs, desc.outputs
+    table = verilog.truth_table(cell, Path(workdir) / "truth")
+    out = {}
+    for a in desc.delay_arcs():
+        k, m = ins.index(a.related), outs.index(a.pin)
+        others = [p for p in ins if p != a.related]
+        for bits in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, bits))
+            v0 = tuple(0 if p == a.related else side[p] for p in ins)
+            v1 = tuple(1 if p == a.related else side[p] for p in ins)
+            if table[v0][m] != table[v1][m]:
+                sense = "positive_unate" if table[v1][m] == 1 else "negative_unate"
+                if a.sense != sense:
+                    raise ValueError(f"{cell}: arc {a.related}->{a.pin} is {a.sense} in the "
+                                     f"description, {sense} with {side} in the model")
+                out[(a.related, a.pin)] = (side, sense)
+                break
+        else:
+            raise ValueError(f"{cell}: no assignment of {others} sensitises {a.related}->{a.pin}")
+    return out
+
+
+def _comb_pwls(ins, sens, vdd, r):
+    """PWL points per input for the arcs in ``sens`` order, one segment each."""
+    edges = {p: [] for p in ins}
+    for k, ((P, _O), (side, _sense)) in enumerate(sens.items()):
+        t0 = k * COMB_SEG
+        for q in ins:
+            if q == P:
+                edges[q] += [(t0 + COMB_SIDE, 0), (t0 + COMB_RISE, 1), (t0 + COMB_FALL, 0)]
+            else:
+                edges[q].append((t0 + COMB_SIDE, side[q]))
+    return {p: _edges_pwl(0, e, vdd, r) for p, e in edges.items()}
+
+
+def comb_deck(netlist, cell, corner, sens, points=None, leakage=None):
+    """A combinational cell's delay tables and pin charges. One session: for
+    every (slew i, load j) a transient (alter) in which each arc's input P rises
+    and falls in a segment of its own, the other inputs at ``sens``' values;
+    then (``leakage``, default: when every table point is run) an operating
+    point per input state, leakage = DC current out of VPWR times VDD."""
+    desc = describe(cell)
+    ins = desc.inputs
+    vdd = CORNERS[corner]["vdd"]
+    vh = vdd / 2
+    if points is None:
+        points = [(i, j) for i in range(len(SLEWS)) for j in range(len(LOADS))]
+    tstop = len(sens) * COMB_SEG
+    L = header(netlist, corner)
+    for p, pts in _comb_pwls(ins, sens, vdd, ramp(SLEWS[points[0][0]])).items():
+        L.append(f"V{p.lower()} {p.lower()} 0 " + pwl(pts))
+    L.append(dut_line(netlist, cell))
+    for o in desc.outputs:
+        L.append(f"Cload_{o.lower()} {o.lower()} 0 {LOADS[points[0][1]]}p")
+    L.append(".control")
+    for i, j in points:
+        r = ramp(SLEWS[i])
+        for p, pts in _comb_pwls(ins, sens, vdd, r).items():
+            L.append(_alter_pwl(f"v{p.lower()}", pts))
+        for o in desc.outputs:
+            L.append(f"alter cload_{o.lower()} = {LOADS[j] * 1e-12:.6e}")
+        L.append(f"tran {TSTEP}n {tstop}n")
+        for k, ((P, O), (_side, sense)) in enumerate(sens.items()):
+            t0 = k * COMB_SEG
+            p, o = P.lower(), O.lower()
+            for ie, t in (("rise", COMB_RISE), ("fall", COMB_FALL)):
+                oe = ie if sense == "positive_unate" else ("fall" if ie == "rise" else "rise")
+                td = f"{t0 + t - r / 2 - 0.01:.6f}n"
+                lo, hi = (0.2 * vdd, 0.8 * vdd) if oe == "rise" else (0.8 * vdd, 0.2 * vdd)
+                key = f"{P}_{O}_{oe}"
+                L.append(f"meas tran m_d TRIG v({p}) VAL={vh} {ie.upper()}=1 TD={td} "
+                         f"TARG v({o}) VAL={vh} {oe.upper()}=1 TD={td}")
+                L.append(f"meas tran m_t TRIG v({o}) VAL={lo} {oe.upper()}=1 TD={td} "
+                         f"TARG v({o}) VAL={hi} {oe.upper()}=1 TD={td}")
+                L.append(f"echo RIG {key}_d_{i}{j} $&m_d")
+                L.append(f"echo RIG {key}_t_{i}{j} $&m_t")
+                if i == CAP_SLEW and j == 0:
+                    # charge of P's edge: from its start to the next edge's start
+                    t1 = t0 + t - r / 2
+                    t2 = t0 + (COMB_FALL if ie == "rise" else COMB_SEG + COMB_SIDE) - r / 2
+                    L.append(f"meas tran m_q INTEG i(v{p}) FROM={t1:.6f}n TO={t2:.6f}n")
+                    L.append(f"echo RIG q_{P}_{ie[0]} $&m_q")
+    if leakage if leakage is not None else len(points) == len(SLEWS) * len(LOADS):
+        import itertools
+        for bits in itertools.product((0, 1), repeat=len(ins)):
+            for p, b in zip(ins, bits):
+                L.append(f"alter @v{p.lower()}[pwl] = [ 0 {b * vdd:.6g} 1e-09 {b * vdd:.6g} ]")
+            L.append("op")
+            tag = "".join(map(str, bits))
+            L.append(f"let m_l = -vvpwr#branch * {vdd:.6g} * 1e9")
+            L.append(f"echo RIG leak_{tag} $&m_l")
+    L += [".endc", ".end", ""]
+    return "\n".join(L)
+
+
 # ---------------------------------------------------------------- running
-def _run(kind, netlist, cell, corner, workdir):
+def _run(kind, netlist, cell, corner, workdir, sens=None):
     if kind == "delay":
         deck = delay_deck(netlist, cell, corner)
+    elif kind == "comb":
+        deck = comb_deck(netlist, cell, corner, sens)
     else:  # "cons<i>": constraint tables for GATE slew index i
         deck = constraint_deck(netlist, cell, corner, [int(kind[4:])])
     t = time.time()
     out = run_ngspice(deck, Path(workdir) / f"{corner}_{kind}", timeout=1800)
     return parse_results(out), time.time() - t
+
+
+def _grid(res, key, miss):
+    a = np.zeros((len(SLEWS), len(LOADS)))
+    for i in range(len(SLEWS)):
+        for j in range(len(LOADS)):
+            v = res.get(f"{key}_{i}{j}")
+            if v is None:
+                miss.append(f"{key}_{i}{j}")
+                v = math.nan
+            a[i, j] = v * 1e9
+    return a
 
 
 def _tables(res, corner):
@@ -280,15 +435,7 @@ def _tables(res, corner):
     miss = []
     for key in ARCS:
         for q in ("d", "t"):
-            a = np.zeros((n, len(LOADS)))
-            for i in range(n):
-                for j in range(len(LOADS)):
-                    v = res.get(f"{key}_{q}_{i}{j}")
-                    if v is None:
-                        miss.append(f"{key}_{q}_{i}{j}")
-                        v = math.nan
-                    a[i, j] = v * 1e9
-            tab[f"{key}_{q}"] = a
+            tab[f"{key}_{q}"] = _grid(res, f"{key}_{q}", miss)
     caps = {}
     for k, v in res.items():
         if k.startswith("q_"):
@@ -310,28 +457,62 @@ def _tables(res, corner):
     return tab, caps, cons
 
 
+def _comb_tables(res, corner, sens, n_in):
+    """{(P, O): {"cell_rise"|"cell_fall"|"rise_transition"|"fall_transition": 3x3}},
+    {P: (rise cap, fall cap)} (pF)."""
+    vdd = CORNERS[corner]["vdd"]
+    miss = []
+    tab = {}
+    for (P, O) in sens:
+        t = tab.setdefault((P, O), {})
+        for oe in ("rise", "fall"):
+            t[f"cell_{oe}"] = _grid(res, f"{P}_{O}_{oe}_d", miss)
+            t[f"{oe}_transition"] = _grid(res, f"{P}_{O}_{oe}_t", miss)
+    caps = {}
+    for P in sorted({p for p, _o in sens}):
+        qr, qf = res.get(f"q_{P}_r"), res.get(f"q_{P}_f")
+        if qr is None or qf is None:
+            miss.append(f"q_{P}")
+            continue
+        caps[P] = (abs(qr) / vdd * 1e12, abs(qf) / vdd * 1e12)
+    leak = {k[5:]: v for k, v in res.items() if k.startswith("leak_")}
+    if len(leak) != 2 ** n_in:
+        miss.append(f"leakage: {len(leak)} of {2 ** n_in} input states")
+    if miss:
+        raise RuntimeError(f"{corner}: characterisation incomplete: {miss[:12]}")
+    return tab, caps, leak
+
+
 def liberty_name(cell, corner):
     return f"{cell}__{CORNERS[corner]['name']}.lib"
 
 
-def characterise(netlist, corners=("tt", "ss"), out_dir=None, cell=CELL,
+def characterise(netlist, cell, corners=("tt", "ss"), out_dir=None,
                  area=None, jobs=None, workdir=None):
     """Characterise ``netlist`` at ``corners``; write one Liberty per corner.
     Returns {corner: Path}; ``.runtimes`` of the function holds seconds per
     session."""
     kit.spice_lib()
     from riglet.paths import cell_dir, run_dir
+    desc = describe(cell)
     out_dir = Path(out_dir) if out_dir else cell_dir(cell)
     workdir = Path(workdir) if workdir else run_dir(cell, "liberty")
     if area is None:
         area = cell_area(cell)
-    # Longest sessions first: constraint rows (one per GATE slew), then delays.
-    kinds = [f"cons{i}" for i in range(len(SLEWS))] + ["delay"]
+    sens = None
+    if desc.kind == "latch":
+        # Longest sessions first: constraint rows (one per GATE slew), then delays.
+        kinds = [f"cons{i}" for i in range(len(SLEWS))] + ["delay"]
+    elif desc.kind == "combinational":
+        kinds = ["comb"]
+        sens = sensitisation(cell, workdir)
+    else:
+        raise ValueError(f"{cell}: no characterisation for a {desc.kind} cell")
     tasks = [(k, c) for k in kinds for c in corners]
     results = {c: {} for c in corners}
     runtimes = {}
     with ThreadPoolExecutor(jobs_default(jobs or len(tasks))) as ex:
-        futs = {ex.submit(_run, k, netlist, cell, c, workdir): (k, c) for k, c in tasks}
+        futs = {ex.submit(_run, k, netlist, cell, c, workdir, sens): (k, c) for k, c in tasks}
         for f, (k, c) in futs.items():
             r, dt = f.result()
             results[c].update(r)
@@ -339,10 +520,15 @@ def characterise(netlist, corners=("tt", "ss"), out_dir=None, cell=CELL,
     characterise.runtimes = runtimes
     paths = {}
     for c in corners:
-        tab, caps, cons = _tables(results[c], c)
+        if desc.kind == "latch":
+            tab, caps, cons = _tables(results[c], c)
+            text = liberty_text(cell, c, tab, caps, cons, area, Path(netlist).name)
+        else:
+            tab, caps, leak = _comb_tables(results[c], c, sens, len(desc.inputs))
+            text = comb_liberty_text(cell, c, tab, caps, leak, sens, area, Path(netlist).name)
         p = Path(out_dir) / liberty_name(cell, c)
         p.parent.mkdir(parents=True, exist_ok=True)
-        p.write_text(liberty_text(cell, c, tab, caps, cons, area, Path(netlist).name))
+        p.write_text(text)
         paths[c] = p
     return paths
 
@@ -435,39 +621,11 @@ PG_PINS = """\
 """
 
 
-def liberty_text(cell, corner, tab, caps, cons, area, source):
-    c = CORNERS[corner]
-    name = c["name"]
-    n = len(SLEWS)
-    ind = " " * 8
-
-    def arc(key_r, key_f, rel, sense, ttype):
-        s = (f"      timing () {{\n{ind}related_pin : \"{rel}\";\n"
-             f"{ind}timing_sense : \"{sense}\";\n{ind}timing_type : \"{ttype}\";\n")
-        s += _table("cell_rise", "del_3_3", tab[f"{key_r}_d"], SLEWS, LOADS, ind)
-        s += _table("rise_transition", "del_3_3", tab[f"{key_r}_t"], SLEWS, LOADS, ind)
-        s += _table("cell_fall", "del_3_3", tab[f"{key_f}_d"], SLEWS, LOADS, ind)
-        s += _table("fall_transition", "del_3_3", tab[f"{key_f}_t"], SLEWS, LOADS, ind)
-        return s + "      }\n"
-
-    def cons_arc(ttype, kr, kf):
-        s = (f"      timing () {{\n{ind}related_pin : \"GATE\";\n"
-             f"{ind}timing_type : \"{ttype}\";\n")
-        s += _table("rise_constraint", "vio_3_3", cons[kr], SLEWS, SLEWS, ind)
-        s += _table("fall_constraint", "vio_3_3", cons[kf], SLEWS, SLEWS, ind)
-        return s + "      }\n"
-
-    d_r = max(caps["q_d_r_gh"], caps["q_d_r_gl"])
-    d_f = max(caps["q_d_f_gh"], caps["q_d_f_gl"])
-    g_r, g_f = caps["q_gate_r"], caps["q_gate_f"]
-    v = c["vdd"]
-    return f"""\
-/* {cell} at {name}: riglet characterisation (ngspice, combined sky130 models,
-   section {c['lib']}) of netlist {source}.
-   Input slews 20-80 %; delays 50 %-50 %; pin capacitance = edge charge / VDD
-   (D: larger of GATE high and low) at slew {SLEWS[CAP_SLEW]} ns.
-   Setup: 10 % push-out of D->Q; hold: Q never crosses 50 %.
-   Constraint tables at load {CONSTRAINT_LOAD} pF, {BISECT_ITERS} bisection steps. */
+def _library_head(name, c, comment, vio=True):
+    """A riglet library's opening: header comment, units, thresholds, corner,
+    table templates (``vio``: also the constraint template)."""
+    s = f"""\
+/* {comment} */
 library ("riglet__{name}") {{
 {UNITS}  input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
@@ -479,51 +637,139 @@ library ("riglet__{name}") {{
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
   default_max_transition : 1.5;
-{corner_text(name, c, v)}  lu_table_template ("del_3_3") {{
+{corner_text(name, c, c["vdd"])}  lu_table_template ("del_3_3") {{
     variable_1 : "input_net_transition";
     variable_2 : "total_output_net_capacitance";
     index_1({_idx(SLEWS)});
     index_2({_idx(LOADS)});
   }}
+"""
+    if vio:
+        s += f"""\
   lu_table_template ("vio_3_3") {{
     variable_1 : "related_pin_transition";
     variable_2 : "constrained_pin_transition";
     index_1({_idx(SLEWS)});
     index_2({_idx(SLEWS)});
   }}
-  cell ("{cell}") {{
+"""
+    return s
+
+
+_IND = " " * 8
+
+
+def _delay_timing(rel, sense, ttype, rise_d, rise_t, fall_d, fall_t):
+    s = (f"      timing () {{\n{_IND}related_pin : \"{rel}\";\n"
+         f"{_IND}timing_sense : \"{sense}\";\n{_IND}timing_type : \"{ttype}\";\n")
+    s += _table("cell_rise", "del_3_3", rise_d, SLEWS, LOADS, _IND)
+    s += _table("rise_transition", "del_3_3", rise_t, SLEWS, LOADS, _IND)
+    s += _table("cell_fall", "del_3_3", fall_d, SLEWS, LOADS, _IND)
+    s += _table("fall_transition", "del_3_3", fall_t, SLEWS, LOADS, _IND)
+    return s + "      }\n"
+
+
+def _input_pin(pin, rise, fall, clock=False, body=""):
+    return (f"    pin (\"{pin}\") {{\n      direction : \"input\";\n"
+            + ("      clock : \"true\";\n" if clock else "")
+            + f"      related_power_pin : \"VPWR\";\n      related_ground_pin : \"VGND\";\n"
+            f"      capacitance : {max(rise, fall):.6f};\n      rise_capacitance : {rise:.6f};\n"
+            f"      fall_capacitance : {fall:.6f};\n{body}    }}\n")
+
+
+def _output_head(pin, function):
+    return (f"    pin (\"{pin}\") {{\n      direction : \"output\";\n      function : \"{function}\";\n"
+            f"      related_power_pin : \"VPWR\";\n      related_ground_pin : \"VGND\";\n"
+            f"      max_capacitance : {LOADS[-1]:.7f};\n")
+
+
+def liberty_text(cell, corner, tab, caps, cons, area, source):
+    """A latch's Liberty (the description's state names its pins)."""
+    st = describe(cell).state
+    D, G, Q = st["data_in"], st["enable"], st["out"]
+    c = CORNERS[corner]
+    name = c["name"]
+
+    def arc(key_r, key_f, rel, sense, ttype):
+        return _delay_timing(rel, sense, ttype, tab[f"{key_r}_d"], tab[f"{key_r}_t"],
+                             tab[f"{key_f}_d"], tab[f"{key_f}_t"])
+
+    def cons_arc(ttype, kr, kf):
+        s = (f"      timing () {{\n{_IND}related_pin : \"{G}\";\n"
+             f"{_IND}timing_type : \"{ttype}\";\n")
+        s += _table("rise_constraint", "vio_3_3", cons[kr], SLEWS, SLEWS, _IND)
+        s += _table("fall_constraint", "vio_3_3", cons[kf], SLEWS, SLEWS, _IND)
+        return s + "      }\n"
+
+    d_r = max(caps["q_d_r_gh"], caps["q_d_r_gl"])
+    d_f = max(caps["q_d_f_gh"], caps["q_d_f_gl"])
+    g_r, g_f = caps["q_gate_r"], caps["q_gate_f"]
+    comment = f"""{cell} at {name}: riglet characterisation (ngspice, combined sky130 models,
+   section {c['lib']}) of netlist {source}.
+   Input slews 20-80 %; delays 50 %-50 %; pin capacitance = edge charge / VDD
+   ({D}: larger of {G} high and low) at slew {SLEWS[CAP_SLEW]} ns.
+   Setup: 10 % push-out of {D}->{Q}; hold: {Q} never crosses 50 %.
+   Constraint tables at load {CONSTRAINT_LOAD} pF, {BISECT_ITERS} bisection steps."""
+    return (_library_head(name, c, comment)
+            + f"""  cell ("{cell}") {{
     area : {area:.4f};
     latch ("IQ", "IQN") {{
-      enable : "GATE";
-      data_in : "D";
+      enable : "{G}";
+      data_in : "{D}";
     }}
-{PG_PINS}    pin ("D") {{
-      direction : "input";
-      related_power_pin : "VPWR";
-      related_ground_pin : "VGND";
-      capacitance : {max(d_r, d_f):.6f};
-      rise_capacitance : {d_r:.6f};
-      fall_capacitance : {d_f:.6f};
-{cons_arc("setup_falling", "a", "b")}{cons_arc("hold_falling", "c", "d")}    }}
-    pin ("GATE") {{
-      direction : "input";
-      clock : "true";
-      related_power_pin : "VPWR";
-      related_ground_pin : "VGND";
-      capacitance : {max(g_r, g_f):.6f};
-      rise_capacitance : {g_r:.6f};
-      fall_capacitance : {g_f:.6f};
-    }}
-    pin ("Q") {{
-      direction : "output";
-      function : "IQ";
-      related_power_pin : "VPWR";
-      related_ground_pin : "VGND";
-      max_capacitance : {LOADS[-1]:.7f};
-{arc("d_rise", "d_fall", "D", "positive_unate", "combinational")}{arc("g_rise", "g_fall", "GATE", "non_unate", "rising_edge")}    }}
-  }}
-}}
-"""
+{PG_PINS}"""
+            + _input_pin(D, d_r, d_f, body=cons_arc("setup_falling", "a", "b")
+                         + cons_arc("hold_falling", "c", "d"))
+            + _input_pin(G, g_r, g_f, clock=True)
+            + _output_head(Q, "IQ")
+            + arc("d_rise", "d_fall", D, "positive_unate", "combinational")
+            + arc("g_rise", "g_fall", G, "non_unate", "rising_edge")
+            + "    }\n  }\n}\n")
+
+
+def _when(ins, tag):
+    return "&".join(("" if b == "1" else "!") + p for p, b in zip(ins, tag))
+
+
+def comb_liberty_text(cell, corner, tab, caps, leak, sens, area, source):
+    """A combinational cell's Liberty: leakage per input state (``leak``: {'010':
+    nW}, inputs in pin order) and their mean as cell_leakage_power, input pins
+    with their capacitances, each output with its function (from the model's
+    assign) and one timing group per arc of the description."""
+    desc = describe(cell)
+    c = CORNERS[corner]
+    name = c["name"]
+    conds = "; ".join(f"{P}->{O} with " + ", ".join(f"{k}={v}" for k, v in side.items())
+                      for (P, O), (side, _s) in sens.items())
+    comment = f"""{cell} at {name}: riglet characterisation (ngspice, combined sky130 models,
+   section {c['lib']}) of netlist {source}.
+   Input slews 20-80 %; delays 50 %-50 %; transitions 20-80 %.
+   Side inputs of each arc: the first assignment, counting upward in binary
+   over the other inputs in pin order, that sensitises it: {conds}.
+   Pin capacitance = charge of the pin's edge / VDD, larger of rise and fall,
+   at slew {SLEWS[CAP_SLEW]} ns, load {LOADS[0]} pF.
+   Leakage: DC current out of VPWR times VDD at each input state (operating
+   point); cell_leakage_power is their mean."""
+    funcs = desc.assigns()
+    body = "".join(_input_pin(P, *caps[P]) for P in desc.inputs)
+    for O in desc.outputs:
+        if O not in funcs:
+            raise ValueError(f"{cell}: the model has no assign for output {O}")
+        body += _output_head(O, liberty_function(funcs[O]))
+        for a in desc.delay_arcs():
+            if a.pin != O:
+                continue
+            t = tab[(a.related, O)]
+            body += _delay_timing(a.related, sens[(a.related, O)][1], a.type, t["cell_rise"],
+                                  t["rise_transition"], t["cell_fall"], t["fall_transition"])
+        body += "    }\n"
+    ins = desc.inputs
+    lk = "".join(f"    leakage_power () {{\n      value : {leak[t]:.6f};\n      when : \"{_when(ins, t)}\";\n    }}\n"
+                 for t in sorted(leak))
+    mean = sum(leak.values()) / len(leak)
+    return (_library_head(name, c, comment, vio=False)
+            + f"""  cell ("{cell}") {{\n    area : {area:.4f};\n    cell_leakage_power : {mean:.6f};\n{lk}{PG_PINS}"""
+            + body + "  }\n}\n")
 
 
 # ---------------------------------------------------------------- reading
@@ -547,7 +793,7 @@ TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                "rise_constraint", "fall_constraint")
 
 
-def read_figures(liberty, cell=CELL):
+def read_figures(liberty, cell):
     """Every numeric figure of ``cell``: {path: float}; path names the pin,
     arc and table entry, e.g. 'Q/GATE:rising_edge/cell_rise[1,2]'."""
     c = _cell(_parse(liberty), cell)
@@ -555,6 +801,8 @@ def read_figures(liberty, cell=CELL):
     for a in c.attributes:
         if isinstance(a.value, (int, float)):
             out[f"cell/{a.name}"] = float(a.value)
+    for g in c.get_groups("leakage_power"):
+        out[f"cell/leakage_power[{_s(g['when'])}]"] = float(g["value"])
     for p in c.get_groups("pin"):
         pn = _s(p.args[0])
         for a in p.attributes:
@@ -578,7 +826,7 @@ def _is_time(key):
     return any(f"/{t}[" in key for t in TIME_TABLES)
 
 
-def compare_liberty(a, b, cell=CELL):
+def compare_liberty(a, b, cell):
     """Problems between Liberty ``a`` (e.g. committed) and ``b`` (e.g.
     regenerated): every numeric figure within 1 % or, for times, 0.5 ps,
     whichever is larger (other figures: 1 % or 1e-6 in their unit); a figure
@@ -609,36 +857,45 @@ class ArcCheck:
                 f"tol {self.tol:.5f} -> {'pass' if self.passed else 'FAIL'}")
 
 
-_RESIM = {("GATE", "cell_rise"): "g_rise_d", ("GATE", "cell_fall"): "g_fall_d",
-          ("GATE", "rise_transition"): "g_rise_t", ("GATE", "fall_transition"): "g_fall_t",
-          ("D", "cell_rise"): "d_rise_d", ("D", "cell_fall"): "d_fall_d",
-          ("D", "rise_transition"): "d_rise_t", ("D", "fall_transition"): "d_fall_t"}
-
-
-def resim_arc(liberty, netlist, corner, related="GATE", table="cell_rise", i=1, j=1,
-              cell=CELL, workdir=None):
-    """Re-simulate one point of one Q arc table; within 5 % or 2 ps."""
-    key = _RESIM[(related, table)]
+def resim_arc(liberty, netlist, corner, related, table="cell_rise", i=1, j=1,
+              cell=None, workdir=None, out=None):
+    """Re-simulate one point of one output arc table (the arc of the
+    description with this related pin, to ``out`` or the cell's one output);
+    within 5 % or 2 ps."""
+    if cell is None:
+        raise ValueError("resim_arc: name the cell")
+    desc = describe(cell)
+    out = out or desc.outputs[0]
+    arc = next((a for a in desc.delay_arcs() if a.related == related and a.pin == out), None)
+    if arc is None:
+        raise KeyError(f"{cell}: no arc {related}->{out} in its description")
     fig = read_figures(liberty, cell)
-    ttype = "rising_edge" if related == "GATE" else "combinational"
-    want = fig[f"Q/{related}:{ttype}/{table}[{i},{j}]"]
+    want = fig[f"{out}/{related}:{arc.type}/{table}[{i},{j}]"]
     if workdir is None:
         from riglet.paths import run_dir
         workdir = run_dir(cell, "resim")
-    deck = delay_deck(netlist, cell, corner, points=[(i, j)])
-    res = parse_results(run_ngspice(deck, Path(workdir) / f"{corner}_{i}{j}"))
-    got = res.get(f"{key[:-2]}_{key[-1]}_{i}{j}")
+    workdir = Path(workdir)
+    edge = table.replace("cell_", "").replace("_transition", "")
+    q = "d" if table.startswith("cell_") else "t"
+    if desc.kind == "latch":
+        role = "g" if related == desc.state["enable"] else "d"
+        deck = delay_deck(netlist, cell, corner, points=[(i, j)])
+        key = f"{role}_{edge}_{q}_{i}{j}"
+    else:
+        sens = sensitisation(cell, workdir)
+        deck = comb_deck(netlist, cell, corner, {(related, out): sens[(related, out)]},
+                         points=[(i, j)])
+        key = f"{related}_{out}_{edge}_{q}_{i}{j}"
+    res = parse_results(run_ngspice(deck, workdir / f"{corner}_{i}{j}"))
+    got = res.get(key)
     got = math.nan if got is None else got * 1e9
     tol = max(RESIM_REL * abs(want), RESIM_ABS)
     ok = not math.isnan(got) and abs(got - want) <= tol
     return ArcCheck(ok, want, got, tol,
-                    f"{cell} {corner} {related}->Q {table}[{i},{j}]")
+                    f"{cell} {corner} {related}->{out} {table}[{i},{j}]")
 
 
 # ---------------------------------------------------------------- kit
-KIT_CELL = "sky130_fd_sc_hd__dlxtp_1"
-
-
 def _kit_cell_text(path, cell):
     text = Path(path).read_text()
     m = re.search(r'cell\s*\(\s*"?%s"?\s*\)\s*\{' % re.escape(cell), text)
@@ -670,25 +927,27 @@ def _interp(tab_x, tab_y, vals, x, y):
             v01 * (1 - fx) * fy + v11 * fx * fy)
 
 
-def kit_reference(corner, slews=SLEWS, loads=LOADS, cell=KIT_CELL):
+def kit_reference(corner, cell, slews=SLEWS, loads=LOADS):
     """The kit cell's figures at riglet's table points, from the kit's
-    Liberty of the same corner: {'GATE->Q': {table: 3x3}, 'D->Q': {...},
-    'setup'/'hold': {'rise_constraint'|'fall_constraint': 3x3 (GATE slew x D
-    slew)}, 'cap': {'D': .., 'GATE': ..}} (ns, pF)."""
+    Liberty of the same corner: {'REL->OUT': {table: 3x3}} for each output
+    arc, 'setup'/'hold': {'rise_constraint'|'fall_constraint': 3x3 (clock
+    slew x data slew)} for a latch's checks, 'cap': {input: pF}, 'area' (um^2)
+    (ns, pF)."""
     from liberty.parser import parse_liberty
     path = kit.hd_file(f"lib/sky130_fd_sc_hd__{CORNERS[corner]['name']}.lib")
     c = _cell(parse_liberty(_kit_cell_text(path, cell)), cell)
-    out = {"cap": {}}
+    out = {"cap": {}, "area": float(c["area"])}
     for p in c.get_groups("pin"):
         pn = _s(p.args[0])
-        if pn in ("D", "GATE"):
+        direction = _s(p["direction"])
+        if direction == "input":
             out["cap"][pn] = float(p["capacitance"])
         for t in p.get_groups("timing"):
             rel, tt = _s(t["related_pin"]), _s(t["timing_type"] or "combinational")
-            if pn == "Q":
-                key = f"{rel}->Q"
+            if direction == "output":
+                key = f"{rel}->{pn}"
                 xs, ys = slews, loads
-            elif tt in ("setup_falling", "hold_falling"):
+            elif tt.startswith(("setup_", "hold_")):
                 key = tt.split("_")[0]
                 xs, ys = slews, slews
             else:
@@ -709,13 +968,13 @@ def main(argv=None):
     import argparse
     ap = argparse.ArgumentParser(description="riglet Liberty characterisation")
     ap.add_argument("netlist")
-    ap.add_argument("--cell", default=CELL)
+    ap.add_argument("--cell", required=True)
     ap.add_argument("--corners", default="tt,ss")
     ap.add_argument("--out", default=None)
     ap.add_argument("--area", type=float, default=None)
     a = ap.parse_args(argv)
     t = time.time()
-    paths = characterise(a.netlist, tuple(a.corners.split(",")), a.out, a.cell, a.area)
+    paths = characterise(a.netlist, a.cell, tuple(a.corners.split(",")), a.out, a.area)
     for c, p in paths.items():
         print(c, p)
     print("sessions (s):", characterise.runtimes, "total", round(time.time() - t, 1))

@@ -1,40 +1,48 @@
-"""Functional ngspice check of riglet's DICE latch against its Verilog model.
+"""Functional ngspice check of a riglet cell against its Verilog model.
 
-One ngspice session per corner (one thread each; corners in parallel
-processes sized from os.sched_getaffinity).  The netlist may be the schematic SPICE or the
-Magic-extracted RC netlist: the DUT is connected by port *name* read from
-its ``.subckt`` line, never by position.
+The cell's pins, kind and vectors come from its description
+(riglet.cells.desc). One ngspice session per corner (one thread each;
+corners in parallel processes sized from os.sched_getaffinity). The netlist
+may be the schematic SPICE or the Magic-extracted RC netlist: the DUT is
+connected by port *name* read from its ``.subckt`` line, never by position.
 
-Stimulus: ``VECTORS`` (D, GATE), one per ``PERIOD`` ns, at most one input
-changing per step (no D/GATE races); Q is sampled ``SAMPLE_AT`` ns into each
-step.  The expected samples come from running the Verilog model
-(``verilog.py``) on the same vectors in Icarus Verilog.  A sample counts as
-1 above 80% of VDD, 0 below 20%, anything else is 'x' (a mismatch).
+Stimulus: one input vector per ``PERIOD`` ns, at most one input changing per
+step (no races); every output is sampled ``SAMPLE_AT`` ns into each step.
+A sequential cell's vectors are its description's ``vectors``; a
+combinational cell's are ``comb_vectors``: a walk over the input cube, one
+input changing per step, that visits every input vector and takes every
+single-input transition that changes an output, in both directions. The
+expected samples come from running the Verilog model (``verilog.py``) on
+the same vectors in Icarus Verilog. A sample counts as 1 above 80% of VDD,
+0 below 20%, anything else is 'x' (a mismatch).
 
 API
     CORNERS                      corner -> model section, temperature, VDD
-    check_function(netlist, cell=CELL, corners=("tt", "ss"), workdir=None,
+    vectors_of(cell, workdir) -> vectors of the functional check
+    comb_vectors(table) -> walk over a truth table {inputs: outputs}
+    check_function(netlist, cell, corners=("tt", "ss"), workdir=None,
                    jobs=None) -> FuncResult (.passed, .mismatches, .samples)
-    check_upset(netlist, cell=CELL, corners=("tt", "ss"), charge_fc=50,
+    check_upset(netlist, cell, corners=("tt", "ss"), charge_fc=50,
                 nodes=None, ...) -> UpsetResult: DICE redundancy check (a
                    strike on any one storage node must not change any
-                   storage node or Q); catches a cut cross-coupling, which
-                   the functional check cannot see
+                   storage node or the output); catches a cut cross-coupling,
+                   which the functional check cannot see
     dut_line(netlist, cell, nets) -> "X..." instance connected by port name
+    port_nets(cell) -> the testbench's net for each port of the cell
     run_ngspice(deck, rundir, timeout) -> stdout (writes .spiceinit)
     parse_results(stdout) -> {key: float}
     jobs_default(n) -> parallel processes to use
 """
 import os
 import subprocess
+from collections import deque
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from riglet import kit
+from riglet.cells.desc import describe
 from riglet.netlist import read_subckt
-
-CELL = "riglet_dicelat_1"
 
 # Corner names follow the kit's Liberty files (sky130_fd_sc_hd__<name>.lib).
 CORNERS = {
@@ -47,19 +55,72 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 PERIOD = 4.0      # ns per vector
 SAMPLE_AT = 3.75  # ns into the step
 EDGE = 0.05       # ns, 0-100% input ramp of the functional stimulus
+SUPPLY_NETS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 
-# (D, GATE): transparent with both data values, hold with both stored
-# values while D toggles, re-open, follow D while open.
-VECTORS = [
-    (0, 1), (1, 1), (1, 0), (0, 0), (1, 0), (0, 0),
-    (0, 1), (0, 0), (1, 0), (0, 0), (1, 0),
-    (1, 1), (0, 1), (1, 1), (0, 1), (0, 0), (1, 0),
-    (1, 1), (1, 0), (0, 0), (1, 0),
-]
 
-# The testbench's own nets for each port name of the cell.
-PORT_NETS = {"D": "d", "GATE": "gate", "Q": "q", "VPWR": "vpwr",
-             "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+def port_nets(cell):
+    """The testbench's own net for each port name of the cell: a signal pin's
+    name in lower case, the supplies on vpwr and ground."""
+    return {**{p.name: p.name.lower() for p in describe(cell).pins}, **SUPPLY_NETS}
+
+
+def comb_vectors(table):
+    """A walk over the input cube of ``table`` ({input tuple: output tuple}),
+    one input changing per step, from all zeros: every input vector is
+    visited and every single-input transition that changes an output is
+    taken in both directions. Deterministic (breadth-first, lowest index first)."""
+    n = len(next(iter(table)))
+    flip = lambda v, i: tuple(b ^ (k == i) for k, b in enumerate(v))
+    need = {(v, i) for v in table for i in range(n) if table[v] != table[flip(v, i)]}
+    seen = set()
+    cur = (0,) * n
+    walk = [cur]
+    seen.add(cur)
+    while need or len(seen) < len(table):
+        # nearest vertex with a needed transition out of it, or not yet visited
+        prev = {cur: None}
+        q = deque([cur])
+        goal = None
+        while q:
+            u = q.popleft()
+            if any((u, i) in need for i in range(n)) or u not in seen:
+                goal = u
+                break
+            for i in range(n):
+                w = flip(u, i)
+                if w not in prev:
+                    prev[w] = u
+                    q.append(w)
+        path = []
+        u = goal
+        while u != cur:
+            path.append(u)
+            u = prev[u]
+        for u in reversed(path):
+            i = next(k for k in range(n) if u[k] != walk[-1][k])
+            need.discard((walk[-1], i))
+            walk.append(u)
+            seen.add(u)
+        cur = goal
+        i = next((k for k in range(n) if (cur, k) in need), None)
+        if i is not None:
+            need.discard((cur, i))
+            cur = flip(cur, i)
+            walk.append(cur)
+            seen.add(cur)
+    return walk
+
+
+def vectors_of(cell, workdir):
+    """The functional check's vectors: the description's (sequential cells),
+    or a walk over the model's truth table (combinational)."""
+    desc = describe(cell)
+    if desc.kind == "combinational":
+        from riglet.signoff import verilog
+        return comb_vectors(verilog.truth_table(cell, Path(workdir) / "truth"))
+    if not desc.vectors:
+        raise ValueError(f"{cell}: a {desc.kind} cell's description gives no vectors")
+    return list(desc.vectors)
 
 
 def jobs_default(n):
@@ -99,8 +160,9 @@ def parse_results(stdout):
     return out
 
 
-def dut_line(netlist, cell, nets=PORT_NETS, inst="Xdut"):
+def dut_line(netlist, cell, nets=None, inst="Xdut"):
     """Instance of ``cell`` connected by port name (case-insensitive)."""
+    nets = nets or port_nets(cell)
     sub = read_subckt(Path(netlist), cell)
     low = {k.upper(): v for k, v in nets.items()}
     conn, unknown = [], []
@@ -141,18 +203,22 @@ def _wave(vals, vdd, period=PERIOD, edge=EDGE):
     return pts
 
 
-def function_deck(netlist, cell, corner, vectors=VECTORS):
+def function_deck(netlist, cell, corner, vectors):
+    desc = describe(cell)
     vdd = CORNERS[corner]["vdd"]
     lines = header(netlist, corner)
-    lines.append("Vd d 0 " + pwl(_wave([v[0] for v in vectors], vdd)))
-    lines.append("Vgate gate 0 " + pwl(_wave([v[1] for v in vectors], vdd)))
+    for k, p in enumerate(desc.inputs):
+        lines.append(f"V{p.lower()} {p.lower()} 0 " + pwl(_wave([v[k] for v in vectors], vdd)))
     lines.append(dut_line(netlist, cell))
-    lines.append("Cload q 0 5f")
+    outs = desc.outputs
+    for o in outs:
+        lines.append(f"Cload{'' if len(outs) == 1 else '_' + o.lower()} {o.lower()} 0 5f")
     tstop = len(vectors) * PERIOD
     lines += [".control", f"tran 5p {tstop}n"]
     for k in range(len(vectors)):
-        lines.append(f"meas tran s{k} find v(q) at={k * PERIOD + SAMPLE_AT}n")
-        lines.append(f"echo RIG s{k} $&s{k}")
+        for m, o in enumerate(outs):
+            lines.append(f"meas tran s{k}_{m} find v({o.lower()}) at={k * PERIOD + SAMPLE_AT}n")
+            lines.append(f"echo RIG s{k}_{m} $&s{k}_{m}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -162,7 +228,7 @@ class FuncResult:
     passed: bool
     expected: list
     samples: dict = field(default_factory=dict)      # corner -> ['0','1','x']
-    mismatches: dict = field(default_factory=dict)   # corner -> [(k, (D,GATE), want, got, V)]
+    mismatches: dict = field(default_factory=dict)   # corner -> [(k, inputs, output, want, got, V)]
     errors: dict = field(default_factory=dict)       # corner -> message
 
     def summary(self):
@@ -172,8 +238,8 @@ class FuncResult:
         for c, m in self.mismatches.items():
             if m:
                 parts.append(f"{c}: " + "; ".join(
-                    f"step {k} D,GATE={dg} want {w} got {g} ({v:.3f} V)"
-                    for k, dg, w, g, v in m))
+                    f"step {k} inputs {iv} {o} want {w} got {g} ({v:.3f} V)"
+                    for k, iv, o, w, g, v in m))
         for c, e in self.errors.items():
             parts.append(f"{c}: {e}")
         return "function: FAIL " + " | ".join(parts)
@@ -187,8 +253,8 @@ def _digit(v, vdd):
     return "x"
 
 
-def check_function(netlist, cell=CELL, corners=("tt", "ss"), workdir=None,
-                   jobs=None, vectors=VECTORS):
+def check_function(netlist, cell, corners=("tt", "ss"), workdir=None,
+                   jobs=None, vectors=None):
     """ngspice at each corner vs the Verilog model on the same vectors."""
     from riglet.signoff import verilog
     kit.spice_lib()  # nokit check before anything runs
@@ -196,8 +262,9 @@ def check_function(netlist, cell=CELL, corners=("tt", "ss"), workdir=None,
         from riglet.paths import run_dir
         workdir = run_dir(cell, "sim")
     workdir = Path(workdir)
-    expected = verilog.run_vectors(vectors, PERIOD, SAMPLE_AT, workdir / "verilog",
-                                   cell)
+    vectors = vectors or vectors_of(cell, workdir)
+    outs = describe(cell).outputs
+    expected = verilog.run_vectors(vectors, PERIOD, SAMPLE_AT, workdir / "verilog", cell)
     res = FuncResult(True, expected)
 
     def one(corner):
@@ -216,12 +283,15 @@ def check_function(netlist, cell=CELL, corners=("tt", "ss"), workdir=None,
                 continue
             vdd = CORNERS[corner]["vdd"]
             got, bad = [], []
-            for k, want in enumerate(expected):
-                v = r.get(f"s{k}")
-                g = "x" if v is None else _digit(v, vdd)
-                got.append(g)
-                if want not in "01" or g != want:
-                    bad.append((k, vectors[k], want, g, float("nan") if v is None else v))
+            for k, want_row in enumerate(expected):
+                for m, o in enumerate(outs):
+                    v = r.get(f"s{k}_{m}")
+                    g = "x" if v is None else _digit(v, vdd)
+                    got.append(g)
+                    want = want_row[m]
+                    if want not in "01" or g != want:
+                        bad.append((k, tuple(vectors[k]), o, want, g,
+                                    float("nan") if v is None else v))
             res.samples[corner] = got
             res.mismatches[corner] = bad
             if bad:
@@ -253,9 +323,11 @@ class UpsetResult:
 
 
 def _storage(cell):
+    """{storage node: value it holds when the latch has stored 1}: the table
+    lists the DICE ring in order, so alternate nodes hold the data and its
+    complement (first node: the data)."""
     from riglet.netlist import spec
     st = spec(cell)["storage"]
-    # value held by each node when D=1 (X1, X3 hold D; X2, X4 hold DN)
     return {n: (1 if k % 2 == 0 else 0) for k, n in enumerate(st)}
 
 
@@ -265,7 +337,7 @@ def _base(net):
     return re.sub(r"\.[tn]\d+$", "", net)
 
 
-def map_storage(netlist, cell=CELL):
+def map_storage(netlist, cell):
     """{storage name: node of ``netlist``}: by name when the netlist has it,
     else by structure: starting from the ports, each schematic device whose
     drain and source nets are known and that matches exactly one device of
@@ -321,7 +393,12 @@ def map_storage(netlist, cell=CELL):
 def upset_deck(netlist, cell, corner, charge_fc=UPSET_FC, nodes=None):
     """Per stored value (0, 1) and storage node: write by a transparent
     phase, close, strike the node 2.5 ns later against the value it holds,
-    judge every storage node and Q 3 ns after the strike."""
+    judge every storage node and the output 3 ns after the strike. Pins:
+    the description's latch ``state`` (enable, data_in, out)."""
+    st = describe(cell).state
+    if not st:
+        raise ValueError(f"{cell}: no latch state in its description: no upset check")
+    d, g, q = (st[k].lower() for k in ("data_in", "enable", "out"))
     vdd = CORNERS[corner]["vdd"]
     held = _storage(cell)
     names = nodes or map_storage(netlist, cell)
@@ -334,10 +411,10 @@ def upset_deck(netlist, cell, corner, charge_fc=UPSET_FC, nodes=None):
             gpts += [(t0, 0.0), (t0 + EDGE, vdd)]
         gpts += [(t0 + 1.0, vdd), (t0 + 1.0 + EDGE, 0.0)]
     L = header(netlist, corner)
-    L.append("Vd d 0 " + pwl(dpts))
-    L.append("Vgate gate 0 " + pwl(gpts))
+    L.append(f"V{d} {d} 0 " + pwl(dpts))
+    L.append(f"V{g} {g} 0 " + pwl(gpts))
     L.append(dut_line(netlist, cell))
-    L.append("Cload q 0 5f")
+    L.append(f"Cload {q} 0 5f")
     amp = charge_fc * 1e-15 / (UPSET_TF - UPSET_TR)
     for k, (v, n) in enumerate(segs):
         ts = k * UPSET_SEG + 2.5
@@ -356,14 +433,14 @@ def upset_deck(netlist, cell, corner, charge_fc=UPSET_FC, nodes=None):
         L.append(f"meas tran hit{k} {fn} v({node}) from={ts}n to={ts + 0.5}n")
         L.append(f"echo RIG hit_{k} $&hit{k}")
         for m in list(held) + ["Q"]:
-            mm = "q" if m == "Q" else f"xdut.{names[m]}".lower()
+            mm = q if m == "Q" else f"xdut.{names[m]}".lower()
             L.append(f"meas tran e{k}{m} find v({mm}) at={ts + 3.0}n")
             L.append(f"echo RIG end_{k}_{m} $&e{k}{m}")
     L += [".endc", ".end", ""]
     return "\n".join(L), segs, held
 
 
-def check_upset(netlist, cell=CELL, corners=("tt", "ss"), charge_fc=UPSET_FC,
+def check_upset(netlist, cell, corners=("tt", "ss"), charge_fc=UPSET_FC,
                 nodes=None, workdir=None, jobs=None):
     """DICE redundancy check: a strike of ``charge_fc`` on any one storage
     node, holding either value, must leave every storage node and Q at the
@@ -412,7 +489,7 @@ def main(argv=None):
     import argparse
     ap = argparse.ArgumentParser(description="riglet functional ngspice check")
     ap.add_argument("netlist")
-    ap.add_argument("--cell", default=CELL)
+    ap.add_argument("--cell", required=True)
     ap.add_argument("--corners", default="tt,ss")
     ap.add_argument("--upset", action="store_true", help="also the DICE upset check")
     a = ap.parse_args(argv)

@@ -6,7 +6,7 @@ the expected arcs is missing.  Run: ``sta -no_init -exit script.tcl`` with
 the template ``sta_template.tcl`` beside this file.
 
 API
-    run_sta(liberty, cell=CELL, workdir=None, slew=SLEWS[1], load=LOADS[1])
+    run_sta(liberty, cell, workdir=None, slew=SLEWS[1], load=LOADS[1])
         -> StaResult(.passed/.ok, .arcs {"D^->Q^": ns, ...}, .problems,
                      .summary, .log);  check(...) is the same call
 """
@@ -16,21 +16,41 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from riglet.cells.desc import describe
 from riglet.signoff.liberty import LOADS, SLEWS
 
-CELL = "riglet_dicelat_1"
 HERE = Path(__file__).resolve().parent
 TEMPLATE = HERE / "sta_template.tcl"
 
-# cell -> (pins of the one instance, arcs to report, arcs that must appear)
-CELL_ARCS = {
-    "riglet_dicelat_1": {
-        "ports": (["D", "GATE"], ["Q"]),
-        "report": [("D", "Q"), ("GATE", "Q"), ("GATE", "D")],
-        "expect": ["D^->Q^", "Dv->Qv", "GATE^->Q^", "GATE^->Qv",
-                   "setup:GATEv->D^", "setup:GATEv->Dv"],
-    },
-}
+
+def _edge(ttype):
+    return "v" if ttype.endswith("falling") else "^"
+
+
+def cell_arcs(cell):
+    """From the cell's description: (inputs, outputs), the (from, to) pin pairs
+    to report, and the arcs OpenSTA must give: for an output arc both output
+    edges (a unate arc: from the matching input edge; an edge-triggered arc:
+    from the clock's active edge), for a setup/hold check both data edges."""
+    desc = describe(cell)
+    report, expect = [], []
+    for a in desc.arcs:
+        if (a.related, a.pin) not in report:
+            report.append((a.related, a.pin))
+        if a.is_check:
+            kind = a.type.split("_")[0]
+            expect += [f"{kind}:{a.related}{_edge(a.type)}->{a.pin}{e}" for e in "^v"]
+        elif a.type == "combinational":
+            for e in "^v":
+                ie = e if a.sense == "positive_unate" else ("v" if e == "^" else "^")
+                if a.sense == "non_unate":
+                    expect += [f"{a.related}{ie}->{a.pin}{e}" for ie in "^v"]
+                else:
+                    expect.append(f"{a.related}{ie}->{a.pin}{e}")
+        else:
+            ie = "^" if a.type.startswith("rising") else "v"
+            expect += [f"{a.related}{ie}->{a.pin}{e}" for e in "^v"]
+    return (desc.inputs, desc.outputs), report, expect
 
 
 @dataclass
@@ -52,7 +72,7 @@ class StaResult:
 
 
 def top_verilog(cell):
-    ins, outs = CELL_ARCS[cell]["ports"]
+    (ins, outs), _report, _expect = cell_arcs(cell)
     nets = [p.lower() for p in ins + outs]
     conn = ", ".join(f".{p}({p.lower()})" for p in ins + outs)
     return (f"module top ({', '.join(nets)});\n"
@@ -85,7 +105,7 @@ def parse_dcalc(text):
     return arcs
 
 
-def run_sta(liberty, cell=CELL, workdir=None, slew=SLEWS[1], load=LOADS[1]):
+def run_sta(liberty, cell, workdir=None, slew=SLEWS[1], load=LOADS[1]):
     if shutil.which("sta") is None:
         return StaResult(False, problems=["OpenSTA (sta) not on PATH"])
     if workdir is None:
@@ -93,9 +113,9 @@ def run_sta(liberty, cell=CELL, workdir=None, slew=SLEWS[1], load=LOADS[1]):
         workdir = run_dir(cell, "sta")
     wd = Path(workdir)
     wd.mkdir(parents=True, exist_ok=True)
-    spec = CELL_ARCS[cell]
+    _ports, report, expect = cell_arcs(cell)
     (wd / "top.v").write_text(top_verilog(cell))
-    arcs = " ".join(f"{a} {b}" for a, b in spec["report"])
+    arcs = " ".join(f"{a} {b}" for a, b in report)
     tcl = (TEMPLATE.read_text().replace("@LIBERTY@", str(Path(liberty).resolve()))
            .replace("@VERILOG@", "top.v").replace("@TOP@", "top")
            .replace("@INST@", "u1").replace("@SLEW@", f"{slew}")
@@ -113,14 +133,14 @@ def run_sta(liberty, cell=CELL, workdir=None, slew=SLEWS[1], load=LOADS[1]):
         res.problems.append(f"sta exit code {r.returncode}")
     if "RIG_LINKED" not in r.stdout:
         res.problems.append("design not linked")
-    for a in spec["expect"]:
+    for a in expect:
         if a not in res.arcs:
             res.problems.append(f"arc {a} missing")
     res.passed = not res.problems
     return res
 
 
-def check(liberty, cell=CELL, workdir=None, **kw):
+def check(liberty, cell, workdir=None, **kw):
     """Same as run_sta (name used by riglet.flow)."""
     return run_sta(liberty, cell, workdir, **kw)
 
@@ -129,7 +149,7 @@ def main(argv=None):
     import argparse
     ap = argparse.ArgumentParser(description="riglet OpenSTA check")
     ap.add_argument("liberty")
-    ap.add_argument("--cell", default=CELL)
+    ap.add_argument("--cell", required=True)
     a = ap.parse_args(argv)
     r = run_sta(a.liberty, a.cell)
     for k, v in r.arcs.items():

@@ -12,8 +12,11 @@ set_input_transition @SLEW@ [all_inputs]
 set_load @LOAD@ [all_outputs]
 foreach {from to} {@ARCS@} {
   puts "RIG_ARC @INST@/$from @INST@/$to"
-  if {[catch {report_dcalc -digits 5 -from [get_pins @INST@/$from] -to [get_pins @INST@/$to]} err]} {
-    puts "RIG_FAIL report_dcalc $from $to: $err"
+  # -max gives the setup checks, -min the hold checks (delays appear in both)
+  foreach mm {-max -min} {
+    if {[catch {report_dcalc $mm -digits 5 -from [get_pins @INST@/$from] -to [get_pins @INST@/$to]} err]} {
+      puts "RIG_FAIL report_dcalc $mm $from $to: $err"
+    }
   }
   puts "RIG_END"
 }

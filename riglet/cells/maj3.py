@@ -1,0 +1,51 @@
+"""riglet_maj3_1: 3-input majority voter, X = maj(A, B, C), single height.
+
+A mirror majority gate (YN = !maj(A, B, C): A-B in series, and C in series
+with A || B, pull-down and pull-up alike) drives an output inverter with two
+fingers. A voter holds no redundant storage, so it is a single-height cell on
+the kit's own site ``unithd`` (VGND at the bottom, VPWR at the top; S3),
+built from the same PCells, rules and router as the double-height cells; it
+sits in an hd row among hd cells.
+
+Stick (one row: bottom n, bottom p): one diffusion island per polarity,
+gates B A C A B YN YN, each device turned by the stick builder so that
+neighbours share a diffusion net:
+    N2 -B- VGND -A- N2 -C- YN -A- N1 -B- VGND -YN- X -YN- VGND  (and p alike).
+"""
+from riglet.cells.desc import Arc, Desc, Pin
+from riglet.cells.stick import Device
+from riglet.netlist.table import CELLS
+
+NAME = "riglet_maj3_1"
+PORTS = CELLS[NAME]["ports"]
+
+DESC = Desc(
+    name=NAME, kind="combinational", site="unithd",
+    pins=(Pin("A", "input"), Pin("B", "input"), Pin("C", "input"), Pin("X", "output")),
+    model="  assign X = (A & B) | (A & C) | (B & C);\n",
+    arcs=tuple(Arc(i, "X", "positive_unate", "combinational") for i in "ABC"),
+    kit_ref="sky130_fd_sc_hd__maj3_1",
+    summary="3-input majority voter",
+    behaviour="X = maj(A, B, C): 1 when at least two of A, B, C are 1.",
+)
+IO = DESC.io
+
+
+def devices():
+    """The device table of the netlist (riglet.netlist.table), in nm; a device
+    of nf fingers appears nf times in the stick, each finger w/nf wide."""
+    return {d["name"]: Device(d["name"], d["kind"], d["d"], d["g"], d["s"],
+                              round(d["w"] * 1000 / d["nf"]), round(d["l"] * 1000), d["nf"])
+            for d in CELLS[NAME]["devices"]}
+
+
+# Gate columns, left to right: (n, p, -, -) -- a single-height cell has one row.
+STICK = [
+    ('MNB2', 'MPB2', None, None),
+    ('MNA2', 'MPA2', None, None),
+    ('MNC', 'MPC', None, None),
+    ('MNA1', 'MPA1', None, None),
+    ('MNB1', 'MPB1', None, None),
+    ('MNX', 'MPX', None, None),
+    ('MNX', 'MPX', None, None),
+]
