@@ -19,8 +19,12 @@ def out_dir(cell, root=None):
 def build_cell(cell, mode="kit", root=None, grid=None, assign="anneal"):
     """Write <cell>.gds, <cell>.mag, <cell>.cdl and <cell>.notes; return their paths.
     grid (uniform | nonuniform): build a stick cell with the seed paper's router on
-    that grid, layer assignment by ``assign``, instead of the cell's shipped builder."""
+    that grid, layer assignment by ``assign``, instead of the cell's shipped builder.
+    The device table's electrical rule check (riglet.netlist.erc) runs first: a
+    violation stops the build (ERCError naming the net) before any layout."""
     kit.kit_root()
+    from riglet.netlist import erc
+    erc.check(cell)
     d = out_dir(cell, root)
     lay = cells.routed(cell, mode, grid, assign).layout if grid else cells.layout(cell, Rules(mode))
     gds = lay.write_gds(d / f"{cell}.gds")

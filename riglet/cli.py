@@ -59,13 +59,14 @@ def main(argv=None):
 
     if a.cmd == "build":
         from riglet.build import build_cell
+        from riglet.netlist.erc import ERCError
         from riglet.route.initial import RoutingFailed
         for cell in _cells(a.cell):
             if a.grid and not hasattr(cells.CELLS.get(cell), "STICK"):
                 continue                  # drawn by its own builder: nothing to route
             try:
                 out = build_cell(cell, a.mode, grid=a.grid, assign=a.assign)
-            except RoutingFailed as e:
+            except (RoutingFailed, ERCError) as e:
                 print(f"riglet build {cell}: {e}", file=sys.stderr)
                 return 1
             except ValueError as e:
