@@ -6,7 +6,7 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 HDL21   := .hdl21-venv
 RIGLET  := $(VENV)/bin/riglet
-CELLS   := riglet_dicelat_1 riglet_tapdh riglet_decapdh
+CELLS   := riglet_dicelat_1 riglet_maj3_1 riglet_tapdh riglet_decapdh
 
 .PHONY: all install hdl21-venv cells views test signoff pytest block gaps clean
 

@@ -548,16 +548,22 @@ def check_sta(work, libs, rundir, cells=None, facts=None):
                f"read_sdc {{{res / '6_final.sdc'}}}"]
     if spef.is_file():
         script.append(f"read_spef {{{spef}}}")
+    from riglet.cells.desc import describe
+    arcs_of = {c: [(a.related, a.pin) for a in describe(c).delay_arcs()] for c in cells}
+    tcl_arcs = " ".join(f"{c} {{{' '.join(f'{a} {b}' for a, b in arcs_of[c])}}}" for c in cells)
+    tcl_outs = " ".join(f"{c} {{{' '.join(describe(c).outputs)}}}" for c in cells)
     script.append(f"""
+array set arcs {{{tcl_arcs}}}
+array set outs {{{tcl_outs}}}
 set n 0
 set qpins {{}}
 foreach c [get_cells -hierarchical *] {{
   set ref [get_property $c ref_name]
-  if {{[lsearch -exact {{{' '.join(cells)}}} $ref] < 0}} continue
+  if {{![info exists arcs($ref)]}} continue
   incr n
   set cn [get_full_name $c]
-  lappend qpins {{*}}[get_pins -quiet $cn/Q]
-  foreach {{from to}} {{D Q GATE Q}} {{
+  foreach o $outs($ref) {{ lappend qpins {{*}}[get_pins -quiet $cn/$o] }}
+  foreach {{from to}} $arcs($ref) {{
     set p1 [get_pins -quiet $cn/$from]; set p2 [get_pins -quiet $cn/$to]
     puts "RIGLET_ARC $cn $ref $from $to"
     if {{[llength $p1] == 0 || [llength $p2] == 0}} {{ puts "MISSING_PIN"; continue }}
@@ -592,8 +598,9 @@ puts STA_DONE
     for key in sorted(arcs):
         lines.append(f"STA arc {key[0]} ({key[1]}) {key[2]}->{key[3]}: " + ", ".join(f"{k} {v:.3f} ns" for k, v in arcs[key].items()))
     timed = {k for k, v in arcs.items() if v}
-    want = {(a, b) for a, b in (("D", "Q"), ("GATE", "Q"))}
-    have = {(k[2], k[3]) for k in timed}
+    placed = {k[1] for k in arcs}
+    want = {(c, a, b) for c in placed for a, b in arcs_of.get(c, ())}
+    have = {(k[1], k[2], k[3]) for k in timed}
     if ncell < MIN_RIGLET_INSTS:
         ok = False
         lines.append(f"STA: only {ncell} riglet cells linked")

@@ -168,47 +168,111 @@ def nologic_steps(cell, b, vd):
     return steps
 
 
-def signoff(cell_names):
+def plan(cell):
+    """Every step ``riglet signoff`` runs on ``cell``, in order: the list is
+    the same in every run (a step that cannot run is a FAIL, never missing)."""
+    mod = cells.CELLS[cell]
+    names = ["build_from_source", "drc_magic_ctx", "drc_klayout_ctx", "drc_magic_array",
+             "drc_klayout_array", "lvs" if cells.has_devices(cell) else "ties",
+             "abut_kit_kit", "abut_kit_relaxed"]
+    if getattr(mod, "STORAGE_PAIRS", None):
+        names.append("storage_pairs")
+    names += ["contacts", "kit_xor", "views_regenerated", "lef_compare"]
+    if cells.has_logic(cell):
+        names.append("function_tt_ss")
+        if describe(cell).state and getattr(mod, "STORAGE_PAIRS", None):
+            names.append("upset_single_node")
+        names += ["liberty_tt", "liberty_ss", "resim_arc", "verilog_specify", "opensta"]
+    else:
+        names += ["liberty_tt", "liberty_ss", "opensta"]
+        if cells.has_devices(cell):
+            names.append("decap_cap")
+    return names
+
+
+def _group(cell, names, fn, done):
+    """Run ``fn`` (-> [Step]) for the planned steps ``names``; a step it does not
+    return (``fn`` raised, or gave no result for it) is a FAIL naming why."""
+    t0 = time.time()
+    try:
+        got = fn()
+        why = "no result"
+    except Exception as e:       # a check that cannot produce a result has failed
+        got = []
+        why = f"error: {type(e).__name__}: {str(e)[:300]}"
+    out = [s for s in got if s.name in names]
+    have = {s.name for s in out}
+    out += [Step(cell, n, False, why, time.time() - t0) for n in names if n not in have]
+    out.sort(key=lambda s: names.index(s.name))
+    for s in out:
+        print(s.line(), flush=True)
+    done += out
+    return out
+
+
+def _not_run(cell, names, why, done):
+    for n in names:
+        done.append(Step(cell, n, False, f"not run: {why}", 0.0))
+        print(done[-1].line(), flush=True)
+
+
+def signoff_cell(cell, tap_gds=None):
+    """Every step of ``plan(cell)`` on ``cell`` rebuilt from source: [Step], one per
+    planned step, in order."""
     from riglet.views import build_views
+    names = plan(cell)
+    steps = []
+    built = {}
+
+    def build():
+        t0 = time.time()
+        built["b"] = build_cell(cell)
+        b = built["b"]
+        return [Step(cell, "build_from_source", True,
+                     f"{b['layout'].size[0] / 1000:.2f} x {b['layout'].size[1] / 1000:.2f} um",
+                     time.time() - t0)]
+    _group(cell, ["build_from_source"], build, steps)
+    if "b" not in built:
+        _not_run(cell, names[1:], "build_from_source failed", steps)
+        return steps
+    b = built["b"]
+    phys = names[1:6]
+
+    def physical_steps():
+        tap = tap_gds or (b["gds"] if cell == cells.TAP else build_cell(cells.TAP)["gds"])
+        return physical(cell, b, tap)
+    _group(cell, phys, physical_steps, steps)
+    _group(cell, ["abut_kit_kit", "abut_kit_relaxed"], lambda: abut_steps(cell, b), steps)
+    if "storage_pairs" in names:
+        _group(cell, ["storage_pairs"], lambda: [storage_step(cell)], steps)
+    _group(cell, ["contacts"], lambda: [contacts_step(cell, b["gds"], b["notes"])], steps)
+    _group(cell, ["kit_xor"], lambda: [xor_step(cell, b)], steps)
+
+    def views():
+        t0 = time.time()
+        build_views(cell, built=b, log=lambda m: None)
+        return [Step(cell, "views_regenerated", True, "LEF, Liberty, Verilog rebuilt",
+                     time.time() - t0)]
+    vd = out_dir(cell) / "views"
+    v = _group(cell, ["views_regenerated"], views, steps)
+    rest = names[names.index("views_regenerated") + 1:]
+    if not v[0].ok:
+        _not_run(cell, rest, "views_regenerated failed", steps)
+        return steps
+    _group(cell, ["lef_compare"], lambda: [lef_step(cell, vd)], steps)
+    more = [n for n in rest if n != "lef_compare"]
+    if cells.has_logic(cell):
+        _group(cell, more, lambda: timing_steps(cell, b, vd), steps)
+    else:
+        _group(cell, more, lambda: nologic_steps(cell, b, vd), steps)
+    return steps
+
+
+def signoff(cell_names):
     t_all = time.time()
     steps = []
-    tap = None
     for cell in sorted(cell_names, key=lambda c: c != cells.TAP):    # the tap first
-        t0 = time.time()
-        b = build_cell(cell)
-        steps.append(Step(cell, "build_from_source", True,
-                          f"{b['layout'].size[0] / 1000:.2f} x {b['layout'].size[1] / 1000:.2f} um",
-                          time.time() - t0))
-        print(steps[-1].line(), flush=True)
-        if cell == cells.TAP:
-            tap = b["gds"]
-        tap = tap or build_cell(cells.TAP)["gds"]
-        new = physical(cell, b, tap) + abut_steps(cell, b)
-        if getattr(cells.CELLS[cell], "STORAGE_PAIRS", None):
-            new.append(storage_step(cell))
-        new += [contacts_step(cell, b["gds"], b["notes"]), xor_step(cell, b)]
-        for s in new:
-            print(s.line(), flush=True)
-        steps += new
-        t0 = time.time()
-        vd = out_dir(cell) / "views"
-        ok = True
-        try:
-            build_views(cell, built=b, log=lambda m: None)
-        except Exception as e:
-            ok = False
-            err = f"{type(e).__name__}: {str(e)[:300]}"
-        steps.append(Step(cell, "views_regenerated", ok,
-                          "LEF, Liberty, Verilog rebuilt" if ok else err, time.time() - t0))
-        print(steps[-1].line(), flush=True)
-        new = [lef_step(cell, vd)]
-        if ok and cells.has_logic(cell):
-            new += timing_steps(cell, b, vd)
-        elif ok:
-            new += nologic_steps(cell, b, vd)
-        for s in new:
-            print(s.line(), flush=True)
-        steps += new
+        steps += signoff_cell(cell)
     bad = [s for s in steps if not s.ok]
     BUILD.mkdir(parents=True, exist_ok=True)
     with open(BUILD / "signoff_times.tsv", "w") as f:

@@ -53,6 +53,7 @@ class Case:
     stick: list
     io: dict
     chain: int = 0          # inverters, 0 for a riglet cell
+    rows: int = 2           # 1: a single-height cell (riglet.cells.rows)
 
     @property
     def transistors(self):
@@ -72,10 +73,11 @@ def stick_cells():
 def cases(chains=CHAINS, cells=None):
     """The cases to build: the stick cells (all of them if ``cells`` is None, else
     those named) and the inverter chains of ``chains`` inverters."""
+    from riglet.cells import rows
     out = []
     for name, mod in stick_cells():
         if cells is None or name in cells:
-            out.append(Case(name, mod.devices(), mod.STICK, mod.IO))
+            out.append(Case(name, mod.devices(), mod.STICK, mod.IO, rows=rows(name)))
     ic = inv_chain()
     for n in chains:
         devs, stick = ic.chain(n)
@@ -114,7 +116,7 @@ def build(case, kind, method, mode=MODE):
     t = time.perf_counter()
     try:
         p = place_and_route(r, name if case.chain else case.name, case.devices, case.stick,
-                            case.io, kind=kind, method=method)
+                            case.io, kind=kind, method=method, rows=case.rows)
     except (RoutingFailed, ValueError) as e:
         dt = time.perf_counter() - t
         first = (str(e).splitlines() or [""])[0]

@@ -20,6 +20,12 @@ def lef_pins(cell):
     return describe(cell).io
 
 
+def lef_site(cell):
+    """The site the cell's LEF names (riglet.cells.desc: riglet_unitdh or unithd)."""
+    from riglet.cells.desc import describe
+    return describe(cell).site
+
+
 def views_dir(cell, root=None):
     d = out_dir(cell, root) / "views"
     d.mkdir(parents=True, exist_ok=True)
@@ -44,7 +50,7 @@ def build_views(cell, to_lib=False, root=None, built=None, log=print):
     p.write_text(netlist.cdl(cell))
     files.append(p)
     # LEF by Magic
-    lp = lef.write_lef(built["gds"], cell, lef_pins(cell), run / "lef",
+    lp = lef.write_lef(built["gds"], cell, lef_pins(cell), run / "lef", site=lef_site(cell),
                        lef_class=getattr(cells.CELLS[cell], "LEF_CLASS", "CORE"))
     shutil.copy(lp, d / f"{cell}.lef")
     files.append(d / f"{cell}.lef")

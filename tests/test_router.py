@@ -181,7 +181,8 @@ def test_chain_signoff(mode, method, kind, tmp_path, capsys):
     cdl = tmp_path / f"{name}.cdl"
     cdl.write_text(inv_chain.cdl(name, devs))
     tap = tap_gds(mode, tmp_path / "tap")
-    steps = drc_steps(name, gds, tap, tmp_path / "run", array=False) + [lvs_step(name, gds, cdl, tmp_path / "run")]
+    steps = drc_steps(name, gds, tap, tmp_path / "run", array=False) + [
+        lvs_step(name, gds, cdl, tmp_path / "run", ports=["IN", "OUT", "VGND", "VNB", "VPB", "VPWR"])]
     with capsys.disabled():
         print(f"\n[router] {name} {mode} {method} {kind}: {p.width_sites} sites; "
               + "; ".join(s.line() for s in steps))
@@ -216,6 +217,35 @@ def test_latch_routes_clean(mode, method, tmp_path, capsys):
               f"passes, 0 errors; "
               + "; ".join(s.line() for s in steps))
     assert all(s.ok for s in steps), [s.line() for s in steps if not s.ok]
+
+
+@pytest.mark.parametrize("mode,method", [("kit", "anneal"), ("kit", "tabu"), ("relaxed", "anneal"),
+                                         ("relaxed", "tabu")])
+def test_voter_routes_clean(mode, method, tmp_path, capsys):
+    """The single-height voter (riglet_maj3_1, site unithd) on the non-uniform grid,
+    either search, either rule mode: no overlap or spacing error left, DRC-clean
+    in Magic and KLayout between the kit's taps (and, for the annealed builds, in
+    an array of rows sharing VPWR and VGND), LVS-clean; in kit mode no wider
+    than the kit's maj3_1 (8 sites)."""
+    from riglet import netlist
+    from riglet.cells import routed
+    from riglet.signoff.checks import drc_steps, lvs_step
+    name = "riglet_maj3_1"
+    p = routed(name, mode, "nonuniform", method)
+    res = p.result
+    assert res.errors == [] and p.rows == 1 and p.layout.size[1] == 2720
+    gds = p.layout.write_gds(tmp_path / f"{name}.gds")
+    cdl = tmp_path / f"{name}.cdl"
+    cdl.write_text(netlist.cdl(name))
+    steps = drc_steps(name, gds, None, tmp_path / "run", array=(method == "anneal")) + \
+        [lvs_step(name, gds, cdl, tmp_path / "run")]
+    with capsys.disabled():
+        print(f"\n[router] {name} {mode} {method}: {p.width_sites} sites "
+              f"({p.layout.size[0] / 1000:.2f} x 2.72 um), modification {res.modify.passes} passes, "
+              f"0 errors; " + "; ".join(s.line() for s in steps))
+    assert all(s.ok for s in steps), [s.line() for s in steps if not s.ok]
+    if mode == "kit":
+        assert p.width_sites <= 8
 
 
 def test_build_cli_grid_and_assign(tmp_path):

@@ -8,9 +8,16 @@ built from the same PCells, rules and router as the double-height cells; it
 sits in an hd row among hd cells.
 
 Stick (one row: bottom n, bottom p): one diffusion island per polarity,
-gates B A C A B YN YN, each device turned by the stick builder so that
+gates B B A C A YN YN, each device turned by the stick builder so that
 neighbours share a diffusion net:
-    N2 -B- VGND -A- N2 -C- YN -A- N1 -B- VGND -YN- X -YN- VGND  (and p alike).
+    N2 -B- VGND -B- N1 -A- YN -C- N2 -A- VGND -YN- X -YN- VGND  (and p alike).
+The order was chosen among the stick orders that share diffusion by routing
+them (riglet.cells.stick.place_and_route, single height): it routes in both
+rule modes with either search. On the single-height grid the builder joins
+the two B gates and the two inverter fingers by poly in the row gap, and in
+kit mode the two A gates over the p gates' end caps; N1 (P1), the node
+between A and B in series, has no contact, so those two gates sit the poly
+space apart.
 """
 from riglet.cells.desc import Arc, Desc, Pin
 from riglet.cells.stick import Device
@@ -42,10 +49,10 @@ def devices():
 # Gate columns, left to right: (n, p, -, -) -- a single-height cell has one row.
 STICK = [
     ('MNB2', 'MPB2', None, None),
-    ('MNA2', 'MPA2', None, None),
-    ('MNC', 'MPC', None, None),
-    ('MNA1', 'MPA1', None, None),
     ('MNB1', 'MPB1', None, None),
+    ('MNA1', 'MPA1', None, None),
+    ('MNC', 'MPC', None, None),
+    ('MNA2', 'MPA2', None, None),
     ('MNX', 'MPX', None, None),
     ('MNX', 'MPX', None, None),
 ]

@@ -17,14 +17,32 @@ neighbouring columns leave the crossed position empty (poly.4). A strip
 reaches the contact row of each row gap, and of the band under the VPWR rail,
 that it may enter; its points off the diffusion are equivalent pins: the
 router needs to reach only one, and places the poly contact.
+
+Single height (``rows=1``, a cell on the kit's site ``unithd``): positions
+r0n and r0p only (anything at r1p/r1n is refused naming the column); y lines
+0..2.72 um with the VGND rails (li1, met1) at the bottom and the VPWR rails
+(li1, met1) at the top as router pins; tracks within half their space of the
+top or bottom edge dropped (an hd row mirrored beyond has its own shapes
+there), two met1 lines over the n contacts (``bottom_met1``), and in the band
+above the p diffusion a poly-contact row only where its li1 keeps li.3 from
+the VPWR li1 rail (``top_lines``: in neither rule mode for the kit's 0.42/0.64
+um diffusions). So one poly-contact row serves every gate: the builder joins
+strips of one gate net (``joins``: neighbours by a bar in the row gap, others
+by a bar over the p gates' end caps where it fits, ``top_join_line``), drops
+the contact of a diffusion column whose node only joins two devices in series
+(``uncontacted``; its gates the poly space apart) and spreads the contacted
+gate pitch where the contacts, one per joined group, would otherwise clash
+(``pad_plan``).
 """
+import dataclasses
 import itertools
+import math
 from dataclasses import dataclass
 
 from riglet.cells import template as T
 from riglet.pcell.geom import Layout
 from riglet.pcell.mos import mos_chain
-from riglet.tech.rules import Rules, snap_up
+from riglet.tech.rules import Rules, snap_down, snap_up
 
 
 @dataclass(frozen=True)
@@ -138,12 +156,17 @@ class Placed:
     kind: str
     method: str
     gates: list = None      # x (nm) of each stick column's gate line
+    rows: int = 2           # 2: double height; 1: single height (unithd)
 
 
-def _cell_axis(st, kind, n_gates, x0, extra_sites):
+def _cell_axis(st, kind, n_gates, x0, extra_sites, spread=None, merge=None):
     """x lines of the cell: the narrowest run contact, gate, ..., contact for n_gates
     on the grid of ``kind``, its first contact at x0; tracks too near the cell's
-    left/right edges (closer than half the layer's space plus half its landing) dropped."""
+    left/right edges (closer than half the layer's space plus half its landing) dropped.
+    ``spread``: {k: d}, gate k and every line after the contact before it moved d nm
+    further (the grid's lines keep their order and only move apart); ``merge``:
+    {k: d}, the contact line before gate k dropped (no contact there) and gate k
+    and every line after it moved d nm closer."""
     from riglet.route import grid as G
     big = G.build_axis(st, 0, 4 * max(n_gates, 4) * 1000, "x", kind=kind)
     found = G.gate_columns(big, n_gates)
@@ -158,9 +181,24 @@ def _cell_axis(st, kind, n_gates, x0, extra_sites):
         raise ValueError(f"the {kind} grid's contacted gates are not evenly spaced: {sorted(halves)}")
     half = halves.pop()
     d = x0 - cx[0]
-    width = x0 + span + x0
+    merge = merge or {}
+    spread = {k: v for k, v in (spread or {}).items() if v}
+    moves = {k: spread.get(k, 0) - merge.get(k, 0) for k in set(spread) | set(merge)}
+    width = x0 + span + sum(moves.values()) + x0
     width = -(-width // T.SITE_W) * T.SITE_W + extra_sites * T.SITE_W
-    ax = big.shifted(d).window(0, width)
+    ax = big.shifted(d)
+    for k, dv in sorted(moves.items(), reverse=True):
+        if not 0 < k < n_gates or dv % st.grid or not -2 * half < dv:
+            raise ValueError(f"spread {dv} nm before gate {k} of {n_gates}")
+        at = cx[k] + d
+        ax.lines = [l if l.pos < at or (l.pos == at and k not in merge) else
+                    G.Line(l.pos + dv, {n: dataclasses.replace(t, x=t.x + dv, wire=t.wire + dv)
+                                        for n, t in l.tracks.items()})
+                    for l in ax.lines if not (l.pos == at and k in merge)]
+        cx = [c + (dv if c + d > at else 0) for c in cx]
+        gx = [g + (dv if g + d > at else 0) for g in gx]
+    ax.pos = [l.pos for l in ax.lines]
+    ax = ax.window(0, width)
     for line in ax.lines:
         for name in list(line.tracks):
             Lr = st.layer(name)
@@ -192,31 +230,245 @@ def mid_lines(r: Rules, g):
     return poly, li
 
 
+def top_lines(r: Rules, g):
+    """Single height: y lines required in the band between the p diffusion and the
+    VPWR li1 rail at the top edge, (poly-contact rows, li1 lines): a contact row
+    (and the li1 line of its contacts) where the rules leave room. A poly
+    contact there keeps licon.9 + psdm.5a from the p diffusion, its li1 (the
+    cut's height, li.5's end enclosure along x) li.3 from the rail and its pad
+    half of poly.2 from the top edge (an hd row mirrored above has its own poly
+    there). With the voter's 0.42/0.64 um diffusions it fits in neither rule
+    mode (kit: the li1 would end 0.105 um from the rail); the band keeps the
+    grid's own tracks."""
+    top_li = T.ROW_H - T.LI_RAIL_HALF - r.li_space          # li1 of other nets ends here
+    yc = snap_up(g.pdiff[1] + r.polycon_space_pdiff + r.licon_size // 2)
+    poly = []
+    if (yc + r.licon_size // 2 + r.li_enc_licon <= top_li
+            and yc + r.licon_size // 2 + r.poly_enc_licon_end <= T.ROW_H - r.poly_space // 2):
+        poly = [yc]
+    return poly, poly[:]
+
+
+def bottom_met1(r: Rules, st, g):
+    """Single height: met1 lines over the n diffusion contacts: the lowest that keeps
+    m1.2 from the VGND rail (with an mcon's landing), and one met1 pitch above
+    it where an mcon there stays inside the n contacts' li1 (which ends li.3 below
+    the row gap's contact row). The grid's own met1 lines there are the li1
+    lines', the lowest of them too near the rail."""
+    land = r.mcon_size + 2 * r.m1_enc_mcon
+    lo = T.RAIL_HALF + r.m1_space + land // 2
+    lo = snap_up(lo)
+    out = [lo]
+    nxt = lo + st.pitch("met1")
+    if nxt + r.mcon_size // 2 <= g.pad_y - r.licon_size // 2 - r.li_space:
+        out.append(nxt)
+    return out
+
+
+def top_join_line(r: Rules, g, l):
+    """Single height: the y of a poly line over the p gates' end caps (``l`` nm wide)
+    that joins two gate strips of one net across the columns between them, or None
+    where it does not fit: it keeps poly.2 from those columns' end caps and half
+    of poly.2 from the top edge."""
+    lo = g.pdiff[1] + r.poly_endcap + r.poly_space
+    hi = lo + l
+    if hi > T.ROW_H - r.poly_space // 2:
+        return None
+    return lo + l // 2
+
+
+def gate_nets(stick, devices):
+    """Single height: the gate net of each column (None for an empty column); the
+    n and p gates of a column are one net (strips() refuses two in one row)."""
+    return [devices[c[0] or c[1]].g if (c[0] or c[1]) else None for c in stick]
+
+
+def joins(nets, top):
+    """Single height: the gate strips the builder joins with poly, so that one
+    contact serves them (gap joins, top joins).
+
+    * gap joins (i, i+1): two neighbouring columns of one gate net, by a bar in
+      the row gap's poly-contact row; their contact may then sit on the
+      diffusion-contact column between them, where no other net's pad is near;
+    * top joins (i, j): two strips of one net with other columns between them,
+      by a bar over the p gates' end caps (``top``: such a bar fits, see
+      top_join_line), shortest first, no two bars of different nets over one
+      column.
+    """
+    gap = [(i, i + 1) for i in range(len(nets) - 1) if nets[i] and nets[i] == nets[i + 1]]
+    tops = []
+    if top:
+        cand = []
+        for net in sorted({n for n in nets if n}):
+            cols = [i for i, n in enumerate(nets) if n == net]
+            cand += [(b - a, a, b) for a, b in zip(cols, cols[1:]) if b - a >= 2]
+        for _s, a, b in sorted(cand):
+            if all(nets[c] == nets[a] or b < c or d < a for c, d in tops):
+                tops.append((a, b))
+    return gap, sorted(tops)
+
+
+def pad_plan(nets, gap, tops, gx, need, strip_need, merged=()):
+    """Single height: where the contacts of the gate strips can go, one per group
+    of joined strips, in the row gap's one poly-contact row: on a gate of the
+    group, or on the diffusion-contact column between a gap join's two gates
+    (none where that column has no contact: ``merged``). Two contacts of
+    different nets closer than ``need`` nm clash (poly.2 between their pads,
+    li.3 between the li1 over their cuts), and so does a contact on a gate with
+    the next gate's strip closer than ``strip_need`` nm (poly.2; only where an
+    uncontacted column brings two gates that close). ``gx``: gate x.
+    Returns (positions, spread): the positions that need the least extra room,
+    the first in order among equals, and {k: nm} to add before gate k, found
+    left to right (a spread widens every later distance too)."""
+    parent = list(range(len(nets)))
+
+    def find(a):
+        while parent[a] != a:
+            parent[a] = parent[parent[a]]
+            a = parent[a]
+        return a
+    for a, b in gap + tops:
+        parent[find(a)] = find(b)
+    groups = {}
+    for i, n in enumerate(nets):
+        if n:
+            groups.setdefault(find(i), []).append(i)
+    opts = []
+    for cols in sorted(groups.values()):
+        opts.append([c + 0.5 for c in cols if (c, c + 1) in gap and c + 1 not in merged] + list(cols))
+    count = 1
+    for o in opts:
+        count *= len(o)
+    if count > 100000:
+        raise ValueError(f"single height: {count} ways to place the gate contacts; too many to try")
+
+    def plan(choice):
+        xs = list(gx)
+        spread = {}
+
+        def x_of(c):
+            return xs[int(c)] if c == int(c) else (xs[int(c)] + xs[int(c) + 1]) / 2
+
+        def widen(k, d):
+            d = snap_up(int(math.ceil(d)))
+            spread[k] = spread.get(k, 0) + d
+            for m in range(k, len(xs)):
+                xs[m] += d
+        # constraints in x order: (left position, right position, need, boundary)
+        cons = []
+        pads = sorted(choice, key=x_of)
+        for a, b in zip(pads, pads[1:]):
+            cons.append((a, b, need, int(b)))
+        for c in choice:
+            if c != int(c):
+                continue
+            for o in (c - 1, c + 1):
+                if 0 <= o < len(nets) and nets[o] and find(o) != find(c):
+                    lo, hi = min(c, o), max(c, o)
+                    cons.append((lo, hi, strip_need, hi))
+        for a, b, nd, k in sorted(cons, key=lambda t: (x_of(t[1]), x_of(t[0]))):
+            d = nd - (x_of(b) - x_of(a))
+            if d > 0:
+                widen(k, d)
+        return spread
+    best = None
+    for choice in itertools.product(*opts):
+        spread = plan(choice)
+        key = (sum(spread.values()), choice)
+        if best is None or key < best[0]:
+            best = (key, choice, spread)
+    if best is None:
+        return (), {}
+    return best[1], best[2]
+
+
+def uncontacted(stick, devices, io, npos=2):
+    """Single height: the stick's columns k whose diffusion column before gate k
+    needs no contact: at every row position the diffusion runs on through it
+    (a device on each side) and its net, an internal node of two devices in
+    series, is on no other diffusion column and no pin. Two gates there are
+    only the poly space apart."""
+    nets = {}
+    for pos in range(npos):
+        for run in islands(stick, pos):
+            for k, net in enumerate(orient([devices[stick[i][pos]] for i in run])):
+                nets[(pos, run[0] + k)] = net
+    count = {}
+    for net in nets.values():
+        count[net] = count.get(net, 0) + 1
+    out = []
+    for k in range(1, len(stick)):
+        both = [pos for pos in range(npos) if stick[k - 1][pos] and stick[k][pos]]
+        one = [pos for pos in range(npos) if bool(stick[k - 1][pos]) != bool(stick[k][pos])]
+        if both and not one and all(count[nets[(pos, k)]] == 1 and nets[(pos, k)] not in io
+                                    and nets[(pos, k)] not in ("VGND", "VPWR") for pos in both):
+            out.append(k)
+    return out
+
+
 def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", method="anneal",
-                    extra_sites=0, seed=1, passes=400):
+                    extra_sites=0, seed=1, passes=400, rows=2, spread=None):
     """The stick's devices on the grid (gates on poly lines, diffusion contacts on
     the li1 lines between them), routed by riglet.route (initial routing, layer
-    assignment by ``method``, routing modification) and emitted."""
+    assignment by ``method``, routing modification) and emitted. ``rows``: 2 for a
+    double-height cell (riglet_unitdh), 1 for a single-height one (unithd: one
+    row, VGND at the bottom and VPWR at the top, positions r0n and r0p only)."""
     from riglet.route import emit, grid as G, mapping as M
     from riglet.route.model import Terminal
     from riglet.route.initial import RoutingFailed
     from riglet.route.route import route
     from riglet.route.space import Space
     from riglet.route.tracks import sky130_stack
+    H = T.height(rows)
+    if rows == 1:
+        for ci, col in enumerate(stick):
+            for pos in (2, 3):
+                if col[pos]:
+                    raise ValueError(f"{name}: column {ci} has {col[pos]} at {POS[pos]}: a single-height "
+                                     f"cell has one row (positions {POS[0]} and {POS[1]} only)")
     g = row_of(r, devices, stick)
     st = sky130_stack(r)
     x0 = x0_of(r, g)
-    xa, cxs, gxs, half, width = _cell_axis(st, kind, len(stick), x0, extra_sites)
+    gapj, topj, y_top, merge = [], [], None, {}
+    if rows == 1:
+        # one poly-contact row: strips of one net joined; two gates with an
+        # internal series node between them only the poly space apart; the
+        # contacted gate pitch spread before a gate whose contact has another
+        # net's too near (their pads keep poly.2, the li1 over their cuts li.3)
+        nets = gate_nets(stick, devices)
+        lmax = max(d.l for d in devices.values())
+        y_top = top_join_line(r, g, lmax)
+        gapj, topj = joins(nets, y_top is not None)
+        half = _cell_axis(st, kind, len(stick), x0, extra_sites)[3]
+        dm = snap_down(2 * half - lmax - r.poly_space)
+        merge = {k: dm for k in uncontacted(stick, devices, io, 2)} if dm > 0 else {}
+        if spread is None:
+            gx = [0]
+            for k in range(1, len(stick)):
+                gx.append(gx[-1] + 2 * half - merge.get(k, 0))
+            pad_w = r.licon_size + 2 * r.poly_enc_licon
+            need = max(pad_w + r.poly_space, r.licon_size + 2 * r.li_enc_licon_end + r.li_space)
+            spread = pad_plan(nets, gapj, topj, gx, need, pad_w // 2 + lmax // 2 + r.poly_space,
+                              set(merge))[1]
+    xa, cxs, gxs, half, width = _cell_axis(st, kind, len(stick), x0, extra_sites, spread, merge)
     # y lines: the rails, and the poly-contact row of each row gap (the only y at
     # which a licon1 fits between the n and p diffusions) are lines of their own
-    pads = [g.pad_y, T.mirror(g.pad_y)]
-    mids, mid_li = mid_lines(r, g)
-    req = {"poly": pads + mids, "li1": sorted({0, T.CELL_H} | set(pads + mid_li)),
-           "met1": sorted({0, T.CELL_H} | set(mid_li))}
-    ya = G.build_axis(st, 0, T.CELL_H, "y", kind=kind, required=req)
+    if rows == 2:
+        pads = [g.pad_y, T.mirror(g.pad_y)]
+        mids, mid_li = mid_lines(r, g)
+    else:
+        pads = [g.pad_y]
+        mids, mid_li = top_lines(r, g)
+    req = {"poly": pads + mids, "li1": sorted({0, H} | set(pads + mid_li)),
+           "met1": sorted({0, H} | set(mid_li))}
+    if rows == 1 and kind == "nonuniform":     # (the uniform grid: one pitch for all)
+        req["met1"] = sorted(set(req["met1"]) | set(bottom_met1(r, st, g)))
+    ya = G.build_axis(st, 0, H, "y", kind=kind, required=req)
+    if rows == 1:
+        _drop_near_edges(st, ya, H, keep={0: ("li1", "met1"), H: ("li1", "met1")})
     grid = G.Grid(xa, ya)
 
-    lay = T.frame(r, name, width, g)
+    lay = T.frame(r, name, width, g, rows=rows)
     fixed = []                       # (layer, net, rect) drawn here: pins, rails
     terms = []
     contacts = []
@@ -238,7 +490,8 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
     # two diffusions at one row position with one empty column between them: each
     # runs a licon and its end enclosure past its last contact
     gap1 = 2 * (half - r.licon_size // 2 - r.diff_enc_licon_end)
-    for pos in range(4):
+    npos = 2 * rows
+    for pos in range(npos):
         runs = list(islands(stick, pos))
         for a, b in zip(runs, runs[1:]):
             if b[0] - a[-1] < 3 and gap1 < r.diff_space:
@@ -247,7 +500,7 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
                     f"diffusions: their ends would be {gap1} nm apart on the {kind} grid (difftap.3 "
                     f"needs {r.diff_space}); leave two columns empty or join them")
     n_room = None
-    for pos in range(4):
+    for pos in range(npos):
         row, kd, band = bands[pos]
         for run in islands(stick, pos):
             devs = [devices[stick[i][pos]] for i in run]
@@ -259,8 +512,14 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
                 top = g.pad_y - r.licon_size // 2 - r.li_space - g.ndiff[0]
                 rail = T.LI_RAIL_HALF + r.li_space - g.ndiff[0]
                 bounds = lambda net, top=top, rail=rail: (None if net == "VGND" else rail, top)
+            xs = [v - cxs[run[0]] for k in run for v in (cxs[k], gxs[k])] + [cxs[run[-1] + 1] - cxs[run[0]]]
+            ctd = [run[0] + k not in merge for k in range(len(run) + 1)]
+            if merge:      # the dropped column's x: half-way between its gates
+                xs = [(xs[k - 1] + xs[k + 1]) // 2 if k % 2 == 0 and not ctd[k // 2] else v
+                      for k, v in enumerate(xs)]
             ch = mos_chain(r, kd, devs[0].w, devs[0].l, [d.g for d in devs], nets,
-                           name=f"{name}_{POS[pos]}{run[0]}", col_pitch=half, li_bounds=bounds)
+                           name=f"{name}_{POS[pos]}{run[0]}", col_pitch=half, li_bounds=bounds, xs=xs,
+                           contacted=ctd)
             xoff = cxs[run[0]]
             part = _place_chain(lay, ch, xoff, row, band)
             for rect in part.rects.get("diff", []):
@@ -281,6 +540,10 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
                     y = min(cand, key=lambda y: (abs(y - (ya_ + yb_) / 2), y))
                     ya_, yb_ = min(ya_, y - r.li_width // 2), max(yb_, y + r.li_width // 2)
                     lay.add("li1", xc - r.li_width // 2, ya_, xc + r.li_width // 2, yb_)
+                if rows == 1 and kd == "p" and net != "VPWR" and \
+                        yb_ > T.ROW_H - T.LI_RAIL_HALF - r.li_space:
+                    raise ValueError(f"{name}: the li1 of the p contact of {net} at x={xc} nm comes "
+                                     f"closer than li.3 to the VPWR li1 rail")
                 rect = (xc - r.li_width // 2, ya_, xc + r.li_width // 2, yb_)
                 fixed.append(("li1", net, rect))
                 contacts.append((xc, net, ya_, yb_, row))
@@ -293,7 +556,7 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
                    f"row, which leaves {n_room} nm for cuts; two need "
                    f"{2 * r.licon_size + r.licon_space} nm")
     span = {pos: (bands[pos][2][0] - r.poly_endcap, bands[pos][2][1] + r.poly_endcap)
-            for pos in range(4)}
+            for pos in range(npos)}
     gate_pts = []
     for ci, col in enumerate(stick):
         x = gxs[ci]
@@ -323,12 +586,37 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
                         ok = ok and yc < span[2][0] + pad_h
                     if ok:
                         lo, hi = min(lo, yc - l // 2), max(hi, yc + l // 2)
+            if any(ci in (a, b) for a, b in topj):
+                hi = y_top + l // 2              # up to the bar over the end caps
             rect = (x - l // 2, lo, x + l // 2, hi)
             lay.add("poly", *rect)
             fixed.append(("poly", net, rect))
             if i is None:
                 raise ValueError(f"{name}: gate column {ci} at x={x} nm has no poly track")
             gate_pts.append((net, f"g{ci}.{k}", i, lo, hi))
+    # single height: the joins' bars; the strips of a join are one terminal, and a
+    # gap join's bar gives it the points of the contact columns between its gates
+    group = {}
+
+    def gfind(k):
+        while group.get(k, k) != k:
+            k = group[k]
+        return k
+    for a, b in gapj + topj:
+        ra, rb = gfind(f"g{a}.0"), gfind(f"g{b}.0")
+        if ra != rb:
+            group[max(ra, rb)] = min(ra, rb)
+    bar_pts = []
+    for (a, b), yc in [(j, g.pad_y) for j in gapj] + [(j, y_top) for j in topj]:
+        net = gate_nets(stick, devices)[a]
+        l = max(devices[d].l for c in (stick[a], stick[b]) for d in c if d)
+        rect = (gxs[a] - l // 2, yc - l // 2, gxs[b] + l // 2, yc + l // 2)
+        lay.add("poly", *rect)
+        fixed.append(("poly", net, rect))
+        if yc == g.pad_y:
+            js = ylines(yc, yc)
+            bar_pts.append((net, f"g{a}.0", tuple((i, j) for i, ln in enumerate(xa.lines)
+                                                  if gxs[a] < ln.pos < gxs[b] for j in js)))
     # the gate strips' terminals: their points off the diffusion (over it, the
     # strip is a gate and takes no contact or other wiring)
     for net, key, i, lo, hi in gate_pts:
@@ -337,13 +625,22 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
             and d[0] < xa.pos[i] < d[2] for _k, d in diffs))
         if not pts:
             raise ValueError(f"{name}: gate strip {key} of {net} has no grid point off its diffusion")
-        terms.append(Terminal(f"{net}@{key}", net, "poly", pts, (net, key)))
+        terms.append(Terminal(f"{net}@{key}", net, "poly", pts, (net, gfind(key))))
+    for net, key, pts in bar_pts:
+        if pts:
+            terms.append(Terminal(f"{net}@{key}:bar", net, "poly", pts, (net, gfind(key))))
     # rails: the outer VGND rails (li1 and met1, joined by the frame's mcons, which
-    # the router's cuts keep their space from), VPWR (met1)
-    for k, rect in enumerate(lay.rects.get("mcon", [])):
-        fixed.append(("mcon", "VGND", rect))
-    rails = {"VGND0": ("VGND", 0, ("li1", "met1")), "VPWR": ("VPWR", T.ROW_H, ("met1",)),
-             "VGND1": ("VGND", T.CELL_H, ("li1", "met1"))}
+    # the router's cuts keep their space from), VPWR (met1); single height: VGND
+    # at the bottom, VPWR (li1 and met1, with mcons) at the top
+    if rows == 2:
+        for k, rect in enumerate(lay.rects.get("mcon", [])):
+            fixed.append(("mcon", "VGND", rect))
+        rails = {"VGND0": ("VGND", 0, ("li1", "met1")), "VPWR": ("VPWR", T.ROW_H, ("met1",)),
+                 "VGND1": ("VGND", T.CELL_H, ("li1", "met1"))}
+    else:
+        for rect in lay.rects.get("mcon", []):
+            fixed.append(("mcon", "VGND" if rect[1] < T.ROW_H // 2 else "VPWR", rect))
+        rails = {"VGND0": ("VGND", 0, ("li1", "met1")), "VPWR": ("VPWR", T.ROW_H, ("li1", "met1"))}
     for key, (net, yc, lays) in rails.items():
         for L in lays:
             hw = T.RAIL_HALF if L == "met1" else T.LI_RAIL_HALF
@@ -370,7 +667,7 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
     # contact's npc keeps npc.2 from the left and right edges
     edge = r.npc_enc_polycon + r.npc_space
     for xe in (0, width):
-        obs.append(M.Obstacle("licon1", (xe, 0, xe, T.CELL_H), "via", space=edge, why="npc.2 at the edge"))
+        obs.append(M.Obstacle("licon1", (xe, 0, xe, H), "via", space=edge, why="npc.2 at the edge"))
     for tm in terms:
         if not tm.points:
             raise ValueError(f"{name}: pin {tm.name} ({tm.layer}) of net {tm.net} has no grid point "
@@ -401,7 +698,25 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
                      f"{res.modify.reroutes} reroute(s)")
     lay.single("licon1/poly", "the router's poly contacts have one licon each (doubling: issue 9)")
     lay.single("mcon", "the router's mcons are single (doubling: issue 9)")
-    return Placed(lay, grid, res, contacts, half, width // T.SITE_W, kind, method, gxs)
+    return Placed(lay, grid, res, contacts, half, width // T.SITE_W, kind, method, gxs, rows)
+
+
+def _drop_near_edges(st, ax, size, keep):
+    """Tracks of ``ax`` too near its ends 0 and ``size`` (closer than half the layer's
+    space plus half its landing: a row mirrored beyond the edge has its own shapes
+    there) removed, as _cell_axis does at the left/right edges; ``keep``:
+    {position: layers} of tracks that stay (the rails on the edges)."""
+    for line in ax.lines:
+        for name in list(line.tracks):
+            t = line.tracks[name]
+            if name in keep.get(t.x, ()):
+                continue
+            Lr = st.layer(name)
+            need = Lr.space // 2 + max(Lr.width, Lr.landing) // 2
+            if t.x - need < 0 or t.x + need > size:
+                del line.tracks[name]
+    ax.lines = [l for l in ax.lines if l.tracks]
+    ax.pos = [l.pos for l in ax.lines]
 
 
 def label_pins(r, lay, shp, fixed, io):

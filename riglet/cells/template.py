@@ -34,6 +34,27 @@ the kit's rule table follow the rest (kit values: the neighbours are kit cells):
 
 ``RowGeom`` gives the y positions (nm, bottom row) that the stick-diagram
 builder and the router use; they are derived from the rule table.
+
+Single height (``frame(..., rows=1)``, SPEC S3: cells without redundant
+storage, on the kit's own site ``unithd``, 0.46 x 2.72 um): one row, the
+double-height cell's bottom row (the same ``RowGeom``), 2.72 um tall, VGND at
+the bottom and VPWR at the top. At the top edge VPWR is drawn the way the
+bottom VGND rail is, since an hd row mirrored above shares it: a met1 rail
+0.48 um wide on the edge and an li1 rail (the row interface's VPWR li1,
+y = 2.635..2.805 um) with one mcon per site at the site centre. The n-well
+band, its p implant and hvtp run from the row interface lines up to the top
+edge, and, like the n implant at the VGND edges:
+
+* p implant SDM_EDGE (half nsd.1) past the VPWR edge, so that the p implant
+  bands of two rows sharing the rail form one band of at least the minimum
+  width, and a row at the top of an array ends its implant where hd rows do;
+* n-well the same SDM_EDGE past the VPWR edge (HD_TOP_PAST), so that at the
+  top of an array its edge lies on one line with the hd cells' beside it
+  (0.19 um past the edge on the kit's inv_1 and maj3_1, measured on the kit's
+  GDS by tests/test_single_height.py);
+* hvtp up to the edge: it encloses the p diffusion by hvtp.4 well below it,
+  and the hvtp of a row mirrored above starts at the same edge (as the kit's
+  cells draw theirs).
 """
 import math
 from dataclasses import dataclass
@@ -42,6 +63,7 @@ from riglet.pcell.geom import Layout
 from riglet.tech.rules import Rules, snap_up
 
 SITE = "riglet_unitdh"
+SITE_HD = "unithd"       # the kit's single-height site (single-height cells)
 SITE_W = 460
 ROW_H = 2720
 CELL_H = 2 * ROW_H
@@ -57,6 +79,23 @@ _KIT = Rules("kit")
 SDM_EDGE = _KIT.sdm_width // 2                     # 190
 TIE_PSDM_TOP = HD_PSDM_BOT - _KIT.sdm_space        # 975
 TIE_NSDM_BOT = HD_NSDM_TOP + _KIT.sdm_space        # 1395
+HD_TOP_PAST = SDM_EDGE                             # single height: n-well, p implant past VPWR
+
+
+def rows_of_site(site):
+    """Rows of a cell on ``site``: 2 on riglet's double-height site, 1 on the kit's."""
+    if site == SITE:
+        return 2
+    if site == SITE_HD:
+        return 1
+    raise ValueError(f"unknown site {site!r} (sites: {SITE}, {SITE_HD})")
+
+
+def height(rows):
+    """Cell height (nm) of a cell of ``rows`` rows (1 or 2)."""
+    if rows not in (1, 2):
+        raise ValueError(f"rows={rows}: riglet cells are single (1) or double (2) height")
+    return rows * ROW_H
 
 
 def nwell_overhang(r: Rules):
@@ -127,10 +166,13 @@ def mirror(y):
     return CELL_H - y
 
 
-def frame(r: Rules, name, width, g: RowGeom, implants=True):
-    """Rails, n-well, hvtp and implant bands of a double-height cell of ``width`` nm."""
+def frame(r: Rules, name, width, g: RowGeom, implants=True, rows=2):
+    """Rails, n-well, hvtp and implant bands of a double-height cell of ``width`` nm
+    (rows=1: of a single-height cell, ``frame1``)."""
     if width % SITE_W:
         raise ValueError(f"width {width} nm is not a multiple of the site")
+    if height(rows) == ROW_H:
+        return frame1(r, name, width, g, implants)
     lay = Layout(name, size=(width, CELL_H))
     for yc in (0, ROW_H, CELL_H):
         lay.add("met1", 0, yc - RAIL_HALF, width, yc + RAIL_HALF)
@@ -162,4 +204,46 @@ def frame(r: Rules, name, width, g: RowGeom, implants=True):
             else:
                 lay.add("nsdm", 0, lo, width, hi)
         lay.add("psdm", 0, g.psdm_bot, width, mirror(g.psdm_bot))
+    return lay
+
+
+def _nsdm_band(lay, name, width, g, lo, hi, edge_y):
+    """n implant from lo to hi; with the template's step (g.nsdm_notch), the part
+    near the left/right edges stops at the row interface line (edge_y side kept)."""
+    n = g.nsdm_notch
+    if n:
+        if width < 2 * n + _KIT.sdm_width:
+            raise ValueError(f"{name}: too narrow for the n implant step")
+        lay.add("nsdm", 0, edge_y[0], width, edge_y[1])
+        lay.add("nsdm", n, lo, width - n, hi)
+    else:
+        lay.add("nsdm", 0, lo, width, hi)
+
+
+def frame1(r: Rules, name, width, g: RowGeom, implants=True):
+    """Rails, n-well, hvtp and implant bands of a single-height cell of ``width`` nm:
+    the double-height frame's bottom row, with VPWR at the top edge drawn as the
+    VGND edge is (met1 and li1 rails, one mcon per site centre) and the n-well
+    band's layers reaching past it as the module docstring says."""
+    if width % SITE_W:
+        raise ValueError(f"width {width} nm is not a multiple of the site")
+    lay = Layout(name, size=(width, ROW_H))
+    h = r.mcon_size // 2
+    for yc in (0, ROW_H):
+        lay.add("met1", 0, yc - RAIL_HALF, width, yc + RAIL_HALF)
+        lay.add("li1", 0, yc - LI_RAIL_HALF, width, yc + LI_RAIL_HALF)
+        for k in range(width // SITE_W):
+            xc = k * SITE_W + SITE_W // 2
+            lay.add("mcon", xc - h, yc - h, xc + h, yc + h)
+    ov = nwell_overhang(r)
+    lay.add("nwell", -ov, NWELL_Y, width + ov, ROW_H + HD_TOP_PAST)
+    lay.add_label("VGND", "met1", (0, -RAIL_HALF, width, RAIL_HALF), "inout", "ground")
+    lay.add_label("VPWR", "met1", (0, ROW_H - RAIL_HALF, width, ROW_H + RAIL_HALF),
+                  "inout", "power")
+    lay.add_label("VPB", "nwell", (0, NWELL_Y, width, ROW_H), "inout", "power")
+    lay.add_label("VNB", "pwell_label", (0, 0, width, 340), "inout", "ground")
+    if implants:
+        lay.add("hvtp", 0, NWELL_Y, width, ROW_H)
+        _nsdm_band(lay, name, width, g, -SDM_EDGE, g.nsdm_top, (-SDM_EDGE, HD_NSDM_TOP))
+        lay.add("psdm", 0, g.psdm_bot, width, ROW_H + HD_TOP_PAST)
     return lay

@@ -42,7 +42,7 @@ class Chain:
 
 
 def mos_chain(r: Rules, kind, w, l, gates, nets, contacted=None, name="chain", li_lo=None,
-              col_pitch=None, li_bounds=None):
+              col_pitch=None, li_bounds=None, xs=None):
     """gates: gate nets (len G); nets: diffusion nets (len G+1), left to right.
 
     contacted[i] False leaves diffusion column i without cuts (a series node).
@@ -53,6 +53,10 @@ def mos_chain(r: Rules, kind, w, l, gates, nets, contacted=None, name="chain", l
     li_bounds: net -> (lo, hi), the y range (None: open) that the li1 over a
     column of that net must stay in; its cuts are as many as fit there, as low
     as they can sit. It replaces li_lo for the columns it is given.
+    xs: x of every column, diffusion and gate alternating from the first
+    diffusion column (at 0), where the columns are not evenly spaced: a
+    contacted column at least ``col_pitch`` from the gates beside it, two gates
+    at least the poly space apart (an uncontacted column between them).
     """
     assert len(nets) == len(gates) + 1
     contacted = contacted or [True] * len(nets)
@@ -61,7 +65,13 @@ def mos_chain(r: Rules, kind, w, l, gates, nets, contacted=None, name="chain", l
         raise ValueError(f"{name}: l={l} nm does not fit between contacted columns at pitch {P} nm")
     lay = Layout(name)
     half = r.licon_size // 2
-    x_last = 2 * P * len(gates)
+    if xs is None:
+        xs = [P * k for k in range(2 * len(gates) + 1)]
+    elif len(xs) != 2 * len(gates) + 1 or xs[0] != 0 or any(
+            b - a < P for k, (a, b) in enumerate(zip(xs, xs[1:])) if contacted[(k + 1) // 2]) or any(
+            b - a < l + r.poly_space for a, b in zip(xs[1::2], xs[3::2])):
+        raise ValueError(f"{name}: column positions {xs} for {len(gates)} gates at pitch {P} nm")
+    x_last = xs[-1]
     # diffusion: licon end enclosure beyond the outer columns
     ext = half + r.diff_enc_licon_end
     lay.add("diff", -ext, 0, x_last + ext, w)
@@ -78,7 +88,7 @@ def mos_chain(r: Rules, kind, w, l, gates, nets, contacted=None, name="chain", l
             ys = [y + up for y in ys]
     base_ys = ys
     for i, net in enumerate(nets):
-        x = 2 * P * i
+        x = xs[2 * i]
         if not contacted[i]:
             continue
         ys = base_ys
@@ -102,7 +112,7 @@ def mos_chain(r: Rules, kind, w, l, gates, nets, contacted=None, name="chain", l
             ch.notes.append(f"single licon1/diff: {name}: diffusion column {i} ({net}) "
                             f"has one licon: w={w} nm holds one cut")
     for i, g in enumerate(gates):
-        x = 2 * P * i + P
+        x = xs[2 * i + 1]
         lay.add("poly", x - l // 2, -r.poly_endcap, x + l // 2, w + r.poly_endcap)
         ch.gate_cols.append((x, g))
     return ch

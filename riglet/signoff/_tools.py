@@ -18,14 +18,22 @@ class SignoffError(RuntimeError):
 
 
 def run(cmd, rundir, name, env=None, timeout=1800):
-    """Run cmd in rundir; keep stdout/stderr in <name>.log; return (CompletedProcess, seconds)."""
+    """Run cmd in rundir; keep stdout/stderr in <name>.log; return (CompletedProcess, seconds).
+    A tool that is not on PATH, or that runs past ``timeout``, raises SignoffError
+    naming it."""
+    import shutil
+    if shutil.which(str(cmd[0])) is None:
+        raise SignoffError(f"{name}: tool {cmd[0]} not found on PATH")
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     full_env = dict(os.environ)
     full_env.update({k: str(v) for k, v in (env or {}).items()})
     t0 = time.time()
-    p = subprocess.run([str(c) for c in cmd], cwd=rundir, env=full_env,
-                       capture_output=True, text=True, timeout=timeout)
+    try:
+        p = subprocess.run([str(c) for c in cmd], cwd=rundir, env=full_env,
+                           capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SignoffError(f"{name}: {cmd[0]} ran past {timeout} s in {rundir}") from None
     dt = time.time() - t0
     (rundir / f"{name}.log").write_text(
         f"$ {' '.join(map(str, cmd))}\n# exit {p.returncode}, {dt:.2f} s\n"

@@ -26,6 +26,19 @@ neighbours only: they are referenced from the kit's GDS, never copied into
 riglet's cells. Instances are placed by their outline (areaid.sc / prBoundary),
 never by the GDS bounding box.
 
+A single-height cell (outline 2.72 um tall: on the kit's site ``unithd``)
+sits in an hd row of its own among kit cells; a tile stacks, from the bottom:
+
+    cell row   (outermost: nothing below it)
+    hd row                    (shares the cell row's upper rail)
+    cell row   (interior: hd rows below and above)
+    hd row
+    cell row   (outermost: nothing above it)
+
+the rows alternating R0 and MX, sharing VPWR and VGND in turn; a cell in R0
+or MY sits in R0 rows (VGND at the bottom), in MX or R180 in MX rows. The
+cell row holds the same sequence as a double row, one kit cell deep.
+
 ``coverage`` reads the placements back and says which (orientation, parity,
 side, neighbour, mirrored) contexts and which row contexts the layout holds;
 ``check`` fails when one is missing, so the figure "placements checked" is
@@ -100,6 +113,7 @@ class AbutLayout:
     top: str
     placements: list = field(default_factory=list)
     seconds: float = 0.0
+    rows: int = 2             # the cell's height in hd rows
 
 
 def _kit_item(it):
@@ -107,8 +121,19 @@ def _kit_item(it):
     return (it[1], it[2]) if it[0] == "K" else (TAP, False) if it[0] == "T" else (FILL, False)
 
 
-def _double_row(top, cellobj, kitc, y, orient, parity, row_context, out):
-    """One double row at y; returns its length (um). Appends Placements to out."""
+def cell_rows(cell):
+    """1 for a single-height cell (outline one hd row tall), 2 for a double-height one."""
+    x0, y0, x1, y1 = outline(cell)
+    h = y1 - y0
+    for rows, want in ((1, HD_H), (2, DH_H)):
+        if abs(h - want) < PITCH / 2:
+            return rows
+    raise ValueError(f"{cell.name}: outline {h} um tall is neither one nor two hd rows")
+
+
+def _double_row(top, cellobj, kitc, y, orient, parity, row_context, out, rows=2):
+    """One double row at y (rows=1: one hd row, in an R0 row for a cell in R0 or
+    MY, an MX row for MX or R180); returns its length (um). Appends Placements to out."""
     seq = [("C",)]
     for k in NEIGHBOURS:
         seq += [("K", k, False), ("T",), ("K", k, True), ("C",),
@@ -124,8 +149,11 @@ def _double_row(top, cellobj, kitc, y, orient, parity, row_context, out):
             x += place(top, cellobj, x, y, orient)
             continue
         name, mir = _kit_item(it)
-        w = place(top, kitc[name], x, y, hd_orient(mir, False))
-        place(top, kitc[name], x, y + HD_H, hd_orient(mir, True))
+        if rows == 1:
+            w = place(top, kitc[name], x, y, hd_orient(mir, orient in ("MX", "R180")))
+        else:
+            w = place(top, kitc[name], x, y, hd_orient(mir, False))
+            place(top, kitc[name], x, y + HD_H, hd_orient(mir, True))
         x += w
     return x
 
@@ -151,17 +179,22 @@ def build(cell_gds, cell, out_gds, orients=ORIENTS, parities=PARITIES):
     kitc = {k: ld.get(kgds, HD + k) for k in set(NEIGHBOURS) | {n for n, _ in HD_PATTERN}}
     top = gdstk.Cell(f"{cell}_abut")
     res = AbutLayout(Path(out_gds), top.name)
+    res.rows = rows = cell_rows(c)
     ytile = 0.0
     for orient, parity in itertools.product(orients, parities):
         y = ytile
         length = None
         for r, ctxt in enumerate(ROW_CONTEXTS):
-            length = _double_row(top, c, kitc, y, orient, parity, ctxt, res.placements)
-            y += DH_H
+            length = _double_row(top, c, kitc, y, orient, parity, ctxt, res.placements, rows)
+            y += rows * HD_H
             if r < len(ROW_CONTEXTS) - 1:
-                _hd_row(top, kitc, y, length, upper=False)
-                _hd_row(top, kitc, y + HD_H, length, upper=True)
-                y += DH_H
+                if rows == 1:     # one hd row, the other kind of row than the cell's
+                    _hd_row(top, kitc, y, length, upper=orient in ("R0", "MY"))
+                    y += HD_H
+                else:
+                    _hd_row(top, kitc, y, length, upper=False)
+                    _hd_row(top, kitc, y + HD_H, length, upper=True)
+                    y += DH_H
         ytile = y + TILE_GAP
     ld.write(top, out_gds)
     res.seconds = time.time() - t0
@@ -196,6 +229,7 @@ class AbutResult:
     klayout: object = None
     missing: list = field(default_factory=list)
     seconds: float = 0.0
+    rows: int = 2
 
     @property
     def ok(self):
@@ -205,10 +239,11 @@ class AbutResult:
     def figure(self):
         def rules(r):
             return ", ".join(f"{k}: {v}" for k, v in sorted(r.by_rule.items())[:6])
+        rows = ("both rows; outer and interior double rows" if self.rows == 2 else
+                "in an hd row; outer and interior rows, hd rows sharing VPWR and VGND")
         s = (f"{self.mode}: {self.placements} placements (4 orientations x 2 parities x "
-             f"{len(NEIGHBOURS)} kit neighbours plain/mirrored each side, both rows; outer and "
-             f"interior double rows; row ends), errors magic {self.magic.count} / klayout "
-             f"{self.klayout.count}")
+             f"{len(NEIGHBOURS)} kit neighbours plain/mirrored each side, {rows}; row ends), "
+             f"errors magic {self.magic.count} / klayout {self.klayout.count}")
         for r in (self.magic, self.klayout):
             if r.count:
                 s += f" [{r.tool}: {rules(r)}]"
@@ -227,7 +262,7 @@ def check(cell_gds, cell, mode, rundir):
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     lay = build(cell_gds, cell, rundir / f"{cell}_abut.gds")
-    res = AbutResult(cell, mode, len(lay.placements), missing=coverage(lay.placements))
+    res = AbutResult(cell, mode, len(lay.placements), missing=coverage(lay.placements), rows=lay.rows)
     n = cores()
     with ThreadPoolExecutor(max_workers=2 if n > 1 else 1) as ex:
         fm = ex.submit(drc.magic_drc, lay.gds, lay.top, rundir / "magic")

@@ -35,23 +35,42 @@ def _fresh(d):
     return d
 
 
+KIT_TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+
+
+def taps_for(cell, gds, tap_gds):
+    """(tap GDS, tap cell, array rows) for DRC in context: riglet's double-height
+    tap and 2 double rows beside a double-height cell; beside a single-height
+    cell (outline 2.72 um tall: an hd row's cell) the kit's tapvpwrvgnd_1,
+    referenced from the kit's GDS as a neighbour only, and 3 rows (R0, MX, R0:
+    both rails shared)."""
+    x0, y0, x1, y1 = context.outline_of(gds, cell)
+    if abs((y1 - y0) - context.HD_ROW_UM) < context.PITCH / 2:
+        from riglet import kit
+        return kit.hd_file("gds/sky130_fd_sc_hd.gds"), KIT_TAP, 3
+    return tap_gds, cells.TAP, 2
+
+
 def drc_steps(cell, gds, tap_gds, rundir, array=True):
-    """DRC of the cell between two taps and (array=True) in a 2x3 abutment array."""
+    """DRC of the cell between two taps and (array=True) in an abutment array:
+    2 double rows of 4 cells (a double-height cell, riglet's taps) or 3 rows of
+    4 (a single-height cell, the kit's taps; riglet.signoff.checks.taps_for)."""
     rundir = Path(rundir)
     out = []
     tops = []
-    if cell == cells.TAP:
+    tgds, tap, nrows = taps_for(cell, gds, tap_gds)
+    if cell == tap:
         tops.append(("ctx", gds, cell))
     else:
-        p = context.between_taps(gds, cell, tap_gds, cells.TAP, rundir / f"{cell}_ctx.gds")
+        p = context.between_taps(gds, cell, tgds, tap, rundir / f"{cell}_ctx.gds")
         tops.append(("ctx", p, f"{cell}_ctx"))
     if array:
-        # 2 double-rows of 4 cells; runs of abutting cells between taps no longer
+        # rows of 4 cells; runs of abutting cells between taps no longer
         # than twice the latch-up distance (every diffusion within 15 um of a tie)
         x0, _, x1, _ = context.outline_of(gds, cell)
         every = max(1, int(2 * LATCHUP_UM // (x1 - x0)))
-        p = context.abutment_array(gds, cell, tap_gds, cells.TAP, rundir / f"{cell}_array.gds",
-                                   rows=2, cols=4, tap_every=every)
+        p = context.abutment_array(gds, cell, tgds, tap, rundir / f"{cell}_array.gds",
+                                   rows=nrows, cols=4, tap_every=every)
         tops.append(("array", p, f"{cell}_array"))
     for tag, g, top in tops:
         for tool, fn in (("magic", drc.magic_drc), ("klayout", drc.klayout_drc)):
@@ -64,13 +83,21 @@ def drc_steps(cell, gds, tap_gds, rundir, array=True):
     return out
 
 
-def lvs_step(cell, gds, cdl, rundir):
+def lvs_step(cell, gds, cdl, rundir, ports=None):
+    """netgen LVS (judged from its JSON) and the CDL's port order against the
+    cell's declared order (netgen pairs pins by name and cannot see a swap):
+    ``ports``, by default the order of the cell's device table (a cell that is
+    not riglet's, e.g. a test's inverter chain, gives its own)."""
+    from riglet.netlist import spec
     t0 = time.time()
     d = _fresh(Path(rundir) / "lvs")
     sp = extract.extract_lvs(gds, cell, d)
     res = lvs.lvs(sp, cell, cdl, cell, d)
+    order = lvs.port_order(cdl, cell, ports if ports is not None else spec(cell)["ports"])
+    ok = res.ok and not order
     fig = res.summary if res.ok else f"{res.summary}: {'; '.join(map(str, res.details))[:400]}"
-    return Step(cell, "lvs", res.ok, fig, time.time() - t0)
+    fig += "; port order " + ("as declared" if not order else "FAIL: " + "; ".join(order))
+    return Step(cell, "lvs", ok, fig, time.time() - t0)
 
 
 def contacts_step(cell, gds, notes):

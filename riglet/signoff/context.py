@@ -3,7 +3,8 @@
 Instances are placed by their cell outline (prBoundary 235/4, else 236/0,
 else areaid.sc 81/4) -- never by the GDS bounding box, which includes the
 nwell overhang. A tap lower than the cell is stacked (alternately mirrored,
-as rows are) to the cell's height: e.g. two hd taps beside a double-height cell.
+as rows are) to the cell's height: e.g. two hd taps beside a double-height cell;
+beside a single-height cell one kit tap per row.
 """
 import time
 from pathlib import Path
@@ -12,6 +13,7 @@ import gdstk
 
 OUTLINE_LAYERS = ((235, 4), (236, 0), (81, 4))
 PITCH = 0.005  # um: every coordinate on the 5 nm grid
+HD_ROW_UM = 2.72  # height of an hd row (single-height cells, the kit's taps)
 
 
 def outline(cell):
@@ -117,7 +119,8 @@ def abutment_array(cell_gds, cell, tap_gds, tap, out_gds, rows=2, cols=3, tap_ev
     """Write out_gds with top `<cell>_array`: `rows` rows of tap | cell x cols | tap.
 
     Rows are stacked at the cell's height; odd rows are mirrored about x so
-    that neighbouring rows share their rail (VGND for double-height cells).
+    that neighbouring rows share their rail (VGND for double-height cells;
+    VPWR and VGND in turn for single-height ones).
     tap_every=k puts a tap after every k abutting cells (latch-up distance
     for wide cells).
     """

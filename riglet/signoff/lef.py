@@ -3,7 +3,14 @@
 write_lef: Magic writes the macro (CLASS, CORE unless the cell says CORE WELLTAP
 or CORE SPACER as the kit's taps and decaps do; SITE, SYMMETRY, pin
 DIRECTION/USE/SHAPE, pins on their top layer, the rest as OBS); the SITE
-definition is put in front so the file alone is enough for OpenROAD.
+definition of riglet's own site is put in front so the file alone is enough for
+OpenROAD. A single-height cell names the kit's site ``unithd`` in its MACRO
+and carries no SITE definition: the kit's tech LEF defines unithd and a block
+flow reads it first (ORFS sky130hd: TECH_LEF, PLACE_SITE unithd). Run here:
+OpenROAD reading the tech LEF and then the cell LEF resolves the MACRO's
+SITE unithd to the tech LEF's site; given a cell LEF with its own SITE unithd
+as well it reports ODB-0394 (duplicate site) and keeps the tech LEF's, so a
+second definition adds nothing and could only disagree with the kit's.
 
 compare_lef: parsed content, not text: macro attributes, per pin DIRECTION,
 USE, SHAPE and geometry per layer, OBS per layer, and SITE definitions.
@@ -17,7 +24,8 @@ import klayout.db as db
 from riglet import kit
 from riglet.signoff._tools import SignoffError, magic, need_file
 
-SITES = {"riglet_unitdh": (0.46, 5.44)}
+SITES = {"riglet_unitdh": (0.46, 5.44), "unithd": (0.46, 2.72)}
+KIT_SITES = ("unithd",)      # defined by the kit's tech LEF: named, never defined, here
 
 # pin name -> (direction, use, shape); VPB/VNB are declared as the kit does
 POWER_PINS = {
@@ -79,8 +87,9 @@ def write_lef(gds, top, pins, rundir, site="riglet_unitdh", site_size=None,
         raise SignoffError(f"write_lef {top}: no LEF (see {rundir / 'lef.log'}): "
                            + (p.stderr.strip().splitlines() or ["?"])[-1])
     text = out.read_text()
-    i = text.find("MACRO ")
-    text = text[:i] + site_text(site, size) + text[i:]
+    if site not in KIT_SITES:
+        i = text.find("MACRO ")
+        text = text[:i] + site_text(site, size) + text[i:]
     out.write_text(_body_pins_on_wells(text, gds, top))
     _sanity(out, top, spec, size, lef_class)
     return out

@@ -295,6 +295,7 @@ COMB_SEG = 8.0      # ns per input's segment: side inputs set at 0.5, P rises at
 COMB_SIDE = 0.5     # COMB_RISE and falls at COMB_FALL into it
 COMB_RISE = 2.5
 COMB_FALL = 5.5
+LEAK_GMIN = 1e-18   # S, ngspice's gmin for the leakage operating points
 
 
 def sensitisation(cell, workdir):
@@ -348,7 +349,8 @@ def comb_deck(netlist, cell, corner, sens, points=None, leakage=None):
     every (slew i, load j) a transient (alter) in which each arc's input P rises
     and falls in a segment of its own, the other inputs at ``sens``' values;
     then (``leakage``, default: when every table point is run) an operating
-    point per input state, leakage = DC current out of VPWR times VDD."""
+    point per input state, leakage = DC current out of VPWR and VPB (one
+    source) times VDD, at gmin LEAK_GMIN."""
     desc = describe(cell)
     ins = desc.inputs
     vdd = CORNERS[corner]["vdd"]
@@ -392,6 +394,10 @@ def comb_deck(netlist, cell, corner, sens, points=None, leakage=None):
                     L.append(f"echo RIG q_{P}_{ie[0]} $&m_q")
     if leakage if leakage is not None else len(points) == len(SLEWS) * len(LOADS):
         import itertools
+        # ngspice's default gmin (1e-12 S across every junction) adds about 2 pA a
+        # junction, as much as the cell's own leakage: the operating points run
+        # at LEAK_GMIN
+        L.append(f"option gmin={LEAK_GMIN:g}")
         for bits in itertools.product((0, 1), repeat=len(ins)):
             for p, b in zip(ins, bits):
                 L.append(f"alter @v{p.lower()}[pwl] = [ 0 {b * vdd:.6g} 1e-09 {b * vdd:.6g} ]")
@@ -748,8 +754,9 @@ def comb_liberty_text(cell, corner, tab, caps, leak, sens, area, source):
    over the other inputs in pin order, that sensitises it: {conds}.
    Pin capacitance = charge of the pin's edge / VDD, larger of rise and fall,
    at slew {SLEWS[CAP_SLEW]} ns, load {LOADS[0]} pF.
-   Leakage: DC current out of VPWR times VDD at each input state (operating
-   point); cell_leakage_power is their mean."""
+   Leakage: DC current out of VPWR and VPB (one source: the supply and the
+   n-well) times VDD at each input state, operating point with gmin {LEAK_GMIN:g} S;
+   cell_leakage_power is their mean."""
     funcs = desc.assigns()
     body = "".join(_input_pin(P, *caps[P]) for P in desc.inputs)
     for O in desc.outputs:

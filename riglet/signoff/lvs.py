@@ -59,6 +59,30 @@ def lvs(layout_spice, layout_top, schematic, schem_top, rundir):
     return res
 
 
+def port_order(netlist, cell, declared):
+    """Problems with the ``.subckt`` port order of ``cell`` in ``netlist`` (a
+    CDL or SPICE file) against ``declared`` (the cell's port order: its device
+    table's, which its Verilog module, LEF and Liberty follow). netgen pairs
+    top-level pins by name, so LVS passes two swapped ports; a user who
+    instantiates the CDL by position gets another cell. [] when they agree."""
+    from riglet.netlist import read_subckt
+    try:
+        got = list(read_subckt(Path(netlist), cell).ports)
+    except (OSError, KeyError) as e:
+        return [f"{cell}: no .subckt port list in {netlist}: {e}"]
+    want = list(declared)
+    if got == want:
+        return []
+    if sorted(got) != sorted(want):
+        return [f"{cell}: .subckt ports {got} are not the declared ports {want}"]
+    moved = [(w, g) for w, g in zip(want, got) if w != g]
+    if len(moved) == 2 and moved[0] == moved[1][::-1]:
+        a, b = moved[0]
+        return [f"{cell}: ports {a} and {b} swapped in the .subckt line of {Path(netlist).name}"]
+    return [f"{cell}: .subckt port order {got} differs from the declared {want} "
+            f"(first at {moved[0][0]} / {moved[0][1]})"]
+
+
 def _counts(devs):
     out = {}
     for name, n in devs:

@@ -137,6 +137,9 @@ def run_ngspice(deck, rundir, timeout=600):
     (rundir / ".spiceinit").write_text(SPICEINIT)
     (rundir / "deck.cir").write_text(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
+    import shutil
+    if shutil.which("ngspice") is None:
+        raise RuntimeError(f"tool ngspice not found on PATH (run folder {rundir})")
     r = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=rundir,
                        capture_output=True, text=True, timeout=timeout, env=env)
     (rundir / "ngspice.log").write_text(r.stdout + "\n--- stderr ---\n" + r.stderr)

@@ -95,3 +95,25 @@ def replace_rect(src, top, dst, layer, old_nm, new_nm):
             lib.write_gds(str(dst))
             return dst
     raise ValueError(f"no {layer} rectangle {old_nm}")
+
+
+def edit_rects(src, top, dst, layer, cuts=(), adds=()):
+    """Remove each rectangle of ``cuts`` (x1, y1, x2, y2 nm) from every shape of
+    ``layer`` (a wire cut through), then add each of ``adds`` (a bridge): a link
+    cut or a shape joined to another net, located by the caller from the
+    generator's own data."""
+    lib, cell = _load(src, top)
+    if cuts:
+        shapes = [p for p in cell.polygons if (p.layer, p.datatype) == layer]
+        holes = [gdstk.rectangle((a / 1000, b / 1000), (c / 1000, d / 1000)) for a, b, c, d in cuts]
+        hit = [p for p in shapes if gdstk.boolean(p, holes, "and")]
+        if not hit:
+            raise ValueError(f"no {layer} shape under the cuts {list(cuts)}")
+        for p in hit:
+            cell.remove(p)
+        cell.add(*gdstk.boolean(hit, holes, "not", layer=layer[0], datatype=layer[1]))
+    for a, b, c, d in adds:
+        cell.add(gdstk.rectangle((a / 1000, b / 1000), (c / 1000, d / 1000),
+                                 layer=layer[0], datatype=layer[1]))
+    lib.write_gds(str(dst))
+    return dst

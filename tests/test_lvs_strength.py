@@ -1,0 +1,129 @@
+"""LVS alone must fail damaged copies that DRC passes (SPEC S7): a device's W
+just past the tolerance of netgen's sky130 setup (1 %: W 0.65 -> 0.66 um,
++1.5 %) in the layout, and one just inside it (0.655 um, +0.8 %) that passes;
+a device's L one grid step longer (0.15 -> 0.155 um) in the CDL; two ports
+swapped in the CDL's .subckt line (netgen pairs pins by name: riglet's own
+port-order check in the lvs step catches it). Each on every cell with
+devices and logic, from the session's builds (tests/conftest.py)."""
+import re
+
+import gdstk
+import pytest
+
+from riglet import cells
+from riglet.netlist import spec
+from riglet.signoff import lvs
+from riglet.signoff.checks import drc_steps, lvs_step
+
+DIFF = (65, 20)
+LOGIC = [c for c in cells.CELLS if cells.has_logic(c)]
+
+
+def _single_n_device(cell):
+    """(gate x, n diffusion bottom y, L) of a single-finger nfet in the bottom row,
+    read from the placed stick: its column's gate line over its diffusion island."""
+    from riglet.cells import template as T
+    from riglet.tech.rules import Rules
+    p = cells.built(cell, "kit")
+    mod = cells.CELLS[cell]
+    devs = mod.devices()
+    for ci, col in enumerate(mod.STICK):
+        name = col[0]
+        if name and devs[name].nf == 1 and devs[name].kind == "n":
+            d = devs[name]
+            g = T.row_geom(Rules("kit"), d.w, next(v.w for v in devs.values() if v.kind == "p"))
+            return p.gates[ci], g.ndiff[0], d.l, name
+    raise AssertionError(f"{cell}: no single-finger bottom-row nfet")
+
+
+def _widened(src, cell, dst, dw_nm):
+    """A copy of the GDS with one nfet's diffusion grown dw_nm downward under its
+    gate only (its W grows by dw_nm; its neighbours' do not)."""
+    gx, y0, l, name = _single_n_device(cell)
+    lib = gdstk.read_gds(str(src))
+    top = next(c for c in lib.cells if c.name == cell)
+    half = l // 2 + 60
+    top.add(gdstk.rectangle(((gx - half) / 1000, (y0 - dw_nm) / 1000),
+                            ((gx + half) / 1000, (y0 + 50) / 1000), layer=DIFF[0], datatype=DIFF[1]))
+    lib.write_gds(str(dst))
+    return dst, name
+
+
+def _lvs(cell, gds, cdl, tmp_path):
+    s = lvs_step(cell, gds, cdl, tmp_path / "lvs")
+    print(s.line())
+    return s
+
+
+def _drc_clean(built, cell, gds, tmp_path):
+    steps = drc_steps(cell, gds, built[cells.TAP]["gds"], tmp_path / "drc", array=False)
+    for s in steps:
+        print(s.line())
+    return all(s.ok for s in steps)
+
+
+@pytest.mark.parametrize("cell", LOGIC)
+@pytest.mark.parametrize("dw,passes", [(10, False), (5, True)])
+def test_device_width_at_the_netgen_tolerance(built, cell, dw, passes, tmp_path):
+    bad, name = _widened(built[cell]["gds"], cell, tmp_path / f"w{dw}.gds", dw)
+    assert _drc_clean(built, cell, bad, tmp_path), "the widened copy must stay DRC-clean"
+    s = _lvs(cell, bad, built[cell]["cdl"], tmp_path)
+    assert s.ok is passes, (name, s.figure)
+    if not passes:
+        assert "properties" in s.figure
+
+
+def _cdl_with(built, cell, tmp_path, fn, tag):
+    text = built[cell]["cdl"].read_text()
+    new = fn(text)
+    assert new != text
+    p = tmp_path / f"{cell}_{tag}.cdl"
+    p.write_text(new)
+    return p
+
+
+@pytest.mark.parametrize("cell", LOGIC)
+def test_device_length_one_grid_step_longer(built, cell, tmp_path):
+    def longer(text):
+        return re.sub(r"(\nX\S+ [^\n]*? l=)0\.15( )", r"\g<1>0.155\2", text, count=1)
+    p = _cdl_with(built, cell, tmp_path, longer, "l")
+    s = _lvs(cell, built[cell]["gds"], p, tmp_path)
+    assert not s.ok and "properties" in s.figure, s.figure
+
+
+def _swap_ports(a, b):
+    def fn(text):
+        m = re.search(r"^(\.SUBCKT \S+ )(.*)$", text, re.M)
+        ports = m.group(2).split()
+        i, j = ports.index(a), ports.index(b)
+        ports[i], ports[j] = ports[j], ports[i]
+        return text[:m.start(2)] + " ".join(ports) + text[m.end(2):]
+    return fn
+
+
+def _pairs(cell):
+    s = spec(cell)
+    ins, outs = s["inputs"], s["outputs"]
+    pairs = [(ins[0], outs[0]), ("VGND", "VPWR")]
+    if len(ins) > 1:
+        pairs.insert(0, (ins[0], ins[1]))
+    return pairs
+
+
+@pytest.mark.parametrize("cell,a,b", [(c, a, b) for c in LOGIC for a, b in _pairs(c)])
+def test_two_ports_swapped_in_the_subckt_line(built, cell, a, b, tmp_path):
+    p = _cdl_with(built, cell, tmp_path, _swap_ports(a, b), f"{a}{b}")
+    s = _lvs(cell, built[cell]["gds"], p, tmp_path)
+    assert not s.ok
+    assert f"ports {a} and {b} swapped" in s.figure or f"ports {b} and {a} swapped" in s.figure, s.figure
+
+
+def test_port_order_check_cases(tmp_path):
+    p = tmp_path / "c.cdl"
+    p.write_text("* c\n.SUBCKT c A B VGND X\n.ENDS\n")
+    assert lvs.port_order(p, "c", ["A", "B", "VGND", "X"]) == []
+    assert "B and A swapped" in lvs.port_order(p, "c", ["B", "A", "VGND", "X"])[0]
+    assert "differs" in lvs.port_order(p, "c", ["B", "VGND", "A", "X"])[0]
+    assert "not the declared" in lvs.port_order(p, "c", ["A", "B", "VGND", "Y"])[0]
+    assert "no .subckt" in lvs.port_order(p, "other", ["A"])[0]
+    assert "no .subckt" in lvs.port_order(tmp_path / "missing.cdl", "c", ["A"])[0]

@@ -1,0 +1,318 @@
+"""Single height (SPEC S3, S8): the template's one-row frame, the stick builder's
+single-height grid, the voter riglet_maj3_1 built on it, its LEF site, its
+abutment with the kit (abut_kit) and damaged copies that LVS must catch.
+
+The voter is built once per test session in kit mode (conftest ``built``) and
+once per process in relaxed mode (riglet.cells.routed is cached)."""
+import itertools
+
+import gdstk
+import klayout.db as db
+import pytest
+
+import damage_layout as dmg
+from riglet import kit
+from riglet.cells import maj3, routed, built as placed, template as T
+from riglet.signoff import abut, lef
+from riglet.signoff.checks import check
+from riglet.tech.rules import Rules
+
+CELL = maj3.NAME
+KIT = Rules("kit")
+ORIENT = {0: "R0", 2: "R180", 4: "MX", 6: "MY"}
+
+
+# ---------------------------------------------------------------- the frame
+
+def _kit_cell_top(name):
+    """{layer: top y (nm)} of nwell, psdm and hvtp of a kit hd cell, measured on the
+    kit's GDS (what hd cells draw at their VPWR edge)."""
+    lib = gdstk.read_gds(str(kit.hd_file("gds/sky130_fd_sc_hd.gds")))
+    c = {x.name: x for x in lib.cells}[f"sky130_fd_sc_hd__{name}"]
+    out = {}
+    for layer, key in (((64, 20), "nwell"), ((94, 20), "psdm"), ((78, 44), "hvtp")):
+        ys = [p.bounding_box()[1][1] for p in c.polygons if (p.layer, p.datatype) == layer]
+        out[key] = round(max(ys) * 1000)
+    return out
+
+
+@pytest.mark.parametrize("mode", ["kit", "relaxed"])
+def test_single_height_frame(mode):
+    """One row, 2.72 um: VGND rails (met1, li1) at the bottom edge, VPWR rails at
+    the top edge drawn the same way, one mcon per site at each site centre on
+    both; n-well, p implant and hvtp reach past (or to) the top edge as far as
+    hd cells draw theirs (measured on the kit's inv_1 and maj3_1)."""
+    r = Rules(mode)
+    g = T.row_geom(r, 420, 640)
+    w = 4 * T.SITE_W
+    lay = T.frame(r, "f", w, g, rows=1)
+    assert lay.size == (w, T.ROW_H)
+    assert sorted(lay.rects["met1"]) == [(0, -240, w, 240), (0, 2480, w, 2960)]
+    assert sorted(lay.rects["li1"]) == [(0, -85, w, 85), (0, 2635, w, 2805)]
+    h = r.mcon_size // 2
+    assert sorted(lay.rects["mcon"]) == sorted(
+        (k * T.SITE_W + T.SITE_W // 2 - h, yc - h, k * T.SITE_W + T.SITE_W // 2 + h, yc + h)
+        for yc in (0, T.ROW_H) for k in range(4))
+    ov = T.nwell_overhang(r)
+    top = T.ROW_H + T.HD_TOP_PAST
+    assert lay.rects["nwell"] == [(-ov, T.NWELL_Y, w + ov, top)]
+    assert lay.rects["psdm"] == [(0, g.psdm_bot, w, top)]
+    assert lay.rects["hvtp"] == [(0, T.NWELL_Y, w, T.ROW_H)]
+    assert lay.rects["nsdm"] == [(0, -T.SDM_EDGE, w, g.nsdm_top)]
+    for name in ("inv_1", "maj3_1"):
+        assert _kit_cell_top(name) == {"nwell": top, "psdm": top, "hvtp": T.ROW_H}, name
+    labels = {lb.text: lb.layer for lb in lay.labels}
+    assert labels == {"VGND": "met1", "VPWR": "met1", "VPB": "nwell", "VNB": "pwell_label"}
+
+
+def test_double_height_frame_unchanged():
+    """rows=2 is the double-height frame: VPWR met1 only in the middle, VGND rails
+    (met1 and li1) at both outer edges."""
+    g = T.row_geom(KIT, 650, 650)
+    lay = T.frame(KIT, "f", 920, g)
+    assert lay.size == (920, T.CELL_H)
+    assert sorted(lay.rects["li1"]) == [(0, -85, 920, 85), (0, T.CELL_H - 85, 920, T.CELL_H + 85)]
+    assert (0, T.ROW_H - 240, 920, T.ROW_H + 240) in lay.rects["met1"]
+
+
+def test_single_height_stick_has_one_row():
+    """A single-height stick with a device at a top-row position is refused in one
+    line naming the column."""
+    stick = list(maj3.STICK)
+    stick[3] = (stick[3][0], stick[3][1], "MPA1", None)
+    from riglet.cells.stick import place_and_route
+    with pytest.raises(ValueError) as e:
+        place_and_route(KIT, CELL, maj3.devices(), stick, maj3.IO, rows=1)
+    msg = str(e.value)
+    assert "\n" not in msg and "column 3" in msg and "r1p" in msg
+
+
+def test_single_height_joins_and_spread():
+    """The voter's stick on the one-contact-row grid: B's and the inverter's
+    neighbouring gates joined in the row gap, A's two gates over the p gates'
+    end caps where that bar fits (kit mode, 2.465-2.615 um; not in relaxed
+    mode), the A-B series node without a contact; the contacted gate pitch
+    spread only where two contacts (or a contact and the strip beside the
+    uncontacted column) would clash."""
+    from riglet.cells import stick
+    devs = maj3.devices()
+    nets = stick.gate_nets(maj3.STICK, devs)
+    assert nets == ["B", "B", "A", "C", "A", "YN", "YN"]
+    assert stick.joins(nets, True) == ([(0, 1), (5, 6)], [(2, 4)])
+    assert stick.joins(nets, False) == ([(0, 1), (5, 6)], [])
+    assert stick.uncontacted(maj3.STICK, devs, maj3.IO) == [2]
+    want = {"kit": (2540, {4: 70}), "relaxed": (None, {2: 60, 3: 30, 4: 30})}
+    for mode, half in (("kit", 215), ("relaxed", 240)):
+        r = Rules(mode)
+        g = T.row_geom(r, 420, 640)
+        y_top = stick.top_join_line(r, g, 150)
+        gap, tops = stick.joins(nets, y_top is not None)
+        gx = [0]
+        for k in range(1, 7):
+            gx.append(gx[-1] + (150 + r.poly_space if k == 2 else 2 * half))
+        pad = r.licon_size + 2 * r.poly_enc_licon
+        need = max(pad + r.poly_space, r.licon_size + 2 * r.li_enc_licon_end + r.li_space)
+        _pos, spread = stick.pad_plan(nets, gap, tops, gx, need, pad // 2 + 75 + r.poly_space, {2})
+        assert (y_top, spread) == want[mode], mode
+        assert stick.top_lines(r, g) == ([], [])
+    # the routed cells' gates sit where the plan puts them
+    for mode, half in (("kit", 215), ("relaxed", 240)):
+        gx = routed(CELL, mode).gates
+        d = [b - a for a, b in zip(gx, gx[1:])]
+        sp = want[mode][1]
+        r = Rules(mode)
+        assert d == [(150 + r.poly_space if k == 2 else 2 * half) + sp.get(k, 0) for k in range(1, 7)]
+
+
+# ---------------------------------------------------------------- the voter
+
+def test_voter_is_single_height_on_unithd(built, tmp_path):
+    """The built voter is one hd row tall and at most the kit maj3_1's 8 sites
+    wide; its LEF names the kit's site unithd and defines none (the kit's tech
+    LEF does); signal pins labelled on li1 (Magic's LEF puts a pin on the top
+    layer of its net: X, joined n to p on met1, as the latch's GATE)."""
+    from riglet import views
+    lay = built[CELL]["layout"]
+    assert lay.size[1] == T.ROW_H and lay.size[0] % T.SITE_W == 0
+    assert lay.size[0] // T.SITE_W <= 8
+    out = lef.write_lef(built[CELL]["gds"], CELL, views.lef_pins(CELL), tmp_path,
+                        site=views.lef_site(CELL))
+    m = lef.read_lef(out)
+    assert m["sites"] == {}
+    mac = m["macros"][CELL]
+    assert mac["SITE"] == "UNITHD" and mac["SIZE"] == (lay.size[0] / 1000, 2.72)
+    assert {lb.text: lb.layer for lb in lay.labels if lb.text in "ABCX"} == dict.fromkeys("ABCX", "li1")
+    assert set(mac["pins"]) >= set("ABCX") | {"VPWR", "VGND", "VPB", "VNB"}
+    assert set(mac["pins"]["VPWR"]["geometry"]) == {"met1"}
+
+
+def _boxes(gds, top):
+    """[(cell name, orientation, (x0, y0, x1, y1) nm)] of top's instances by outline."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    out = []
+    for inst in ly.cell(top).each_inst():
+        c = inst.cell
+        box = None
+        for l, d in ((235, 4), (81, 4)):
+            li = ly.find_layer(l, d)
+            if li is not None and not c.bbox_per_layer(li).empty():
+                box = c.bbox_per_layer(li)
+                break
+        b = box.transformed(inst.trans)
+        f = round(ly.dbu * 1000)
+        out.append((c.name, ORIENT[inst.trans.rot], (b.left * f, b.bottom * f, b.right * f, b.top * f)))
+    return out
+
+
+def single_row_coverage(gds, top, cell):
+    """Contexts of every instance of ``cell`` read from the placed outlines alone:
+    one kit cell beside each edge (or none: a row end), in the row's own
+    orientation (R0/MY rows for the cell in R0/MY, MX/R180 for MX/R180), and
+    kit cells above and below in the other kind of row (sharing its rails)."""
+    boxes = _boxes(gds, top)
+    kitb = [(n[len(abut.HD):], o, b) for n, o, b in boxes if n.startswith(abut.HD)]
+    nb, rows, ends = set(), set(), set()
+    for name, o, (x0, y0, x1, y1) in boxes:
+        if name != cell:
+            continue
+        upper = o in ("MX", "R180")
+        for side, xe in (("left", x0), ("right", x1)):
+            touch = [(k, ko) for k, ko, kb in kitb
+                     if (kb[2] if side == "left" else kb[0]) == xe and (kb[1], kb[3]) == (y0, y1)]
+            if not touch:
+                ends.add((o, side))
+                continue
+            assert len(touch) == 1, (o, side, x0, y0, touch)
+            k, ko = touch[0]
+            mir = ko in ("MY", "R180")
+            assert ko == abut.hd_orient(mir, upper), (o, side, ko)
+            nb.add((o, (x0 // T.SITE_W) % 2, side, k, mir))
+        above = [ko for _, ko, kb in kitb if kb[1] == y1 and kb[0] < x1 and kb[2] > x0]
+        below = [ko for _, ko, kb in kitb if kb[3] == y0 and kb[0] < x1 and kb[2] > x0]
+        for ko in above + below:          # the other kind of row: rails shared
+            assert (ko in ("MX", "R180")) != upper, (o, ko)
+        rows.add((o, "interior" if above and below else "outer_top" if below else "outer_bottom"))
+    return nb, rows, ends
+
+
+@pytest.mark.parametrize("mode", ["kit", "relaxed"])
+def test_voter_among_kit_cells(built, mode, tmp_path, capsys):
+    """abut_kit (S8) for the single-height voter in each rule mode: every context
+    read back from the placed geometry, Magic drc(full) and the KLayout deck 0."""
+    gds = built[CELL]["gds"] if mode == "kit" else \
+        routed(CELL, mode).layout.write_gds(tmp_path / f"{CELL}.gds")
+    res = abut.check(gds, CELL, mode, tmp_path / "abut")
+    with capsys.disabled():
+        print(f"\n[abut_kit] {CELL} {res.figure()}")
+    assert res.ok, res.figure()
+    nb, rows, ends = single_row_coverage(tmp_path / "abut" / f"{CELL}_abut.gds", f"{CELL}_abut", CELL)
+    assert nb == set(itertools.product(abut.ORIENTS, abut.PARITIES, ("left", "right"),
+                                       abut.NEIGHBOURS, (False, True)))
+    assert rows == set(itertools.product(abut.ORIENTS, abut.ROW_CONTEXTS))
+    assert ends == set(itertools.product(abut.ORIENTS, ("left", "right")))
+    assert res.placements == 264
+
+
+# ---------------------------------------------------------------- damaged copies
+
+def _run(built, gds, tmp_path, notes=True):
+    b = built[CELL]
+    steps = check(CELL, gds, b["cdl"], None, tmp_path / "run", notes=b["notes"] if notes else None)
+    for s in steps:
+        print(s.line())
+    return {s.name: s for s in steps}
+
+
+def _xy(p, pt):
+    return p.grid.x.pos[pt[0]], p.grid.y.pos[pt[1]]
+
+
+def _wires(p, net, layer):
+    """[(x1, y1, x2, y2)] (nm, centre lines) of the routed wires of ``net`` on ``layer``."""
+    out = []
+    for w in p.result.routed.wires:
+        if w.run.net == net and w.layer == layer:
+            a, b = w.run.ends
+            (x1, y1), (x2, y2) = _xy(p, a), _xy(p, b)
+            out.append((min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+    return out
+
+
+def _clear(p, rect, nets_ok, layer="met1"):
+    """No met1 shape of the cell other than those of ``nets_ok``' wires meets
+    ``rect`` grown by the met1 space (checked on the routed centre lines)."""
+    s = KIT.m1_space + KIT.m1_width
+    for w in p.result.routed.wires:
+        if w.layer != layer or w.run.net in nets_ok:
+            continue
+        a, b = w.run.ends
+        (x1, y1), (x2, y2) = _xy(p, a), _xy(p, b)
+        if not (max(x1, x2) + s <= rect[0] or min(x1, x2) - s >= rect[2]
+                or max(y1, y2) + s <= rect[1] or min(y1, y2) - s >= rect[3]):
+            return False
+    return True
+
+
+def test_good_voter_passes(built, tmp_path):
+    res = _run(built, built[CELL]["gds"], tmp_path)
+    assert all(s.ok for s in res.values()), [s.line() for s in res.values() if not s.ok]
+
+
+def test_inner_node_cut_fails_lvs(built, tmp_path):
+    """N2, the mirror gate's node between C and A || B, has two diffusion contacts
+    joined by one met1 wire: cut through in the middle (a met1 space wide), the
+    node is in two pieces. DRC still passes; LVS fails."""
+    p = placed(CELL, "kit")
+    n2 = [c for c in p.contacts if c[1] == "N2"]
+    assert len(n2) == 2, "N2 has two diffusion contacts"
+    wires = _wires(p, "N2", "met1")
+    assert len(wires) == 1 and wires[0][1] == wires[0][3], "one horizontal met1 wire joins them"
+    x1, y, x2, _ = wires[0]
+    assert {x1, x2} == {c[0] for c in n2}
+    xm = (x1 + x2) // 2 - (x1 + x2) // 2 % 5
+    s, hw = KIT.m1_space, KIT.m1_width // 2
+    hole = (xm - s // 2, y - hw - 5, xm + s // 2, y + hw + 5)
+    assert _clear(p, hole, {"N2"})
+    bad = dmg.edit_rects(built[CELL]["gds"], CELL, tmp_path / "bad.gds", dmg.MET1, cuts=[hole])
+    res = _run(built, bad, tmp_path)
+    assert res["drc_magic_ctx"].ok and res["drc_klayout_ctx"].ok, "only LVS can see it"
+    assert not res["lvs"].ok
+
+
+def test_inverter_input_on_inner_node_fails_lvs(built, tmp_path):
+    """The output inverter's gate strips (their one poly contact) taken off YN and
+    put on N2, an inner node of the pull-down, on the relaxed build (where a met1
+    path to N2 fits beside the cell's own wires): the YN met1 wire that reaches
+    the inverter's contact is cut a met1 space wide just before a new met1 bridge,
+    which runs from the end of N2's wire up to it on the contact column before the
+    inverter. DRC still passes; LVS fails."""
+    p = routed(CELL, "relaxed")
+    r = Rules("relaxed")
+    gds = p.layout.write_gds(tmp_path / "good.gds")
+    inv = [i for i, col in enumerate(maj3.STICK) if col[0] == "MNX"]
+    lo, hi = p.gates[inv[0]], p.gates[inv[-1]]
+    pad = [v for v in p.result.routed.vias if v.net == "YN" and v.cut == "licon1"
+           and lo <= _xy(p, v.at)[0] <= hi]
+    assert len(pad) == 1, "one poly contact on the inverter's strips"
+    xp, yp = _xy(p, pad[0].at)
+    # the YN met1 wire that ends under the inverter's contact, and N2's wire
+    yw = [w for w in _wires(p, "YN", "met1") if w[1] == w[3] and w[2] == xp]
+    assert len(yw) == 1
+    wx1, wy, _, _ = yw[0]
+    (nx1, ny, nx2, _), = _wires(p, "N2", "met1")
+    assert ny < wy < yp and nx2 < xp
+    # the bridge: on the contact column before the inverter's first gate
+    xb = max(l.pos for l in p.grid.x.lines if "met1" in l.tracks and l.pos < p.gates[inv[0]])
+    s, hw = r.m1_space, r.m1_width // 2
+    assert nx2 < xb and wx1 < xb - hw - s
+    bridge = [(nx2, ny - hw, xb + hw, ny + hw), (xb - hw, ny - hw, xb + hw, wy + hw)]
+    cut = (xb - hw - s, wy - hw - 5, xb - hw, wy + hw + 5)
+    for rect in bridge:
+        assert _clear(p, rect, {"N2", "YN"})
+    bad = dmg.edit_rects(gds, CELL, tmp_path / "bad.gds", dmg.MET1, cuts=[cut], adds=bridge)
+    good = _run(built, gds, tmp_path / "good", notes=False)
+    assert all(s.ok for s in good.values()), [s.line() for s in good.values() if not s.ok]
+    res = _run(built, bad, tmp_path / "bad", notes=False)
+    assert res["drc_magic_ctx"].ok and res["drc_klayout_ctx"].ok, "only LVS can see it"
+    assert not res["lvs"].ok

@@ -8,7 +8,8 @@ kit's KLayout deck, matches its schematic in netgen LVS, works after RC
 extraction at tt and ss, and routes in a real block.
 
 Cells today: `riglet_dicelat_1` (DICE latch, active-high enable),
-`riglet_tapdh` (double-height tap) and `riglet_decapdh` (double-height decap,
+`riglet_maj3_1` (3-input majority voter, single height on the kit's site
+`unithd`), `riglet_tapdh` (double-height tap) and `riglet_decapdh` (double-height decap,
 about 1.3x the capacitance per um^2 of the kit's `decap_4`, measured the same way). The full specification is
 `../shared/SPEC.md`; open figures are in [GAPS.md](GAPS.md).
 
@@ -59,7 +60,8 @@ error. The tools exit 0 on failure, so every check reads the tool's result
                        track-overlap graph, lookups), mapping.py (track origin, pins with
                        blocking lists, obstacles, equivalent and virtual pins), initial.py,
                        layers.py + assign.py, modify.py (+ space.py), emit.py, route.py
-    riglet/cells/      template (double height), stick builder, one file per cell family
+    riglet/cells/      desc.py (the cell description every step reads), template (double and
+                       single height), stick builder, one file per cell family
     riglet/netlist/    device tables, Hdl21 source (own venv), plain fallback, CDL
     riglet/signoff/    DRC, LVS, extraction, LEF, Liberty, Verilog, OpenSTA, XOR, storage check;
                        Tcl and SPICE templates beside the Python that runs them
@@ -72,6 +74,24 @@ Data (rule table, layer map, device tables, stick diagrams) is kept apart from
 the code that reads it.
 
 ## How a cell is made
+
+A cell is a device table (W/L, in `riglet/netlist/table.py`), a stick and a
+description (`DESC` in the cell's module, `riglet/cells/desc.py`): its signal
+pins (direction, use, in the CDL's port order), kind (combinational, latch,
+flip-flop, physical), site (`riglet_unitdh` double height, `unithd` single
+height), Verilog model body, clock, timing arcs (related pin, sense, type)
+and the kit cell it is set beside. No sign-off module names a cell
+(`tests/test_desc.py` holds that): the Verilog model and its `specify` lines,
+the functional check's vectors and expected outputs (the model run in
+Icarus), the Liberty `function` (from the model's `assign`), the arcs the
+characteriser measures and OpenSTA must report, the LEF's pins and SITE and
+the report's comparison with the kit all come from the description. A
+combinational cell's functional vectors walk the input cube one input at a
+time, visiting every input vector and taking every single-input transition
+that changes an output in both directions; its arcs' side inputs are the
+first assignment (counting upward in binary over the other inputs in pin
+order) that sensitises the arc in the model's truth table, written in the
+Liberty's header comment.
 
 1. The device table (`riglet/netlist/table.py`) is the one place for W/L; the
    schematic is written from it by Hdl21 + sky130-hdl21 (in `.hdl21-venv`;
@@ -139,6 +159,34 @@ the code that reads it.
    diffusion higher) the n implant stepped down to 1.015 um near each edge.
    The tap's VGND strap keeps one li1 space from its edge, where an hd
    neighbour's VPWR li1 rail ends.
+5. Single height (`template.frame(..., rows=1)`, `place_and_route(..., rows=1)`;
+   `riglet.cells.routed` takes it from the cell's site, `unithd`): one row,
+   the double-height cell's bottom row (same `RowGeom`), VGND at the bottom
+   and VPWR at the top edge drawn as hd cells draw it (met1 rail 0.48 um, li1
+   rail with one mcon per site centre); n-well and p implant 0.19 um (half
+   the implant width) past the top edge, hvtp up to it, as measured on the
+   kit's `inv_1` and `maj3_1`. A stick with a device at a top-row position is
+   refused naming the column. The grid's y lines run 0..2.72 um (tracks that
+   would come within half their space of the top or bottom edge dropped), with
+   two met1 lines over the n contacts, and the band above the p diffusion
+   holds no poly-contact row (its li1 would come within li.3 of the VPWR li1
+   rail in both modes). With one poly-contact row the builder joins strips of
+   one gate net: neighbouring columns by a poly bar in the row gap (their
+   contact may sit on the contact column between them) and, where a poly bar
+   fits over the p gates' end caps (kit mode: 2.465-2.615 um, half of poly.2
+   from the edge; not in relaxed mode), two columns with others between; a
+   diffusion column whose node only joins two devices in series gets no
+   contact and its two gates sit the poly space apart; and the contacted
+   gate pitch is spread before a gate where the least-spreading choice of
+   contact positions (one per joined group) puts two contacts of different
+   nets closer than their pads' poly.2 and their li1's li.3 allow, or a
+   contact beside a strip brought that close. `riglet_maj3_1` is built this
+   way (stick B B A C A YN YN): kit 8 sites, 3.68 x 2.72 um = 10.01 um^2 (the
+   kit's `maj3_1`: 8 sites); relaxed 9 sites, 4.14 x 2.72 um; DRC- and
+   LVS-clean with either search (`tests/test_router.py::test_voter_routes_clean`).
+   Its LEF names `SITE unithd` and carries no SITE definition: the kit's tech
+   LEF defines it (OpenROAD here, given a second definition, reports
+   ODB-0394 and keeps the tech LEF's).
 
 Contacts are double-cut where the geometry allows; where a kind of contact
 cannot be, the generator records why (`single KIND: reason` lines in
@@ -152,7 +200,10 @@ every tap contact is doubled.
 
 - Magic `drc(full)` and the kit's `sky130A_mr.drc` (feol, beol, offgrid): the
   cell between two `riglet_tapdh`, and a 2 x 4 abutment array (alternate
-  double-rows mirrored, taps so that every diffusion is within 15 um of a tie).
+  double-rows mirrored, taps so that every diffusion is within 15 um of a tie);
+  a single-height cell between two of the kit's `tapvpwrvgnd_1` (referenced
+  from the kit's GDS) and in a 3 x 4 array of rows R0, MX, R0 sharing VPWR and
+  VGND, with the kit's taps.
 - `abut_kit` (S8), per cell and rule mode (`riglet/signoff/abut.py`): the cell
   in R0, MX, MY and R180, at even and odd sites, beside each of `inv_1`,
   `dfxtp_1`, `tapvpwrvgnd_1`, `decap_4`, `fill_1` (plain and mirrored, left
@@ -161,7 +212,10 @@ every tap contact is doubled.
   placements in one layout, Magic `drc(full)` and the KLayout deck, 0 errors
   each. The contexts are read back from the placed geometry; a missing one
   fails the step. Kit cells are referenced from the kit's GDS as neighbours
-  only.
+  only. A single-height cell sits in an hd row (R0 rows for the cell in R0 or
+  MY, MX rows for MX or R180) with the same neighbours, hd rows above and
+  below sharing its VPWR and VGND rails: 264 placements as well
+  (`riglet_maj3_1`: 0 errors in both tools, kit and relaxed).
 - netgen LVS of the Magic extraction against the CDL, judged from the JSON.
   The tap cell has no devices (LVS would pass vacuously): its check is that
   extraction ties VPWR to the n-well and VGND to the substrate.
@@ -189,13 +243,25 @@ every tap contact is doubled.
   tabulates it for riglet's cells and the kit's `dlxtp_1`.
 - LEF by Magic, compared with `lib/` by parsed content and geometry.
 - Liberty (tt_025C_1v80, ss_100C_1v60; 3 slews x 3 loads, pin capacitance,
-  setup/hold) from riglet's ngspice runs on the RC extraction; each figure
-  held within 1 % or 0.5 ps of `lib/`, one arc re-simulated within 5 % or 2 ps.
+  setup/hold for the latch; for a combinational cell one arc per input with
+  its side inputs stated, leakage per input state and its mean as
+  cell_leakage_power) from riglet's ngspice runs on the RC extraction; each
+  figure held within 1 % or 0.5 ps of `lib/`, one arc re-simulated within 5 %
+  or 2 ps (the clock's arc where the cell has one).
+- An independent bench (`tests/bench/indep_timing.py`, sharing no code or
+  deck text with the characteriser; its own stimulus, ngspice runner and
+  waveform measurement) re-simulates the delay and transition entries at the
+  S10 point (slew 0.1225 ns, load 3.42 fF), tt and ss, within 2 %: the
+  latch's D->Q and every arc and edge of the voter
+  (`tests/test_indep_timing.py`); damaged Liberty copies (a delay doubled,
+  rise and fall swapped, the wrong table point) fail it.
 - Verilog `specify` delays read from the Liberty by code; OpenSTA reads the
-  Liberty and reports the arcs.
+  Liberty and reports every arc of the description (delays; setup with
+  `report_dcalc -max`, hold with `-min`).
 - KLayout XOR of diff, poly, li1 and met1 against every sky130_fd_sc_hd cell.
 - The routed block uses every cell of `riglet.cells.CELLS` (a cell without a LEF fails it):
-  4 DICE latches from the RTL, and the cells without signal pins (tap,
+  12 DICE latches (three copies of a 4-bit word) voted bit by bit by 4
+  `riglet_maj3_1` from the RTL, and the cells without signal pins (tap,
   decap) inserted by a flow hook (`block/riglet_phys.tcl`) as fixed
   instances on the double-height rows, among hd cells. It fails if any of
   them is not placed (from the final ODB) or missing from the merged GDS;
@@ -214,7 +280,11 @@ for `abut_kit`, copies that riglet's own arrays pass: the tap's VGND li1 strap
 0.01 um toward its edge (li.3 beside an hd VPWR li1 rail), the latch's n-well
 0.01 um in from its edges (difftap.8 at a row end), the tap's p implant 0.01 um
 in from its edge (psdm spacing beside the kit tap; the tap's own array sees it
-too, the latch's arrays do not).
+too, the latch's arrays do not); for the voter (`tests/test_single_height.py`,
+DRC still clean, LVS fails): its inner node N2 cut (the one met1 wire joining
+its two diffusion contacts cut a met1 space wide), and the output inverter's
+input moved onto N2 (on the relaxed build: the YN wire to the inverter's poly
+contact cut and a met1 bridge from N2's wire to it).
 
 ## Models and tools used
 
