@@ -14,7 +14,7 @@ under lib/ and build/ (see VIEWS; a Liberty only for cells with signal
 pins); --view KIND=PATH overrides one (e.g. to try a placeholder). Checks,
 each judged from the tool's result, never from its exit code:
   * flow: every cell of CELLS placed (the physical ones RIGLET_PHYS_PER_CELL
-    times each, the RTL ones >= 4 together), all on riglet_unitdh rows,
+    times each, the RTL ones >= 4 together), each on a row of its cell's site (riglet_unitdh; unithd for a single-height cell),
     placement legal, detailed route 0 violations (read from the final ODB
     and the route log); each riglet cell in the merged GDS as often as in
     the ODB, with the same shapes as its view GDS;
@@ -46,6 +46,13 @@ from riglet.paths import BUILD, ROOT
 BLOCK_SRC = ROOT / "block"
 TOP = "riglet_block"
 DH_SITE = "riglet_unitdh"
+
+
+def site_of(cell):
+    """The site a riglet cell's rows must have: its description's (a cell riglet
+    does not know: riglet_unitdh)."""
+    mod = _riglet_cells.CELLS.get(cell)
+    return mod.DESC.site if mod is not None and hasattr(mod, "DESC") else DH_SITE
 MIN_RIGLET_INSTS = 4
 
 # Cells of ours the block uses: every cell riglet ships.
@@ -297,8 +304,8 @@ def judge_odb(out, cells, per_phys, route_viol):
     Every cell of `cells` must be read (a master) and placed: a cell without
     signal pins (inserted by riglet_phys.tcl) at least `per_phys` times, the
     cells with signal pins (from the RTL) at least MIN_RIGLET_INSTS times
-    together and each at least once; every riglet instance on a riglet_unitdh
-    row. Returns (ok, lines, placed) with placed = {cell: {"n": count,
+    together and each at least once; every riglet instance on a row of its
+    cell's site (riglet_unitdh, or unithd for a single-height cell). Returns (ok, lines, placed) with placed = {cell: {"n": count,
     "signal": bool, "orient": {orient: count}}} for the cells of `cells`."""
     ok, lines = True, []
     masters = dict(re.findall(r"^RIGLET_MASTER (\S+) (\S+)", out, re.M))
@@ -326,10 +333,13 @@ def judge_odb(out, cells, per_phys, route_viol):
     if nsig < MIN_RIGLET_INSTS:
         ok = False
         lines.append(f"flow: only {nsig} riglet instances with signal pins (need {MIN_RIGLET_INSTS})")
-    bad_site = [i[0] for i in insts if i[5] != DH_SITE or i[6] != DH_SITE]
+    # each instance on a row of its own cell's site (riglet.cells.desc: riglet_unitdh
+    # for the double-height cells, the kit's unithd for a single-height one)
+    bad_site = [f"{i[0]} ({i[1]}: site {i[5]}, row {i[6]}, want {site_of(i[1])})"
+                for i in insts if i[5] != site_of(i[1]) or i[6] != site_of(i[1])]
     if bad_site:
         ok = False
-        lines.append(f"flow: riglet instances not on {DH_SITE} rows: {bad_site}")
+        lines.append(f"flow: riglet instances not on a row of their site: {bad_site}")
     m = re.search(r"^DH_ROWS (\d+)", out, re.M)
     dh_rows = int(m.group(1)) if m else 0
     if dh_rows == 0:
@@ -342,7 +352,7 @@ def judge_odb(out, cells, per_phys, route_viol):
     if route_viol != "0":
         ok = False
         lines.append(f"flow: detailed route violations {route_viol if route_viol is not None else '?'}")
-    head = [f"flow: {len(insts)} riglet instances on {dh_rows} {DH_SITE} rows, "
+    head = [f"flow: {len(insts)} riglet instances, each on a row of its site ({dh_rows} {DH_SITE} rows), "
             f"route violations {route_viol if route_viol is not None else '?'}"]
     for c, v in placed.items():
         how = "RTL" if v["signal"] else "riglet_phys.tcl"

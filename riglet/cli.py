@@ -4,7 +4,8 @@
                                                layout, .mag and CDL into build/<cell>/ (--grid:
                                                a stick cell by the seed paper's router)
   riglet check CELL [--gds PATH] [--array] [--mode kit|relaxed]
-                                               DRC (Magic + KLayout, between taps) and LVS
+                                               DRC (Magic + KLayout, between taps), LVS,
+                                               contacts, the cell among kit cells (abut_kit)
   riglet views CELL|all [--lib]                LEF, Liberty, Verilog (into lib/ with --lib)
   riglet signoff [CELL ...]                    every sign-off step, one line each
   riglet block                                 the routed block and its checks
@@ -83,17 +84,16 @@ def main(argv=None):
         cell = a.cell
         if cell not in cells.CELLS:
             raise SystemExit(f"riglet has no cell {cell!r}")
-        built = build_cell(cell, a.mode) if not a.gds else None
-        if cell != cells.TAP:
-            build_cell(cells.TAP, a.mode)
+        # the CDL and notes come from the current source, built in this run (never
+        # files an earlier build left in build/); with --gds into a folder of its own
+        import tempfile
+        tmp = tempfile.mkdtemp(prefix="riglet_check_") if a.gds else None
+        built = build_cell(cell, a.mode, root=tmp)
+        tap = build_cell(cells.TAP, a.mode, root=tmp)["gds"] if cell != cells.TAP else built["gds"]
         gds = a.gds or built["gds"]
-        cdl = out_dir(cell) / f"{cell}.cdl"
-        notes = out_dir(cell) / f"{cell}.notes"
-        if not cdl.exists() or not notes.exists():
-            build_cell(cell, a.mode)
         from riglet.signoff.checks import check
-        steps = check(cell, gds, cdl, tap_gds(), BUILD / cell / "run" / "check", array=a.array,
-                      notes=notes)
+        steps = check(cell, gds, built["cdl"], tap, BUILD / cell / "run" / "check", array=a.array,
+                      notes=built["notes"], abut_mode=a.mode)
         for st in steps:
             print(st.line())
         bad = [st for st in steps if not st.ok]

@@ -1,6 +1,8 @@
 """LVS alone must fail damaged copies that DRC passes (SPEC S7): a device's W
 just past the tolerance of netgen's sky130 setup (1 %: W 0.65 -> 0.66 um,
-+1.5 %) in the layout, and one just inside it (0.655 um, +0.8 %) that passes;
++1.5 %) in the layout, and one just inside it (0.655 um, +0.8 %) that passes,
+on each cell with a device the layout can widen alone (the latch), and the
+same from the schematic side (+1.5 % fails, +0.5 % passes) on every cell;
 a device's L one grid step longer (0.15 -> 0.155 um) in the CDL; two ports
 swapped in the CDL's .subckt line (netgen pairs pins by name: riglet's own
 port-order check in the lvs step catches it). Each on every cell with
@@ -19,32 +21,45 @@ DIFF = (65, 20)
 LOGIC = [c for c in cells.CELLS if cells.has_logic(c)]
 
 
-def _single_n_device(cell):
-    """(gate x, n diffusion bottom y, L) of a single-finger nfet in the bottom row,
-    read from the placed stick: its column's gate line over its diffusion island."""
+def _lone_n_device(cell):
+    """(gate x, n diffusion bottom y, L, name) of a bottom-row nfet that is an
+    island of its own (no device beside it at that row position), read from the
+    placed stick; None if the cell has none. Between two gates 0.43 um apart a
+    diffusion cannot grow under one gate alone without breaking poly.4 or
+    poly.7, so a lone device is the one whose W the layout can change."""
     from riglet.cells import template as T
     from riglet.tech.rules import Rules
     p = cells.built(cell, "kit")
     mod = cells.CELLS[cell]
     devs = mod.devices()
-    for ci, col in enumerate(mod.STICK):
+    st = mod.STICK
+    for ci, col in enumerate(st):
         name = col[0]
-        if name and devs[name].nf == 1 and devs[name].kind == "n":
+        lone = all(not (0 <= k < len(st)) or st[k][0] is None for k in (ci - 1, ci + 1))
+        if name and lone and devs[name].nf == 1 and devs[name].kind == "n":
             d = devs[name]
             g = T.row_geom(Rules("kit"), d.w, next(v.w for v in devs.values() if v.kind == "p"))
             return p.gates[ci], g.ndiff[0], d.l, name
-    raise AssertionError(f"{cell}: no single-finger bottom-row nfet")
+    return None
 
 
 def _widened(src, cell, dst, dw_nm):
-    """A copy of the GDS with one nfet's diffusion grown dw_nm downward under its
-    gate only (its W grows by dw_nm; its neighbours' do not)."""
-    gx, y0, l, name = _single_n_device(cell)
+    """A copy of the GDS with one lone nfet grown dw_nm downward: its diffusion
+    (0.25 um past the gate each side, poly.7) and its gate (keeping the 0.13 um
+    end cap, poly.8). Its W grows by dw_nm; no other device changes."""
+    gx, y0, l, name = _lone_n_device(cell)
     lib = gdstk.read_gds(str(src))
     top = next(c for c in lib.cells if c.name == cell)
-    half = l // 2 + 60
+    half = l // 2 + 250
     top.add(gdstk.rectangle(((gx - half) / 1000, (y0 - dw_nm) / 1000),
                             ((gx + half) / 1000, (y0 + 50) / 1000), layer=DIFF[0], datatype=DIFF[1]))
+    gate = [p for p in top.get_polygons(layer=66, datatype=20)
+            if p.bounding_box()[0][0] <= (gx - 1) / 1000 and p.bounding_box()[1][0] >= (gx + 1) / 1000
+            and p.bounding_box()[0][1] < y0 / 1000 < p.bounding_box()[1][1]]
+    assert gate, f"{cell}: no gate poly over {name}"
+    (x1, y1), _ = gate[0].bounding_box()
+    top.add(gdstk.rectangle(((gx - l // 2) / 1000, y1 - dw_nm / 1000), ((gx + l // 2) / 1000, y1 + 0.01),
+                            layer=66, datatype=20))
     lib.write_gds(str(dst))
     return dst, name
 
@@ -62,15 +77,36 @@ def _drc_clean(built, cell, gds, tmp_path):
     return all(s.ok for s in steps)
 
 
-@pytest.mark.parametrize("cell", LOGIC)
+LONE = [c for c in LOGIC if _lone_n_device(c)]
+
+
+@pytest.mark.parametrize("cell", LONE)
 @pytest.mark.parametrize("dw,passes", [(10, False), (5, True)])
-def test_device_width_at_the_netgen_tolerance(built, cell, dw, passes, tmp_path):
+def test_device_width_in_the_layout_at_the_netgen_tolerance(built, cell, dw, passes, tmp_path):
     bad, name = _widened(built[cell]["gds"], cell, tmp_path / f"w{dw}.gds", dw)
     assert _drc_clean(built, cell, bad, tmp_path), "the widened copy must stay DRC-clean"
     s = _lvs(cell, bad, built[cell]["cdl"], tmp_path)
     assert s.ok is passes, (name, s.figure)
     if not passes:
         assert "properties" in s.figure
+
+
+def test_the_latch_has_a_lone_device():
+    assert "riglet_dicelat_1" in LONE
+
+
+@pytest.mark.parametrize("cell", LOGIC)
+@pytest.mark.parametrize("scale,passes", [(1.015, False), (1.005, True)])
+def test_device_width_in_the_schematic_at_the_netgen_tolerance(built, cell, scale, passes, tmp_path):
+    """The same tolerance from the schematic side, on every cell with logic: one
+    device's W in the CDL 1.5 % (fails) and 0.5 % (passes) above the layout's."""
+    def wider(text):
+        m = re.search(r"(\nX\S+ [^\n]*? w=)([\d.]+)( l=\S+ nf=1 )", text)
+        w = float(m.group(2))
+        return text[:m.start(2)] + f"{w * scale:.4f}" + text[m.end(2):]
+    p = _cdl_with(built, cell, tmp_path, wider, f"w{scale}")
+    s = _lvs(cell, built[cell]["gds"], p, tmp_path)
+    assert s.ok is passes, s.figure
 
 
 def _cdl_with(built, cell, tmp_path, fn, tag):

@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 from riglet import kit, netlist
-from riglet.netlist import damage, table
+import damage_netlist as damage
+from riglet.netlist import table
 
 CELL = "riglet_dicelat_1"
 

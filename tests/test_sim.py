@@ -5,7 +5,7 @@ import pytest
 
 from riglet import netlist
 from riglet.cells.desc import describe
-from riglet.netlist import damage
+import damage_netlist as damage
 from riglet.signoff import sim, verilog
 
 CELL = "riglet_dicelat_1"

@@ -88,40 +88,33 @@ def test_single_height_stick_has_one_row():
 
 
 def test_single_height_joins_and_spread():
-    """The voter's stick on the one-contact-row grid: B's and the inverter's
-    neighbouring gates joined in the row gap, A's two gates over the p gates'
-    end caps where that bar fits (kit mode, 2.465-2.615 um; not in relaxed
-    mode), the A-B series node without a contact; the contacted gate pitch
-    spread only where two contacts (or a contact and the strip beside the
-    uncontacted column) would clash."""
+    """The voter's stick on the one-contact-row grid (stick.single_row_plan): the
+    inverter's and B's neighbouring gates joined in the row gap, A's two gates
+    over the p gates' end caps where that bar fits (kit mode, at 2.54 um; not
+    in relaxed mode), the A-B series node (before gate 5) without a contact,
+    so gate 5 sits the poly space after gate 4; the contacted gate pitch spread
+    only where two contacts would clash (relaxed). The routed cells' gates sit
+    where the plan puts them."""
     from riglet.cells import stick
+    from riglet.route.tracks import sky130_stack
     devs = maj3.devices()
     nets = stick.gate_nets(maj3.STICK, devs)
-    assert nets == ["B", "B", "A", "C", "A", "YN", "YN"]
-    assert stick.joins(nets, True) == ([(0, 1), (5, 6)], [(2, 4)])
-    assert stick.joins(nets, False) == ([(0, 1), (5, 6)], [])
-    assert stick.uncontacted(maj3.STICK, devs, maj3.IO) == [2]
-    want = {"kit": (2540, {4: 70}), "relaxed": (None, {2: 60, 3: 30, 4: 30})}
+    assert nets == ["YN", "YN", "A", "B", "B", "A", "C"]
+    assert stick.joins(nets, True) == ([(0, 1), (3, 4)], [(2, 5)])
+    assert stick.joins(nets, False) == ([(0, 1), (3, 4)], [])
+    want = {"kit": (2540, {5: 70}, {}), "relaxed": (None, {5: 90}, {5: 60, 6: 30})}
     for mode, half in (("kit", 215), ("relaxed", 240)):
         r = Rules(mode)
-        g = T.row_geom(r, 420, 640)
-        y_top = stick.top_join_line(r, g, 150)
-        gap, tops = stick.joins(nets, y_top is not None)
-        gx = [0]
-        for k in range(1, 7):
-            gx.append(gx[-1] + (150 + r.poly_space if k == 2 else 2 * half))
-        pad = r.licon_size + 2 * r.poly_enc_licon
-        need = max(pad + r.poly_space, r.licon_size + 2 * r.li_enc_licon_end + r.li_space)
-        _pos, spread = stick.pad_plan(nets, gap, tops, gx, need, pad // 2 + 75 + r.poly_space, {2})
-        assert (y_top, spread) == want[mode], mode
-        assert stick.top_lines(r, g) == ([], [])
-    # the routed cells' gates sit where the plan puts them
-    for mode, half in (("kit", 215), ("relaxed", 240)):
+        g = stick.row_of(r, devs, maj3.STICK)
+        y_top, gap, tops, merge, spread = stick.single_row_plan(
+            r, g, sky130_stack(r), devs, maj3.STICK, maj3.IO, "nonuniform", stick.x0_of(r, g),
+            maj3.EXTRA_SITES.get(mode, 0))
+        assert (y_top, merge, spread) == want[mode], mode
+        assert merge[5] == 2 * half - 150 - r.poly_space
         gx = routed(CELL, mode).gates
         d = [b - a for a, b in zip(gx, gx[1:])]
-        sp = want[mode][1]
-        r = Rules(mode)
-        assert d == [(150 + r.poly_space if k == 2 else 2 * half) + sp.get(k, 0) for k in range(1, 7)]
+        assert d == [2 * half + spread.get(k, 0) - merge.get(k, 0) for k in range(1, 7)], mode
+        assert stick.top_lines(r, g) == ([], [])
 
 
 # ---------------------------------------------------------------- the voter
@@ -281,38 +274,28 @@ def test_inner_node_cut_fails_lvs(built, tmp_path):
 
 
 def test_inverter_input_on_inner_node_fails_lvs(built, tmp_path):
-    """The output inverter's gate strips (their one poly contact) taken off YN and
-    put on N2, an inner node of the pull-down, on the relaxed build (where a met1
-    path to N2 fits beside the cell's own wires): the YN met1 wire that reaches
-    the inverter's contact is cut a met1 space wide just before a new met1 bridge,
-    which runs from the end of N2's wire up to it on the contact column before the
-    inverter. DRC still passes; LVS fails."""
-    p = routed(CELL, "relaxed")
-    r = Rules("relaxed")
+    """The output inverter's input taken off YN and put on P2, an inner node of
+    the pull-up (kit build): YN's met1 wire from the inverter's poly contact to
+    the rest of YN is cut a met1 space wide, and a met1 bridge joins the part
+    left on the inverter to P2's met1 wire below it. DRC still passes; LVS fails."""
+    p = routed(CELL, "kit")
+    r = KIT
     gds = p.layout.write_gds(tmp_path / "good.gds")
-    inv = [i for i, col in enumerate(maj3.STICK) if col[0] == "MNX"]
-    lo, hi = p.gates[inv[0]], p.gates[inv[-1]]
-    pad = [v for v in p.result.routed.vias if v.net == "YN" and v.cut == "licon1"
-           and lo <= _xy(p, v.at)[0] <= hi]
-    assert len(pad) == 1, "one poly contact on the inverter's strips"
-    xp, yp = _xy(p, pad[0].at)
-    # the YN met1 wire that ends under the inverter's contact, and N2's wire
-    yw = [w for w in _wires(p, "YN", "met1") if w[1] == w[3] and w[2] == xp]
-    assert len(yw) == 1
-    wx1, wy, _, _ = yw[0]
-    (nx1, ny, nx2, _), = _wires(p, "N2", "met1")
-    assert ny < wy < yp and nx2 < xp
-    # the bridge: on the contact column before the inverter's first gate
-    xb = max(l.pos for l in p.grid.x.lines if "met1" in l.tracks and l.pos < p.gates[inv[0]])
     s, hw = r.m1_space, r.m1_width // 2
-    assert nx2 < xb and wx1 < xb - hw - s
-    bridge = [(nx2, ny - hw, xb + hw, ny + hw), (xb - hw, ny - hw, xb + hw, wy + hw)]
-    cut = (xb - hw - s, wy - hw - 5, xb - hw, wy + hw + 5)
-    for rect in bridge:
-        assert _clear(p, rect, {"N2", "YN"})
-    bad = dmg.edit_rects(gds, CELL, tmp_path / "bad.gds", dmg.MET1, cuts=[cut], adds=bridge)
+    # YN's horizontal met1 wire from the inverter's contact column, and P2's below it
+    (yx1, wy, yx2, _), = [w for w in _wires(p, "YN", "met1") if w[1] == w[3]]
+    (px1, py, px2, _), = [w for w in _wires(p, "P2", "met1") if w[1] == w[3]]
+    assert py < wy and yx1 < px2 and px1 < yx2
+    inv = [i for i, col in enumerate(maj3.STICK) if col[0] == "MNX"]
+    assert yx1 < p.gates[inv[-1]], "the wire starts at the inverter's contact"
+    # the bridge: on P2's wire, 2 met1 pitches inside its right end; the cut at its right
+    xb = min(px2, yx2) - 2 * (r.m1_width + s)
+    bridge = (xb - hw, py - hw, xb + hw, wy + hw)
+    cut = (xb + hw, wy - hw - 5, xb + hw + s, wy + hw + 5)
+    assert _clear(p, bridge, {"P2", "YN"})
+    bad = dmg.edit_rects(gds, CELL, tmp_path / "bad.gds", dmg.MET1, cuts=[cut], adds=[bridge])
     good = _run(built, gds, tmp_path / "good", notes=False)
-    assert all(s.ok for s in good.values()), [s.line() for s in good.values() if not s.ok]
+    assert all(st.ok for st in good.values()), [st.line() for st in good.values() if not st.ok]
     res = _run(built, bad, tmp_path / "bad", notes=False)
     assert res["drc_magic_ctx"].ok and res["drc_klayout_ctx"].ok, "only LVS can see it"
     assert not res["lvs"].ok

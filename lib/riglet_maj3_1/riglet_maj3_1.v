@@ -17,9 +17,9 @@ module riglet_maj3_1 (
 );
   assign X = (A & B) | (A & C) | (B & C);
   specify
-    (A => X) = (0.1715, 0.2915);
-    (B => X) = (0.1815, 0.2944);
-    (C => X) = (0.1777, 0.2369);
+    (A => X) = (0.1755, 0.2878);
+    (B => X) = (0.1831, 0.2906);
+    (C => X) = (0.1769, 0.2396);
   endspecify
 endmodule
 `endcelldefine

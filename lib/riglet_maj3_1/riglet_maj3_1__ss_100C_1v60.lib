@@ -48,37 +48,37 @@ library ("riglet__ss_100C_1v60") {
   }
   cell ("riglet_maj3_1") {
     area : 10.0096;
-    cell_leakage_power : 0.005644;
+    cell_leakage_power : 0.005587;
     leakage_power () {
-      value : 0.004779;
+      value : 0.004790;
       when : "!A&!B&!C";
     }
     leakage_power () {
-      value : 0.007914;
+      value : 0.007633;
       when : "!A&!B&C";
     }
     leakage_power () {
-      value : 0.004816;
+      value : 0.004830;
       when : "!A&B&!C";
     }
     leakage_power () {
-      value : 0.004939;
+      value : 0.004945;
       when : "!A&B&C";
     }
     leakage_power () {
-      value : 0.005637;
+      value : 0.005654;
       when : "A&!B&!C";
     }
     leakage_power () {
-      value : 0.004816;
+      value : 0.004825;
       when : "A&!B&C";
     }
     leakage_power () {
-      value : 0.007820;
+      value : 0.007586;
       when : "A&B&!C";
     }
     leakage_power () {
-      value : 0.004430;
+      value : 0.004435;
       when : "A&B&C";
     }
     pg_pin ("VPWR") {
@@ -105,25 +105,25 @@ library ("riglet__ss_100C_1v60") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.003694;
-      rise_capacitance : 0.003694;
-      fall_capacitance : 0.003677;
+      capacitance : 0.003801;
+      rise_capacitance : 0.003801;
+      fall_capacitance : 0.003767;
     }
     pin ("B") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.002968;
-      rise_capacitance : 0.002968;
-      fall_capacitance : 0.002968;
+      capacitance : 0.003113;
+      rise_capacitance : 0.003113;
+      fall_capacitance : 0.003082;
     }
     pin ("C") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.001778;
-      rise_capacitance : 0.001778;
-      fall_capacitance : 0.001778;
+      capacitance : 0.001706;
+      rise_capacitance : 0.001706;
+      fall_capacitance : 0.001706;
     }
     pin ("X") {
       direction : "output";
@@ -138,30 +138,30 @@ library ("riglet__ss_100C_1v60") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.187546, 0.227682, 0.418820", \
-                 "0.231945, 0.272015, 0.463200", \
-                 "0.389828, 0.433238, 0.630412");
+          values("0.193587, 0.234217, 0.426314", \
+                 "0.238489, 0.279056, 0.471237", \
+                 "0.396282, 0.439804, 0.637640");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.052119, 0.087897, 0.323121", \
-                 "0.051996, 0.087820, 0.323100", \
-                 "0.057405, 0.094824, 0.326827");
+          values("0.052131, 0.088328, 0.323427", \
+                 "0.051993, 0.088244, 0.323396", \
+                 "0.056590, 0.094498, 0.326895");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.358482, 0.395033, 0.532469", \
-                 "0.399161, 0.435656, 0.573088", \
-                 "0.622853, 0.659191, 0.796360");
+          values("0.352357, 0.388882, 0.525904", \
+                 "0.393032, 0.429520, 0.566564", \
+                 "0.616894, 0.653221, 0.790015");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.056933, 0.080149, 0.198722", \
-                 "0.056916, 0.080128, 0.198656", \
-                 "0.056954, 0.080278, 0.198835");
+          values("0.055111, 0.078515, 0.197165", \
+                 "0.055098, 0.078502, 0.197113", \
+                 "0.055194, 0.078699, 0.197297");
         }
       }
       timing () {
@@ -171,30 +171,30 @@ library ("riglet__ss_100C_1v60") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.206368, 0.244659, 0.434020", \
-                 "0.250200, 0.288485, 0.477831", \
-                 "0.418169, 0.458563, 0.649976");
+          values("0.208748, 0.246987, 0.436268", \
+                 "0.253676, 0.291912, 0.481199", \
+                 "0.422715, 0.462952, 0.654197");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.049610, 0.085052, 0.322354", \
-                 "0.049615, 0.085055, 0.322355", \
-                 "0.054425, 0.089460, 0.323639");
+          values("0.048805, 0.084401, 0.321794", \
+                 "0.048811, 0.084395, 0.321793", \
+                 "0.053294, 0.088537, 0.322977");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.356401, 0.392899, 0.530273", \
-                 "0.404388, 0.440878, 0.578248", \
-                 "0.610505, 0.646927, 0.784217");
+          values("0.350143, 0.386632, 0.523613", \
+                 "0.398256, 0.434739, 0.571725", \
+                 "0.604379, 0.640799, 0.777715");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.056924, 0.080137, 0.198701", \
-                 "0.056917, 0.080126, 0.198675", \
-                 "0.057202, 0.080393, 0.198837");
+          values("0.055104, 0.078511, 0.197147", \
+                 "0.055100, 0.078507, 0.197125", \
+                 "0.055467, 0.078829, 0.197297");
         }
       }
       timing () {
@@ -204,30 +204,30 @@ library ("riglet__ss_100C_1v60") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.190380, 0.228703, 0.418149", \
-                 "0.235444, 0.273757, 0.463122", \
-                 "0.423403, 0.463521, 0.654794");
+          values("0.188801, 0.227063, 0.416423", \
+                 "0.234046, 0.272299, 0.461596", \
+                 "0.421562, 0.461653, 0.652869");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.049600, 0.085032, 0.322344", \
-                 "0.049612, 0.085027, 0.322348", \
-                 "0.055452, 0.089718, 0.323823");
+          values("0.048800, 0.084389, 0.321787", \
+                 "0.048802, 0.084384, 0.321789", \
+                 "0.054661, 0.089066, 0.323263");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.274125, 0.314589, 0.467613", \
-                 "0.318349, 0.358773, 0.511825", \
-                 "0.545518, 0.586013, 0.739379");
+          values("0.276396, 0.317291, 0.471609", \
+                 "0.320278, 0.361148, 0.515512", \
+                 "0.547205, 0.588134, 0.742809");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.059035, 0.088221, 0.214581", \
-                 "0.059032, 0.088216, 0.214557", \
-                 "0.061502, 0.089857, 0.215340");
+          values("0.058080, 0.087759, 0.215019", \
+                 "0.058072, 0.087757, 0.214994", \
+                 "0.060488, 0.089352, 0.215776");
         }
       }
     }

@@ -48,17 +48,17 @@ library ("riglet__tt_025C_1v80") {
   }
   cell ("riglet_maj3_1") {
     area : 10.0096;
-    cell_leakage_power : 0.004649;
+    cell_leakage_power : 0.004654;
     leakage_power () {
-      value : 0.005170;
+      value : 0.005177;
       when : "!A&!B&!C";
     }
     leakage_power () {
-      value : 0.005244;
+      value : 0.005253;
       when : "!A&!B&C";
     }
     leakage_power () {
-      value : 0.005266;
+      value : 0.005273;
       when : "!A&B&!C";
     }
     leakage_power () {
@@ -66,19 +66,19 @@ library ("riglet__tt_025C_1v80") {
       when : "!A&B&C";
     }
     leakage_power () {
-      value : 0.005256;
+      value : 0.005260;
       when : "A&!B&!C";
     }
     leakage_power () {
-      value : 0.005266;
+      value : 0.005272;
       when : "A&!B&C";
     }
     leakage_power () {
-      value : 0.002914;
+      value : 0.002917;
       when : "A&B&!C";
     }
     leakage_power () {
-      value : 0.005251;
+      value : 0.005255;
       when : "A&B&C";
     }
     pg_pin ("VPWR") {
@@ -105,25 +105,25 @@ library ("riglet__tt_025C_1v80") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.003784;
-      rise_capacitance : 0.003784;
-      fall_capacitance : 0.003769;
+      capacitance : 0.003888;
+      rise_capacitance : 0.003888;
+      fall_capacitance : 0.003858;
     }
     pin ("B") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.003055;
-      rise_capacitance : 0.003055;
-      fall_capacitance : 0.003055;
+      capacitance : 0.003197;
+      rise_capacitance : 0.003197;
+      fall_capacitance : 0.003169;
     }
     pin ("C") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.001822;
-      rise_capacitance : 0.001822;
-      fall_capacitance : 0.001822;
+      capacitance : 0.001750;
+      rise_capacitance : 0.001750;
+      fall_capacitance : 0.001749;
     }
     pin ("X") {
       direction : "output";
@@ -138,30 +138,30 @@ library ("riglet__tt_025C_1v80") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.110830, 0.137015, 0.267708", \
-                 "0.145430, 0.171500, 0.302246", \
-                 "0.232661, 0.262638, 0.399669");
+          values("0.114955, 0.141622, 0.273201", \
+                 "0.148958, 0.175502, 0.307157", \
+                 "0.235536, 0.265521, 0.403200");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.032999, 0.058110, 0.227317", \
-                 "0.032921, 0.058106, 0.227308", \
-                 "0.040856, 0.066388, 0.232152");
+          values("0.033303, 0.058728, 0.227641", \
+                 "0.033180, 0.058690, 0.227623", \
+                 "0.040064, 0.066071, 0.232443");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.229904, 0.254067, 0.342870", \
-                 "0.267400, 0.291498, 0.380241", \
-                 "0.479547, 0.505298, 0.596312");
+          values("0.225999, 0.250167, 0.338682", \
+                 "0.263714, 0.287832, 0.376315", \
+                 "0.474953, 0.500868, 0.591841");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.037979, 0.052768, 0.126320", \
-                 "0.037962, 0.052756, 0.126289", \
-                 "0.043381, 0.057631, 0.128746");
+          values("0.036682, 0.051633, 0.125228", \
+                 "0.036676, 0.051614, 0.125207", \
+                 "0.042307, 0.056733, 0.127864");
         }
       }
       timing () {
@@ -171,30 +171,30 @@ library ("riglet__tt_025C_1v80") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.122113, 0.147583, 0.278237", \
-                 "0.156018, 0.181460, 0.312024", \
-                 "0.255171, 0.283740, 0.417394");
+          values("0.123080, 0.148531, 0.279154", \
+                 "0.157640, 0.183065, 0.313613", \
+                 "0.257440, 0.285933, 0.419526");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.031984, 0.056967, 0.227194", \
-                 "0.032000, 0.056982, 0.227203", \
-                 "0.039313, 0.063474, 0.229484");
+          values("0.031525, 0.056607, 0.226821", \
+                 "0.031541, 0.056615, 0.226826", \
+                 "0.038520, 0.062865, 0.229032");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.227194, 0.251306, 0.340045", \
-                 "0.270316, 0.294415, 0.383143", \
-                 "0.453786, 0.479316, 0.570740");
+          values("0.223195, 0.247326, 0.335802", \
+                 "0.266442, 0.290561, 0.379028", \
+                 "0.449299, 0.474937, 0.566269");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.037962, 0.052759, 0.126297", \
-                 "0.037959, 0.052763, 0.126291", \
-                 "0.041927, 0.056802, 0.128972");
+          values("0.036673, 0.051612, 0.125209", \
+                 "0.036674, 0.051628, 0.125210", \
+                 "0.040724, 0.055794, 0.128035");
         }
       }
       timing () {
@@ -204,30 +204,30 @@ library ("riglet__tt_025C_1v80") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.112556, 0.138046, 0.268759", \
-                 "0.152294, 0.177682, 0.308154", \
-                 "0.264084, 0.292472, 0.425407");
+          values("0.111716, 0.137184, 0.267865", \
+                 "0.151590, 0.176948, 0.307401", \
+                 "0.262760, 0.291176, 0.424075");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.031939, 0.056946, 0.227190", \
-                 "0.031898, 0.056926, 0.227196", \
-                 "0.041104, 0.063875, 0.229852");
+          values("0.031525, 0.056583, 0.226815", \
+                 "0.031434, 0.056559, 0.226819", \
+                 "0.040616, 0.063493, 0.229435");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.169791, 0.194875, 0.292448", \
-                 "0.211869, 0.236888, 0.334418", \
-                 "0.413154, 0.441286, 0.544802");
+          values("0.172395, 0.197841, 0.296509", \
+                 "0.214165, 0.239556, 0.338202", \
+                 "0.415896, 0.444427, 0.548987");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.036683, 0.054928, 0.136109", \
-                 "0.036673, 0.054925, 0.136112", \
-                 "0.045873, 0.064088, 0.142510");
+          values("0.036199, 0.054767, 0.136741", \
+                 "0.036188, 0.054767, 0.136738", \
+                 "0.045228, 0.063784, 0.143026");
         }
       }
     }

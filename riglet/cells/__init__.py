@@ -22,7 +22,8 @@ def routed(cell, mode, grid="nonuniform", assign="anneal"):
     if not hasattr(mod, "STICK"):
         raise ValueError(f"{cell} has no stick diagram: it is drawn by its own builder")
     return stick.place_and_route(Rules(mode), mod.NAME, mod.devices(), mod.STICK, mod.IO,
-                                 kind=grid, method=assign, rows=rows(cell))
+                                 kind=grid, method=assign, rows=rows(cell),
+                                 extra_sites=getattr(mod, "EXTRA_SITES", {}).get(mode, 0))
 
 
 def rows(cell):

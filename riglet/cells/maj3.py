@@ -8,16 +8,17 @@ built from the same PCells, rules and router as the double-height cells; it
 sits in an hd row among hd cells.
 
 Stick (one row: bottom n, bottom p): one diffusion island per polarity,
-gates B B A C A YN YN, each device turned by the stick builder so that
+gates YN YN A B B A C, each device turned by the stick builder so that
 neighbours share a diffusion net:
-    N2 -B- VGND -B- N1 -A- YN -C- N2 -A- VGND -YN- X -YN- VGND  (and p alike).
+    VGND -YN- X -YN- VGND -A- N2 -B- VGND -B- N1 -A- YN -C- N2  (and p alike).
 The order was chosen among the stick orders that share diffusion by routing
-them (riglet.cells.stick.place_and_route, single height): it routes in both
-rule modes with either search. On the single-height grid the builder joins
-the two B gates and the two inverter fingers by poly in the row gap, and in
-kit mode the two A gates over the p gates' end caps; N1 (P1), the node
-between A and B in series, has no contact, so those two gates sit the poly
-space apart.
+them (riglet.cells.stick.place_and_route, single height) and measuring each
+input's pin access (riglet.signoff.access, off-track positions too): in kit
+mode it is the one 8-site order that leaves every input an mcon position with
+a legal met1 landing (the block's detailed router needs one; the order before
+it left A none, and the block did not route). On the single-height grid the
+builder joins the two B gates and the two inverter fingers by poly in the row
+gap. In relaxed mode it routes with one site more (EXTRA_SITES).
 """
 from riglet.cells.desc import Arc, Desc, Pin
 from riglet.cells.stick import Device
@@ -48,11 +49,14 @@ def devices():
 
 # Gate columns, left to right: (n, p, -, -) -- a single-height cell has one row.
 STICK = [
+    ('MNX', 'MPX', None, None),
+    ('MNX', 'MPX', None, None),
+    ('MNA2', 'MPA2', None, None),
     ('MNB2', 'MPB2', None, None),
     ('MNB1', 'MPB1', None, None),
     ('MNA1', 'MPA1', None, None),
     ('MNC', 'MPC', None, None),
-    ('MNA2', 'MPA2', None, None),
-    ('MNX', 'MPX', None, None),
-    ('MNX', 'MPX', None, None),
 ]
+# Sites added to the narrowest width per rule mode: relaxed mode's wider spaces
+# leave the stick 2 spacing errors at 9 sites; it routes at 10.
+EXTRA_SITES = {"relaxed": 1}

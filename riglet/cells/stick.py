@@ -406,6 +406,31 @@ def uncontacted(stick, devices, io, npos=2):
     return out
 
 
+def single_row_plan(r: Rules, g, st, devices, stick, io, kind, x0, extra_sites=0):
+    """The x plan of a single-height stick on its one poly-contact row:
+    (y_top, gap joins, top joins, merge, spread). Strips of one net are joined
+    (in the row gap, and over the p gates' end caps where y_top is not None);
+    two gates with an internal series node between them sit only the poly
+    space apart (merge: {gate k: nm closer}); the contacted gate pitch is
+    spread before a gate whose contact has another net's too near (their pads
+    keep poly.2, the li1 over their cuts li.3; spread: {gate k: nm further})."""
+    nets = gate_nets(stick, devices)
+    lmax = max(d.l for d in devices.values())
+    y_top = top_join_line(r, g, lmax)
+    gapj, topj = joins(nets, y_top is not None)
+    half = _cell_axis(st, kind, len(stick), x0, extra_sites)[3]
+    dm = snap_down(2 * half - lmax - r.poly_space)
+    merge = {k: dm for k in uncontacted(stick, devices, io, 2)} if dm > 0 else {}
+    gx = [0]
+    for k in range(1, len(stick)):
+        gx.append(gx[-1] + 2 * half - merge.get(k, 0))
+    pad_w = r.licon_size + 2 * r.poly_enc_licon
+    need = max(pad_w + r.poly_space, r.licon_size + 2 * r.li_enc_licon_end + r.li_space)
+    spread = pad_plan(nets, gapj, topj, gx, need, pad_w // 2 + lmax // 2 + r.poly_space,
+                      set(merge))[1]
+    return y_top, gapj, topj, merge, spread
+
+
 def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", method="anneal",
                     extra_sites=0, seed=1, passes=400, rows=2, spread=None):
     """The stick's devices on the grid (gates on poly lines, diffusion contacts on
@@ -431,25 +456,9 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
     x0 = x0_of(r, g)
     gapj, topj, y_top, merge = [], [], None, {}
     if rows == 1:
-        # one poly-contact row: strips of one net joined; two gates with an
-        # internal series node between them only the poly space apart; the
-        # contacted gate pitch spread before a gate whose contact has another
-        # net's too near (their pads keep poly.2, the li1 over their cuts li.3)
-        nets = gate_nets(stick, devices)
-        lmax = max(d.l for d in devices.values())
-        y_top = top_join_line(r, g, lmax)
-        gapj, topj = joins(nets, y_top is not None)
-        half = _cell_axis(st, kind, len(stick), x0, extra_sites)[3]
-        dm = snap_down(2 * half - lmax - r.poly_space)
-        merge = {k: dm for k in uncontacted(stick, devices, io, 2)} if dm > 0 else {}
-        if spread is None:
-            gx = [0]
-            for k in range(1, len(stick)):
-                gx.append(gx[-1] + 2 * half - merge.get(k, 0))
-            pad_w = r.licon_size + 2 * r.poly_enc_licon
-            need = max(pad_w + r.poly_space, r.licon_size + 2 * r.li_enc_licon_end + r.li_space)
-            spread = pad_plan(nets, gapj, topj, gx, need, pad_w // 2 + lmax // 2 + r.poly_space,
-                              set(merge))[1]
+        y_top, gapj, topj, merge, planned = single_row_plan(r, g, st, devices, stick, io, kind,
+                                                            x0, extra_sites)
+        spread = planned if spread is None else spread
     xa, cxs, gxs, half, width = _cell_axis(st, kind, len(stick), x0, extra_sites, spread, merge)
     # y lines: the rails, and the poly-contact row of each row gap (the only y at
     # which a licon1 fits between the n and p diffusions) are lines of their own

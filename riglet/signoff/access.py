@@ -226,9 +226,11 @@ def _count(iv, pitch):
     return out
 
 
-def access_points(gds, cell, mode="kit"):
+def access_points(gds, cell, mode="kit", anywhere=False):
     """{pin_name: [(x_nm, y_nm), ...]} one representative mcon centre per counted access point,
-    on the hd met1 horizontal tracks (see the module docstring)."""
+    on the hd met1 horizontal tracks (see the module docstring). ``anywhere``: at every
+    y of the 5 nm grid instead of the tracks only (the off-track positions a detailed
+    router may also try; points closer than a pitch along one y still count once)."""
     lib = gdstk.read_gds(str(gds), unit=1e-9)
     top = {c.name: c for c in lib.cells}.get(cell)
     if top is None:
@@ -270,7 +272,9 @@ def access_points(gds, cell, mode="kit"):
     out = {}
     for pin, ks in pieces.items():
         pts = out.setdefault(pin, [])
-        for y in range(t.y_offset + -(-(y0 - t.y_offset) // t.y_pitch) * t.y_pitch, y1 + 1, t.y_pitch):
+        ys = (range(y0, y1 + 1, 5) if anywhere else
+              range(t.y_offset + -(-(y0 - t.y_offset) // t.y_pitch) * t.y_pitch, y1 + 1, t.y_pitch))
+        for y in ys:
             legal = []
             for k in ks:
                 xs = [x for x, _ in li[k]]

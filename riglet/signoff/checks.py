@@ -75,7 +75,12 @@ def drc_steps(cell, gds, tap_gds, rundir, array=True):
     for tag, g, top in tops:
         for tool, fn in (("magic", drc.magic_drc), ("klayout", drc.klayout_drc)):
             t0 = time.time()
-            res = fn(g, top, _fresh(rundir / f"drc_{tool}_{tag}"))
+            try:
+                res = fn(g, top, _fresh(rundir / f"drc_{tool}_{tag}"))
+            except Exception as e:       # no result (tool missing, crashed, no report): a FAIL
+                out.append(Step(cell, f"drc_{tool}_{tag}", False,
+                                f"error: {type(e).__name__}: {str(e)[:300]}", time.time() - t0))
+                continue
             rules = ", ".join(f"{k}: {v}" for k, v in sorted(res.by_rule.items())[:6])
             out.append(Step(cell, f"drc_{tool}_{tag}", res.ok,
                             f"{res.count} errors" + (f" [{rules}]" if rules else ""),
@@ -107,9 +112,20 @@ def contacts_step(cell, gds, notes):
     return Step(cell, "contacts", res.ok, res.summary(), time.time() - t0)
 
 
-def check(cell, gds, cdl, tap_gds, rundir, array=False, notes=None):
-    """DRC (both tools, between taps; array if asked), LVS (or the tap's ties) and,
-    given the generator's notes, contact redundancy of any GDS of the cell."""
+def abut_step(cell, gds, mode, rundir):
+    """S8 on this GDS: the cell among sky130_fd_sc_hd cells (riglet.signoff.abut)
+    in rule mode ``mode``: a cell edge that riglet's own arrays pass but an hd
+    neighbour does not (a gate end or a diffusion moved toward the edge) fails."""
+    from riglet.signoff import abut
+    t0 = time.time()
+    res = abut.check(gds, cell, mode, Path(rundir) / f"abut_{mode}")
+    return Step(cell, f"abut_kit_{mode}", res.ok, res.figure(), time.time() - t0)
+
+
+def check(cell, gds, cdl, tap_gds, rundir, array=False, notes=None, abut_mode=None):
+    """DRC (both tools, between taps; array if asked), LVS (or the tap's ties),
+    given the generator's notes contact redundancy, and given a rule mode the
+    cell among kit cells (abut_step), of any GDS of the cell."""
     steps = drc_steps(cell, gds, tap_gds, rundir, array=array)
     if cells.has_devices(cell):
         steps.append(lvs_step(cell, gds, cdl, rundir))
@@ -117,6 +133,8 @@ def check(cell, gds, cdl, tap_gds, rundir, array=False, notes=None):
         steps.append(tie_step(cell, gds, rundir))
     if notes:
         steps.append(contacts_step(cell, gds, notes))
+    if abut_mode:
+        steps.append(abut_step(cell, gds, abut_mode, rundir))
     return steps
 
 

@@ -28,10 +28,10 @@ Combinational cell: one arc per input P and output O of the description,
 timing_sense from the model's truth table (Icarus), the other inputs held at
 the first assignment, counting upward in binary over them in pin order (the
 last least significant), for which toggling P toggles O (stated in the
-Liberty's header comment); P rises then falls in a segment of its own, all
-inputs' segments in one transient per table point. Pin capacitance: the
-charge drawn by P's rising and falling edges in its segment, divided by VDD,
-at slew index 1 and load index 0.
+Liberty's header comment); P rises then falls in a transient of its own per
+arc and table point, which starts from the operating point of that input
+state. Pin capacitance: the charge drawn by P's rising and falling edges,
+divided by VDD, at slew index 1 and load index 0.
 
 Sessions per corner: one for the delay tables and pin capacitances, and for
 a latch one per GATE slew for the constraint tables (4 in all); all sessions of all corners
@@ -291,10 +291,15 @@ def constraint_deck(netlist, cell, corner, gate_slews=None):
 
 
 # ---------------------------------------------------------------- combinational
-COMB_SEG = 8.0      # ns per input's segment: side inputs set at 0.5, P rises at
-COMB_SIDE = 0.5     # COMB_RISE and falls at COMB_FALL into it
-COMB_RISE = 2.5
-COMB_FALL = 5.5
+# Each arc's transient starts from the operating point of its side inputs
+# (input P low): P rises at COMB_RISE and falls at COMB_FALL (50 % times, ns),
+# the run ends at COMB_STOP. An internal node that a side input charges through
+# a device near its threshold (N2 of the voter through C) takes far longer than
+# a segment to settle, so each arc starts settled, not from the state a
+# previous edge left.
+COMB_RISE = 1.0
+COMB_FALL = 4.0
+COMB_STOP = 7.0
 LEAK_GMIN = 1e-18   # S, ngspice's gmin for the leakage operating points
 
 
@@ -331,23 +336,22 @@ def sensitisation(cell, workdir):
     return out
 
 
-def _comb_pwls(ins, sens, vdd, r):
-    """PWL points per input for the arcs in ``sens`` order, one segment each."""
-    edges = {p: [] for p in ins}
-    for k, ((P, _O), (side, _sense)) in enumerate(sens.items()):
-        t0 = k * COMB_SEG
-        for q in ins:
-            if q == P:
-                edges[q] += [(t0 + COMB_SIDE, 0), (t0 + COMB_RISE, 1), (t0 + COMB_FALL, 0)]
-            else:
-                edges[q].append((t0 + COMB_SIDE, side[q]))
-    return {p: _edges_pwl(0, e, vdd, r) for p, e in edges.items()}
+def _comb_pwls(ins, P, side, vdd, r):
+    """PWL points per input for the arc of input P: P low, rising at COMB_RISE and
+    falling at COMB_FALL; every other input held at its side value."""
+    out = {}
+    for q in ins:
+        if q == P:
+            out[q] = _edges_pwl(0, [(COMB_RISE, 1), (COMB_FALL, 0)], vdd, r)
+        else:
+            out[q] = [(0.0, side[q] * vdd), (COMB_STOP, side[q] * vdd)]
+    return out
 
 
 def comb_deck(netlist, cell, corner, sens, points=None, leakage=None):
     """A combinational cell's delay tables and pin charges. One session: for
-    every (slew i, load j) a transient (alter) in which each arc's input P rises
-    and falls in a segment of its own, the other inputs at ``sens``' values;
+    every (slew i, load j) and arc (P, O) of ``sens`` a transient (alter) from
+    the operating point of the arc's side inputs, in which P rises and falls;
     then (``leakage``, default: when every table point is run) an operating
     point per input state, leakage = DC current out of VPWR and VPB (one
     source) times VDD, at gmin LEAK_GMIN."""
@@ -357,9 +361,10 @@ def comb_deck(netlist, cell, corner, sens, points=None, leakage=None):
     vh = vdd / 2
     if points is None:
         points = [(i, j) for i in range(len(SLEWS)) for j in range(len(LOADS))]
-    tstop = len(sens) * COMB_SEG
+    arcs = list(sens.items())
     L = header(netlist, corner)
-    for p, pts in _comb_pwls(ins, sens, vdd, ramp(SLEWS[points[0][0]])).items():
+    (P0, _O0), (side0, _s0) = arcs[0]
+    for p, pts in _comb_pwls(ins, P0, side0, vdd, ramp(SLEWS[points[0][0]])).items():
         L.append(f"V{p.lower()} {p.lower()} 0 " + pwl(pts))
     L.append(dut_line(netlist, cell))
     for o in desc.outputs:
@@ -367,17 +372,16 @@ def comb_deck(netlist, cell, corner, sens, points=None, leakage=None):
     L.append(".control")
     for i, j in points:
         r = ramp(SLEWS[i])
-        for p, pts in _comb_pwls(ins, sens, vdd, r).items():
-            L.append(_alter_pwl(f"v{p.lower()}", pts))
         for o in desc.outputs:
             L.append(f"alter cload_{o.lower()} = {LOADS[j] * 1e-12:.6e}")
-        L.append(f"tran {TSTEP}n {tstop}n")
-        for k, ((P, O), (_side, sense)) in enumerate(sens.items()):
-            t0 = k * COMB_SEG
+        for (P, O), (side, sense) in arcs:
+            for p, pts in _comb_pwls(ins, P, side, vdd, r).items():
+                L.append(_alter_pwl(f"v{p.lower()}", pts))
+            L.append(f"tran {TSTEP}n {COMB_STOP}n")
             p, o = P.lower(), O.lower()
             for ie, t in (("rise", COMB_RISE), ("fall", COMB_FALL)):
                 oe = ie if sense == "positive_unate" else ("fall" if ie == "rise" else "rise")
-                td = f"{t0 + t - r / 2 - 0.01:.6f}n"
+                td = f"{t - r / 2 - 0.01:.6f}n"
                 lo, hi = (0.2 * vdd, 0.8 * vdd) if oe == "rise" else (0.8 * vdd, 0.2 * vdd)
                 key = f"{P}_{O}_{oe}"
                 L.append(f"meas tran m_d TRIG v({p}) VAL={vh} {ie.upper()}=1 TD={td} "
@@ -387,9 +391,9 @@ def comb_deck(netlist, cell, corner, sens, points=None, leakage=None):
                 L.append(f"echo RIG {key}_d_{i}{j} $&m_d")
                 L.append(f"echo RIG {key}_t_{i}{j} $&m_t")
                 if i == CAP_SLEW and j == 0:
-                    # charge of P's edge: from its start to the next edge's start
-                    t1 = t0 + t - r / 2
-                    t2 = t0 + (COMB_FALL if ie == "rise" else COMB_SEG + COMB_SIDE) - r / 2
+                    # charge of P's edge: from its start to the next edge's start (the end)
+                    t1 = t - r / 2
+                    t2 = (COMB_FALL - r / 2) if ie == "rise" else COMB_STOP
                     L.append(f"meas tran m_q INTEG i(v{p}) FROM={t1:.6f}n TO={t2:.6f}n")
                     L.append(f"echo RIG q_{P}_{ie[0]} $&m_q")
     if leakage if leakage is not None else len(points) == len(SLEWS) * len(LOADS):

@@ -1,4 +1,5 @@
-"""Damaged copies of riglet_decapdh (written by riglet itself, for the LVS tests).
+"""DELIBERATE TEST BUGS: damaged copies of riglet_decapdh, made by the tests only
+(for the LVS tests; nothing in riglet/ makes one).
 
 floating_gate: the two licons of the bottom row's n gate pad removed: that
     nfet's gate is left floating (the only contact of its gate node).

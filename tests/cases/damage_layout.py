@@ -1,4 +1,5 @@
-"""Damaged copies of a built cell's GDS, made with gdstk, for the checks to catch.
+"""DELIBERATE TEST BUGS: damaged copies of a built cell's GDS, made with gdstk by
+the tests only, for the checks to catch (nothing in riglet/ makes one).
 
 Each function reads ``src`` (a GDS with top cell ``top``), changes one thing
 and writes ``dst``. The damage is located from the generator's own data

@@ -1,6 +1,7 @@
-# The seed paper's Tech2 example ("Non-uniform Grid"): a 2-metal CMOS process
-# in design units, three routing layers, a routing problem 300 units wide.
-# The paper's text (../shared/seeds/000_*.txt) states: poly track width 8 and
+# The seed paper's Tech2 example (Echelon, a multi-layer area router for CMOS
+# custom cells; sections "Non-uniform Grid" and the experimental results' Tech2
+# paragraph): a 2-metal CMOS process in design units, three routing layers, a
+# routing problem 300 units wide. The paper states: poly track width 8 and
 # track spacing 4, metal2 track width 9 and track spacing 6; uniform grid
 # 300 / (9 + 6) = 20 lines, 60 tracks; non-uniform 300 / (8 + 4) = 25 poly
 # lines and 67 tracks (17 lines of capacity 3, 8 of capacity 2). Its Table 1

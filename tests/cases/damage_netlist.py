@@ -1,4 +1,6 @@
-"""Damaged copies of a netlist, for the checks that must catch them.
+"""DELIBERATE TEST BUGS: damaged copies of a netlist, made by the tests only,
+for the checks that must catch them. Nothing in riglet/ makes a damaged copy;
+each copy's first line says it is a deliberate test bug.
 
 Work on any SPICE text (schematic or Magic-extracted with R/C elements):
 only the named subckt's element lines change, the ``.subckt`` line stays,
@@ -12,7 +14,7 @@ so the ports keep their names (like a layout with labels moved).
 """
 import re
 
-from . import _logical_lines, _tokens
+from riglet.netlist import _logical_lines, _tokens
 
 
 def _rebuild(text, cell, fn):
@@ -40,7 +42,8 @@ def _rebuild(text, cell, fn):
                 netpos = pos
             line = fn(toks, netpos)
         out.append(line)
-    return "* damaged copy (riglet.netlist.damage)\n" + "\n".join(out) + "\n"
+    return ("* DELIBERATE TEST BUG: damaged copy made by tests/cases/damage_netlist.py\n"
+            + "\n".join(out) + "\n")
 
 
 def swap_nets(text, cell, a, b):

@@ -1,0 +1,93 @@
+"""A check that cannot run fails, by name: `riglet signoff CELL` with one tool
+removed from PATH, and with a stand-in for it that exits 0 and writes
+nothing, lists every step of its plan (riglet.flow.plan), fails the steps
+that need the tool (a FAIL line naming the tool or saying that no result
+came), and exits non-zero. One cell per tool, the cheapest that uses it; all
+runs side by side, as many at once as the cores this process may use, each
+in a build folder of its own (RIGLET_BUILD)."""
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from riglet import flow
+
+ROOT = Path(__file__).resolve().parent.parent
+# tool -> (cell whose sign-off uses it, steps that need it)
+TOOLS = {
+    "magic": ("riglet_tapdh", ["drc_magic_ctx", "drc_magic_array", "ties", "abut_kit_kit",
+                               "abut_kit_relaxed", "views_regenerated"]),
+    "klayout": ("riglet_tapdh", ["drc_klayout_ctx", "drc_klayout_array", "abut_kit_kit",
+                                 "abut_kit_relaxed"]),
+    "netgen": ("riglet_maj3_1", ["lvs"]),
+    "ngspice": ("riglet_maj3_1", ["views_regenerated", "function_tt_ss", "liberty_tt",
+                                  "liberty_ss", "resim_arc"]),
+    "iverilog": ("riglet_maj3_1", ["views_regenerated", "function_tt_ss"]),
+    "sta": ("riglet_maj3_1", ["opensta"]),
+}
+VARIANTS = ("absent", "stand-in")
+
+
+def _bin_dir(tmp, tool, variant):
+    """A folder of links to every program on PATH but ``tool``; with the stand-in
+    variant a script of that name that exits 0 and writes nothing."""
+    d = tmp / "bin"
+    d.mkdir(parents=True)
+    for p in os.environ["PATH"].split(os.pathsep):
+        if not p or not Path(p).is_dir():
+            continue
+        for f in Path(p).iterdir():
+            if f.name == tool or (d / f.name).exists() or (d / f.name).is_symlink():
+                continue
+            if os.access(f, os.X_OK) and not f.is_dir():
+                (d / f.name).symlink_to(f)
+    if variant == "stand-in":
+        s = d / tool
+        s.write_text("#!/bin/sh\n# stand-in for a tool: exits 0 and writes nothing\nexit 0\n")
+        s.chmod(0o755)
+    return d
+
+
+def _run(tmp, tool, variant):
+    cell, _need = TOOLS[tool]
+    d = tmp / f"{tool}_{variant}"
+    b = _bin_dir(d, tool, variant)
+    env = dict(os.environ, PATH=str(b), RIGLET_BUILD=str(d / "build"))
+    p = subprocess.run([sys.executable, "-m", "riglet.cli", "signoff", cell], cwd=ROOT, env=env,
+                       capture_output=True, text=True, timeout=3600)
+    return p
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    tmp = tmp_path_factory.mktemp("tools")
+    jobs = [(t, v) for t in TOOLS for v in VARIANTS]
+    n = max(1, len(os.sched_getaffinity(0)))
+    with ThreadPoolExecutor(n) as ex:
+        futs = {k: ex.submit(_run, tmp, *k) for k in jobs}
+        return {k: f.result() for k, f in futs.items()}
+
+
+def _steps(out, cell):
+    return {m.group(1): (m.group(2), m.group(3)) for m in
+            re.finditer(rf"^\[step\] {cell}\s+(\S+)\s+(PASS|FAIL)  (.*)$", out, re.M)}
+
+
+@pytest.mark.parametrize("tool,variant", [(t, v) for t in TOOLS for v in VARIANTS])
+def test_signoff_without_a_tool_fails_by_name(runs, tool, variant):
+    cell, need = TOOLS[tool]
+    p = runs[(tool, variant)]
+    out = p.stdout + p.stderr
+    print(p.stdout[-3000:])
+    steps = _steps(p.stdout, cell)
+    assert p.returncode != 0
+    assert list(steps) == flow.plan(cell), "every planned step is listed, in order"
+    bad = [n for n in need if steps[n][0] != "FAIL"]
+    assert bad == [], f"steps that need {tool} passed without it: {bad}"
+    if variant == "absent":
+        assert any(tool in steps[n][1] for n in need), f"no FAIL line names {tool}"
+    assert "Traceback" not in out

@@ -1,6 +1,7 @@
-# Open figures
+# Open figures and what is not built
 
-The one list of figures not yet met. CI prints it; no release is cut while it holds a row.
+The one list of what is not met: figures, and the cells, views, PCells, block features and
+planted faults of the specification not built yet. CI prints it; no release is cut while it holds a row.
 Each target of SPEC S10 not yet met is a row. Measured at tt_025C_1v80, input slew 0.1225 ns,
 load 3.42 fF; riglet's figures from its Liberty (ngspice on the Magic RC extraction), the kit's
 from its own Liberty and LEF at the same point (`riglet report` writes them to reports/spine.md).
@@ -12,9 +13,36 @@ from its own Liberty and LEF at the same point (`riglet report` writes them to r
 | DICE latch x1 setup (D fall / D rise, GATE falling) vs dlxtp_1 | <= 1.5x | 420.2 / 34.0 ps = 12.4x; 333.0 / 194.0 ps = 1.72x | `riglet signoff riglet_dicelat_1` step opensta (Liberty tt, setup_falling [1,1]) |
 | DICE latch x1 energy per output transition vs dlxtp_1 | <= 1.3x | not measured (no internal_power in riglet's Liberty yet) | - |
 | DICE DFF with reset x1 vs `__dfrtp_1`: area, CLK->Q, energy | <= 1.6x, <= 1.1x, <= 1.4x | cell not built | - |
-| voter x1 (`riglet_maj3_1`) vs `__maj3_1`: delay (each arc, each edge) | <= 1.0x | B->X cell_rise 181.5 / 172.4 ps = 1.05x (tt) misses; every other arc and edge at tt and ss is 0.46-0.99x (A->X rise 0.99x, C->X rise 0.97x; falls 0.63-0.83x at tt). Area 3.68 x 2.72 um = 10.01 um^2, 1.00x (met); one width per polarity in a cell (n 0.42 / p 0.64 um) until issue 17 | `riglet report` (Liberty tt/ss at slew 0.1225 ns, load 3.42 fF) |
+| voter x1 (`riglet_maj3_1`) vs `__maj3_1`: delay (each arc, each edge) | <= 1.0x | tt: B->X cell_rise 183.1 / 172.4 ps = 1.06x and A->X cell_rise 175.5 / 173.8 ps = 1.01x miss; C->X rise 0.96x; falls 0.64-0.82x; ss: every arc and edge 0.46-0.97x. Area 3.68 x 2.72 um = 10.01 um^2, 1.00x (met); one width per polarity in a cell (n 0.42 / p 0.64 um) until issue 17; input capacitance A 3.89 / B 3.20 fF against 2.75 / 2.54 | `riglet report` (Liberty tt/ss at slew 0.1225 ns, load 3.42 fF) |
 | voter x1 (`riglet_maj3_1`) vs `__maj3_1`: energy per output transition | <= 1.0x | not measured (no internal_power in riglet's Liberty yet, issue 22) | - |
 | TMR flip-flop vs `__dfrtp_1`: area, delay, energy | <= 3.5x, <= 1.3x, <= 3.5x | cell not built | - |
 | soft errors: every DICE cell holds after 100 fC on any single node (storage or not) of the RC netlist at tt, ss, ff, sf, fs; unhardened twin flips | holds everywhere | storage nodes only, 50 fC, tt and ss; GN (enable inverter output) flips the latch at 62-231 fC (issue 8); no twin | `riglet signoff` step upset_single_node |
-| pins: every signal pin on li1 with >= 3 legal access points on the hd tracks | >= 3 | riglet_dicelat_1 D 0, GATE 1, Q 5 (mcon positions on the hd met1 horizontal tracks inside the pin's li1, met1 landing clear of every met1 shape; the kit's dlxtp_1 measured the same way: D 1, GATE 2, Q 6) (issue 7) | `riglet report` (section Pin access); `python -m riglet.signoff.access build/riglet_dicelat_1/riglet_dicelat_1.gds riglet_dicelat_1` |
-| contacts: every cut doubled where a second cut fits | all doubled or blocked by a named rule | riglet_dicelat_1: licon1/poly 20/20 single, mcon 32/34 single, licon1/diff 14/39 single (n contacts of signal nets), each kind with one recorded reason, not proven per cut (issue 9) | `riglet signoff` step contacts |
+| pins: every signal pin on li1 with >= 3 legal access points on the hd tracks | >= 3 | riglet_dicelat_1 D 0, GATE 1, Q 5 (mcon positions on the hd met1 horizontal tracks inside the pin's li1, met1 landing clear of every met1 shape; the kit's dlxtp_1 measured the same way: D 1, GATE 2, Q 6) (issue 17); riglet_maj3_1 A 0, B 0, C 0, X 0 (the kit's maj3_1 the same way: A 5, B 2, C 2, X 6) | `riglet report` (section Pin access); `python -m riglet.signoff.access build/riglet_dicelat_1/riglet_dicelat_1.gds riglet_dicelat_1` |
+| contacts: every cut doubled where a second cut fits | all doubled or blocked by a named rule | riglet_dicelat_1: licon1/poly 20/20 single, mcon 32/34 single, licon1/diff 14/39 single (n contacts of signal nets), each kind with one recorded reason, not proven per cut; riglet_maj3_1: licon1/diff 7/14, licon1/poly 4/4, mcon 9/11 single (issue 9) | `riglet signoff` step contacts |
+
+## Not built yet
+
+Each cell of SPEC S4/S5 (by riglet's name, `riglet/cells/planned.py`) without views under
+`lib/`, and each PCell, view, block feature and planted fault of the specification not built.
+`tests/test_gaps.py` fails if a planned cell has neither views nor a row here.
+
+| item | spec | where it stands |
+|---|---|---|
+| `riglet_dicedfrtp_1` DICE D flip-flop with reset | S4 | not built (issue 19); the router does not yet route a flop-sized stick (issue 18) |
+| `riglet_maj3_2`, `riglet_maj3_4` voters at drives 2 and 4 | S5 | not built; `riglet_maj3_1` is |
+| `riglet_dicelat_2` DICE latch x2 | S5 | not built |
+| `riglet_dicedfstp_1` DICE flip-flop with set, `riglet_dicedfbbp_1` with set and reset | S5 | not built |
+| `riglet_dicesdfrtp_1` scan DICE flip-flop | S5 | not built |
+| `riglet_tmrdfrtp_1` TMR flip-flop (three flops and a voter) | S5 | not built |
+| `riglet_hclkbuf_1` hardened clock buffer | S5 | not built |
+| guard rings (p+ ring in substrate, n+ ring in n-well) | S1 | no PCell (riglet/pcell has ties and via stacks li1/met1/met2, no ring) |
+| unhardened twin latch from the same PCells, flipping under the strike that the DICE latch holds | S6, S10 | not built (issue 8) |
+| upset check at 100 fC on every net at tt, ss, ff, sf, fs | S10 | storage nodes only, 50 fC, tt and ss (issue 8) |
+| routed block as a TMR register bank | S6 | the block is a 4-bit kit counter latched three times over in DICE latches and voted by `riglet_maj3_1` (issue 20) |
+| block constraints compared with S9 by a test (SDC, derates, limits, corner/RC pairs); setup at ss and tt, hold at ff and tt | S9 | not built (issue 11); the block times at tt only |
+| Liberty at ff_n40C_1v95 (S9's hold corner) | S9 | not built (issue 22): riglet's Liberty has tt and ss |
+| Liberty internal_power, max_transition, min_pulse_width | S10 (energy), S9 | not built (issue 22); leakage per state is written for the voter only |
+| independent bench for the latch's GATE->Q, setup/hold and pin capacitances | S7, brief | the bench re-simulates the latch's D->Q and every voter arc (delays, transitions), the voter's leakage and pin capacitances; not yet GATE->Q or the latch's constraints and capacitances (issue 11) |
+| one cut of a doubled n-diffusion VGND contact removed | issue 21 | not caught: the recorded reason `single licon1/diff nsdm` excuses every n diffusion contact of the cell, VGND's too (its text is about signal nets); a reason per cut comes with via doubling (issue 9) |
+| LVS port order of the extracted layout netlist | issue 21 | not checked: Magic writes the layout's `.subckt` ports in its own order, which riglet does not set; the CDL's order is checked against the declared order |
+| next release: hvt-only leakage variants, a Quatro-style latch, relaxed-rule met2 pin access | Next release | not built |

@@ -44,11 +44,28 @@ process may use (`os.sched_getaffinity`).
     riglet router                                reports/router.md: the router on the stick cells and inverter chains
     riglet --kit NAME ...                        any kit but sky130A stops with "nokit: NAME"
 
-`riglet check riglet_dicelat_1 --gds PATH` checks any GDS of the cell (DRC,
-LVS, contact redundancy; a copy damaged by hand is caught the same way); the
-exit status is non-zero on any
-error. The tools exit 0 on failure, so every check reads the tool's result
-(Magic's box list, the `.lyrdb` items, netgen's JSON) and sets the exit code.
+`riglet check riglet_dicelat_1 --gds PATH` checks any GDS of the cell (DRC
+between taps, LVS with the port order, contact redundancy, and the cell among
+kit cells, `abut_kit` in the `--mode`, so that a gate end or a diffusion moved
+toward an edge that riglet's own taps accept is caught; a copy damaged by
+hand is caught the same way) against the CDL and notes of the current
+source, built in this run into a folder of its own (never files left in
+`build/`); the exit status is non-zero on any error. The tools exit 0 on
+failure, so every check reads the tool's result (Magic's box list, the
+`.lyrdb` items, netgen's JSON) and sets the exit code.
+
+`riglet signoff` runs a fixed plan of steps per cell (`riglet.flow.plan`): every
+step is listed in every run; a step whose tool is missing, crashes, times out
+or writes no parsable result is a FAIL naming the tool or what is missing,
+and the steps that need its result are FAILs saying which step they wait
+for (`tests/test_tools_missing.py` removes each of magic, klayout, netgen,
+ngspice, iverilog and sta from PATH, and replaces each with a stand-in that
+exits 0 and writes nothing).
+
+`riglet build` runs an electrical rule check on the device table first
+(`riglet/netlist/erc.py`): every gate net driven by a device's drain or
+source, an input port or a supply; every output driven; no net with a single
+terminal; bodies on VNB/VPB. A violation names the net and stops the build.
 
 ## Tree
 
@@ -216,7 +233,14 @@ every tap contact is doubled.
   MY, MX rows for MX or R180) with the same neighbours, hd rows above and
   below sharing its VPWR and VGND rails: 264 placements as well
   (`riglet_maj3_1`: 0 errors in both tools, kit and relaxed).
-- netgen LVS of the Magic extraction against the CDL, judged from the JSON.
+- netgen LVS of the Magic extraction against the CDL, judged from the JSON,
+  and the CDL's `.subckt` port order against the cell's declared order (the
+  device table's, which the Verilog module, LEF and Liberty follow): netgen
+  pairs pins by name, so two swapped ports pass netgen and fail this. LVS alone
+  fails a device's W 10 nm (1.5 %) wider in the layout and passes one 5 nm
+  (0.8 %) wider (netgen's sky130 setup tolerates 1 %), fails a device's L one
+  grid step longer, and fails two ports swapped in the `.subckt` line, on every
+  cell with logic (`tests/test_lvs_strength.py`, DRC clean in each copy).
   The tap cell has no devices (LVS would pass vacuously): its check is that
   extraction ties VPWR to the n-well and VGND to the substrate.
 - Storage pairs of the DICE in different rows, separation measured on the layout.
