@@ -700,11 +700,21 @@ def _rel(p):
     return str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else str(p)
 
 
+def _commit():
+    """The repository's commit (with -dirty for uncommitted changes), or 'unknown'."""
+    try:
+        p = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
+                           capture_output=True, text=True, timeout=30)
+        return p.stdout.strip() or "unknown"
+    except (OSError, subprocess.SubprocessError):
+        return "unknown"
+
+
 def report_text(facts):
     """reports/block.md from the figures of one measured run (facts of run_checks/main)."""
     L = ["# Routed block: riglet cells among sky130_fd_sc_hd", "",
          "Written by `riglet block` (riglet/block.py, report_text) from the run it "
-         "measured; numbers are not typed by hand.", "",
+         f"measured at commit {_commit()}; numbers are not typed by hand.", "",
          f"Verdict: **{'PASS' if facts.get('ok') else 'FAIL'}**. ORFS sky130hd, "
          + (f"flow {facts['flow_s']:.0f} s on NUM_CORES={facts['cores']}, " if "flow_s" in facts else "")
          + f"whole run {facts.get('total_s', 0):.0f} s.", "",
