@@ -48,6 +48,10 @@ TOP = "riglet_block"
 DH_SITE = "riglet_unitdh"
 
 
+# programs the flow and the block's checks run
+TOOLS = ("yosys", "openroad", "magic", "netgen", "klayout", "sta", "make")
+
+
 def site_of(cell):
     """The site a riglet cell's rows must have: its description's (a cell riglet
     does not know: riglet_unitdh)."""
@@ -765,6 +769,9 @@ def main(argv=None):
     facts = {"cores": a.cores}
     try:
         kit.kit_root()
+        missing = [t for t in TOOLS if shutil.which(t) is None]
+        if missing:
+            raise BlockError(f"tool(s) not found on PATH: {', '.join(missing)}")
         views = find_views(ov)
         facts["views"] = views
         inside = block_cells(views["lef"])

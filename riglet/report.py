@@ -146,9 +146,10 @@ def write(out=None):
     i, j = 1, 1
     slew, load = liberty.SLEWS[i], liberty.LOADS[j]
     pairs = compared()
+    from riglet.block import _commit
     L = ["# Spine report: riglet's cells beside the kit's", "",
-         "Written by `riglet report` from measured files (see riglet/report.py); "
-         "numbers are not typed by hand. Cells: " + ", ".join(f"{c} beside {k}" for c, k in pairs)
+         f"Written by `riglet report` at commit {_commit()} from measured files (see "
+         "riglet/report.py); numbers are not typed by hand. Cells: " + ", ".join(f"{c} beside {k}" for c, k in pairs)
          + ".", "",
          f"Delays at input slew {slew} ns (20-80 %) and load {load * 1000:.2f} fF (SPEC S10); the "
          "kit's figures are interpolated in its own table at the same point "

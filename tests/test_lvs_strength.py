@@ -5,8 +5,8 @@ on each cell with a device the layout can widen alone (the latch), and the
 same from the schematic side (+1.5 % fails, +0.5 % passes) on every cell;
 a device's L one grid step longer (0.15 -> 0.155 um) in the CDL; two ports
 swapped in the CDL's .subckt line (netgen pairs pins by name: riglet's own
-port-order check in the lvs step catches it). Each on every cell with
-devices and logic, from the session's builds (tests/conftest.py)."""
+port-order check in the lvs step catches it), on every cell with devices.
+From the session's builds (tests/conftest.py)."""
 import re
 
 import gdstk
@@ -19,6 +19,7 @@ from riglet.signoff.checks import drc_steps, lvs_step
 
 DIFF = (65, 20)
 LOGIC = [c for c in cells.CELLS if cells.has_logic(c)]
+DEVICES = [c for c in cells.CELLS if cells.has_devices(c)]
 
 
 def _lone_n_device(cell):
@@ -95,13 +96,18 @@ def test_the_latch_has_a_lone_device():
     assert "riglet_dicelat_1" in LONE
 
 
-@pytest.mark.parametrize("cell", LOGIC)
+@pytest.mark.parametrize("cell", DEVICES)
 @pytest.mark.parametrize("scale,passes", [(1.015, False), (1.005, True)])
 def test_device_width_in_the_schematic_at_the_netgen_tolerance(built, cell, scale, passes, tmp_path):
-    """The same tolerance from the schematic side, on every cell with logic: one
+    """The same tolerance from the schematic side, on every cell with devices: one
     device's W in the CDL 1.5 % (fails) and 0.5 % (passes) above the layout's."""
     def wider(text):
-        m = re.search(r"(\nX\S+ [^\n]*? w=)([\d.]+)( l=\S+ nf=1 )", text)
+        # a device with no parallel twin (netgen adds parallel devices' W before
+        # comparing, so a change to one of two would hide in their sum)
+        lines = re.findall(r"^X\S+ (\S+) (\S+) (\S+) \S+ (\S+) .*$", text, re.M)
+        keys = [(m, g, tuple(sorted((d, s_)))) for d, g, s_, m in lines]
+        k = next(i for i, key in enumerate(keys) if keys.count(key) == 1)
+        m = list(re.finditer(r"(^X\S+ [^\n]*? w=)([\d.]+)( l=)", text, re.M))[k]
         w = float(m.group(2))
         return text[:m.start(2)] + f"{w * scale:.4f}" + text[m.end(2):]
     p = _cdl_with(built, cell, tmp_path, wider, f"w{scale}")
@@ -120,6 +126,8 @@ def _cdl_with(built, cell, tmp_path, fn, tag):
 
 @pytest.mark.parametrize("cell", LOGIC)
 def test_device_length_one_grid_step_longer(built, cell, tmp_path):
+    """L 0.15 -> 0.155 um (+3.3 %) on a device of each cell with logic (the
+    decap's 3.65 um gates: one grid step is 0.14 %, inside the tolerance)."""
     def longer(text):
         return re.sub(r"(\nX\S+ [^\n]*? l=)0\.15( )", r"\g<1>0.155\2", text, count=1)
     p = _cdl_with(built, cell, tmp_path, longer, "l")
@@ -140,13 +148,15 @@ def _swap_ports(a, b):
 def _pairs(cell):
     s = spec(cell)
     ins, outs = s["inputs"], s["outputs"]
-    pairs = [(ins[0], outs[0]), ("VGND", "VPWR")]
+    pairs = [("VGND", "VPWR"), ("VNB", "VPB")]
+    if ins and outs:
+        pairs.insert(0, (ins[0], outs[0]))
     if len(ins) > 1:
         pairs.insert(0, (ins[0], ins[1]))
     return pairs
 
 
-@pytest.mark.parametrize("cell,a,b", [(c, a, b) for c in LOGIC for a, b in _pairs(c)])
+@pytest.mark.parametrize("cell,a,b", [(c, a, b) for c in DEVICES for a, b in _pairs(c)])
 def test_two_ports_swapped_in_the_subckt_line(built, cell, a, b, tmp_path):
     p = _cdl_with(built, cell, tmp_path, _swap_ports(a, b), f"{a}{b}")
     s = _lvs(cell, built[cell]["gds"], p, tmp_path)

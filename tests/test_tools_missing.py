@@ -15,6 +15,7 @@ from pathlib import Path
 import pytest
 
 from riglet import flow
+from toolpath import bin_dir as _bin_dir
 
 ROOT = Path(__file__).resolve().parent.parent
 # tool -> (cell whose sign-off uses it, steps that need it)
@@ -30,26 +31,6 @@ TOOLS = {
     "sta": ("riglet_maj3_1", ["opensta"]),
 }
 VARIANTS = ("absent", "stand-in")
-
-
-def _bin_dir(tmp, tool, variant):
-    """A folder of links to every program on PATH but ``tool``; with the stand-in
-    variant a script of that name that exits 0 and writes nothing."""
-    d = tmp / "bin"
-    d.mkdir(parents=True)
-    for p in os.environ["PATH"].split(os.pathsep):
-        if not p or not Path(p).is_dir():
-            continue
-        for f in Path(p).iterdir():
-            if f.name == tool or (d / f.name).exists() or (d / f.name).is_symlink():
-                continue
-            if os.access(f, os.X_OK) and not f.is_dir():
-                (d / f.name).symlink_to(f)
-    if variant == "stand-in":
-        s = d / tool
-        s.write_text("#!/bin/sh\n# stand-in for a tool: exits 0 and writes nothing\nexit 0\n")
-        s.chmod(0o755)
-    return d
 
 
 def _run(tmp, tool, variant):

@@ -198,9 +198,15 @@ Liberty's header comment.
    contact positions (one per joined group) puts two contacts of different
    nets closer than their pads' poly.2 and their li1's li.3 allow, or a
    contact beside a strip brought that close. `riglet_maj3_1` is built this
-   way (stick B B A C A YN YN): kit 8 sites, 3.68 x 2.72 um = 10.01 um^2 (the
-   kit's `maj3_1`: 8 sites); relaxed 9 sites, 4.14 x 2.72 um; DRC- and
-   LVS-clean with either search (`tests/test_router.py::test_voter_routes_clean`).
+   way (stick YN YN A B B A C, chosen among the orders that share diffusion
+   by routing them and measuring each input's pin access with
+   `riglet.signoff.access` at every y, off the tracks too: the one 8-site
+   order in kit mode that leaves every input an mcon position with a legal
+   met1 landing; on the order before it the block's detailed router found no
+   access point for A): kit 8 sites, 3.68 x 2.72 um = 10.01 um^2 (the kit's
+   `maj3_1`: 8 sites); relaxed 10 sites, 4.60 x 2.72 um (`EXTRA_SITES`: at 9
+   sites 2 spacing errors are left); DRC- and LVS-clean with either search
+   (`tests/test_router.py::test_voter_routes_clean`).
    Its LEF names `SITE unithd` and carries no SITE definition: the kit's tech
    LEF defines it (OpenROAD here, given a second definition, reports
    ODB-0394 and keeps the tech LEF's).
@@ -307,8 +313,9 @@ in from its edge (psdm spacing beside the kit tap; the tap's own array sees it
 too, the latch's arrays do not); for the voter (`tests/test_single_height.py`,
 DRC still clean, LVS fails): its inner node N2 cut (the one met1 wire joining
 its two diffusion contacts cut a met1 space wide), and the output inverter's
-input moved onto N2 (on the relaxed build: the YN wire to the inverter's poly
-contact cut and a met1 bridge from N2's wire to it).
+input moved onto P2, an inner node of the pull-up (the YN wire from the
+inverter's poly contact cut a met1 space wide and a met1 bridge from the part
+left on the inverter to P2's wire).
 
 ## Models and tools used
 
