@@ -30,17 +30,26 @@ def _lone_n_device(cell):
     poly.7, so a lone device is the one whose W the layout can change."""
     from riglet.cells import template as T
     from riglet.tech.rules import Rules
-    p = cells.built(cell, "kit")
+    ci = _lone_column(cell)
+    if ci is None:
+        return None
     mod = cells.CELLS[cell]
     devs = mod.devices()
-    st = mod.STICK
-    for ci, col in enumerate(st):
+    d = devs[mod.STICK[ci][0]]
+    g = T.row_geom(Rules("kit"), d.w, next(v.w for v in devs.values() if v.kind == "p"))
+    return cells.built(cell, "kit").gates[ci], g.ndiff[0], d.l, d.name
+
+
+def _lone_column(cell):
+    """The stick column of a single-finger bottom-row nfet with no device beside
+    it at that row position (from the stick alone), or None."""
+    mod = cells.CELLS[cell]
+    st, devs = getattr(mod, "STICK", None), mod.devices() if hasattr(mod, "devices") else {}
+    for ci, col in enumerate(st or []):
         name = col[0]
         lone = all(not (0 <= k < len(st)) or st[k][0] is None for k in (ci - 1, ci + 1))
         if name and lone and devs[name].nf == 1 and devs[name].kind == "n":
-            d = devs[name]
-            g = T.row_geom(Rules("kit"), d.w, next(v.w for v in devs.values() if v.kind == "p"))
-            return p.gates[ci], g.ndiff[0], d.l, name
+            return ci
     return None
 
 
@@ -78,7 +87,7 @@ def _drc_clean(built, cell, gds, tmp_path):
     return all(s.ok for s in steps)
 
 
-LONE = [c for c in LOGIC if _lone_n_device(c)]
+LONE = [c for c in LOGIC if _lone_column(c) is not None]
 
 
 @pytest.mark.parametrize("cell", LONE)

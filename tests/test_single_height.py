@@ -7,10 +7,10 @@ once per process in relaxed mode (riglet.cells.routed is cached)."""
 import itertools
 
 import gdstk
-import klayout.db as db
 import pytest
 
 import damage_layout as dmg
+from placed import boxes as _boxes
 from riglet import kit
 from riglet.cells import maj3, routed, built as placed, template as T
 from riglet.signoff import abut, lef
@@ -19,7 +19,6 @@ from riglet.tech.rules import Rules
 
 CELL = maj3.NAME
 KIT = Rules("kit")
-ORIENT = {0: "R0", 2: "R180", 4: "MX", 6: "MY"}
 
 
 # ---------------------------------------------------------------- the frame
@@ -137,25 +136,6 @@ def test_voter_is_single_height_on_unithd(built, tmp_path):
     assert {lb.text: lb.layer for lb in lay.labels if lb.text in "ABCX"} == dict.fromkeys("ABCX", "li1")
     assert set(mac["pins"]) >= set("ABCX") | {"VPWR", "VGND", "VPB", "VNB"}
     assert set(mac["pins"]["VPWR"]["geometry"]) == {"met1"}
-
-
-def _boxes(gds, top):
-    """[(cell name, orientation, (x0, y0, x1, y1) nm)] of top's instances by outline."""
-    ly = db.Layout()
-    ly.read(str(gds))
-    out = []
-    for inst in ly.cell(top).each_inst():
-        c = inst.cell
-        box = None
-        for l, d in ((235, 4), (81, 4)):
-            li = ly.find_layer(l, d)
-            if li is not None and not c.bbox_per_layer(li).empty():
-                box = c.bbox_per_layer(li)
-                break
-        b = box.transformed(inst.trans)
-        f = round(ly.dbu * 1000)
-        out.append((c.name, ORIENT[inst.trans.rot], (b.left * f, b.bottom * f, b.right * f, b.top * f)))
-    return out
 
 
 def single_row_coverage(gds, top, cell):

@@ -24,7 +24,7 @@ narrowest that routes in both rule modes with either search). The writes come
 from two inverters of D (DN, and DB through DI), so the D pin sees four gates.
 """
 from riglet.cells.desc import Arc, Desc, Pin
-from riglet.cells.stick import Device
+from riglet.cells.stick import table_devices
 from riglet.netlist.table import CELLS
 
 NAME = "riglet_dicelat_1"
@@ -63,11 +63,8 @@ STORAGE_PAIRS = [("X1", "X3"), ("X2", "X4")]
 
 
 def devices():
-    """The device table of the netlist (riglet.netlist.table), in nm; a device
-    of nf fingers appears nf times in the stick, each finger w/nf wide."""
-    return {d["name"]: Device(d["name"], d["kind"], d["d"], d["g"], d["s"],
-                              round(d["w"] * 1000 / d["nf"]), round(d["l"] * 1000), d["nf"])
-            for d in CELLS[NAME]["devices"]}
+    """The device table of the netlist (riglet.netlist.table): riglet.cells.stick.table_devices."""
+    return table_devices(NAME)
 
 
 # Gate columns, left to right: (bottom n, bottom p, top p, top n).

@@ -21,7 +21,7 @@ builder joins the two B gates and the two inverter fingers by poly in the row
 gap. In relaxed mode it routes with one site more (EXTRA_SITES).
 """
 from riglet.cells.desc import Arc, Desc, Pin
-from riglet.cells.stick import Device
+from riglet.cells.stick import table_devices
 from riglet.netlist.table import CELLS
 
 NAME = "riglet_maj3_1"
@@ -40,11 +40,8 @@ IO = DESC.io
 
 
 def devices():
-    """The device table of the netlist (riglet.netlist.table), in nm; a device
-    of nf fingers appears nf times in the stick, each finger w/nf wide."""
-    return {d["name"]: Device(d["name"], d["kind"], d["d"], d["g"], d["s"],
-                              round(d["w"] * 1000 / d["nf"]), round(d["l"] * 1000), d["nf"])
-            for d in CELLS[NAME]["devices"]}
+    """The device table of the netlist (riglet.netlist.table): riglet.cells.stick.table_devices."""
+    return table_devices(NAME)
 
 
 # Gate columns, left to right: (n, p, -, -) -- a single-height cell has one row.

@@ -57,6 +57,15 @@ class Device:
     nf: int = 1     # fingers: the device takes nf slots of the stick
 
 
+def table_devices(cell):
+    """{name: Device} of a cell's device table (riglet.netlist.table), in nm; a
+    device of nf fingers appears nf times in the stick, each finger w/nf wide."""
+    from riglet.netlist.table import CELLS
+    return {d["name"]: Device(d["name"], d["kind"], d["d"], d["g"], d["s"],
+                              round(d["w"] * 1000 / d["nf"]), round(d["l"] * 1000), d["nf"])
+            for d in CELLS[cell]["devices"]}
+
+
 def orient(devs):
     """Diffusion nets left to right for a chain of devices, sharing at each joint."""
     for flips in itertools.product((False, True), repeat=len(devs)):

@@ -117,7 +117,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .indep_timing import CORNERS, BenchError, sensitise, subckt_ports
+from .indep_timing import CORNERS, BenchError, _read_data, sensitise, subckt_ports
 
 GMIN_SIM = 1e-12          # S: ngspice's default, stated explicitly
 GMIN_FREE = 1e-18         # S: far below any junction conductance here
@@ -306,20 +306,7 @@ def _read_print(path, names):
 
 
 def _read_waves(path, columns):
-    lines = Path(path).read_text().splitlines()
-    if not lines:
-        raise BenchError(f"{path} is empty")
-    head = lines[0].split()
-    want = ["time"] + columns
-    if [h.lower() for h in head] != [w.lower() for w in want]:
-        raise BenchError(f"{path}: columns {head}, expected {want}")
-    try:
-        arr = np.array([[float(x) for x in l.split()] for l in lines[1:] if l.strip()])
-    except ValueError as e:
-        raise BenchError(f"{path}: unreadable number ({e})")
-    if arr.ndim != 2 or arr.shape[1] != len(want) or len(arr) < 100 or not np.all(np.isfinite(arr)):
-        raise BenchError(f"{path}: bad data shape {arr.shape}")
-    return arr
+    return _read_data(path, columns, min_rows=100)
 
 
 # ----------------------------------------------------------------- measuring

@@ -210,8 +210,10 @@ def _run(deck_text, rundir, data_name):
     return data
 
 
-def _read_data(path, columns):
-    lines = path.read_text().splitlines()
+def _read_data(path, columns, min_rows=10):
+    """A wrdata file of ``columns`` (after time) as an array; BenchError when it is
+    empty, has other columns, an unreadable number or fewer than min_rows rows."""
+    lines = Path(path).read_text().splitlines()
     if not lines:
         raise BenchError(f"{path} is empty")
     head = lines[0].split()
@@ -222,7 +224,7 @@ def _read_data(path, columns):
         arr = np.array([[float(x) for x in l.split()] for l in lines[1:] if l.strip()])
     except ValueError as e:
         raise BenchError(f"{path}: unreadable number ({e})")
-    if arr.ndim != 2 or arr.shape[1] != len(want) or len(arr) < 10 or not np.all(np.isfinite(arr)):
+    if arr.ndim != 2 or arr.shape[1] != len(want) or len(arr) < min_rows or not np.all(np.isfinite(arr)):
         raise BenchError(f"{path}: bad data shape {arr.shape}")
     return arr
 

@@ -316,6 +316,14 @@ its two diffusion contacts cut a met1 space wide), and the output inverter's
 input moved onto P2, an inner node of the pull-up (the YN wire from the
 inverter's poly contact cut a met1 space wide and a met1 bridge from the part
 left on the inverter to P2's wire).
+Also: a damaged device table per ERC rule (`tests/test_erc.py`); LVS copies
+(`tests/test_lvs_strength.py`); the latch with a gate end or an n diffusion
+moved 10 nm toward an edge, caught by `riglet check`'s abut_kit and passed by
+DRC between riglet's taps (`tests/test_edges.py`); each tool missing or a
+stand-in for it (`tests/test_tools_missing.py`, `tests/test_block_tools.py`);
+garbled reports and views (`tests/test_garbled.py`). Damaged copies are made
+by test code only (`tests/cases/damage_*.py`, whose first lines say they are
+deliberate test bugs); nothing in `riglet/` makes one.
 
 ## Models and tools used
 
