@@ -90,10 +90,11 @@ def write(out=None):
     from riglet.pcell.mos import pitch as spine_pitch
     out = Path(out or ROOT / "reports" / "grid.md")
     region = latch_region()
+    from riglet.block import _commit
     ms = [measure(m, region) for m in MODES]
     L = ["# Grid report: uniform and non-uniform grids over the DICE latch", "",
-         "Written by `riglet grid` (riglet/gridreport.py) from the rule table through "
-         "riglet.route (tracks, grid); no number here is typed by hand.", "",
+         f"Written by `riglet grid` (riglet/gridreport.py) at commit {_commit()} from the rule "
+         "table through riglet.route (tracks, grid); no number here is typed by hand.", "",
          f"Region: the outline of `{CELL}` from its committed LEF, "
          f"{_um(region[2])} x {_um(region[3])} um. Track spacing wire-to-cut: a wire keeps "
          "its layer's space from a landing on the next track; wires and landings centred "
