@@ -192,6 +192,9 @@ def run_flow(views, work, cores, cells=None):
     cmd = ["make", "-f", str(_flow_home() / "Makefile"),
            f"DESIGN_CONFIG={BLOCK_SRC / 'config.mk'}", f"WORK_HOME={flow}",
            f"NUM_CORES={cores}",
+           # the flow runs the programs PATH names, as riglet's own checks do
+           f"OPENROAD_EXE={shutil.which('openroad')}", f"OPENSTA_EXE={shutil.which('sta')}",
+           f"YOSYS_EXE={shutil.which('yosys')}",
            "RIGLET_LEFS=" + " ".join(map(str, views["lef"])),
            "RIGLET_LIBS=" + " ".join(map(str, views["lib"])),
            "RIGLET_GDS=" + " ".join(map(str, views["gds"])),
@@ -203,9 +206,12 @@ def run_flow(views, work, cores, cells=None):
     with open(log, "w") as fh:
         p = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, cwd=work)
     dt = time.time() - t0
-    if p.returncode != 0 or not (results_dir(work) / "6_final.gds").is_file():
+    final = [results_dir(work) / f"6_final.{x}" for x in ("gds", "odb", "v")]
+    empty = [f.name for f in final if not f.is_file() or f.stat().st_size == 0]
+    if p.returncode != 0 or empty:
         tail = log.read_text().splitlines()[-15:]
-        raise BlockError(f"ORFS flow failed (exit {p.returncode}, {dt:.0f} s); see {log}\n"
+        raise BlockError(f"ORFS flow failed (exit {p.returncode}, {dt:.0f} s"
+                         + (f"; no {', '.join(empty)}" if empty else "") + f"); see {log}\n"
                          + "\n".join(tail))
     stamp.write_text(views_stamp(views))
     return dt

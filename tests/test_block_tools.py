@@ -1,7 +1,6 @@
 """`riglet block` without openroad (or another tool of the flow) on PATH fails
 naming it, before the flow starts; with a stand-in openroad that exits 0 and
-writes nothing, the flow leaves nothing the block's checks accept and the
-block fails. Both runs in folders of their own."""
+writes nothing, the flow leaves no final ODB and the block fails there. Both runs in folders of their own."""
 import os
 import subprocess
 import sys
@@ -24,8 +23,9 @@ def test_block_without_openroad_fails(variant, tmp_path):
                        timeout=3600)
     print(p.stdout[-2000:], p.stderr[-2000:])
     assert p.returncode != 0
+    assert "BLOCK FAIL" in p.stderr
     if variant == "absent":
-        assert "BLOCK FAIL" in p.stderr and "openroad" in p.stderr
-    else:       # the flow runs on and leaves nothing a check accepts
-        assert "BLOCK FAIL" in p.stderr or "block: FAIL" in p.stdout
+        assert "openroad" in p.stderr
+    else:       # the flow runs on and leaves no final ODB
+        assert "6_final.odb" in p.stderr
     assert "Traceback" not in p.stdout + p.stderr

@@ -2,7 +2,8 @@
 own arrays pass but a kit neighbour does not (found by a random draw of single
 -shape changes, issue 21) fail the check's abut_kit step; DRC between riglet's
 taps passes them. Each copy moves one shape 10 nm toward a cell edge, located
-from the generator's own Layout."""
+from the generator's own Layout. (The good latch passes the same abut_kit
+check in `riglet signoff`, step abut_kit_kit.)"""
 import pytest
 
 import damage_layout as dmg
@@ -48,8 +49,3 @@ def test_edge_fault_fails_riglet_check(built, what, tmp_path):
     assert res["drc_magic_ctx"].ok and res["drc_klayout_ctx"].ok, "riglet's own context passes it"
     assert res["lvs"].ok
     assert not res["abut_kit_kit"].ok, res["abut_kit_kit"].figure
-
-
-def test_good_latch_passes_riglet_check_with_its_edges(built, tmp_path):
-    res = _check(built, built[CELL]["gds"], tmp_path)
-    assert all(s.ok for s in res.values())

@@ -169,10 +169,12 @@ def single_row_coverage(gds, top, cell):
     return nb, rows, ends
 
 
-@pytest.mark.parametrize("mode", ["kit", "relaxed"])
+@pytest.mark.parametrize("mode", ["kit"])
 def test_voter_among_kit_cells(built, mode, tmp_path, capsys):
-    """abut_kit (S8) for the single-height voter in each rule mode: every context
-    read back from the placed geometry, Magic drc(full) and the KLayout deck 0."""
+    """abut_kit (S8) for the single-height voter: every context read back from
+    the placed geometry by this test's own reader, Magic drc(full) and the
+    KLayout deck 0. (Both rule modes run in `riglet signoff`, steps
+    abut_kit_kit and abut_kit_relaxed; the placements do not depend on the mode.)"""
     gds = built[CELL]["gds"] if mode == "kit" else \
         routed(CELL, mode).layout.write_gds(tmp_path / f"{CELL}.gds")
     res = abut.check(gds, CELL, mode, tmp_path / "abut")

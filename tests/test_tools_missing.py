@@ -1,10 +1,11 @@
 """A check that cannot run fails, by name: `riglet signoff CELL` with one tool
-removed from PATH, and with a stand-in for it that exits 0 and writes
-nothing, lists every step of its plan (riglet.flow.plan), fails the steps
-that need the tool (a FAIL line naming the tool or saying that no result
-came), and exits non-zero. One cell per tool, the cheapest that uses it; all
-runs side by side, as many at once as the cores this process may use, each
-in a build folder of its own (RIGLET_BUILD)."""
+removed from PATH lists every step of its plan (riglet.flow.plan), fails the
+steps that need the tool with a FAIL line naming it, and exits non-zero. One
+cell per tool, the cheapest that uses it; the runs side by side, as many at
+once as the cores this process may use, each in a build folder of its own
+(RIGLET_BUILD). With a stand-in for the tool that exits 0 and writes nothing,
+each step that runs it fails (the same step functions `riglet signoff` calls,
+on the session's builds)."""
 import os
 import re
 import subprocess
@@ -30,7 +31,7 @@ TOOLS = {
     "iverilog": ("riglet_maj3_1", ["views_regenerated", "function_tt_ss"]),
     "sta": ("riglet_maj3_1", ["opensta"]),
 }
-VARIANTS = ("absent", "stand-in")
+VARIANTS = ("absent",)
 
 
 def _run(tmp, tool, variant):
@@ -72,3 +73,46 @@ def test_signoff_without_a_tool_fails_by_name(runs, tool, variant):
     if variant == "absent":
         assert any(tool in steps[n][1] for n in need), f"no FAIL line names {tool}"
     assert "Traceback" not in out
+
+
+def _stand_in_steps(tool, built, tmp):
+    """[(name, ok)] of the steps that run ``tool``, run on the voter (the tap for
+    DRC) with PATH holding a stand-in for it."""
+    from riglet import netlist
+    from riglet.signoff import checks, liberty, sim, sta, verilog
+    v, tap = built["riglet_maj3_1"], built["riglet_tapdh"]
+    if tool in ("magic", "klayout"):
+        steps = checks.drc_steps("riglet_tapdh", tap["gds"], tap["gds"], tmp / "drc", array=False)
+        return [(s.name, s.ok) for s in steps if tool in s.name]
+    if tool == "netgen":
+        return [("lvs", checks.lvs_step("riglet_maj3_1", v["gds"], v["cdl"], tmp / "lvs").ok)]
+    if tool == "ngspice":
+        sch, _ = netlist.schematic("riglet_maj3_1", tmp / "s.spice")
+        f = sim.check_function(sch, "riglet_maj3_1", ("tt",), workdir=tmp / "fn")
+        try:
+            liberty.characterise(sch, "riglet_maj3_1", ("tt",), out_dir=tmp / "lib", area=1.0,
+                                 workdir=tmp / "lr")
+            lib_ok = True
+        except Exception:
+            lib_ok = False
+        return [("function", f.passed), ("liberty", lib_ok)]
+    if tool == "iverilog":
+        try:
+            verilog.truth_table("riglet_maj3_1", tmp / "tt")
+            return [("truth_table", True)]
+        except Exception:
+            return [("truth_table", False)]
+    if tool == "sta":
+        lib = Path(__file__).resolve().parent.parent / "lib" / "riglet_maj3_1" / \
+            "riglet_maj3_1__tt_025C_1v80.lib"
+        return [("opensta", sta.run_sta(lib, "riglet_maj3_1", workdir=tmp / "sta").passed)]
+    raise AssertionError(tool)
+
+
+@pytest.mark.parametrize("tool", list(TOOLS))
+def test_a_stand_in_that_writes_nothing_fails_its_steps(tool, built, tmp_path, monkeypatch):
+    b = _bin_dir(tmp_path, tool, "stand-in")
+    monkeypatch.setenv("PATH", str(b))
+    got = _stand_in_steps(tool, built, tmp_path)
+    print(got)
+    assert got and not any(ok for _n, ok in got), got

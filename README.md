@@ -58,9 +58,12 @@ failure, so every check reads the tool's result (Magic's box list, the
 step is listed in every run; a step whose tool is missing, crashes, times out
 or writes no parsable result is a FAIL naming the tool or what is missing,
 and the steps that need its result are FAILs saying which step they wait
-for (`tests/test_tools_missing.py` removes each of magic, klayout, netgen,
-ngspice, iverilog and sta from PATH, and replaces each with a stand-in that
-exits 0 and writes nothing).
+for (`tests/test_tools_missing.py` runs `riglet signoff` with each of magic,
+klayout, netgen, ngspice, iverilog and sta removed from PATH, and the steps
+that run each with a stand-in for it that exits 0 and writes nothing;
+`tests/test_block_tools.py` does both for openroad and `riglet block`, which
+names a missing flow tool before the flow starts and passes the programs PATH
+names to ORFS).
 
 `riglet build` runs an electrical rule check on the device table first
 (`riglet/netlist/erc.py`): every gate net driven by a device's drain or
