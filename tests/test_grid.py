@@ -4,6 +4,7 @@ Every placement condition is tested just inside its limit (passes) and 5 nm
 past it (fails), on each side; the paper's Tech2 example and the pin-mapping
 cases are in tests/cases/.
 """
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -332,7 +333,10 @@ def test_grid_report_is_current(tmp_path):
                        capture_output=True, text=True, timeout=300)
     assert p.returncode == 0, p.stderr
     committed = Path(__file__).parents[1] / "reports" / "grid.md"
-    assert out.read_text() == committed.read_text()
+    # equal but for the commit the report names (the one it was written at)
+    same = lambda t: re.sub(r"at commit \S+", "at commit <commit>", t)
+    assert "at commit " in committed.read_text()
+    assert same(out.read_text()) == same(committed.read_text())
     text = out.read_text()
     assert "| kit | nonuniform | 0.430 |" in text
 
