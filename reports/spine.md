@@ -1,34 +1,78 @@
-# Spine report: riglet_dicelat_1 beside sky130_fd_sc_hd__dlxtp_1
+# Spine report: riglet's cells beside the kit's
 
-Written by `riglet report` from measured files (see riglet/report.py); numbers are not typed by hand.
+Written by `riglet report` at commit 496fddc from measured files (see riglet/report.py); numbers are not typed by hand. Cells: riglet_dicelat_1 beside sky130_fd_sc_hd__dlxtp_1, riglet_maj3_1 beside sky130_fd_sc_hd__maj3_1.
 
-| | riglet_dicelat_1 | sky130_fd_sc_hd__dlxtp_1 | source |
-|---|---|---|---|
-| width x height (um) | 8.74 x 5.44 | 5.52 x 2.72 | LEF SIZE |
-| area (um^2) | 47.55 | 15.01 | LEF SIZE |
-| devices | 26 | 18 | CDL |
-| tt GATE->Q cell_rise (ps) | 275.8 | 334.1 | Liberty tt_025C_1v80 |
-| tt GATE->Q cell_fall (ps) | 297.8 | 296.8 | Liberty tt_025C_1v80 |
-| tt GATE->Q rise_transition (ps) | 66.5 | 47.8 | Liberty tt_025C_1v80 |
-| tt GATE->Q fall_transition (ps) | 39.0 | 30.1 | Liberty tt_025C_1v80 |
-| tt D->Q cell_rise (ps) | 333.9 | 348.3 | Liberty tt_025C_1v80 |
-| tt D->Q cell_fall (ps) | 476.6 | 260.8 | Liberty tt_025C_1v80 |
-| tt D->Q rise_transition (ps) | 68.5 | 47.6 | Liberty tt_025C_1v80 |
-| tt D->Q fall_transition (ps) | 38.9 | 29.8 | Liberty tt_025C_1v80 |
-| tt D capacitance (fF) | 4.34 | 1.77 | Liberty |
-| tt GATE capacitance (fF) | 8.34 | 1.75 | Liberty |
-| ss GATE->Q cell_rise (ps) | 399.1 | 666.3 | Liberty ss_100C_1v60 |
-| ss GATE->Q cell_fall (ps) | 422.4 | 561.6 | Liberty ss_100C_1v60 |
-| ss GATE->Q rise_transition (ps) | 94.7 | 80.3 | Liberty ss_100C_1v60 |
-| ss GATE->Q fall_transition (ps) | 54.2 | 54.8 | Liberty ss_100C_1v60 |
-| ss D->Q cell_rise (ps) | 504.7 | 695.2 | Liberty ss_100C_1v60 |
-| ss D->Q cell_fall (ps) | 712.4 | 473.6 | Liberty ss_100C_1v60 |
-| ss D->Q rise_transition (ps) | 98.2 | 80.2 | Liberty ss_100C_1v60 |
-| ss D->Q fall_transition (ps) | 54.1 | 54.4 | Liberty ss_100C_1v60 |
-| ss D capacitance (fF) | 4.24 | 1.66 | Liberty |
-| ss GATE capacitance (fF) | 8.20 | 1.64 | Liberty |
+Delays at input slew 0.1224745 ns (20-80 %) and load 3.42 fF (SPEC S10); the kit's figures are interpolated in its own table at the same point (riglet.signoff.liberty.kit_reference). riglet: ngspice on the Magic RC extraction, libs.tech/combined models; kit: its published Liberty and LEF.
 
-Delays at input slew 0.1224745 ns (20-80 %) and load 3.42 fF; the kit's figures are interpolated in its own table at the same point (riglet.signoff.liberty.kit_reference). riglet: ngspice on the Magic RC extraction, libs.tech/combined models; kit: its published Liberty.
+## riglet_dicelat_1 beside sky130_fd_sc_hd__dlxtp_1
+
+| | riglet_dicelat_1 | sky130_fd_sc_hd__dlxtp_1 | ratio | source |
+|---|---|---|---|---|
+| width x height (um) | 8.74 x 5.44 | 5.52 x 2.72 | | LEF SIZE |
+| area (um^2) | 47.55 | 15.01 | 3.17x | LEF SIZE |
+| devices | 26 | 18 | | CDL |
+| tt GATE->Q cell_rise (ps) | 275.8 | 334.1 | 0.83x | Liberty tt_025C_1v80 |
+| tt GATE->Q cell_fall (ps) | 297.8 | 296.8 | 1.00x | Liberty tt_025C_1v80 |
+| tt GATE->Q rise_transition (ps) | 66.5 | 47.8 | 1.39x | Liberty tt_025C_1v80 |
+| tt GATE->Q fall_transition (ps) | 39.0 | 30.1 | 1.30x | Liberty tt_025C_1v80 |
+| tt D->Q cell_rise (ps) | 333.9 | 348.3 | 0.96x | Liberty tt_025C_1v80 |
+| tt D->Q cell_fall (ps) | 476.6 | 260.8 | 1.83x | Liberty tt_025C_1v80 |
+| tt D->Q rise_transition (ps) | 68.5 | 47.6 | 1.44x | Liberty tt_025C_1v80 |
+| tt D->Q fall_transition (ps) | 38.9 | 29.8 | 1.30x | Liberty tt_025C_1v80 |
+| tt D capacitance (fF) | 4.34 | 1.77 | 2.45x | Liberty |
+| tt GATE capacitance (fF) | 8.34 | 1.75 | 4.76x | Liberty |
+| tt leakage (pW) | not in riglet's Liberty | 7.93 | | Liberty |
+| ss GATE->Q cell_rise (ps) | 399.1 | 666.3 | 0.60x | Liberty ss_100C_1v60 |
+| ss GATE->Q cell_fall (ps) | 422.4 | 561.6 | 0.75x | Liberty ss_100C_1v60 |
+| ss GATE->Q rise_transition (ps) | 94.7 | 80.3 | 1.18x | Liberty ss_100C_1v60 |
+| ss GATE->Q fall_transition (ps) | 54.2 | 54.8 | 0.99x | Liberty ss_100C_1v60 |
+| ss D->Q cell_rise (ps) | 504.7 | 695.2 | 0.73x | Liberty ss_100C_1v60 |
+| ss D->Q cell_fall (ps) | 712.4 | 473.6 | 1.50x | Liberty ss_100C_1v60 |
+| ss D->Q rise_transition (ps) | 98.2 | 80.2 | 1.22x | Liberty ss_100C_1v60 |
+| ss D->Q fall_transition (ps) | 54.1 | 54.4 | 0.99x | Liberty ss_100C_1v60 |
+| ss D capacitance (fF) | 4.24 | 1.66 | 2.56x | Liberty |
+| ss GATE capacitance (fF) | 8.20 | 1.64 | 5.01x | Liberty |
+| ss leakage (pW) | not in riglet's Liberty | 12663.04 | | Liberty |
+
+## riglet_maj3_1 beside sky130_fd_sc_hd__maj3_1
+
+| | riglet_maj3_1 | sky130_fd_sc_hd__maj3_1 | ratio | source |
+|---|---|---|---|---|
+| width x height (um) | 3.68 x 2.72 | 3.68 x 2.72 | | LEF SIZE |
+| area (um^2) | 10.01 | 10.01 | 1.00x | LEF SIZE |
+| devices | 12 | 14 | | CDL |
+| tt A->X cell_rise (ps) | 175.5 | 173.8 | 1.01x | Liberty tt_025C_1v80 |
+| tt A->X cell_fall (ps) | 287.8 | 374.2 | 0.77x | Liberty tt_025C_1v80 |
+| tt A->X rise_transition (ps) | 58.7 | 56.2 | 1.04x | Liberty tt_025C_1v80 |
+| tt A->X fall_transition (ps) | 51.6 | 66.4 | 0.78x | Liberty tt_025C_1v80 |
+| tt B->X cell_rise (ps) | 183.1 | 172.4 | 1.06x | Liberty tt_025C_1v80 |
+| tt B->X cell_fall (ps) | 290.6 | 352.9 | 0.82x | Liberty tt_025C_1v80 |
+| tt B->X rise_transition (ps) | 56.6 | 57.4 | 0.99x | Liberty tt_025C_1v80 |
+| tt B->X fall_transition (ps) | 51.6 | 70.4 | 0.73x | Liberty tt_025C_1v80 |
+| tt C->X cell_rise (ps) | 176.9 | 183.7 | 0.96x | Liberty tt_025C_1v80 |
+| tt C->X cell_fall (ps) | 239.6 | 374.3 | 0.64x | Liberty tt_025C_1v80 |
+| tt C->X rise_transition (ps) | 56.6 | 56.2 | 1.01x | Liberty tt_025C_1v80 |
+| tt C->X fall_transition (ps) | 54.8 | 66.3 | 0.83x | Liberty tt_025C_1v80 |
+| tt A capacitance (fF) | 3.89 | 2.75 | 1.42x | Liberty |
+| tt B capacitance (fF) | 3.20 | 2.54 | 1.26x | Liberty |
+| tt C capacitance (fF) | 1.75 | 3.05 | 0.57x | Liberty |
+| tt leakage, mean of the input states (pW) | 4.65 | 2.09 | 2.23x | Liberty |
+| ss A->X cell_rise (ps) | 279.1 | 316.2 | 0.88x | Liberty ss_100C_1v60 |
+| ss A->X cell_fall (ps) | 429.5 | 772.4 | 0.56x | Liberty ss_100C_1v60 |
+| ss A->X rise_transition (ps) | 88.2 | 97.4 | 0.91x | Liberty ss_100C_1v60 |
+| ss A->X fall_transition (ps) | 78.5 | 146.7 | 0.54x | Liberty ss_100C_1v60 |
+| ss B->X cell_rise (ps) | 291.9 | 301.6 | 0.97x | Liberty ss_100C_1v60 |
+| ss B->X cell_fall (ps) | 434.7 | 761.3 | 0.57x | Liberty ss_100C_1v60 |
+| ss B->X rise_transition (ps) | 84.4 | 105.7 | 0.80x | Liberty ss_100C_1v60 |
+| ss B->X fall_transition (ps) | 78.5 | 143.1 | 0.55x | Liberty ss_100C_1v60 |
+| ss C->X cell_rise (ps) | 272.3 | 326.2 | 0.83x | Liberty ss_100C_1v60 |
+| ss C->X cell_fall (ps) | 361.1 | 788.2 | 0.46x | Liberty ss_100C_1v60 |
+| ss C->X rise_transition (ps) | 84.4 | 97.5 | 0.87x | Liberty ss_100C_1v60 |
+| ss C->X fall_transition (ps) | 87.8 | 130.1 | 0.67x | Liberty ss_100C_1v60 |
+| ss A capacitance (fF) | 3.80 | 2.63 | 1.44x | Liberty |
+| ss B capacitance (fF) | 3.11 | 2.45 | 1.27x | Liberty |
+| ss C capacitance (fF) | 1.71 | 2.96 | 0.58x | Liberty |
+| ss leakage, mean of the input states (pW) | 5.59 | 3673.97 | 0.00x | Liberty |
 
 ## Pin access (S10)
 
@@ -39,14 +83,24 @@ A signal pin's access points are the mcon positions on the hd met1 horizontal tr
 | riglet_dicelat_1 | D | 0 | no |
 | riglet_dicelat_1 | GATE | 1 | no |
 | riglet_dicelat_1 | Q | 5 | yes |
+| riglet_maj3_1 | A | 0 | no |
+| riglet_maj3_1 | B | 0 | no |
+| riglet_maj3_1 | C | 0 | no |
+| riglet_maj3_1 | X | 0 | no |
 | sky130_fd_sc_hd__dlxtp_1 | D | 1 | no |
 | sky130_fd_sc_hd__dlxtp_1 | GATE | 2 | no |
 | sky130_fd_sc_hd__dlxtp_1 | Q | 6 | yes |
+| sky130_fd_sc_hd__maj3_1 | A | 5 | yes |
+| sky130_fd_sc_hd__maj3_1 | B | 2 | no |
+| sky130_fd_sc_hd__maj3_1 | C | 2 | no |
+| sky130_fd_sc_hd__maj3_1 | X | 6 | yes |
 
 Commands (the same figures, with the points in nm):
 
 - riglet_dicelat_1 (built from source): `riglet build riglet_dicelat_1 && python -m riglet.signoff.access build/riglet_dicelat_1/riglet_dicelat_1.gds riglet_dicelat_1 --minimum 3`
+- riglet_maj3_1 (built from source): `riglet build riglet_maj3_1 && python -m riglet.signoff.access build/riglet_maj3_1/riglet_maj3_1.gds riglet_maj3_1 --minimum 3`
 - sky130_fd_sc_hd__dlxtp_1 (the kit's GDS, read only): `python -m riglet.signoff.access $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds sky130_fd_sc_hd__dlxtp_1 --minimum 3`
+- sky130_fd_sc_hd__maj3_1 (the kit's GDS, read only): `python -m riglet.signoff.access $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds sky130_fd_sc_hd__maj3_1 --minimum 3`
 
 ## CI time per step
 
@@ -54,52 +108,70 @@ Measured by `riglet signoff` (build/signoff_times.tsv).
 
 | cell | step | seconds |
 |---|---|---|
-| riglet_tapdh | build_from_source | 0.9 |
-| riglet_tapdh | drc_magic_ctx | 1.0 |
-| riglet_tapdh | drc_klayout_ctx | 2.9 |
-| riglet_tapdh | drc_magic_array | 0.9 |
-| riglet_tapdh | drc_klayout_array | 3.7 |
+| riglet_tapdh | build_from_source | 1.3 |
+| riglet_tapdh | drc_magic_ctx | 1.1 |
+| riglet_tapdh | drc_klayout_ctx | 4.6 |
+| riglet_tapdh | drc_magic_array | 1.1 |
+| riglet_tapdh | drc_klayout_array | 4.7 |
 | riglet_tapdh | ties | 0.5 |
-| riglet_tapdh | abut_kit_kit | 7.2 |
-| riglet_tapdh | abut_kit_relaxed | 8.3 |
+| riglet_tapdh | abut_kit_kit | 11.0 |
+| riglet_tapdh | abut_kit_relaxed | 11.8 |
 | riglet_tapdh | contacts | 0.0 |
 | riglet_tapdh | kit_xor | 0.3 |
-| riglet_tapdh | views_regenerated | 6.3 |
+| riglet_tapdh | views_regenerated | 9.4 |
 | riglet_tapdh | lef_compare | 0.0 |
 | riglet_tapdh | liberty_tt | 0.0 |
 | riglet_tapdh | liberty_ss | 0.0 |
-| riglet_tapdh | opensta | 0.1 |
-| riglet_dicelat_1 | build_from_source | 46.2 |
-| riglet_dicelat_1 | drc_magic_ctx | 0.8 |
-| riglet_dicelat_1 | drc_klayout_ctx | 3.2 |
+| riglet_tapdh | opensta | 0.0 |
+| riglet_dicelat_1 | build_from_source | 79.2 |
+| riglet_dicelat_1 | drc_magic_ctx | 1.1 |
+| riglet_dicelat_1 | drc_klayout_ctx | 4.3 |
 | riglet_dicelat_1 | drc_magic_array | 1.3 |
-| riglet_dicelat_1 | drc_klayout_array | 4.1 |
-| riglet_dicelat_1 | lvs | 0.5 |
-| riglet_dicelat_1 | abut_kit_kit | 18.4 |
-| riglet_dicelat_1 | abut_kit_relaxed | 69.9 |
+| riglet_dicelat_1 | drc_klayout_array | 4.6 |
+| riglet_dicelat_1 | lvs | 0.6 |
+| riglet_dicelat_1 | abut_kit_kit | 24.2 |
+| riglet_dicelat_1 | abut_kit_relaxed | 115.8 |
 | riglet_dicelat_1 | storage_pairs | 0.0 |
 | riglet_dicelat_1 | contacts | 0.0 |
-| riglet_dicelat_1 | kit_xor | 0.5 |
-| riglet_dicelat_1 | views_regenerated | 82.3 |
+| riglet_dicelat_1 | kit_xor | 0.6 |
+| riglet_dicelat_1 | views_regenerated | 154.2 |
 | riglet_dicelat_1 | lef_compare | 0.0 |
-| riglet_dicelat_1 | function_tt_ss | 9.2 |
-| riglet_dicelat_1 | upset_single_node | 10.5 |
+| riglet_dicelat_1 | function_tt_ss | 12.4 |
+| riglet_dicelat_1 | upset_single_node | 16.4 |
 | riglet_dicelat_1 | liberty_tt | 0.0 |
 | riglet_dicelat_1 | liberty_ss | 0.0 |
-| riglet_dicelat_1 | resim_arc | 7.2 |
+| riglet_dicelat_1 | resim_arc | 8.8 |
 | riglet_dicelat_1 | verilog_specify | 0.0 |
 | riglet_dicelat_1 | opensta | 0.0 |
-| riglet_decapdh | build_from_source | 1.3 |
-| riglet_decapdh | drc_magic_ctx | 0.8 |
-| riglet_decapdh | drc_klayout_ctx | 4.1 |
-| riglet_decapdh | drc_magic_array | 1.2 |
-| riglet_decapdh | drc_klayout_array | 4.8 |
-| riglet_decapdh | lvs | 0.3 |
-| riglet_decapdh | abut_kit_kit | 12.8 |
-| riglet_decapdh | abut_kit_relaxed | 15.3 |
+| riglet_maj3_1 | build_from_source | 2.6 |
+| riglet_maj3_1 | drc_magic_ctx | 1.0 |
+| riglet_maj3_1 | drc_klayout_ctx | 4.5 |
+| riglet_maj3_1 | drc_magic_array | 1.2 |
+| riglet_maj3_1 | drc_klayout_array | 4.9 |
+| riglet_maj3_1 | lvs | 0.5 |
+| riglet_maj3_1 | abut_kit_kit | 9.3 |
+| riglet_maj3_1 | abut_kit_relaxed | 22.4 |
+| riglet_maj3_1 | contacts | 0.0 |
+| riglet_maj3_1 | kit_xor | 0.3 |
+| riglet_maj3_1 | views_regenerated | 25.9 |
+| riglet_maj3_1 | lef_compare | 0.0 |
+| riglet_maj3_1 | function_tt_ss | 10.3 |
+| riglet_maj3_1 | liberty_tt | 0.0 |
+| riglet_maj3_1 | liberty_ss | 0.0 |
+| riglet_maj3_1 | resim_arc | 7.0 |
+| riglet_maj3_1 | verilog_specify | 0.0 |
+| riglet_maj3_1 | opensta | 0.1 |
+| riglet_decapdh | build_from_source | 1.5 |
+| riglet_decapdh | drc_magic_ctx | 1.2 |
+| riglet_decapdh | drc_klayout_ctx | 6.0 |
+| riglet_decapdh | drc_magic_array | 1.5 |
+| riglet_decapdh | drc_klayout_array | 4.7 |
+| riglet_decapdh | lvs | 0.5 |
+| riglet_decapdh | abut_kit_kit | 15.2 |
+| riglet_decapdh | abut_kit_relaxed | 18.1 |
 | riglet_decapdh | contacts | 0.0 |
 | riglet_decapdh | kit_xor | 0.2 |
-| riglet_decapdh | views_regenerated | 13.7 |
+| riglet_decapdh | views_regenerated | 19.8 |
 | riglet_decapdh | lef_compare | 0.0 |
 | riglet_decapdh | liberty_tt | 0.0 |
 | riglet_decapdh | liberty_ss | 0.0 |
@@ -112,6 +184,6 @@ Measured by `make test` (build/ci_times.tsv), on 6 cores.
 
 | stage | seconds |
 |---|---|
-| riglet signoff | 343 |
-| riglet block | 84 |
-| pytest tests | 962 |
+| riglet signoff | 635 |
+| riglet block | 128 |
+| pytest tests | 2106 |
