@@ -56,17 +56,15 @@ def xor_step(cell, b):
 
 
 def abut_steps(cell, b):
-    """S8: the cell among sky130_fd_sc_hd cells (riglet.signoff.abut), in each
-    rule mode; the relaxed build goes to build/relaxed/."""
-    from riglet.signoff import abut
+    """S8: the cell among sky130_fd_sc_hd cells (riglet.signoff.checks.abut_step), in
+    each rule mode; the relaxed build goes to build/relaxed/. (An error is a FAIL of
+    the planned steps it leaves without a result: signoff_cell's _group.)"""
+    from riglet.signoff.checks import abut_step
     from riglet.tech.rules import MODES
     steps = []
     for mode in MODES:
-        def fn(mode=mode):
-            gds = b["gds"] if mode == "kit" else build_cell(cell, mode, root=BUILD / mode)["gds"]
-            res = abut.check(gds, cell, mode, out_dir(cell) / "run" / f"abut_{mode}")
-            return res.ok, res.figure()
-        steps.append(_timed(cell, f"abut_kit_{mode}", fn))
+        gds = b["gds"] if mode == "kit" else build_cell(cell, mode, root=BUILD / mode)["gds"]
+        steps.append(abut_step(cell, gds, mode, out_dir(cell) / "run"))
     return steps
 
 

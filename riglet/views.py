@@ -22,7 +22,6 @@ def lef_pins(cell):
 
 def lef_site(cell):
     """The site the cell's LEF names (riglet.cells.desc: riglet_unitdh or unithd)."""
-    from riglet.cells.desc import describe
     return describe(cell).site
 
 

@@ -74,10 +74,6 @@ class Desc:
         """{pin: (direction, use)} of the signal pins, as the LEF writer takes it."""
         return {p.name: (p.direction, p.use) for p in self.pins}
 
-    @property
-    def height_rows(self):
-        return 2 if self.site == "riglet_unitdh" else 1
-
     def delay_arcs(self):
         return [a for a in self.arcs if not a.is_check]
 

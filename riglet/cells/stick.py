@@ -208,15 +208,7 @@ def _cell_axis(st, kind, n_gates, x0, extra_sites, spread=None, merge=None):
         gx = [g + (dv if g + d > at else 0) for g in gx]
     ax.pos = [l.pos for l in ax.lines]
     ax = ax.window(0, width)
-    for line in ax.lines:
-        for name in list(line.tracks):
-            Lr = st.layer(name)
-            need = Lr.space // 2 + max(Lr.width, Lr.landing) // 2
-            t = line.tracks[name]
-            if t.x - need < 0 or t.x + need > width:
-                del line.tracks[name]
-    ax.lines = [l for l in ax.lines if l.tracks]
-    ax.pos = [l.pos for l in ax.lines]
+    _drop_near_edges(st, ax, width)
     return ax, [c + d for c in cx], [g + d for g in gx], half, width
 
 
@@ -329,15 +321,11 @@ def pad_plan(nets, gap, tops, gx, need, strip_need, merged=()):
     Returns (positions, spread): the positions that need the least extra room,
     the first in order among equals, and {k: nm} to add before gate k, found
     left to right (a spread widens every later distance too)."""
-    parent = list(range(len(nets)))
-
-    def find(a):
-        while parent[a] != a:
-            parent[a] = parent[parent[a]]
-            a = parent[a]
-        return a
+    from riglet.route.initial import UnionFind
+    uf = UnionFind()
+    find = uf.find
     for a, b in gap + tops:
-        parent[find(a)] = find(b)
+        uf.union(a, b)
     groups = {}
     for i, n in enumerate(nets):
         if n:
@@ -614,19 +602,15 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
             gate_pts.append((net, f"g{ci}.{k}", i, lo, hi))
     # single height: the joins' bars; the strips of a join are one terminal, and a
     # gap join's bar gives it the points of the contact columns between its gates
-    group = {}
-
-    def gfind(k):
-        while group.get(k, k) != k:
-            k = group[k]
-        return k
+    from riglet.route.initial import UnionFind
+    group = UnionFind()
+    gfind = group.find
     for a, b in gapj + topj:
-        ra, rb = gfind(f"g{a}.0"), gfind(f"g{b}.0")
-        if ra != rb:
-            group[max(ra, rb)] = min(ra, rb)
+        group.union(f"g{a}.0", f"g{b}.0")
     bar_pts = []
+    col_nets = gate_nets(stick, devices)
     for (a, b), yc in [(j, g.pad_y) for j in gapj] + [(j, y_top) for j in topj]:
-        net = gate_nets(stick, devices)[a]
+        net = col_nets[a]
         l = max(devices[d].l for c in (stick[a], stick[b]) for d in c if d)
         rect = (gxs[a] - l // 2, yc - l // 2, gxs[b] + l // 2, yc + l // 2)
         lay.add("poly", *rect)
@@ -719,11 +703,13 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
     return Placed(lay, grid, res, contacts, half, width // T.SITE_W, kind, method, gxs, rows)
 
 
-def _drop_near_edges(st, ax, size, keep):
+def _drop_near_edges(st, ax, size, keep=None):
     """Tracks of ``ax`` too near its ends 0 and ``size`` (closer than half the layer's
-    space plus half its landing: a row mirrored beyond the edge has its own shapes
-    there) removed, as _cell_axis does at the left/right edges; ``keep``:
-    {position: layers} of tracks that stay (the rails on the edges)."""
+    space plus half its landing: a neighbour beyond the edge has its own shapes
+    there) removed: the cell's left/right edges, and a single-height cell's top
+    and bottom; ``keep``: {position: layers} of tracks that stay (the rails on
+    the edges)."""
+    keep = keep or {}
     for line in ax.lines:
         for name in list(line.tracks):
             t = line.tracks[name]

@@ -56,7 +56,7 @@ import gdstk
 
 from riglet import kit
 from riglet.signoff import drc
-from riglet.signoff.context import PITCH, _Loader, outline
+from riglet.signoff.context import PITCH, _Loader, outline, rows_of
 
 HD = "sky130_fd_sc_hd__"
 NEIGHBOURS = ("inv_1", "dfxtp_1", "tapvpwrvgnd_1", "decap_4", "fill_1")
@@ -124,11 +124,7 @@ def _kit_item(it):
 def cell_rows(cell):
     """1 for a single-height cell (outline one hd row tall), 2 for a double-height one."""
     x0, y0, x1, y1 = outline(cell)
-    h = y1 - y0
-    for rows, want in ((1, HD_H), (2, DH_H)):
-        if abs(h - want) < PITCH / 2:
-            return rows
-    raise ValueError(f"{cell.name}: outline {h} um tall is neither one nor two hd rows")
+    return rows_of(y1 - y0, cell.name)
 
 
 def _double_row(top, cellobj, kitc, y, orient, parity, row_context, out, rows=2):

@@ -45,7 +45,7 @@ def taps_for(cell, gds, tap_gds):
     referenced from the kit's GDS as a neighbour only, and 3 rows (R0, MX, R0:
     both rails shared)."""
     x0, y0, x1, y1 = context.outline_of(gds, cell)
-    if abs((y1 - y0) - context.HD_ROW_UM) < context.PITCH / 2:
+    if context.rows_of(y1 - y0, cell) == 1:
         from riglet import kit
         return kit.hd_file("gds/sky130_fd_sc_hd.gds"), KIT_TAP, 3
     return tap_gds, cells.TAP, 2

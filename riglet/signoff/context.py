@@ -16,6 +16,14 @@ PITCH = 0.005  # um: every coordinate on the 5 nm grid
 HD_ROW_UM = 2.72  # height of an hd row (single-height cells, the kit's taps)
 
 
+def rows_of(height_um, name="cell"):
+    """1 for an outline one hd row tall (a single-height cell), 2 for two rows."""
+    for rows in (1, 2):
+        if abs(height_um - rows * HD_ROW_UM) < PITCH / 2:
+            return rows
+    raise ValueError(f"{name}: outline {height_um} um tall is neither one nor two hd rows")
+
+
 def outline(cell):
     """(x0, y0, x1, y1) of a gdstk cell's outline layer (first found of OUTLINE_LAYERS)."""
     for layer, dt in OUTLINE_LAYERS:

@@ -109,7 +109,6 @@ from __future__ import annotations
 
 import itertools
 import math
-import os
 import re
 import subprocess
 from dataclasses import dataclass
@@ -117,7 +116,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .indep_timing import CORNERS, BenchError, _read_data, sensitise, subckt_ports
+from .indep_timing import CORNERS, BenchError, _read_data, model_lib, sensitise, subckt_ports
 
 GMIN_SIM = 1e-12          # S: ngspice's default, stated explicitly
 GMIN_FREE = 1e-18         # S: far below any junction conductance here
@@ -216,9 +215,7 @@ def _check_ports(ports, names, cell):
 def power_deck(netlist, cell, corner, inputs, outputs, sides, paths):
     """Deck text; `sides` {pin: {other input: 0|1}}; `paths` file names to write."""
     temp, vdd = CORNERS[corner]
-    lib = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    if not lib.is_file():
-        raise BenchError(f"no model file {lib} (PDK_ROOT)")
+    lib = model_lib()
     ports = subckt_ports(netlist, cell)
     _check_ports(ports, ["VPWR", "VPB", "VGND", "VNB", *inputs, *outputs], cell)
     r, t_rise, t_fall, t_stop = _cap_times()

@@ -145,11 +145,17 @@ def _times(slew_ns):
     return r, t_rise, t_fall, t_stop
 
 
-def _deck(netlist, cell, corner, arcs, slew_ns, load_pf, data_file):
-    temp, vdd = CORNERS[corner]
+def model_lib():
+    """The kit's combined ngspice model file; BenchError when it is missing."""
     lib = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/combined/sky130.lib.spice"
     if not lib.is_file():
         raise BenchError(f"no model file {lib} (PDK_ROOT)")
+    return lib
+
+
+def _deck(netlist, cell, corner, arcs, slew_ns, load_pf, data_file):
+    temp, vdd = CORNERS[corner]
+    lib = model_lib()
     ports = subckt_ports(netlist, cell)
     upper = {p.upper(): p for p in ports}
     r, t_rise, t_fall, t_stop = _times(slew_ns)
