@@ -283,3 +283,33 @@ def test_voter_power_matches_bench(request, tmp_path_factory):
         print("\n".join(bench.table(figs[corner], lib)))
         problems += [f"{corner}: {x}" for x in bench.compare_power(figs[corner], lib)]
     assert problems == []
+
+
+@pytest.mark.parametrize("x,passes", [(0.011, False), (0.009, True), (-0.011, False), (-0.009, True)])
+def test_leakage_limit_on_each_side(schem, tmp_path, x, passes):
+    """The 1 % leakage gate at its limit: state 000's Liberty value set so that the
+    bench's figure is x above (or below) it; every other figure as characterised."""
+    _net, lib, figs = schem
+    b = figs.leak()["000"]
+    text = re.sub(r'(value : )[\d.]+(;\s*when : "!A&!B&!C";)', lambda m: f"{m.group(1)}{b / (1 + x):.9f}{m.group(2)}",
+                  lib.read_text(), count=1)
+    p = tmp_path / "edge.lib"
+    _write_bug(p, f"leakage of !A&!B&!C set {x:+.1%} from the bench's", text)
+    probs = [q for q in bench.compare_power(figs, p) if "!A&!B&!C" in q or "000" in q]
+    assert (probs == []) is passes, probs
+
+
+@pytest.mark.parametrize("x,passes", [(0.021, False), (0.019, True), (-0.021, False), (-0.019, True)])
+def test_capacitance_limit_on_each_side(schem, tmp_path, x, passes):
+    """The 2 % capacitance gate at its limit: C's fall_capacitance set so that the
+    bench's figure is x above (or below) it."""
+    _net, lib, figs = schem
+    b = figs.caps["C"].fall_pf
+    text = lib.read_text()
+    i = text.index('pin ("C")')
+    m = re.compile(r"fall_capacitance : ([\d.]+);").search(text, i)
+    text = text[:m.start(1)] + f"{b / (1 + x):.9f}" + text[m.end(1):]
+    p = tmp_path / "edge.lib"
+    _write_bug(p, f"C fall_capacitance set {x:+.1%} from the bench's", text)
+    probs = [q for q in bench.compare_power(figs, p) if "C " in q and "fall" in q]
+    assert (probs == []) is passes, probs

@@ -216,3 +216,15 @@ def test_voter_liberty_matches_bench(built, tmp_path_factory):
             print(f"{corner} {k[0]}->{k[1]} {k[2]}[{I},{J}]: bench {v:.6f} ns")
         problems += [f"{corner}: {x}" for x in bench.compare(got, lib, VOTER, I, J, SLEW, LOAD, arcs)]
     assert problems == []
+
+
+@pytest.mark.parametrize("factor,passes", [(1.021, False), (1.019, True), (0.979, False), (0.981, True)])
+def test_two_percent_limit_on_each_side(latch_figures, latch_arcs, factor, passes):
+    """The bench's 2 % gate at its limit: one figure set to the Liberty's value
+    times ``factor`` (the others as measured), too large and too small."""
+    lib = shipped_lib(LATCH, "tt")
+    figs = dict(latch_figures["tt"])
+    key = ("D", "Q", "cell_fall")
+    figs[key] = bench.liberty_point(lib, LATCH, "D", "Q", "cell_fall", I, J) * factor
+    probs = bench.compare(figs, lib, LATCH, I, J, SLEW, LOAD, latch_arcs)
+    assert (probs == []) is passes, probs

@@ -106,10 +106,10 @@ def test_the_latch_has_a_lone_device():
 
 
 @pytest.mark.parametrize("cell", DEVICES)
-@pytest.mark.parametrize("scale,passes", [(1.015, False), (1.005, True)])
+@pytest.mark.parametrize("scale,passes", [(1.015, False), (1.005, True), (0.985, False), (0.995, True)])
 def test_device_width_in_the_schematic_at_the_netgen_tolerance(built, cell, scale, passes, tmp_path):
     """The same tolerance from the schematic side, on every cell with devices: one
-    device's W in the CDL 1.5 % (fails) and 0.5 % (passes) above the layout's."""
+    device's W in the CDL 1.5 % (fails) and 0.5 % (passes) above or below the layout's."""
     def wider(text):
         # a device with no parallel twin (netgen adds parallel devices' W before
         # comparing, so a change to one of two would hide in their sum)
