@@ -9,9 +9,13 @@ stack.yaml) by riglet.route, none typed by hand. Run: ``riglet grid``.
   tracks the next-reference-track condition moved.
 * Contacted gate pitch: the least distance between two gate wires with a
   diffusion contact between them that clears both (riglet.route.grid).
-* 13 gate columns (the latch's stick): the narrowest run contact, gate, ...,
-  gate, contact on each grid, plus the stick builder's distance from the cell
-  edge to the first contact column on both sides, in 0.46 um sites.
+* The latch stick's gate columns that hold a device: the narrowest run
+  contact, gate, ..., gate, contact on each grid, plus the stick builder's
+  distance from the cell edge to the first contact column on both sides, in
+  0.46 um sites.
+* Row gap and poly-contact levels of each stick cell's rows in both rule
+  modes (riglet.cells.template.row_geom from the cell's widest n and p
+  devices): diffusions from the rails, the gap between them, the levels.
 """
 import math
 from pathlib import Path
@@ -22,7 +26,6 @@ from riglet.route import tracks as T
 from riglet.tech.rules import MODES, Rules
 
 CELL = "riglet_dicelat_1"
-GATE_COLUMNS = 13
 TECH2 = ROOT / "tests" / "cases" / "tech2.yaml"
 
 
@@ -38,9 +41,33 @@ def edge(r):
     from riglet.cells import dicelat, template
     from riglet.cells.stick import x0_of
     devs = dicelat.devices().values()
-    wn = {d.w for d in devs if d.kind == "n"}.pop()
-    wp = {d.w for d in devs if d.kind == "p"}.pop()
+    wn = max(d.w for d in devs if d.kind == "n")
+    wp = max(d.w for d in devs if d.kind == "p")
     return x0_of(r, template.row_geom(r, wn, wp))
+
+
+def gate_columns():
+    """The latch stick's gate columns that hold a device (its empty columns are
+    routing room, not counted)."""
+    from riglet.cells import dicelat
+    return sum(1 for col in dicelat.STICK if any(col))
+
+
+def row_levels(mode):
+    """[(cell, widest n, widest p, anchor, RowGeom)] of every stick cell in rule mode
+    ``mode``, on the shipped rows (anchor 'well') and on rows from the rails."""
+    from riglet import cells
+    from riglet.cells import template
+    out = []
+    for name, mod in sorted(cells.CELLS.items()):
+        if not hasattr(mod, "STICK"):
+            continue
+        devs = mod.devices().values()
+        wn = max(d.w for d in devs if d.kind == "n")
+        wp = max(d.w for d in devs if d.kind == "p")
+        for anchor in template.ANCHORS:
+            out.append((name, wn, wp, anchor, template.row_geom(Rules(mode), wn, wp, anchor)))
+    return out
 
 
 def measure(mode, region=None):
@@ -52,8 +79,9 @@ def measure(mode, region=None):
     for kind in T.KINDS:
         gx = G.build_axis(st, x0, x1, "x", kind=kind)
         gy = G.build_axis(st, y0, y1, "y", kind=kind)
-        long = G.build_axis(st, 0, 4 * GATE_COLUMNS * 1000, "x", kind=kind)
-        cols = G.gate_columns(long, GATE_COLUMNS)
+        n = gate_columns()
+        long = G.build_axis(st, 0, 4 * n * 1000, "x", kind=kind)
+        cols = G.gate_columns(long, n)
         span = cols[0] if cols else None
         width = span + 2 * out["edge"] if span is not None else None
         out["kinds"][kind] = {
@@ -112,12 +140,13 @@ def write(out=None):
     L += ["", "Layer pitch by the track-spacing condition (um): " + "; ".join(
         f"{m['mode']}: " + ", ".join(f"{n} {_um(p)}" for n, p in m["kinds"]["nonuniform"]["layer_pitch"].items())
         for m in ms) + ". The uniform grid puts every layer on the coarsest of these.", "",
-        "## Contacted gate pitch and the latch's 13 gate columns", "",
+        f"## Contacted gate pitch and the latch's {gate_columns()} gate columns", "",
         "Gate, diffusion contact, gate: the two gate wires (poly) with an li1 track between "
         "them whose licon1 clears both by licon.11. Width = the narrowest run contact, gate, "
-        "..., gate, contact for 13 gates + twice the stick builder's edge distance to the "
+        f"..., gate, contact for {gate_columns()} gates (the columns of the latch's stick "
+        "that hold a device, `riglet.cells.dicelat.STICK`) + twice the stick builder's edge distance to the "
         "first contact column (`riglet.cells.stick.x0_of`), in 0.46 um sites.", "",
-        "| mode | grid | contacted gate pitch (um) | 13 gates: contact to contact (um) | edge (um) | width (um) | sites |",
+        f"| mode | grid | contacted gate pitch (um) | {gate_columns()} gates: contact to contact (um) | edge (um) | width (um) | sites |",
         "|---|---|---|---|---|---|---|"]
     for m in ms:
         for kind, k in m["kinds"].items():
@@ -127,6 +156,28 @@ def write(out=None):
     L += ["", f"The spine's router (retired; it put the first DICE latch together) put gates on every other li1 column: "
           f"contacted gate pitch 2 x (li1 width + space) = {_um(sp)} um (riglet.pcell.mos.pitch, kit). "
           "The kit's sky130_fd_sc_hd cells use 0.46 um (their site).", ""]
+    from riglet.cells import template as TT
+    L += ["## Row gap and poly-contact levels", "",
+          "Two row geometries (`riglet.cells.template.row_geom`), each from the cell's widest n "
+          "and p devices. `well` (the shipped cells): the n diffusion's top as high as hd's n "
+          "implant and the n-well space allow, one poly-contact level above it, the p "
+          "diffusion's bottom just above that level. `rails` (issue 17, the kit's way): the "
+          "diffusions grow from the rails (`template.diff_anchors`), n up from the VGND side "
+          "and p down from the VPWR side, each device at its own width, and the gap holds the "
+          "levels that fit (`template.pad_levels`): the lowest licon.14 above the n diffusion, "
+          "the highest licon.9 + psdm.5a below the p diffusion, two where they are at least "
+          "the level step apart (a pad's licon.8a along the gate on both cuts plus poly.2, so "
+          "that pads of neighbouring gate columns on different levels, or an n and a p gate of "
+          "different nets in one column, keep poly.2). y in the bottom row (um); the top row of "
+          "a double-height cell is its mirror about 2.72 um.", "",
+          "| mode | cell | rows | widest n / p (um) | n diffusion | p diffusion | gap | level step | levels |",
+          "|---|---|---|---|---|---|---|---|---|"]
+    for mode in MODES:
+        for name, wn, wp, anchor, g in row_levels(mode):
+            L.append(f"| {mode} | {name} | {anchor} | {_um(wn)} / {_um(wp)} | {_um(g.ndiff[0])}-{_um(g.ndiff[1])} | "
+                     f"{_um(g.pdiff[0])}-{_um(g.pdiff[1])} | {_um(g.gap)} | {_um(TT.level_step(Rules(mode)))} | "
+                     + ", ".join(_um(y) for y in g.pads) + " |")
+    L.append("")
     un, ut, nt, caps, nl = tech2()
     L += ["## The seed paper's Tech2 example (tests/cases/tech2.yaml)", "",
           f"Over 300 design units, cut-to-cut spacing (the paper's track width + track spacing): "

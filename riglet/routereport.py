@@ -21,6 +21,7 @@ none is typed by hand. Run: ``riglet router``.
 A cell that does not route gets a row saying so, with the first line of the error.
 """
 import importlib
+import math
 import os
 import platform
 import sys
@@ -122,6 +123,41 @@ def build(case, kind, method, mode=MODE):
         first = (str(e).splitlines() or [""])[0]
         return Run(case, kind, method, dt, error=f"{type(e).__name__}: {first}")
     return Run(case, kind, method, time.perf_counter() - t, placed=p)
+
+
+def signal_metal(gds, cell):
+    """(signal met1 wires, signal mcons) of ``cell`` in ``gds``: connected met1 pieces
+    that touch no met1 rail (0.48 um wide, centred on every multiple of 2.72 um in
+    y), and mcons whose centre lies outside the rails."""
+    import gdstk
+    from riglet.tech import layers as tech_layers
+    lm = tech_layers()
+    lib = gdstk.read_gds(str(gds), unit=1e-9)
+    top = {c.name: c for c in lib.cells}.get(cell)
+    if top is None:
+        raise ValueError(f"no cell {cell} in {gds}")
+    top = top.copy(cell + "_flat").flatten()
+
+    def polys(name):
+        ly, dt = lm[name]["gds"]
+        return top.get_polygons(layer=ly, datatype=dt)
+
+    def on_rail(y0, y1):
+        k0, k1 = math.floor((y0 - 240) / 2720), math.ceil((y1 + 240) / 2720)
+        return any(y0 < k * 2720 + 240 and y1 > k * 2720 - 240 for k in range(k0, k1 + 1))
+    m1 = gdstk.boolean(polys("met1"), [], "or")
+    wires = 0
+    for p in m1:
+        (_, y0), (_, y1) = p.bounding_box()
+        if not on_rail(y0, y1):
+            wires += 1
+    cuts = 0
+    for p in polys("mcon"):
+        (_, y0), (_, y1) = p.bounding_box()
+        yc = (y0 + y1) / 2
+        if not on_rail(yc, yc):
+            cuts += 1
+    return wires, cuts
 
 
 def measure(chains=CHAINS, cells=None, progress=None):
@@ -305,6 +341,17 @@ def write(out=None, chains=CHAINS, cells=None, progress=None):
               f"| width (um) | {w:.2f} ({lat.placed.width_sites} sites) | {kw:.2f} | {w / kw:.2f} |",
               f"| height (um) | {h:.2f} | {kh:.2f} | {h / kh:.2f} |",
               f"| area (um^2) | {w * h:.2f} | {kw * kh:.2f} | {w * h / (kw * kh):.2f} |"]
+        import tempfile
+        with tempfile.TemporaryDirectory() as td:
+            gds = lat.placed.layout.write_gds(Path(td) / f"{LATCH}.gds")
+            ours = signal_metal(gds, LATCH)
+        theirs = signal_metal(kit.hd_file("gds/sky130_fd_sc_hd.gds"), KIT_LATCH)
+        L += [f"| signal met1 wires | {ours[0]} | {theirs[0]} | |",
+              f"| signal mcons | {ours[1]} | {theirs[1]} | |", "",
+              "Signal met1 wires: the connected pieces of the cell's met1 that touch no rail "
+              "(a met1 rail is 0.48 um wide on every multiple of 2.72 um in y); signal mcons: "
+              "the mcons whose centre lies outside those rails. Both read from the GDS by "
+              "`riglet.routereport.signal_metal`, the kit cell's from the kit's GDS."]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(L) + "\n")
     return path, cs, runs

@@ -174,3 +174,28 @@ def test_latch_section_when_it_routes(tmp_path, monkeypatch):
     w = sites * 0.46
     assert d["width (um)"] == [f"{w:.2f} ({sites} sites)", f"{kw_:.2f}", f"{w / kw_:.2f}"]
     assert d["area (um^2)"] == [f"{w * 5.44:.2f}", f"{kw_ * kh:.2f}", f"{w * 5.44 / (kw_ * kh):.2f}"]
+    # signal met1 and mcons beside the kit latch's (read from the kit's GDS: 2 and 4)
+    assert d["signal met1 wires"][1:] == ["2", ""] and d["signal mcons"][1:] == ["4", ""]
+
+
+def test_signal_metal_counts(tmp_path):
+    """signal_metal: met1 pieces touching no rail and mcons off the rails; a piece
+    touching a rail, an mcon on a rail do not count; two touching boxes are one
+    wire; the same read of the kit's dlxtp_1 gives 2 and 4."""
+    import gdstk
+    from riglet import kit
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    c = lib.new_cell("acc")
+    c.add(gdstk.rectangle((0, -0.24), (2, 0.24), layer=68, datatype=20))       # VGND rail
+    c.add(gdstk.rectangle((0, 2.48), (2, 2.96), layer=68, datatype=20))        # VPWR rail
+    c.add(gdstk.rectangle((0.2, 0.2), (0.4, 1.0), layer=68, datatype=20))      # touches the rail
+    c.add(gdstk.rectangle((0.6, 1.0), (1.0, 1.2), layer=68, datatype=20))      # one wire of two boxes
+    c.add(gdstk.rectangle((1.0, 1.0), (1.2, 1.6), layer=68, datatype=20))
+    c.add(gdstk.rectangle((1.5, 1.3), (1.8, 1.5), layer=68, datatype=20))      # a second wire
+    for x, y in ((0.3, 0.0), (0.7, 1.1), (1.6, 1.4), (1.1, 2.72)):
+        c.add(gdstk.rectangle((x - 0.085, y - 0.085), (x + 0.085, y + 0.085), layer=67, datatype=44))
+    lib.write_gds(str(tmp_path / "acc.gds"))
+    assert RR.signal_metal(tmp_path / "acc.gds", "acc") == (2, 2)
+    assert RR.signal_metal(kit.hd_file("gds/sky130_fd_sc_hd.gds"), RR.KIT_LATCH) == (2, 4)
+    with pytest.raises(ValueError, match="no cell nosuch"):
+        RR.signal_metal(tmp_path / "acc.gds", "nosuch")

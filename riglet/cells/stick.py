@@ -8,15 +8,25 @@ diffusion island; each device is turned so that neighbours share a diffusion
 net (the stick must allow it). Two islands at one position keep two empty
 columns between them on the non-uniform grid (difftap.3).
 
+Rows (riglet.cells.template.row_geom): each diffusion grows from its rail, n
+up from the VGND side and p down from the VPWR side, each island at its own
+width (stick rule 'one width per island': the devices of one island share
+theirs); the row is set by the cell's widest n and p devices, and its gap
+holds one or two poly-contact levels (template.pad_levels).
+
 ``place_and_route`` puts the stick on the seed paper's grid (gates on poly
 lines, diffusion contacts on the li1 lines between them) and routes it with
 riglet.route. Poly: devices of one column with the same gate net share one
 poly line ("strip"), also across the two rows through the n-well between
 them, which is how the DICE cross-coupling is wired without metal, where the
-neighbouring columns leave the crossed position empty (poly.4). A strip
-reaches the contact row of each row gap, and of the band under the VPWR rail,
-that it may enter; its points off the diffusion are equivalent pins: the
-router needs to reach only one, and places the poly contact.
+neighbouring columns leave the crossed position empty (poly.4). The n and the
+p gate of one column in one row may be different nets where the row gap holds
+two levels (stick rule 'two gate nets per column'): the n strip then reaches
+the lowest level and the p strip the highest, each contacted at its own. A
+strip of one net through the gap reaches every level, and the contact rows of
+the band under the VPWR rail where they fit; its points off the diffusion are
+equivalent pins: the router needs to reach only one, and places the poly
+contact.
 
 Single height (``rows=1``, a cell on the kit's site ``unithd``): positions
 r0n and r0p only (anything at r1p/r1n is refused naming the column); y lines
@@ -92,11 +102,14 @@ def islands(columns, pos):
         yield run
 
 
-def strips(col, devices, beside=()):
+def strips(col, devices, beside=(), levels=(1, 1)):
     """Poly strips of one column: [(net, [positions])], checked against the rules above.
     ``beside``: the neighbouring columns; two gates of one net with an empty
     position between them share a strip only where the neighbours leave that
-    position empty too (their diffusion would reach under the strip: poly.4)."""
+    position empty too (their diffusion would reach under the strip: poly.4).
+    ``levels``: the poly-contact levels in each row's gap (bottom row, top
+    row); an n and a p gate of different nets may share a column in a row
+    only where it has two (each strip is contacted at its own level)."""
     out = []
     for pos, dev in enumerate(col):
         if not dev:
@@ -106,8 +119,16 @@ def strips(col, devices, beside=()):
                 nb[q] for q in range(out[-1][1][-1] + 1, pos) for nb in beside):
             out[-1][1].append(pos)
         else:
-            if out and (pos, out[-1][1][-1]) not in ((2, 1), (2, 0), (3, 1), (3, 0)) and \
-                    not (out[-1][1][-1] <= 1 < pos) and out[-1][0] != net:
+            prev = out[-1][1][-1] if out else None
+            if out and out[-1][0] != net and (prev, pos) in ((0, 1), (2, 3)):
+                row = pos // 2
+                if levels[row] < 2:
+                    raise ValueError(
+                        f"column {col}: gates {out[-1][0]} and {net} meet inside row {row}, whose "
+                        f"gap holds one poly-contact level (stick rule 'two gate nets per column': "
+                        f"an n and a p gate of different nets need two levels)")
+            elif out and (pos, prev) not in ((2, 1), (2, 0), (3, 1), (3, 0)) and \
+                    not (prev <= 1 < pos) and out[-1][0] != net:
                 raise ValueError(f"column {col}: gates {out[-1][0]} and {net} meet inside a row")
             out.append((net, [pos]))
     return out
@@ -117,18 +138,47 @@ def beside(stick, i):
     return [stick[j] for j in (i - 1, i + 1) if 0 <= j < len(stick)]
 
 
-def row_of(r: Rules, devices, stick):
-    """The row geometry of a stick's devices, once the stick is checked: one width
-    per polarity, every device placed once per finger."""
-    wn = {d.w for d in devices.values() if d.kind == "n"}
-    wp = {d.w for d in devices.values() if d.kind == "p"}
-    if len(wn) > 1 or len(wp) > 1:
-        raise ValueError("one width per polarity in a cell for now")
+def island_widths(devices, stick, npos=4):
+    """{(position, first column): w} of every diffusion island of the stick: the
+    devices of one island share their width (stick rule 'one width per island':
+    a diffusion that steps in width between two gates is not drawn)."""
+    out = {}
+    for pos in range(npos):
+        for run in islands(stick, pos):
+            ws = {devices[stick[i][pos]].w for i in run}
+            if len(ws) > 1:
+                names = ", ".join(f"{stick[i][pos]} ({devices[stick[i][pos]].w} nm)" for i in run)
+                raise ValueError(f"stick: {POS[pos]} island of columns {run[0]}-{run[-1]} mixes "
+                                 f"widths: {names} (stick rule 'one width per island')")
+            out[(pos, run[0])] = ws.pop()
+    return out
+
+
+def row_of(r: Rules, devices, stick, anchor="well"):
+    """The row geometry of a stick's devices, once the stick is checked: every device
+    placed once per finger, one width per diffusion island; the row is set by the
+    widest n and p devices (template.row_geom, ``anchor``)."""
     used = [d for col in stick for d in col if d]
     want = [k for k, d in devices.items() for _ in range(d.nf)]
     if sorted(used) != sorted(want):
-        raise ValueError("stick must place every device once per finger")
-    return T.row_geom(r, wn.pop(), wp.pop())
+        extra = sorted(set(used) - set(want)) + sorted(
+            k for k in set(used) & set(want) if used.count(k) > want.count(k))
+        missing = sorted(k for k in set(want) if used.count(k) < want.count(k))
+        raise ValueError("stick must place every device once per finger: "
+                         + "; ".join(x for x in (f"not in the table or placed too often: {', '.join(extra)}"
+                                                 if extra else "",
+                                                 f"placed too seldom: {', '.join(missing)}"
+                                                 if missing else "") if x))
+    island_widths(devices, stick)
+    wn = max(d.w for d in devices.values() if d.kind == "n")
+    wp = max(d.w for d in devices.values() if d.kind == "p")
+    return T.row_geom(r, wn, wp, anchor)
+
+
+def row_levels(g):
+    """The poly-contact levels of each row gap in cell y: (bottom row, top row),
+    each listed from the n side to the p side."""
+    return (tuple(g.pads), tuple(T.mirror(y) for y in g.pads))
 
 
 def _place_chain(lay, ch, xoff, row, band):
@@ -429,12 +479,14 @@ def single_row_plan(r: Rules, g, st, devices, stick, io, kind, x0, extra_sites=0
 
 
 def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", method="anneal",
-                    extra_sites=0, seed=1, passes=400, rows=2, spread=None):
+                    extra_sites=0, seed=1, passes=400, rows=2, spread=None, anchor="well"):
     """The stick's devices on the grid (gates on poly lines, diffusion contacts on
     the li1 lines between them), routed by riglet.route (initial routing, layer
     assignment by ``method``, routing modification) and emitted. ``rows``: 2 for a
     double-height cell (riglet_unitdh), 1 for a single-height one (unithd: one
-    row, VGND at the bottom and VPWR at the top, positions r0n and r0p only)."""
+    row, VGND at the bottom and VPWR at the top, positions r0n and r0p only).
+    ``anchor``: the rows' diffusions at the well side ('well', the shipped
+    cells) or grown from the rails ('rails': template.row_geom)."""
     from riglet.route import emit, grid as G, mapping as M
     from riglet.route.model import Terminal
     from riglet.route.initial import RoutingFailed
@@ -448,7 +500,11 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
                 if col[pos]:
                     raise ValueError(f"{name}: column {ci} has {col[pos]} at {POS[pos]}: a single-height "
                                      f"cell has one row (positions {POS[0]} and {POS[1]} only)")
-    g = row_of(r, devices, stick)
+            if col[0] and col[1] and devices[col[0]].g != devices[col[1]].g:
+                raise ValueError(f"{name}: column {ci} has gates {devices[col[0]].g} and "
+                                 f"{devices[col[1]].g}: a single-height cell's contacts are planned "
+                                 f"on one level, one gate net per column (single_row_plan)")
+    g = row_of(r, devices, stick, anchor)
     st = sky130_stack(r)
     x0 = x0_of(r, g)
     gapj, topj, y_top, merge = [], [], None, {}
@@ -459,11 +515,12 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
     xa, cxs, gxs, half, width = _cell_axis(st, kind, len(stick), x0, extra_sites, spread, merge)
     # y lines: the rails, and the poly-contact row of each row gap (the only y at
     # which a licon1 fits between the n and p diffusions) are lines of their own
+    levels = row_levels(g)
     if rows == 2:
-        pads = [g.pad_y, T.mirror(g.pad_y)]
+        pads = list(levels[0] + levels[1])
         mids, mid_li = mid_lines(r, g)
     else:
-        pads = [g.pad_y]
+        pads = list(levels[0])
         mids, mid_li = top_lines(r, g)
     req = {"poly": pads + mids, "li1": sorted({0, H} | set(pads + mid_li)),
            "met1": sorted({0, H} | set(mid_li))}
@@ -479,9 +536,14 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
     terms = []
     contacts = []
     diffs = []                       # (kind, rect)
-    bands = {0: (0, "n", g.ndiff), 1: (0, "p", g.pdiff),
-             2: (1, "p", (T.mirror(g.pdiff[1]), T.mirror(g.pdiff[0]))),
-             3: (1, "n", (T.mirror(g.ndiff[1]), T.mirror(g.ndiff[0])))}
+    widths = island_widths(devices, stick, 2 * rows)
+
+    def band_of(pos, w):
+        """(row, kind, (y0, y1)) of a diffusion of width w at a stick position (the
+        row geometry's band: template.RowGeom.band; the top row mirrored)."""
+        row, kd = (0, "n") if pos == 0 else (0, "p") if pos == 1 else (1, "p") if pos == 2 else (1, "n")
+        y0, y1 = g.band(kd, w)
+        return row, kd, ((y0, y1) if row == 0 else (T.mirror(y1), T.mirror(y0)))
 
     def ylines(lo, hi):
         return [j for j, y in enumerate(ya.pos) if lo <= y <= hi]
@@ -505,41 +567,54 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
                     f"{name}: {POS[pos]} of column {a[-1] + 1} is the only empty place between two "
                     f"diffusions: their ends would be {gap1} nm apart on the {kind} grid (difftap.3 "
                     f"needs {r.diff_space}); leave two columns empty or join them")
-    n_room = None
+    one_cut = {}                     # kind -> (room for cuts, nm): contacts of one licon
+    lv0 = levels[0]
     for pos in range(npos):
-        row, kd, band = bands[pos]
         for run in islands(stick, pos):
             devs = [devices[stick[i][pos]] for i in run]
+            row, kd, band = band_of(pos, widths[(pos, run[0])])
+            w = devs[0].w
             nets = orient(devs)
-            # the n rows' contacts: their li1 keeps li.3 from the li1 rail (unless it
-            # is the rail's net) and from the li1 of a poly contact in the row gap
-            bounds = None
+            # the contacts' li1 keeps li.3 from the li1 of a poly contact at the row
+            # gap's level beside them (n: the lowest, p: the highest), and from an li1
+            # rail (the VGND rail below the n diffusion; single height: the VPWR rail
+            # above the p diffusion) unless it is the rail's net; y in the chain's
+            # own frame (0 at the diffusion edge away from the rail for p)
+            y0 = g.band(kd, w)[0]           # the chain's own y = 0 (bottom row)
+            lo_b, hi_b, bounds = 0, w, None
             if kd == "n":
-                top = g.pad_y - r.licon_size // 2 - r.li_space - g.ndiff[0]
-                rail = T.LI_RAIL_HALF + r.li_space - g.ndiff[0]
+                top = lv0[0] - r.licon_size // 2 - r.li_space - y0
+                rail = T.LI_RAIL_HALF + r.li_space - y0
                 bounds = lambda net, top=top, rail=rail: (None if net == "VGND" else rail, top)
+                lo_b, hi_b = rail, top
+            elif g.anchor == "rails":
+                low = lv0[-1] + r.licon_size // 2 + r.li_space - y0
+                rail = (T.ROW_H - T.LI_RAIL_HALF - r.li_space - y0) if rows == 1 else None
+                bounds = lambda net, low=low, rail=rail: (low, None if net == "VPWR" else rail)
+                lo_b, hi_b = low, rail if rail is not None else w
             xs = [v - cxs[run[0]] for k in run for v in (cxs[k], gxs[k])] + [cxs[run[-1] + 1] - cxs[run[0]]]
             ctd = [run[0] + k not in merge for k in range(len(run) + 1)]
             if merge:      # the dropped column's x: half-way between its gates
                 xs = [(xs[k - 1] + xs[k + 1]) // 2 if k % 2 == 0 and not ctd[k // 2] else v
                       for k, v in enumerate(xs)]
-            ch = mos_chain(r, kd, devs[0].w, devs[0].l, [d.g for d in devs], nets,
+            ch = mos_chain(r, kd, w, devs[0].l, [d.g for d in devs], nets,
                            name=f"{name}_{POS[pos]}{run[0]}", col_pitch=half, li_bounds=bounds, xs=xs,
                            contacted=ctd)
             xoff = cxs[run[0]]
             part = _place_chain(lay, ch, xoff, row, band)
             for rect in part.rects.get("diff", []):
                 diffs.append((kd, rect))
-            if kd == "n" and any(n == 1 for _x, _net, _iv, n in ch.diff_cols):
-                n_room = (min(devs[0].w - r.diff_enc_licon, top - r.li_enc_licon_end)
-                          - max(r.diff_enc_licon, rail + r.li_enc_licon_end))
+            if any(n == 1 for _x, _net, _iv, n in ch.diff_cols) and (kd == "n" or g.anchor == "rails"):
+                room = (min(w - r.diff_enc_licon, hi_b - r.li_enc_licon_end)
+                        - max(r.diff_enc_licon, lo_b + r.li_enc_licon_end))
+                one_cut[kd] = min(room, one_cut.get(kd, room))
             for x, net, (lo, hi), _n in ch.diff_cols:
                 ya_, yb_ = (band[0] + lo, band[0] + hi) if row == 0 else (band[1] - hi, band[1] - lo)
                 xc = x + xoff
                 if not ylines(ya_, yb_):
                     # no grid line over the contact (the uniform grid): its li1 reaches the
-                    # nearest line toward the row's poly-contact row
-                    pad = g.pad_y if row == 0 else T.mirror(g.pad_y)
+                    # nearest line toward the row gap
+                    pad = levels[row][0 if kd == "n" else -1]
                     cand = [y for y in ya.pos if min(ya_, pad) < y < max(yb_, pad)]
                     if not cand:
                         raise ValueError(f"{name}: no grid line near the contact of {net} at x={xc} nm")
@@ -556,26 +631,49 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
                 i = xline(xc, "li1")
                 terms.append(Terminal(f"{net}@c{i}.{ya_}", net, "li1",
                                       tuple((i, j) for j in ylines(ya_, yb_)), (net, f"c{i}.{ya_}")))
-    if n_room is not None:
+    if g.anchor == "well" and "n" in one_cut:
         lay.single("licon1/diff nsdm", f"the n diffusion contacts of signal nets have one licon: their "
                    f"li1 keeps li.3 from the VGND li1 rail and from the li1 of the row-gap contact "
-                   f"row, which leaves {n_room} nm for cuts; two need "
+                   f"row, which leaves {one_cut['n']} nm for cuts; two need "
                    f"{2 * r.licon_size + r.licon_space} nm")
-    span = {pos: (bands[pos][2][0] - r.poly_endcap, bands[pos][2][1] + r.poly_endcap)
-            for pos in range(npos)}
+    for kd, room in sorted(one_cut.items()) if g.anchor == "rails" else ():
+        lay.single(f"licon1/diff {kd}sdm",
+                   f"the {kd} diffusion contacts of one licon: their li1 keeps li.3 from the "
+                   f"li1 of the row gap's poly-contact level beside them"
+                   + (" and from the VGND li1 rail" if kd == "n" else
+                      " and from the VPWR li1 rail" if rows == 1 else "")
+                   + f", or the diffusion's width holds one cut, which leaves {room} nm for "
+                   f"cuts; two need {2 * r.licon_size + r.licon_space} nm")
+    devpos = {}
+    for ci, col in enumerate(stick):
+        for pos, dv in enumerate(col):
+            if dv:
+                devpos[(ci, pos)] = band_of(pos, widths[next(k for k in sorted(widths, reverse=True)
+                                                          if k[0] == pos and k[1] <= ci)])[2]
+    span = {k: (v[0] - r.poly_endcap, v[1] + r.poly_endcap) for k, v in devpos.items()}
     gate_pts = []
     for ci, col in enumerate(stick):
         x = gxs[ci]
         i = xline(x, "poly") if any(xa.lines[k].tracks.get("poly") and xa.lines[k].tracks["poly"].x == x
                                    for k in range(len(xa))) else None
-        for k, (net, poss) in enumerate(strips(col, devices, beside(stick, ci))):
+        for k, (net, poss) in enumerate(strips(col, devices, beside(stick, ci),
+                                              (len(levels[0]), len(levels[1])))):
             l = devices[col[poss[0]]].l
-            lo = min(span[p][0] for p in poss)
-            hi = max(span[p][1] for p in poss)
-            # the strip reaches the contact row of each row gap it may enter: a row
-            # whose other device is absent or on the strip
-            for (a, b), yc in (((0, 1), g.pad_y), ((3, 2), T.mirror(g.pad_y))):
-                if ({a, b} & set(poss)) and all(col[q] is None or q in poss for q in (a, b)):
+            lo = min(span[(ci, p)][0] for p in poss)
+            hi = max(span[(ci, p)][1] for p in poss)
+            # the strip reaches the poly-contact levels of each row gap it may enter:
+            # all of them where the row's other device is absent or on the strip; only
+            # its own side's level (n: the lowest, p: the highest) where the other
+            # device is another net's gate, contacted at the other level
+            for row, (a, b) in enumerate(((0, 1), (3, 2))):
+                if not {a, b} & set(poss) or row >= rows:
+                    continue
+                lv = levels[row]
+                if all(col[q] is None or q in poss for q in (a, b)):
+                    reach = lv
+                else:
+                    reach = (lv[0],) if a in poss else (lv[-1],)
+                for yc in reach:
                     lo, hi = min(lo, yc - l // 2), max(hi, yc + l // 2)
             # the contact rows between the p diffusions: reached where the other
             # row's gate in this column (if any) keeps poly.2 from the pad
@@ -585,11 +683,11 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
                     if all(q in poss for q in (1, 2)):
                         ok = True
                     elif 1 in poss:
-                        ok = col[2] is None or span[2][0] - (yc + pad_h) >= r.poly_space
-                        ok = ok and yc > span[1][1] - pad_h
+                        ok = col[2] is None or span[(ci, 2)][0] - (yc + pad_h) >= r.poly_space
+                        ok = ok and yc > span[(ci, 1)][1] - pad_h
                     else:
-                        ok = col[1] is None or (yc - pad_h) - span[1][1] >= r.poly_space
-                        ok = ok and yc < span[2][0] + pad_h
+                        ok = col[1] is None or (yc - pad_h) - span[(ci, 1)][1] >= r.poly_space
+                        ok = ok and yc < span[(ci, 2)][0] + pad_h
                     if ok:
                         lo, hi = min(lo, yc - l // 2), max(hi, yc + l // 2)
             if any(ci in (a, b) for a, b in topj):

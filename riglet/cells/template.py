@@ -60,7 +60,7 @@ import math
 from dataclasses import dataclass
 
 from riglet.pcell.geom import Layout
-from riglet.tech.rules import Rules, snap_up
+from riglet.tech.rules import Rules, snap_down, snap_up
 
 SITE = "riglet_unitdh"
 SITE_HD = "unithd"       # the kit's single-height site (single-height cells)
@@ -106,35 +106,111 @@ def nwell_overhang(r: Rules):
 
 @dataclass(frozen=True)
 class RowGeom:
-    ndiff: tuple     # (y0, y1) of n diffusion
-    pdiff: tuple     # (y0, y1) of p diffusion
+    ndiff: tuple     # (y0, y1) of the widest n diffusion (grown up from y0)
+    pdiff: tuple     # (y0, y1) of the widest p diffusion (grown down from y1)
     nsdm_top: int    # n implant from the outer rail up to here
     psdm_bot: int    # p implant from here to its mirror
-    pad_y: int       # centre of the poly-contact cut in the gap
+    pad_y: int       # centre of the lowest poly-contact level in the row gap
     tracks: tuple    # met1 track centres in the row
     track_w: int     # met1 track width (encloses an mcon)
     nsdm_notch: int = 0   # n implant steps down to HD_NSDM_TOP this far from each edge
     edge_x: int = 0       # diffusion keeps this far from the left/right edges
+    pads: tuple = ()      # poly-contact levels in the row gap, bottom up (pad_y first)
+    anchor: str = "well"  # where the diffusions grow from (row_geom)
+
+    def band(self, kind, w):
+        """(y0, y1) in the bottom row of a diffusion of width w: at the rail side
+        (anchor 'rails') or at the row's shared edge next to the gap ('well')."""
+        if kind == "n":
+            return (self.ndiff[0], self.ndiff[0] + w) if self.anchor == "rails" else \
+                (self.ndiff[1] - w, self.ndiff[1])
+        return (self.pdiff[1] - w, self.pdiff[1]) if self.anchor == "rails" else \
+            (self.pdiff[0], self.pdiff[0] + w)
+
+    @property
+    def gap(self):
+        """The n-p gap of the row: widest n diffusion top to widest p diffusion bottom."""
+        return self.pdiff[0] - self.ndiff[1]
 
 
-def row_geom(r: Rules, wn=650, wp=650):
-    # n diffusion: inside hd's n implant if the rules allow, and low enough for
-    # the n-well space; its gate end caps keep poly space to the mirrored row below
-    ndiff_top = min(NWELL_Y - r.nwell_space_ndiff, HD_NSDM_TOP - r.sdm_enc_diff)
-    ndiff_top = max(ndiff_top, wn + r.poly_endcap + snap_up(r.poly_space // 2))
-    ndiff_top -= ndiff_top % 5
-    if ndiff_top > NWELL_Y - r.nwell_space_ndiff:
-        raise ValueError(f"wn={wn} nm does not fit below the n-well")
-    pad_lo = ndiff_top + r.polycon_space_diff
-    pad_y = pad_lo + r.licon_size // 2
-    pad_y = snap_up(pad_y)
-    pdiff_bot = max(pad_y + r.licon_size // 2 + r.polycon_space_pdiff,
-                    NWELL_Y + r.nwell_enc_pdiff)
-    pdiff_bot = snap_up(pdiff_bot)
-    pdiff_top = pdiff_bot + wp
-    # poly end caps of the two rows' p gates must keep poly space across y = 2.72
-    if 2 * (ROW_H - pdiff_top - r.poly_endcap) < r.poly_space:
-        raise ValueError(f"wp={wp} nm: p gates of the two rows come too close")
+def diff_anchors(r: Rules):
+    """(n diffusion bottom, p diffusion top) of a row: the diffusions grow from the
+    rails, as the kit's rows do. The n gates' end caps keep half of poly.2 from
+    the VGND edge, where the row mirrored below (riglet's or hd's) has its own;
+    the p gates' the same from the VPWR edge (the top row of a double-height
+    cell, or an hd row mirrored above)."""
+    n_bot = snap_up(r.poly_endcap + -(-r.poly_space // 2))
+    return n_bot, ROW_H - n_bot
+
+
+def level_step(r: Rules):
+    """Least distance between two poly-contact levels: pads of neighbouring gate
+    columns on different levels (their x distance is below poly.2) keep poly.2
+    in y; a pad is the cut with licon.8a along the gate."""
+    return r.licon_size + 2 * r.poly_enc_licon_end + r.poly_space
+
+
+def pad_levels(r: Rules, ndiff_top, pdiff_bot):
+    """The poly-contact levels that fit in a row gap: the lowest keeps licon.14
+    from the n diffusion, the highest licon.9 + psdm.5a from the p diffusion;
+    two where they are at least ``level_step`` apart (staggered neighbours, or
+    an n and a p gate of different nets in one column, each contacted at its
+    own level), else one, the lowest."""
+    lo = snap_up(ndiff_top + r.polycon_space_diff + r.licon_size // 2)
+    hi = snap_down(pdiff_bot - r.polycon_space_pdiff - r.licon_size // 2)
+    if hi < lo:
+        raise ValueError(f"the row gap {pdiff_bot - ndiff_top} nm holds no poly contact")
+    if hi - lo >= level_step(r):
+        return (lo, hi)
+    return (lo,)
+
+
+ANCHORS = ("well", "rails")
+
+
+def row_geom(r: Rules, wn=650, wp=650, anchor="well"):
+    """The row of a cell whose widest devices are ``wn`` (n) and ``wp`` (p) nm.
+
+    ``anchor="well"`` (the shipped cells' rows): the n diffusion's top at the
+    highest y that hd's n implant and the n-well space allow, one poly-contact
+    level above it, the p diffusion's bottom just above that level (or at the
+    n-well's enclosure); every diffusion of a polarity shares that edge.
+    ``anchor="rails"`` (the kit's way, issue 17): diffusions grow from the
+    rails (diff_anchors), each island at its own width, and the gap between
+    the widest holds one or two poly-contact levels (pad_levels)."""
+    if anchor not in ANCHORS:
+        raise ValueError(f"anchor {anchor!r}: one of {', '.join(ANCHORS)}")
+    if anchor == "rails":
+        n_bot, p_top = diff_anchors(r)
+        ndiff_top = n_bot + wn
+        if ndiff_top > NWELL_Y - r.nwell_space_ndiff:
+            raise ValueError(f"wn={wn} nm does not fit below the n-well (difftap.9: n diffusion "
+                             f"from {n_bot} nm up to {NWELL_Y - r.nwell_space_ndiff} nm)")
+        pdiff_bot = p_top - wp
+        if pdiff_bot < NWELL_Y + r.nwell_enc_pdiff:
+            raise ValueError(f"wp={wp} nm does not fit in the n-well (difftap.8: p diffusion "
+                             f"from {NWELL_Y + r.nwell_enc_pdiff} nm up to {p_top} nm)")
+        pads = pad_levels(r, ndiff_top, pdiff_bot)
+        pad_y, pdiff_top = pads[0], p_top
+    else:
+        # n diffusion: inside hd's n implant if the rules allow, and low enough for
+        # the n-well space; its gate end caps keep poly space to the mirrored row below
+        ndiff_top = min(NWELL_Y - r.nwell_space_ndiff, HD_NSDM_TOP - r.sdm_enc_diff)
+        ndiff_top = max(ndiff_top, wn + r.poly_endcap + snap_up(r.poly_space // 2))
+        ndiff_top -= ndiff_top % 5
+        if ndiff_top > NWELL_Y - r.nwell_space_ndiff:
+            raise ValueError(f"wn={wn} nm does not fit below the n-well")
+        pad_lo = ndiff_top + r.polycon_space_diff
+        pad_y = pad_lo + r.licon_size // 2
+        pad_y = snap_up(pad_y)
+        pdiff_bot = max(pad_y + r.licon_size // 2 + r.polycon_space_pdiff,
+                        NWELL_Y + r.nwell_enc_pdiff)
+        pdiff_bot = snap_up(pdiff_bot)
+        pdiff_top = pdiff_bot + wp
+        # poly end caps of the two rows' p gates must keep poly space across y = 2.72
+        if 2 * (ROW_H - pdiff_top - r.poly_endcap) < r.poly_space:
+            raise ValueError(f"wp={wp} nm: p gates of the two rows come too close")
+        pads = (pad_y,)
     track_w = r.mcon_size + 2 * r.m1_enc_mcon
     step = track_w + r.m1_space
     y = RAIL_HALF + r.m1_space + track_w // 2
@@ -158,7 +234,7 @@ def row_geom(r: Rules, wn=650, wp=650):
         raise ValueError(f"p implant below the row interface at {psdm_bot} nm")
     edge_x = notch + r.sdm_enc_diff if notch else 0
     return RowGeom((ndiff_top - wn, ndiff_top), (pdiff_bot, pdiff_top), nsdm_top, psdm_bot,
-                   pad_y, tuple(tracks), track_w, notch, edge_x)
+                   pad_y, tuple(tracks), track_w, notch, edge_x, pads, anchor)
 
 
 def mirror(y):

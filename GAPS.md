@@ -8,7 +8,7 @@ from its own Liberty and LEF at the same point (`riglet report` writes them to r
 
 | figure | target | measured | command |
 |---|---|---|---|
-| DICE latch x1 area vs `sky130_fd_sc_hd__dlxtp_1` | <= 1.5x | 47.55 / 15.01 um^2 = 3.17x (the seed paper's router, non-uniform grid: 18 gate columns, 19 sites; relaxed mode 21 sites). No stick of 13 or 14 columns that keeps the grid's rules has routed: two such sticks of 14 columns leave 22 and 23 spacing errors after 200 passes (issue 7) | `riglet report` (LEF SIZE); `riglet router` |
+| DICE latch x1 area vs `sky130_fd_sc_hd__dlxtp_1` | <= 1.5x | 47.55 / 15.01 um^2 = 3.17x (the seed paper's router, non-uniform grid: 18 gate columns, 19 sites; relaxed mode 21 sites). Rows from the rails (issue 17: `riglet.cells.template.row_geom(..., anchor="rails")`, two poly-contact levels, two gate nets per column, n 0.42 / p 0.55 um) are built but the latch does not ship on them: with the router as it is (issue 18), sticks of 12 and 13 columns (13-14 sites in kit mode) leave 52-160 spacing errors after 400 modification passes; 14 columns route in kit mode only with 1200 passes (755 used, 15 sites); 15 columns (16 sites) route in kit mode with either search (341 passes) but leave 3-19 errors in relaxed mode after 400-1200 passes; the shipped 18-column stick leaves 10 errors in relaxed mode on those rows. Some routes end with a poly.2 error found by the emitter's check between poly contacts of neighbouring columns (GN and X3: 120 < 210 nm kit, 90 < 240 nm relaxed): the router's room model and the emitter disagree (issue 18). Measured by routing each stick with `riglet.cells.stick.place_and_route` on one core each, in this session | `riglet report` (LEF SIZE); `riglet router` |
 | DICE latch x1 D->Q fall vs dlxtp_1 | <= 1.1x | 476.6 / 260.8 ps = 1.83x | `riglet report` (Liberty tt) |
 | DICE latch x1 setup (D fall / D rise, GATE falling) vs dlxtp_1 | <= 1.5x | 420.2 / 34.0 ps = 12.4x; 333.0 / 194.0 ps = 1.72x | `riglet signoff riglet_dicelat_1` step opensta (Liberty tt, setup_falling [1,1]) |
 | DICE latch x1 energy per output transition vs dlxtp_1 | <= 1.3x | not measured (no internal_power in riglet's Liberty yet) | - |
@@ -17,7 +17,7 @@ from its own Liberty and LEF at the same point (`riglet report` writes them to r
 | voter x1 (`riglet_maj3_1`) vs `__maj3_1`: energy per output transition | <= 1.0x | not measured (no internal_power in riglet's Liberty yet, issue 22) | - |
 | TMR flip-flop vs `__dfrtp_1`: area, delay, energy | <= 3.5x, <= 1.3x, <= 3.5x | cell not built | - |
 | soft errors: every DICE cell holds after 100 fC on any single node (storage or not) of the RC netlist at tt, ss, ff, sf, fs; unhardened twin flips | holds everywhere | storage nodes only, 50 fC, tt and ss; GN (enable inverter output) flips the latch at 62-231 fC (issue 8); no twin | `riglet signoff` step upset_single_node |
-| pins: every signal pin on li1 with >= 3 legal access points on the hd tracks | >= 3 | riglet_dicelat_1 D 0, GATE 1, Q 5 (mcon positions on the hd met1 horizontal tracks inside the pin's li1, met1 landing clear of every met1 shape; the kit's dlxtp_1 measured the same way: D 1, GATE 2, Q 6) (issue 17); riglet_maj3_1 A 0, B 0, C 0, X 0 (the kit's maj3_1 the same way: A 5, B 2, C 2, X 6) | `riglet report` (section Pin access); `python -m riglet.signoff.access build/riglet_dicelat_1/riglet_dicelat_1.gds riglet_dicelat_1` |
+| pins: every signal pin on li1 with >= 3 legal access points on the hd tracks | >= 3 | riglet_dicelat_1 D 0, GATE 1, Q 5 (mcon positions on the hd met1 horizontal tracks inside the pin's li1, met1 landing clear of every met1 shape; the kit's dlxtp_1 measured the same way: D 1, GATE 2, Q 6) (issue 17); riglet_maj3_1 A 0, B 0, C 0, X 0 (the kit's maj3_1 the same way: A 5, B 2, C 2, X 6); the 15-column latch routed on rows from the rails (kit mode, above) D 0, GATE 0, Q 0. Signal met1 wires and signal mcons (`riglet.routereport.signal_metal`, kit mode): shipped latch 12 and 32, the 15-column latch on rows from the rails 13 and 35, dlxtp_1 2 and 4; shipped voter 4 and 8, maj3_1 0 and 0. Pin access is not a sign-off step yet: it would fail every logic cell | `riglet report` (section Pin access); `python -m riglet.signoff.access build/riglet_dicelat_1/riglet_dicelat_1.gds riglet_dicelat_1` |
 | contacts: every cut doubled where a second cut fits | all doubled or blocked by a named rule | riglet_dicelat_1: licon1/poly 20/20 single, mcon 32/34 single, licon1/diff 14/39 single (n contacts of signal nets), each kind with one recorded reason, not proven per cut; riglet_maj3_1: licon1/diff 7/14, licon1/poly 4/4, mcon 9/11 single (issue 9) | `riglet signoff` step contacts |
 
 ## Not built yet

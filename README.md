@@ -167,6 +167,22 @@ Liberty's header comment.
    (kit: 19 sites, 8.74 x 5.44 um; relaxed: 21 sites), DRC- and LVS-clean
    (`tests/test_router.py::test_latch_routes_clean`); no stick of 13 or 14
    columns that keeps the three rules has routed yet (GAPS.md).
+
+   Rows from the rails (issue 17; `template.row_geom(..., anchor="rails")`,
+   `place_and_route(..., anchor="rails")`): each diffusion grows from its
+   rail as in the kit's rows (kit mode: n from 0.235 um up, p from 2.485 um
+   down), each diffusion island at its own width (stick rule 'one width per
+   island'), and the gap between the widest n and p holds two poly-contact
+   levels where they are 0.54 um (kit; relaxed 0.57) apart, else one. With two,
+   the n and p gates of one column in a row may be different nets, each strip
+   contacted at its own level (stick rule 'two gate nets per column'); the
+   builder refuses a stick that breaks either rule, naming it
+   (`tests/test_row_geom.py`, each rule just legal and one 5 nm step past).
+   The voter routes on them in both rule modes, DRC- and LVS-clean, at 8 sites
+   in kit mode. The shipped cells keep the rows above (`anchor="well"`): the
+   router does not yet route a latch stick of 14 sites or fewer on the new
+   rows in both rule modes (GAPS.md gives the measured errors; issue 18).
+   `reports/grid.md` lists each stick cell's gap and levels on both rows.
 4. The template (`riglet/cells/template.py`) keeps the row interface of
    `sky130_fd_sc_hd` rows, so kit cells can sit beside, above and below a
    riglet cell (S8): the outer VGND rails carry an li1 rail with one mcon per
