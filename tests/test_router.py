@@ -309,3 +309,36 @@ def test_one_empty_column_between_two_diffusions_is_refused():
     two = [("MN0", "MP0", None, None), (None, None, None, None), (None, None, None, None),
            ("MN1", "MP1", None, None)]
     assert place_and_route(KIT, "gap2", devs, two, io).width_sites >= 4
+
+
+def test_room_model_and_emitter_agree_on_a_bridge():
+    """The case that disagreed (issue 18): a poly contact on a gate column and, one
+    level up, a poly contact of the same net on the contact column beside it with a
+    poly wire to the next gate column, where another net's gate strip ends below.
+    Their pads come 120 nm apart, so emission bridges them; the bridge's corner
+    comes 205 nm from the other strip (poly.2: 210). The room model's error list
+    names the pair (riglet.route.modify.bridge_errors) as the emitter's check
+    does; with the strip 10 nm shorter (210.3 nm) neither does."""
+    from riglet.cells.stick import _cell_axis
+    from riglet.route import emit
+    from riglet.route.model import Routed, Via, Wire
+    st = sky130_stack(KIT)
+    xa = _cell_axis(st, "nonuniform", 4, 280, 0)[0]
+    ya = G.build_axis(st, 0, 3000, "y", kind="nonuniform", required={"poly": [1000, 1420], "li1": [1420]})
+    g = G.Grid(xa, ya)
+    ix = {x: i for i, x in enumerate(xa.pos)}
+    iy = {y: j for j, y in enumerate(ya.pos)}
+    gate, contact, gate2 = 495, 710, 925
+    assert "poly" in xa.lines[ix[gate]].tracks and "li1" in xa.lines[ix[contact]].tracks
+    a = Routed([Wire(Run("A", "h", iy[1420], ix[contact], ix[gate2]), "poly")],
+               [Via("A", (ix[gate], iy[1000]), "licon1"), Via("A", (ix[contact], iy[1420]), "licon1")])
+    for top, bad in ((1075, True), (1065, False)):
+        fixed = [("poly", "B", (gate2 - 75, 0, gate2 + 75, top))]
+        sp = Space(g, None, fixed)
+        modify.occupy(sp, "A", a.of("A"), g)
+        room = modify.errors(sp, a, g)
+        emitted = emit.violations(emit.shapes(g, a, KIT, fixed=fixed), KIT, fixed=fixed)
+        assert bool(room) == bool(emitted) == bad, (top, room, [str(v) for v in emitted])
+        if bad:
+            assert {e[:3] for e in room} == {("A", "B", "poly")}
+            assert [(v.rule, v.got) for v in emitted] == [("poly.2", 205)]

@@ -81,7 +81,46 @@ def errors(space, routed, grid, terminals=()):
                 out.add((min(net, other), max(net, other), L, p))
             if (net, L, p) not in pin_pts and not space.free(net, L, p, kind, fixed_only=True):
                 out.add((net, "(fixed)", L, p))
+    out |= bridge_errors(space, routed, grid)
     return sorted(out)
+
+
+def bridge_errors(space, routed, grid):
+    """Errors of the bridges emission will add (riglet.route.emit: two shapes of one
+    net closer than the layer's space, not touching, are joined by a bridge): a
+    bridge that comes too close to another net's shape is an error of the net at
+    the grid point nearest the bridge, so that the room model and the emitted
+    shapes agree (the seed paper's routing modification then moves the net)."""
+    from riglet.route import emit
+    out = set()
+    gx, gy = grid.x.pos, grid.y.pos
+
+    def nearest(pos, v):
+        return min(range(len(pos)), key=lambda k: (abs(pos[k] - v), k))
+    for net in routed.nets():
+        wires, vias = routed.of(net)
+        by_layer = {}
+        for L, _n, rect in emit._route_shapes(grid, Routed(wires, vias)):
+            if L in emit.ROUTING:
+                by_layer.setdefault(L, []).append(rect)
+        for L, rects in sorted(by_layer.items()):
+            s = space.space[L]
+            width = grid.st.layer(L).width
+            items = [(r, False) for r in rects] + [(r, True) for r in space.fixed_rects(net, L)]
+            allr = [r for r, _ in items]
+            for a, b in emit._pairs(items, s, key=lambda it: it[0]):
+                (ra, fa), (rb, fb) = items[a], items[b]
+                if (fa and fb) or emit._touch(ra, rb) or not emit._too_close(ra, rb, s):
+                    continue
+                br = emit._bridge(ra, rb, width)
+                if br[2] <= br[0] or br[3] <= br[1] or emit._covered(br, allr):
+                    continue
+                others = space.rect_conflicts(net, L, br)
+                if others:
+                    p = (nearest(gx, (br[0] + br[2]) / 2), nearest(gy, (br[1] + br[3]) / 2))
+                    for o in others:
+                        out.add((min(net, o), max(net, o), L, p))
+    return out
 
 
 @dataclass

@@ -174,6 +174,30 @@ class Space:
                     out.add(n)
         return out
 
+    def rect_conflicts(self, net, layer, r):
+        """Nets other than ``net`` whose routed or fixed shapes of ``layer`` come closer
+        than the layer's space to rectangle r (a shape emission adds: a bridge),
+        measured as emission's check measures (Euclidean at corners)."""
+        from riglet.route.emit import _too_close
+        s = self.space[layer]
+        out = set()
+        for b in self._buckets(r, s):
+            for n, o, _k in self.used[layer].get(b, ()):
+                if n != net and _too_close(r, o, s):
+                    out.add(n)
+            for n, o in self.fixed[layer].get(b, ()):
+                if n != net and _too_close(r, o, s):
+                    out.add(n)
+        return out
+
+    def fixed_rects(self, net, layer):
+        """The fixed shapes of ``net`` on ``layer``."""
+        key = (net, layer)
+        cache = self.__dict__.setdefault("_fixed_of", {})
+        if key not in cache:
+            cache[key] = sorted({o for items in self.fixed[layer].values() for n, o in items if n == net})
+        return cache[key]
+
     def layers_at(self, net, p, direction):
         """Layers with a track through p in ``direction`` ('v' or 'h') that the
         fixed shapes and obstacles leave open to ``net``."""
