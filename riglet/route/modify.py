@@ -146,6 +146,7 @@ class Rerouter:
         self.unit = (sx + sy) / 2
         self.soft = None          # (present-conflict factor, history {(layer, point): cost})
         self.blockers = set()
+        self._conf = {}           # conflicts per shape during one route(): the others stay put
 
     def _moves(self, p, L):
         i, j = p
@@ -175,7 +176,10 @@ class Rerouter:
             return None
         if fo:
             return 0.0
-        conf = sp.conflicts(net, L, p, kind)
+        key = (net, L, p, kind)
+        conf = self._conf.get(key)
+        if conf is None:
+            conf = self._conf[key] = sp.conflicts(net, L, p, kind)
         if self.soft is None:
             return None if conf else 0.0
         pres, hist = self.soft
@@ -279,6 +283,7 @@ class Rerouter:
     def route(self, net):
         """Route ``net`` from its pins with layers, among the others' shapes in
         ``space``; returns (wires, vias) or raises RoutingFailed."""
+        self._conf = {}
         comps = defaultdict(set)
         virt = defaultdict(set)
         for t in self.terms:
@@ -334,6 +339,8 @@ class Rerouter:
             uf.union(src, dest)
             wires, vias = to_wires(net, [path], self.g)
             occupy(self.space, net, (wires, vias), self.g)
+            # the net's own cuts now count against its next cuts (cut spacing)
+            self._conf = {k: v for k, v in self._conf.items() if k[1] not in self.space.cuts}
         return to_wires(net, paths, self.g)
 
 
