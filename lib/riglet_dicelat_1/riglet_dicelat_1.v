@@ -22,9 +22,9 @@ module riglet_dicelat_1 (
   end
   buf (Q, IQ);
   specify
-    (D => Q) = (0.3339, 0.4766);
-    (posedge GATE => (Q +: D)) = (0.2758, 0.2978);
-    $setuphold(negedge GATE, D, 0.4202, -0.3135);
+    (D => Q) = (0.3322, 0.4707);
+    (posedge GATE => (Q +: D)) = (0.2774, 0.2967);
+    $setuphold(negedge GATE, D, 0.4116, -0.3115);
   endspecify
 endmodule
 `endcelldefine

@@ -49,7 +49,7 @@ library ("riglet__ss_100C_1v60") {
     index_2("0.0100000, 0.1224745, 0.6507428");
   }
   cell ("riglet_dicelat_1") {
-    area : 47.5456;
+    area : 42.5408;
     latch ("IQ", "IQN") {
       enable : "GATE";
       data_in : "D";
@@ -78,25 +78,25 @@ library ("riglet__ss_100C_1v60") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.004237;
-      rise_capacitance : 0.004236;
-      fall_capacitance : 0.004237;
+      capacitance : 0.004235;
+      rise_capacitance : 0.004235;
+      fall_capacitance : 0.004235;
       timing () {
         related_pin : "GATE";
         timing_type : "setup_falling";
         rise_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("0.375732, 0.423584, 0.680787", \
-                 "0.427857, 0.475708, 0.732056", \
-                 "0.747436, 0.791871, 1.035400");
+          values("0.370605, 0.417603, 0.674805", \
+                 "0.421021, 0.468873, 0.725220", \
+                 "0.741455, 0.785889, 1.029420");
         }
         fall_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("0.508178, 0.557740, 0.799561", \
-                 "0.550904, 0.600463, 0.843141", \
-                 "0.839723, 0.886719, 1.121700");
+          values("0.497070, 0.546631, 0.789307", \
+                 "0.539795, 0.588501, 0.832032", \
+                 "0.830323, 0.877319, 1.110590");
         }
       }
       timing () {
@@ -105,16 +105,16 @@ library ("riglet__ss_100C_1v60") {
         rise_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("-0.347657, -0.397462, -0.660157", \
-                 "-0.393556, -0.443360, -0.706055", \
-                 "-0.653321, -0.703125, -0.965821");
+          values("-0.344727, -0.393556, -0.657226", \
+                 "-0.389649, -0.439454, -0.703125", \
+                 "-0.651368, -0.700196, -0.963867");
         }
         fall_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("-0.481446, -0.532227, -0.779297", \
-                 "-0.528321, -0.579102, -0.827149", \
-                 "-0.784181, -0.834962, -1.082030");
+          values("-0.473634, -0.523438, -0.771484", \
+                 "-0.519532, -0.570313, -0.818360", \
+                 "-0.773437, -0.824219, -1.071290");
         }
       }
     }
@@ -123,9 +123,9 @@ library ("riglet__ss_100C_1v60") {
       clock : "true";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.008197;
-      rise_capacitance : 0.008193;
-      fall_capacitance : 0.008197;
+      capacitance : 0.008147;
+      rise_capacitance : 0.008144;
+      fall_capacitance : 0.008147;
     }
     pin ("Q") {
       direction : "output";
@@ -140,30 +140,30 @@ library ("riglet__ss_100C_1v60") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.411368, 0.455652, 0.640953", \
-                 "0.460381, 0.504668, 0.689964", \
-                 "0.723204, 0.767485, 0.952584");
+          values("0.408417, 0.452646, 0.637850", \
+                 "0.457447, 0.501675, 0.686870", \
+                 "0.720423, 0.764649, 0.949644");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.066144, 0.098194, 0.313620", \
-                 "0.066130, 0.098183, 0.313619", \
-                 "0.066206, 0.098192, 0.313627");
+          values("0.065991, 0.098028, 0.313552", \
+                 "0.066005, 0.098034, 0.313554", \
+                 "0.066057, 0.098030, 0.313561");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.636972, 0.661706, 0.746525", \
-                 "0.687685, 0.712424, 0.797240", \
-                 "0.935150, 0.959889, 1.044720");
+          values("0.628295, 0.652971, 0.737631", \
+                 "0.679001, 0.703669, 0.788336", \
+                 "0.926003, 0.950680, 1.035370");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.041431, 0.054057, 0.119552", \
-                 "0.041444, 0.054063, 0.119553", \
-                 "0.041430, 0.054049, 0.119536");
+          values("0.041259, 0.053876, 0.119387", \
+                 "0.041262, 0.053879, 0.119384", \
+                 "0.041270, 0.053890, 0.119361");
         }
       }
       timing () {
@@ -173,30 +173,30 @@ library ("riglet__ss_100C_1v60") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.309298, 0.351984, 0.535965", \
-                 "0.356407, 0.399123, 0.583101", \
-                 "0.631277, 0.674086, 0.857600");
+          values("0.309874, 0.352228, 0.535898", \
+                 "0.357323, 0.399782, 0.583513", \
+                 "0.633727, 0.676324, 0.859627");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.062729, 0.094639, 0.313095", \
-                 "0.062793, 0.094699, 0.313104", \
-                 "0.063442, 0.095203, 0.313188");
+          values("0.061979, 0.093867, 0.312960", \
+                 "0.062206, 0.094099, 0.312993", \
+                 "0.062956, 0.094742, 0.313095");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.344005, 0.368726, 0.453758", \
-                 "0.397684, 0.422416, 0.507416", \
-                 "0.687683, 0.712431, 0.797239");
+          values("0.343215, 0.367844, 0.452715", \
+                 "0.395716, 0.420373, 0.505219", \
+                 "0.685296, 0.709960, 0.794597");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.041677, 0.054254, 0.119496", \
-                 "0.041643, 0.054229, 0.119508", \
-                 "0.041652, 0.054228, 0.119641");
+          values("0.041450, 0.054040, 0.119299", \
+                 "0.041446, 0.054038, 0.119317", \
+                 "0.041436, 0.054016, 0.119456");
         }
       }
     }

@@ -49,7 +49,7 @@ library ("riglet__tt_025C_1v80") {
     index_2("0.0100000, 0.1224745, 0.6507428");
   }
   cell ("riglet_dicelat_1") {
-    area : 47.5456;
+    area : 42.5408;
     latch ("IQ", "IQN") {
       enable : "GATE";
       data_in : "D";
@@ -78,25 +78,25 @@ library ("riglet__tt_025C_1v80") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.004342;
-      rise_capacitance : 0.004342;
-      fall_capacitance : 0.004342;
+      capacitance : 0.004341;
+      rise_capacitance : 0.004341;
+      fall_capacitance : 0.004341;
       timing () {
         related_pin : "GATE";
         timing_type : "setup_falling";
         rise_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("0.238160, 0.282594, 0.529541", \
-                 "0.288574, 0.333008, 0.577392", \
-                 "0.631226, 0.669678, 0.885865");
+          values("0.233887, 0.278321, 0.524414", \
+                 "0.283448, 0.327026, 0.572265", \
+                 "0.626099, 0.664551, 0.880738");
         }
         fall_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("0.333008, 0.380859, 0.596191", \
-                 "0.372314, 0.420166, 0.635498", \
-                 "0.690186, 0.732910, 0.927735");
+          values("0.325317, 0.372314, 0.587646", \
+                 "0.363770, 0.411621, 0.626953", \
+                 "0.681641, 0.724365, 0.918336");
         }
       }
       timing () {
@@ -105,16 +105,16 @@ library ("riglet__tt_025C_1v80") {
         rise_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("-0.226563, -0.271484, -0.522462", \
-                 "-0.268555, -0.313477, -0.564453", \
-                 "-0.525391, -0.571290, -0.818360");
+          values("-0.223634, -0.269531, -0.520509", \
+                 "-0.265625, -0.311524, -0.562500", \
+                 "-0.523438, -0.568360, -0.815429");
         }
         fall_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("-0.316406, -0.366211, -0.585937", \
-                 "-0.359375, -0.408203, -0.627929", \
-                 "-0.611328, -0.660157, -0.879884");
+          values("-0.311524, -0.360352, -0.579102", \
+                 "-0.352540, -0.402344, -0.621094", \
+                 "-0.601563, -0.651368, -0.870118");
         }
       }
     }
@@ -123,9 +123,9 @@ library ("riglet__tt_025C_1v80") {
       clock : "true";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.008339;
-      rise_capacitance : 0.008336;
-      fall_capacitance : 0.008339;
+      capacitance : 0.008289;
+      rise_capacitance : 0.008287;
+      fall_capacitance : 0.008289;
     }
     pin ("Q") {
       direction : "output";
@@ -140,30 +140,30 @@ library ("riglet__tt_025C_1v80") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.257689, 0.288544, 0.417533", \
-                 "0.303087, 0.333938, 0.462920", \
-                 "0.554558, 0.585227, 0.713551");
+          values("0.255890, 0.286745, 0.415748", \
+                 "0.301326, 0.332178, 0.461173", \
+                 "0.552559, 0.583252, 0.711590");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.045954, 0.068452, 0.222566", \
-                 "0.045972, 0.068468, 0.222567", \
-                 "0.046396, 0.068326, 0.222518");
+          values("0.045890, 0.068432, 0.222544", \
+                 "0.045893, 0.068439, 0.222544", \
+                 "0.046392, 0.068349, 0.222499");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.409660, 0.427465, 0.486697", \
-                 "0.458760, 0.476564, 0.535796", \
-                 "0.678746, 0.696547, 0.755830");
+          values("0.403820, 0.421571, 0.480701", \
+                 "0.452927, 0.470676, 0.529807", \
+                 "0.672467, 0.690214, 0.749401");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.029637, 0.038908, 0.082542", \
-                 "0.029643, 0.038916, 0.082535", \
-                 "0.029603, 0.038880, 0.082475");
+          values("0.029492, 0.038770, 0.082428", \
+                 "0.029492, 0.038774, 0.082420", \
+                 "0.029443, 0.038736, 0.082367");
         }
       }
       timing () {
@@ -173,30 +173,30 @@ library ("riglet__tt_025C_1v80") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.199578, 0.229299, 0.357534", \
-                 "0.245846, 0.275753, 0.404088", \
-                 "0.499807, 0.529412, 0.656606");
+          values("0.200793, 0.230192, 0.358234", \
+                 "0.247726, 0.277419, 0.405627", \
+                 "0.502423, 0.531893, 0.658991");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.043621, 0.066079, 0.222275", \
-                 "0.044020, 0.066461, 0.222322", \
-                 "0.044899, 0.066622, 0.222240");
+          values("0.042859, 0.065351, 0.222176", \
+                 "0.043463, 0.065961, 0.222249", \
+                 "0.044542, 0.066323, 0.222188");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.224631, 0.242432, 0.301826", \
-                 "0.279963, 0.297776, 0.357108", \
-                 "0.541779, 0.559135, 0.617633");
+          values("0.224825, 0.242557, 0.301839", \
+                 "0.278904, 0.296653, 0.355877", \
+                 "0.539500, 0.556733, 0.615037");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.029798, 0.039048, 0.082451", \
-                 "0.029725, 0.039003, 0.082499", \
-                 "0.029139, 0.038236, 0.082044");
+          values("0.029619, 0.038880, 0.082320", \
+                 "0.029582, 0.038852, 0.082366", \
+                 "0.028909, 0.037964, 0.081856");
         }
       }
     }

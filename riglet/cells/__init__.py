@@ -21,9 +21,16 @@ def routed(cell, mode, grid="nonuniform", assign="anneal"):
     mod = CELLS[cell]
     if not hasattr(mod, "STICK"):
         raise ValueError(f"{cell} has no stick diagram: it is drawn by its own builder")
-    return stick.place_and_route(Rules(mode), mod.NAME, mod.devices(), mod.STICK, mod.IO,
+    return stick.place_and_route(Rules(mode), mod.NAME, mod.devices(), stick_of(cell, mode), mod.IO,
                                  kind=grid, method=assign, rows=rows(cell),
                                  extra_sites=getattr(mod, "EXTRA_SITES", {}).get(mode, 0))
+
+
+def stick_of(cell, mode):
+    """The stick a cell is built from in rule mode ``mode``: its STICK, or the one
+    its STICKS gives that mode (a mode whose wider spaces need more routing room)."""
+    mod = CELLS[cell]
+    return getattr(mod, "STICKS", {}).get(mode, mod.STICK)
 
 
 def rows(cell):

@@ -12,16 +12,17 @@ redundant pair (X1, X3) and (X2, X4) is split between the rows. Each
 cross-coupling gate is one poly line from a keeper in one row to a keeper in
 the other, through an empty position whose neighbours leave it empty too
 (poly.4): the X3 and X2 gates (columns 6, 7) from a bottom n keeper to a top p
-keeper, the X4 and X1 gates (columns 15, 16) from a bottom p keeper to a top n
+keeper, the X4 and X1 gates (columns 13, 14) from a bottom p keeper to a top n
 keeper. Columns 5-8 hold the bottom n diffusion (write gates and keepers of
-X2 and X1) and most of the top p one; columns 14-17 the bottom p and top n
-diffusions; the empty columns between (and beside the D column) are routing
-room. Left: the output inverter (Q, two fingers, top row), the GATE inverter
-(bottom) and the D column (both D inverters on D's one gate line across all
-four positions); column 13 the DI inverter (DB), sharing DB with the bottom p
-write gate. The stick was chosen among candidates by routing them (the
-narrowest that routes in both rule modes with either search). The writes come
-from two inverters of D (DN, and DB through DI), so the D pin sees four gates.
+X2 and X1) and most of the top p one; columns 12-15 the bottom p and top n
+diffusions; the empty columns (3, 4 and 9) are routing room. Left: the output
+inverter (Q, two fingers, top row), the GATE inverter (bottom) and the D
+column (both D inverters on D's one gate line across all four positions);
+column 10 holds the top p write gate of X3, column 11 the DI inverter (DB). In
+kit mode the stick has 16 columns (17 sites); in relaxed mode two more empty
+columns after column 8 (18 columns, 21 sites: STICKS), where the 16- and
+17-column sticks leave spacing errors. The writes come from two inverters of
+D (DN, and DB through DI), so the D pin sees four gates.
 """
 from riglet.cells.desc import Arc, Desc, Pin
 from riglet.cells.stick import table_devices
@@ -67,7 +68,11 @@ def devices():
     return table_devices(NAME)
 
 
-# Gate columns, left to right: (bottom n, bottom p, top p, top n).
+# Gate columns, left to right: (bottom n, bottom p, top p, top n). Kit mode:
+# 16 columns (17 sites); the two empty columns after the X2/X1 keeper block
+# are the least routing room the router needs there (one more column removed
+# leaves relaxed mode with 3-24 spacing errors; kit mode routes with either
+# search at 16).
 STICK = [
     (None, None, 'MPQ', 'MNQ'),
     ('MN0', 'MP0', 'MPQ', 'MNQ'),
@@ -79,8 +84,6 @@ STICK = [
     ('MN_X1', None, 'MP_X3', None),
     ('MNT1', None, None, 'MNT3'),
     (None, None, None, None),
-    (None, None, None, None),
-    (None, None, None, None),
     (None, None, 'MPT3', None),
     ('MN2', 'MP2', None, None),
     (None, 'MPT1', None, None),
@@ -88,3 +91,7 @@ STICK = [
     (None, 'MP_X2', None, 'MN_X4'),
     (None, 'MPT2', None, 'MNT4'),
 ]
+# Relaxed mode (wider spaces) keeps two more empty columns there (18 columns,
+# 21 sites): it routes with either search; the 16- and 17-column sticks leave
+# spacing errors (riglet.cells.stick_of picks the stick of a rule mode).
+STICKS = {"relaxed": STICK[:9] + [(None, None, None, None)] * 2 + STICK[9:]}

@@ -768,6 +768,14 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
     edge = r.npc_enc_polycon + r.npc_space
     for xe in (0, width):
         obs.append(M.Obstacle("licon1", (xe, 0, xe, H), "via", space=edge, why="npc.2 at the edge"))
+    # double height: the hd rows beside the cell run their VPWR li1 rails (the row
+    # interface, y = 2.635..2.805 um) up to the shared edge; li1 of other nets keeps
+    # li.3 from their ends
+    if rows == 2:
+        for xe in (0, width):
+            obs.append(M.Obstacle("li1", (xe, T.ROW_H - T.LI_RAIL_HALF, xe, T.ROW_H + T.LI_RAIL_HALF),
+                                  "wiring", net="VPWR", space=r.li_space,
+                                  why="li.3 to an hd neighbour's VPWR li1 rail"))
     for tm in terms:
         if not tm.points:
             raise ValueError(f"{name}: pin {tm.name} ({tm.layer}) of net {tm.net} has no grid point "

@@ -163,8 +163,9 @@ Liberty's header comment.
    reached at one point: two pins joined only through two points of it are
    open. A poly contact's npc keeps npc.2 from the cell's left and right
    edges (kit cells draw npc bands up to theirs). The DICE latch is built this
-   way: its stick of 18 columns routes in both rule modes with either search
-   (kit: 19 sites, 8.74 x 5.44 um; relaxed: 21 sites), DRC- and LVS-clean
+   way: its stick of 16 columns routes in kit mode with either search (17
+   sites, 7.82 x 5.44 um), and with two more empty columns (18) in relaxed mode
+   (21 sites), DRC- and LVS-clean
    (`tests/test_router.py::test_latch_routes_clean`); no stick of 13 or 14
    columns that keeps the three rules has routed yet (GAPS.md).
 
