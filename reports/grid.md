@@ -1,17 +1,17 @@
 # Grid report: uniform and non-uniform grids over the DICE latch
 
-Written by `riglet grid` (riglet/gridreport.py) at commit cc6bd9a-dirty from the rule table through riglet.route (tracks, grid); no number here is typed by hand.
+Written by `riglet grid` (riglet/gridreport.py) at commit 70a3250 from the rule table through riglet.route (tracks, grid); no number here is typed by hand.
 
-Region: the outline of `riglet_dicelat_1` from its committed LEF, 8.740 x 5.440 um. Track spacing wire-to-cut: a wire keeps its layer's space from a landing on the next track; wires and landings centred on their tracks. Lowest layer (poly) laid at its pitch; li1 and met1 placed track by track over the layer below (see riglet/route/tracks.py).
+Region: the outline of `riglet_dicelat_1` from its committed LEF, 7.820 x 5.440 um. Track spacing wire-to-cut: a wire keeps its layer's space from a landing on the next track; wires and landings centred on their tracks. Lowest layer (poly) laid at its pitch; li1 and met1 placed track by track over the layer below (see riglet/route/tracks.py).
 
 ## Tracks per layer
 
 | mode | grid | x: poly | x: li1 | x: met1 | x lines | y: poly | y: li1 | y: met1 | y lines | tracks | poly tracks moved |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| kit | nonuniform | 21 | 21 | 21 | 41 | 13 | 17 | 17 | 28 | 110 | 19 |
-| kit | uniform | 21 | 21 | 21 | 21 | 13 | 13 | 13 | 13 | 102 | 0 |
-| relaxed | nonuniform | 19 | 19 | 19 | 37 | 13 | 17 | 17 | 28 | 104 | 18 |
-| relaxed | uniform | 20 | 20 | 20 | 20 | 13 | 13 | 13 | 13 | 99 | 0 |
+| kit | nonuniform | 18 | 19 | 19 | 36 | 13 | 17 | 17 | 28 | 103 | 17 |
+| kit | uniform | 19 | 19 | 19 | 19 | 13 | 13 | 13 | 13 | 96 | 0 |
+| relaxed | nonuniform | 17 | 17 | 17 | 33 | 13 | 17 | 17 | 28 | 98 | 16 |
+| relaxed | uniform | 18 | 18 | 18 | 18 | 13 | 13 | 13 | 13 | 93 | 0 |
 
 Layer pitch by the track-spacing condition (um): kit: poly 0.420, li1 0.340, met1 0.325; relaxed: poly 0.450, li1 0.340, met1 0.325. The uniform grid puts every layer on the coarsest of these.
 
