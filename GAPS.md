@@ -9,6 +9,7 @@ from its own Liberty and LEF at the same point (`riglet report` writes them to r
 | figure | target | measured | command |
 |---|---|---|---|
 | DICE latch x1 area vs `sky130_fd_sc_hd__dlxtp_1` | <= 1.5x | 42.54 / 15.01 um^2 = 2.83x (the seed paper's router, non-uniform grid: 16 gate columns, 17 sites, 7.82 x 5.44 um; relaxed mode 18 columns, 21 sites: its 16- and 17-column sticks leave 3-24 spacing errors). Rows from the rails (issue 17: `riglet.cells.template.row_geom(..., anchor="rails")`, two poly-contact levels, two gate nets per column, n 0.42 / p 0.55 um) are built but the latch does not ship on them: with the router as it is (issue 18), sticks of 12 and 13 columns (13-14 sites in kit mode) leave 52-160 spacing errors after 400 modification passes; 14 columns route in kit mode only with 1200 passes (755 used, 15 sites); 15 columns (16 sites) route in kit mode with either search (341 passes) but leave 3-19 errors in relaxed mode after 400-1200 passes; the shipped 18-column stick leaves 10 errors in relaxed mode on those rows. Some routes ended with a poly.2 error found by the emitter's check (GN and X3: 120 < 210 nm kit, 90 < 240 nm relaxed): the room model did not see the bridges emission adds; it does now (`riglet.route.modify.bridge_errors`), and that stick then ends with 9 spacing errors instead. Two things in the row itself weigh on a double-height DICE: p diffusions grown from the shared VPWR rail leave the two rows' p diffusions 0.47 um apart (kit), so the p drains of a redundant pair in the two rows must sit at least four contact columns apart in x to keep the 1.0 um separation (`storage_pairs`: the shipped 18-column stick on those rows measures 0.686 um for X1/X3), and a signal crossing between the rows needs a contact column with no p contact of another net in either row. Measured by routing each stick with `riglet.cells.stick.place_and_route` (n 0.42 / p 0.55 um) on one core each | `riglet report` (LEF SIZE); `riglet router` |
+| router at flip-flop scale (issue 18): the 58-device DICE D flip-flop with reset of `tests/cases/dicedfrtp_case.py` (42 columns) routes rule-clean on the non-uniform grid with either search | routes | does not route: kit mode, annealing, 46 spacing errors left after 400 modification passes (888 s, one core, machine shared with a CI run); the stick keeps every rule checked before routing (`tests/test_flop_case.py`). Not tried with tabu search or in relaxed mode | `riglet.cells.stick.place_and_route(Rules('kit'), 'dicedfrtp', devices(), STICK, IO)` with the case file's names |
 | DICE latch x1 D->Q fall vs dlxtp_1 | <= 1.1x | 476.6 / 260.8 ps = 1.83x | `riglet report` (Liberty tt) |
 | DICE latch x1 setup (D fall / D rise, GATE falling) vs dlxtp_1 | <= 1.5x | 420.2 / 34.0 ps = 12.4x; 333.0 / 194.0 ps = 1.72x | `riglet signoff riglet_dicelat_1` step opensta (Liberty tt, setup_falling [1,1]) |
 | DICE latch x1 energy per output transition vs dlxtp_1 | <= 1.3x | not measured (no internal_power in riglet's Liberty yet) | - |
@@ -17,7 +18,7 @@ from its own Liberty and LEF at the same point (`riglet report` writes them to r
 | voter x1 (`riglet_maj3_1`) vs `__maj3_1`: energy per output transition | <= 1.0x | not measured (no internal_power in riglet's Liberty yet, issue 22) | - |
 | TMR flip-flop vs `__dfrtp_1`: area, delay, energy | <= 3.5x, <= 1.3x, <= 3.5x | cell not built | - |
 | soft errors: every DICE cell holds after 100 fC on any single node (storage or not) of the RC netlist at tt, ss, ff, sf, fs; unhardened twin flips | holds everywhere | storage nodes only, 50 fC, tt and ss; GN (enable inverter output) flips the latch at 62-231 fC (issue 8); no twin | `riglet signoff` step upset_single_node |
-| pins: every signal pin on li1 with >= 3 legal access points on the hd tracks | >= 3 | riglet_dicelat_1 D 0, GATE 1, Q 5 (mcon positions on the hd met1 horizontal tracks inside the pin's li1, met1 landing clear of every met1 shape; the kit's dlxtp_1 measured the same way: D 1, GATE 2, Q 6) (issue 17); riglet_maj3_1 A 0, B 0, C 0, X 0 (the kit's maj3_1 the same way: A 5, B 2, C 2, X 6); the 15-column latch routed on rows from the rails (kit mode, above) D 0, GATE 0, Q 0. Signal met1 wires and signal mcons (`riglet.routereport.signal_metal`, kit mode): shipped latch 12 and 32, the 15-column latch on rows from the rails 13 and 35, dlxtp_1 2 and 4; shipped voter 4 and 8, maj3_1 0 and 0. Pin access is not a sign-off step yet: it would fail every logic cell | `riglet report` (section Pin access); `python -m riglet.signoff.access build/riglet_dicelat_1/riglet_dicelat_1.gds riglet_dicelat_1` |
+| pins: every signal pin on li1 with >= 3 legal access points on the hd tracks | >= 3 | riglet_dicelat_1 D 0, GATE 0, Q 5 at 17 sites (D 0, GATE 1, Q 5 at 19 sites; mcon positions on the hd met1 horizontal tracks inside the pin's li1, met1 landing clear of every met1 shape; the kit's dlxtp_1 measured the same way: D 1, GATE 2, Q 6) (issue 17); riglet_maj3_1 A 0, B 0, C 0, X 0 (the kit's maj3_1 the same way: A 5, B 2, C 2, X 6); the 15-column latch routed on rows from the rails (kit mode, above) D 0, GATE 0, Q 0. Signal met1 wires and signal mcons (`riglet.routereport.signal_metal`, kit mode): shipped latch 13 and 34 (17 sites; 12 and 32 at 19 sites), the 15-column latch on rows from the rails 13 and 35, dlxtp_1 2 and 4; shipped voter 4 and 8, maj3_1 0 and 0. Pin access is not a sign-off step yet: it would fail every logic cell | `riglet report` (section Pin access); `python -m riglet.signoff.access build/riglet_dicelat_1/riglet_dicelat_1.gds riglet_dicelat_1` |
 | contacts: every cut doubled where a second cut fits | all doubled or blocked by a named rule | riglet_dicelat_1: licon1/poly 20/20 single, mcon 32/34 single, licon1/diff 14/39 single (n contacts of signal nets), each kind with one recorded reason, not proven per cut; riglet_maj3_1: licon1/diff 7/14, licon1/poly 4/4, mcon 9/11 single (issue 9) | `riglet signoff` step contacts |
 
 ## Not built yet
