@@ -320,3 +320,37 @@ def test_empty_graph():
 def test_unknown_method():
     with pytest.raises(ValueError, match="nosuch"):
         assign(hand_graph(), "nosuch")
+
+
+def test_overlap_weight_holds_for_the_graph():
+    """overlap_weight: 1000 while no wire-group could save as much by keeping an
+    overlap; a group long enough to (here 60 um, 2 via sites: 2 x 90 + 60000 x
+    (0.02 + 0.002 x 3) = 1740) raises it just above its bound, and the cost of an
+    overlap follows it; one nm shorter lowers it by the per-nm terms."""
+    short = Graph(COLS3, ("either", "v", "h"), (3, 2, 1),
+                  [Node("a", "A", (0, 1, 2), 1000, 1000), Node("b", "B", (0, 1, 2), 0, 0),
+                   Node("c", "A", (0, 1, 2), 0, 0)], [(0, 1, None)], [(0, 2, frozenset(), frozenset())])
+    assert A.overlap_weight(short) == 1000.0
+    long_ = Graph(COLS3, ("either", "v", "h"), (3, 2, 1),
+                  [Node("a", "A", (0, 1, 2), 30000, 30000), Node("b", "B", (0, 1, 2), 0, 0),
+                   Node("c", "A", (0, 1, 2), 0, 0), Node("d", "A", (0, 1, 2), 0, 0)],
+                  [(0, 1, None)], [(0, 2, frozenset(), frozenset()), (0, 3, frozenset(), frozenset())])
+    w = A.overlap_weight(long_)
+    assert w == 2 * 90 + 1560 + 1
+    c = cost(long_, [0, 0, 0, 0])
+    assert c.overlaps == 1 and c.total == pytest.approx(w + 60000 * 0.002 * 3)
+    shorter = Graph(long_.colours, long_.preferred, long_.layer_cost,
+                    [Node("a", "A", (0, 1, 2), 30000, 29999)] + long_.nodes[1:], long_.primary, long_.secondary)
+    assert A.overlap_weight(shorter) < w
+
+
+def test_tabu_iterations_grow_with_the_graph():
+    """Tabu search's default length: 2000 iterations up to 200 movable wire-groups,
+    10 per movable group beyond (a count, never seconds). On these planted graphs
+    the search never reaches the lower bound, so it runs its whole length."""
+    got = []
+    for n in (150, 200, 260):
+        g, _ = planted(7, n)
+        movable = sum(1 for nd in g.nodes if nd.fixed is None)
+        got.append((movable, tabu(g, seed=1).iterations))
+    assert got == [(143, 2000), (188, 2000), (247, 2470)]

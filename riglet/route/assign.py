@@ -49,7 +49,11 @@ WEIGHTS (one table; the searches and ``cost`` read it at call time)
   stacked grid-via, 10 + 30 + 50 = 90: 540), all of its length turned
   non-preferred (at most about a cell height, 5440 nm x 0.02 = 109) and its
   layer term (5440 nm x 0.002 x a layer cost of 3 = 33): 682 < 1000. One
-  overlap also costs as much as 100 plain vias or 11 stacked grid-vias.
+  overlap also costs as much as 100 plain vias or 11 stacked grid-vias. The
+  weight a search uses is ``overlap_weight(graph)``: 1000, or more where one of
+  the graph's own wire-groups could save more (its via sites x 90 plus its
+  length x (0.02 + 0.002 x the costliest layer)), so the bound holds for any
+  cell.
 * ``via`` 10: the unit. A via is a cut with its enclosures, resistance and a
   rule-check risk; it is worth 500 nm of wire in the wrong direction.
 * ``stacked`` 30 (extra, per stacked via; it is also counted as a via):
@@ -255,6 +259,7 @@ class _Prep:
                 own[c] = W["nonpref"] * npf + W["layer"] * lay
             self.own.append(own)
         self.movable = [k for k in range(n) if self.fixed[k] is None]
+        self.w_overlap = overlap_weight(g)
         self.mats = []           # per edge: L x L cost matrix (symmetric)
         self.ovm = []            # per edge: L x L, 1 where the edge is an overlap
         self.ends = []           # per edge: (a, b)
@@ -273,7 +278,7 @@ class _Prep:
             o = [[0] * L for _ in range(L)]
             for c in range(L):
                 if cols is None or c in cols:
-                    m[c][c] = W["overlap"]
+                    m[c][c] = self.w_overlap
                     o[c][c] = 1
             self._edge(a, b, m, o)
             if self.fixed[a] is None and self.fixed[b] is None:
@@ -288,7 +293,7 @@ class _Prep:
             for x in range(L):
                 for y in range(L):
                     if x != y:
-                        m[x][y] = _via_cost(x, y, gv, fb)
+                        m[x][y] = _via_cost(x, y, gv, fb, self.w_overlap)
                         o[x][y] = _via_counts(x, y, gv, fb)[3]
             self._edge(a, b, m, o)
         self.between = {}        # (a, b) sorted -> [edge] (for swaps)
@@ -424,10 +429,30 @@ def _via_counts(x, y, gv, fb):
     return 1, int(p[1] - p[0] > 1), int(p in gv), int(p in fb)
 
 
-def _via_cost(x, y, gv, fb):
+def overlap_weight(g):
+    """The weight of one overlap for graph g: WEIGHTS['overlap'], or more where a
+    wire-group of g could save more than that by keeping an overlap (module
+    docstring): its via sites each at most a stacked grid-via, all its length
+    turned non-preferred, on the costliest layer. For every riglet cell so far
+    the bound stays below 1000 (the latch's largest is 415, the flip-flop
+    case's 517)."""
+    W = WEIGHTS
+    deg = [0] * len(g.nodes)
+    for e in g.secondary:
+        deg[e[0]] += 1
+        deg[e[1]] += 1
+    mc = max(g.layer_cost) if g.layer_cost else 0
+    worst = max((deg[k] * (W["via"] + W["stacked"] + W["gridvia"])
+                 + (nd.length_h + nd.length_v) * (W["nonpref"] + W["layer"] * mc)
+                 for k, nd in enumerate(g.nodes)), default=0.0)
+    return max(W["overlap"], math.floor(worst) + 1.0)
+
+
+def _via_cost(x, y, gv, fb, w_overlap=None):
     v, s, gr, o = _via_counts(x, y, gv, fb)
     W = WEIGHTS
-    return W["via"] * v + W["stacked"] * s + W["gridvia"] * gr + W["overlap"] * o
+    return W["via"] * v + W["stacked"] * s + W["gridvia"] * gr + \
+        (W["overlap"] if w_overlap is None else w_overlap) * o
 
 
 def _node_terms(g, nd, c):
@@ -467,7 +492,7 @@ def cost(g, colouring):
         gridvias += gr
         overlaps += o
     W = WEIGHTS
-    total = (W["overlap"] * overlaps + W["via"] * vias + W["stacked"] * stacked
+    total = (overlap_weight(g) * overlaps + W["via"] * vias + W["stacked"] * stacked
              + W["gridvia"] * gridvias + W["nonpref"] * nonpref + W["layer"] * layer)
     return Cost(total=total, overlaps=overlaps, vias=vias, stacked=stacked,
                 gridvias=gridvias, nonpref=nonpref, layer=layer)
@@ -585,8 +610,19 @@ def _tenure(P):
     return max(1, min(M // 2, 5 + round(math.sqrt(M))))
 
 
-def tabu(g, seed=1, iterations=2000, tenure=None, restart_every=300, candidates=None, focus=True):
-    """Tabu search (module docstring: moves, tenure, aspiration, restarts)."""
+TABU_MIN = 2000        # tabu search iterations: at least this many,
+TABU_PER_NODE = 10     # and this many per movable wire-group
+
+
+def tabu(g, seed=1, iterations=None, tenure=None, restart_every=300, candidates=None, focus=True):
+    """Tabu search (module docstring: moves, tenure, aspiration, restarts).
+    ``iterations`` (a count): by default max(TABU_MIN, TABU_PER_NODE x movable
+    nodes), so that the search length grows with the graph (2000 up to 200
+    movable wire-groups: every riglet cell so far; 3440 for the 344-node
+    flip-flop case)."""
+    if iterations is None:
+        iterations = max(TABU_MIN, TABU_PER_NODE * sum(1 for nd in g.nodes if nd.fixed is None
+                                                         and len(set(nd.allowed)) > 1))
     if iterations < 0 or restart_every < 1:
         raise ValueError("iterations must be >= 0 and restart_every >= 1")
     if candidates is not None and candidates < 1:
