@@ -89,10 +89,22 @@ def test_d_and_gate_swapped_fails_lvs(built, tmp_path):
 
 def test_cross_coupling_cut_fails_lvs(built, tmp_path):
     # the poly line carrying X4 from MP_X1 (bottom row) to MN_X3 (top row), cut
-    # where it crosses the middle rail
+    # over 300 nm where it crosses the band under the middle rail: the lowest
+    # window there that keeps poly.2 from the line's poly contacts (a cut through
+    # a pad would be a DRC error, not the planted fault) and poly.8 from the
+    # bottom row's p diffusion
+    from riglet.cells import stick
+    r = Rules("kit")
+    p = placed(CELL, "kit")
     col = dicelat.STICK.index((None, "MP_X1", None, "MN_X3"))
-    bad = dmg.cut_poly(built[CELL]["gds"], CELL, tmp_path / "bad.gds", placed(CELL, "kit").gates[col],
-                       T.ROW_H - 150, T.ROW_H + 150)
+    x = p.gates[col]
+    g = stick.row_of(r, dicelat.devices(), dicelat.STICK)
+    pads = [(c[1] - r.poly_enc_licon_end, c[3] + r.poly_enc_licon_end)
+            for c in p.layout.rects["licon1"] if c[0] <= x <= c[2]]
+    lo, hi = g.pdiff[1] + r.poly_endcap, T.mirror(g.pdiff[1] + r.poly_endcap)
+    y0 = next(y for y in range(lo, hi - 300 + 1, 5)
+              if all(y + 300 + r.poly_space <= a or b + r.poly_space <= y for a, b in pads))
+    bad = dmg.cut_poly(built[CELL]["gds"], CELL, tmp_path / "bad.gds", x, y0, y0 + 300)
     res = _run(built, bad, tmp_path)
     assert res["drc_magic_ctx"].ok
     assert not res["lvs"].ok

@@ -1,13 +1,13 @@
 # Routed block: riglet cells among sky130_fd_sc_hd
 
-Written by `riglet block` (riglet/block.py, report_text) from the run it measured at commit 496fddc; numbers are not typed by hand.
+Written by `riglet block` (riglet/block.py, report_text) from the run it measured at commit 893b5c8; numbers are not typed by hand.
 
-Verdict: **PASS**. ORFS sky130hd, flow 88 s on NUM_CORES=6, whole run 128 s.
+Verdict: **PASS**. ORFS sky130hd, flow 66 s on NUM_CORES=8, whole run 90 s.
 
 | riglet cell | placed | orientations | how |
 |---|---|---|---|
-| riglet_dicelat_1 | 12 | MX 5, MY 2, R0 5 | RTL instance |
-| riglet_maj3_1 | 4 | MX 1, MY 2, R0 1 | RTL instance |
+| riglet_dicelat_1 | 12 | MX 4, MY 3, R0 5 | RTL instance |
+| riglet_maj3_1 | 4 | MX 1, MY 1, R0 2 | RTL instance |
 | riglet_tapdh | 4 | MX 1, MY 1, R0 1, R180 1 | inserted by block/riglet_phys.tcl (FIXED) |
 | riglet_decapdh | 4 | MX 1, MY 1, R0 1, R180 1 | inserted by block/riglet_phys.tcl (FIXED) |
 
@@ -16,8 +16,8 @@ Verdict: **PASS**. ORFS sky130hd, flow 88 s on NUM_CORES=6, whole run 128 s.
 | Magic drc(full) errors | 0 |
 | KLayout sky130A_mr (feol beol offgrid) errors | 0 |
 | netgen LVS (Magic extraction vs power-aware netlist) | unique match |
-| OpenSTA worst setup slack (tt, SPEF) | 1.156 ns |
-| OpenSTA worst hold slack | 0.632 ns |
+| OpenSTA worst setup slack (tt, SPEF) | 1.136 ns |
+| OpenSTA worst hold slack | 0.620 ns |
 
 Views used:
 

@@ -1,6 +1,6 @@
 # Spine report: riglet's cells beside the kit's
 
-Written by `riglet report` at commit 496fddc from measured files (see riglet/report.py); numbers are not typed by hand. Cells: riglet_dicelat_1 beside sky130_fd_sc_hd__dlxtp_1, riglet_maj3_1 beside sky130_fd_sc_hd__maj3_1.
+Written by `riglet report` at commit 893b5c8-dirty from measured files (see riglet/report.py); numbers are not typed by hand. Cells: riglet_dicelat_1 beside sky130_fd_sc_hd__dlxtp_1, riglet_maj3_1 beside sky130_fd_sc_hd__maj3_1.
 
 Delays at input slew 0.1224745 ns (20-80 %) and load 3.42 fF (SPEC S10); the kit's figures are interpolated in its own table at the same point (riglet.signoff.liberty.kit_reference). riglet: ngspice on the Magic RC extraction, libs.tech/combined models; kit: its published Liberty and LEF.
 
@@ -8,30 +8,30 @@ Delays at input slew 0.1224745 ns (20-80 %) and load 3.42 fF (SPEC S10); the kit
 
 | | riglet_dicelat_1 | sky130_fd_sc_hd__dlxtp_1 | ratio | source |
 |---|---|---|---|---|
-| width x height (um) | 8.74 x 5.44 | 5.52 x 2.72 | | LEF SIZE |
-| area (um^2) | 47.55 | 15.01 | 3.17x | LEF SIZE |
+| width x height (um) | 7.82 x 5.44 | 5.52 x 2.72 | | LEF SIZE |
+| area (um^2) | 42.54 | 15.01 | 2.83x | LEF SIZE |
 | devices | 26 | 18 | | CDL |
-| tt GATE->Q cell_rise (ps) | 275.8 | 334.1 | 0.83x | Liberty tt_025C_1v80 |
-| tt GATE->Q cell_fall (ps) | 297.8 | 296.8 | 1.00x | Liberty tt_025C_1v80 |
-| tt GATE->Q rise_transition (ps) | 66.5 | 47.8 | 1.39x | Liberty tt_025C_1v80 |
-| tt GATE->Q fall_transition (ps) | 39.0 | 30.1 | 1.30x | Liberty tt_025C_1v80 |
-| tt D->Q cell_rise (ps) | 333.9 | 348.3 | 0.96x | Liberty tt_025C_1v80 |
-| tt D->Q cell_fall (ps) | 476.6 | 260.8 | 1.83x | Liberty tt_025C_1v80 |
-| tt D->Q rise_transition (ps) | 68.5 | 47.6 | 1.44x | Liberty tt_025C_1v80 |
-| tt D->Q fall_transition (ps) | 38.9 | 29.8 | 1.30x | Liberty tt_025C_1v80 |
+| tt GATE->Q cell_rise (ps) | 277.4 | 334.1 | 0.83x | Liberty tt_025C_1v80 |
+| tt GATE->Q cell_fall (ps) | 296.7 | 296.8 | 1.00x | Liberty tt_025C_1v80 |
+| tt GATE->Q rise_transition (ps) | 66.0 | 47.8 | 1.38x | Liberty tt_025C_1v80 |
+| tt GATE->Q fall_transition (ps) | 38.9 | 30.1 | 1.29x | Liberty tt_025C_1v80 |
+| tt D->Q cell_rise (ps) | 332.2 | 348.3 | 0.95x | Liberty tt_025C_1v80 |
+| tt D->Q cell_fall (ps) | 470.7 | 260.8 | 1.80x | Liberty tt_025C_1v80 |
+| tt D->Q rise_transition (ps) | 68.4 | 47.6 | 1.44x | Liberty tt_025C_1v80 |
+| tt D->Q fall_transition (ps) | 38.8 | 29.8 | 1.30x | Liberty tt_025C_1v80 |
 | tt D capacitance (fF) | 4.34 | 1.77 | 2.45x | Liberty |
-| tt GATE capacitance (fF) | 8.34 | 1.75 | 4.76x | Liberty |
+| tt GATE capacitance (fF) | 8.29 | 1.75 | 4.73x | Liberty |
 | tt leakage (pW) | not in riglet's Liberty | 7.93 | | Liberty |
-| ss GATE->Q cell_rise (ps) | 399.1 | 666.3 | 0.60x | Liberty ss_100C_1v60 |
-| ss GATE->Q cell_fall (ps) | 422.4 | 561.6 | 0.75x | Liberty ss_100C_1v60 |
-| ss GATE->Q rise_transition (ps) | 94.7 | 80.3 | 1.18x | Liberty ss_100C_1v60 |
-| ss GATE->Q fall_transition (ps) | 54.2 | 54.8 | 0.99x | Liberty ss_100C_1v60 |
-| ss D->Q cell_rise (ps) | 504.7 | 695.2 | 0.73x | Liberty ss_100C_1v60 |
-| ss D->Q cell_fall (ps) | 712.4 | 473.6 | 1.50x | Liberty ss_100C_1v60 |
-| ss D->Q rise_transition (ps) | 98.2 | 80.2 | 1.22x | Liberty ss_100C_1v60 |
-| ss D->Q fall_transition (ps) | 54.1 | 54.4 | 0.99x | Liberty ss_100C_1v60 |
-| ss D capacitance (fF) | 4.24 | 1.66 | 2.56x | Liberty |
-| ss GATE capacitance (fF) | 8.20 | 1.64 | 5.01x | Liberty |
+| ss GATE->Q cell_rise (ps) | 399.8 | 666.3 | 0.60x | Liberty ss_100C_1v60 |
+| ss GATE->Q cell_fall (ps) | 420.4 | 561.6 | 0.75x | Liberty ss_100C_1v60 |
+| ss GATE->Q rise_transition (ps) | 94.1 | 80.3 | 1.17x | Liberty ss_100C_1v60 |
+| ss GATE->Q fall_transition (ps) | 54.0 | 54.8 | 0.99x | Liberty ss_100C_1v60 |
+| ss D->Q cell_rise (ps) | 501.7 | 695.2 | 0.72x | Liberty ss_100C_1v60 |
+| ss D->Q cell_fall (ps) | 703.7 | 473.6 | 1.49x | Liberty ss_100C_1v60 |
+| ss D->Q rise_transition (ps) | 98.0 | 80.2 | 1.22x | Liberty ss_100C_1v60 |
+| ss D->Q fall_transition (ps) | 53.9 | 54.4 | 0.99x | Liberty ss_100C_1v60 |
+| ss D capacitance (fF) | 4.24 | 1.66 | 2.55x | Liberty |
+| ss GATE capacitance (fF) | 8.15 | 1.64 | 4.98x | Liberty |
 | ss leakage (pW) | not in riglet's Liberty | 12663.04 | | Liberty |
 
 ## riglet_maj3_1 beside sky130_fd_sc_hd__maj3_1
@@ -81,7 +81,7 @@ A signal pin's access points are the mcon positions on the hd met1 horizontal tr
 | cell | pin | access points | >= 3 |
 |---|---|---|---|
 | riglet_dicelat_1 | D | 0 | no |
-| riglet_dicelat_1 | GATE | 1 | no |
+| riglet_dicelat_1 | GATE | 0 | no |
 | riglet_dicelat_1 | Q | 5 | yes |
 | riglet_maj3_1 | A | 0 | no |
 | riglet_maj3_1 | B | 0 | no |
@@ -108,70 +108,70 @@ Measured by `riglet signoff` (build/signoff_times.tsv).
 
 | cell | step | seconds |
 |---|---|---|
-| riglet_tapdh | build_from_source | 1.3 |
-| riglet_tapdh | drc_magic_ctx | 1.1 |
-| riglet_tapdh | drc_klayout_ctx | 4.6 |
-| riglet_tapdh | drc_magic_array | 1.1 |
-| riglet_tapdh | drc_klayout_array | 4.7 |
-| riglet_tapdh | ties | 0.5 |
-| riglet_tapdh | abut_kit_kit | 11.0 |
-| riglet_tapdh | abut_kit_relaxed | 11.8 |
+| riglet_tapdh | build_from_source | 1.1 |
+| riglet_tapdh | drc_magic_ctx | 0.7 |
+| riglet_tapdh | drc_klayout_ctx | 2.8 |
+| riglet_tapdh | drc_magic_array | 0.7 |
+| riglet_tapdh | drc_klayout_array | 2.9 |
+| riglet_tapdh | ties | 0.3 |
+| riglet_tapdh | abut_kit_kit | 7.0 |
+| riglet_tapdh | abut_kit_relaxed | 7.5 |
 | riglet_tapdh | contacts | 0.0 |
 | riglet_tapdh | kit_xor | 0.3 |
-| riglet_tapdh | views_regenerated | 9.4 |
+| riglet_tapdh | views_regenerated | 6.3 |
 | riglet_tapdh | lef_compare | 0.0 |
 | riglet_tapdh | liberty_tt | 0.0 |
 | riglet_tapdh | liberty_ss | 0.0 |
 | riglet_tapdh | opensta | 0.0 |
-| riglet_dicelat_1 | build_from_source | 79.2 |
-| riglet_dicelat_1 | drc_magic_ctx | 1.1 |
-| riglet_dicelat_1 | drc_klayout_ctx | 4.3 |
-| riglet_dicelat_1 | drc_magic_array | 1.3 |
-| riglet_dicelat_1 | drc_klayout_array | 4.6 |
-| riglet_dicelat_1 | lvs | 0.6 |
-| riglet_dicelat_1 | abut_kit_kit | 24.2 |
-| riglet_dicelat_1 | abut_kit_relaxed | 115.8 |
+| riglet_dicelat_1 | build_from_source | 42.2 |
+| riglet_dicelat_1 | drc_magic_ctx | 0.8 |
+| riglet_dicelat_1 | drc_klayout_ctx | 3.3 |
+| riglet_dicelat_1 | drc_magic_array | 1.0 |
+| riglet_dicelat_1 | drc_klayout_array | 4.1 |
+| riglet_dicelat_1 | lvs | 0.5 |
+| riglet_dicelat_1 | abut_kit_kit | 19.2 |
+| riglet_dicelat_1 | abut_kit_relaxed | 21.8 |
 | riglet_dicelat_1 | storage_pairs | 0.0 |
 | riglet_dicelat_1 | contacts | 0.0 |
-| riglet_dicelat_1 | kit_xor | 0.6 |
-| riglet_dicelat_1 | views_regenerated | 154.2 |
+| riglet_dicelat_1 | kit_xor | 0.5 |
+| riglet_dicelat_1 | views_regenerated | 70.4 |
 | riglet_dicelat_1 | lef_compare | 0.0 |
-| riglet_dicelat_1 | function_tt_ss | 12.4 |
-| riglet_dicelat_1 | upset_single_node | 16.4 |
+| riglet_dicelat_1 | function_tt_ss | 8.5 |
+| riglet_dicelat_1 | upset_single_node | 9.6 |
 | riglet_dicelat_1 | liberty_tt | 0.0 |
 | riglet_dicelat_1 | liberty_ss | 0.0 |
-| riglet_dicelat_1 | resim_arc | 8.8 |
+| riglet_dicelat_1 | resim_arc | 5.5 |
 | riglet_dicelat_1 | verilog_specify | 0.0 |
-| riglet_dicelat_1 | opensta | 0.0 |
-| riglet_maj3_1 | build_from_source | 2.6 |
-| riglet_maj3_1 | drc_magic_ctx | 1.0 |
-| riglet_maj3_1 | drc_klayout_ctx | 4.5 |
-| riglet_maj3_1 | drc_magic_array | 1.2 |
-| riglet_maj3_1 | drc_klayout_array | 4.9 |
-| riglet_maj3_1 | lvs | 0.5 |
-| riglet_maj3_1 | abut_kit_kit | 9.3 |
-| riglet_maj3_1 | abut_kit_relaxed | 22.4 |
+| riglet_dicelat_1 | opensta | 0.1 |
+| riglet_maj3_1 | build_from_source | 1.5 |
+| riglet_maj3_1 | drc_magic_ctx | 0.8 |
+| riglet_maj3_1 | drc_klayout_ctx | 3.0 |
+| riglet_maj3_1 | drc_magic_array | 0.8 |
+| riglet_maj3_1 | drc_klayout_array | 3.4 |
+| riglet_maj3_1 | lvs | 0.3 |
+| riglet_maj3_1 | abut_kit_kit | 5.8 |
+| riglet_maj3_1 | abut_kit_relaxed | 6.2 |
 | riglet_maj3_1 | contacts | 0.0 |
-| riglet_maj3_1 | kit_xor | 0.3 |
-| riglet_maj3_1 | views_regenerated | 25.9 |
+| riglet_maj3_1 | kit_xor | 0.2 |
+| riglet_maj3_1 | views_regenerated | 15.6 |
 | riglet_maj3_1 | lef_compare | 0.0 |
-| riglet_maj3_1 | function_tt_ss | 10.3 |
+| riglet_maj3_1 | function_tt_ss | 6.2 |
 | riglet_maj3_1 | liberty_tt | 0.0 |
 | riglet_maj3_1 | liberty_ss | 0.0 |
-| riglet_maj3_1 | resim_arc | 7.0 |
+| riglet_maj3_1 | resim_arc | 4.3 |
 | riglet_maj3_1 | verilog_specify | 0.0 |
-| riglet_maj3_1 | opensta | 0.1 |
-| riglet_decapdh | build_from_source | 1.5 |
-| riglet_decapdh | drc_magic_ctx | 1.2 |
-| riglet_decapdh | drc_klayout_ctx | 6.0 |
-| riglet_decapdh | drc_magic_array | 1.5 |
-| riglet_decapdh | drc_klayout_array | 4.7 |
-| riglet_decapdh | lvs | 0.5 |
-| riglet_decapdh | abut_kit_kit | 15.2 |
-| riglet_decapdh | abut_kit_relaxed | 18.1 |
+| riglet_maj3_1 | opensta | 0.0 |
+| riglet_decapdh | build_from_source | 0.9 |
+| riglet_decapdh | drc_magic_ctx | 0.8 |
+| riglet_decapdh | drc_klayout_ctx | 3.0 |
+| riglet_decapdh | drc_magic_array | 0.8 |
+| riglet_decapdh | drc_klayout_array | 3.1 |
+| riglet_decapdh | lvs | 0.3 |
+| riglet_decapdh | abut_kit_kit | 10.5 |
+| riglet_decapdh | abut_kit_relaxed | 10.2 |
 | riglet_decapdh | contacts | 0.0 |
-| riglet_decapdh | kit_xor | 0.2 |
-| riglet_decapdh | views_regenerated | 19.8 |
+| riglet_decapdh | kit_xor | 0.1 |
+| riglet_decapdh | views_regenerated | 14.8 |
 | riglet_decapdh | lef_compare | 0.0 |
 | riglet_decapdh | liberty_tt | 0.0 |
 | riglet_decapdh | liberty_ss | 0.0 |
@@ -180,10 +180,10 @@ Measured by `riglet signoff` (build/signoff_times.tsv).
 
 ## CI time per stage
 
-Measured by `make test` (build/ci_times.tsv), on 6 cores.
+Measured by `make test` (build/ci_times.tsv), on 8 cores.
 
 | stage | seconds |
 |---|---|
-| riglet signoff | 635 |
-| riglet block | 128 |
-| pytest tests | 2106 |
+| riglet signoff | 355 |
+| riglet block | 90 |
+| pytest tests | 1441 |
