@@ -38,12 +38,9 @@ def latch_region():
 def edge(r):
     """The stick builder's distance from the cell edge to the first contact column
     for the latch's devices (riglet.cells.stick.x0_of)."""
-    from riglet.cells import dicelat, template
-    from riglet.cells.stick import x0_of
-    devs = dicelat.devices().values()
-    wn = max(d.w for d in devs if d.kind == "n")
-    wp = max(d.w for d in devs if d.kind == "p")
-    return x0_of(r, template.row_geom(r, wn, wp))
+    from riglet.cells import dicelat
+    from riglet.cells.stick import row_of, x0_of
+    return x0_of(r, row_of(r, dicelat.devices(), dicelat.STICK))
 
 
 def gate_columns():
@@ -58,15 +55,15 @@ def row_levels(mode):
     ``mode``, on the shipped rows (anchor 'well') and on rows from the rails."""
     from riglet import cells
     from riglet.cells import template
+    from riglet.cells.stick import row_of
     out = []
     for name, mod in sorted(cells.CELLS.items()):
         if not hasattr(mod, "STICK"):
             continue
-        devs = mod.devices().values()
-        wn = max(d.w for d in devs if d.kind == "n")
-        wp = max(d.w for d in devs if d.kind == "p")
+        devs = mod.devices()
         for anchor in template.ANCHORS:
-            out.append((name, wn, wp, anchor, template.row_geom(Rules(mode), wn, wp, anchor)))
+            g = row_of(Rules(mode), devs, cells.stick_of(name, mode), anchor)
+            out.append((name, g.ndiff[1] - g.ndiff[0], g.pdiff[1] - g.pdiff[0], anchor, g))
     return out
 
 

@@ -74,11 +74,11 @@ def stick_cells():
 def cases(chains=CHAINS, cells=None):
     """The cases to build: the stick cells (all of them if ``cells`` is None, else
     those named) and the inverter chains of ``chains`` inverters."""
-    from riglet.cells import rows
+    from riglet.cells import rows, stick_of
     out = []
     for name, mod in stick_cells():
         if cells is None or name in cells:
-            out.append(Case(name, mod.devices(), mod.STICK, mod.IO, rows=rows(name)))
+            out.append(Case(name, mod.devices(), stick_of(name, MODE), mod.IO, rows=rows(name)))
     ic = inv_chain()
     for n in chains:
         devs, stick = ic.chain(n)

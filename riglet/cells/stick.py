@@ -158,17 +158,15 @@ def row_of(r: Rules, devices, stick, anchor="well"):
     """The row geometry of a stick's devices, once the stick is checked: every device
     placed once per finger, one width per diffusion island; the row is set by the
     widest n and p devices (template.row_geom, ``anchor``)."""
-    used = [d for col in stick for d in col if d]
-    want = [k for k, d in devices.items() for _ in range(d.nf)]
-    if sorted(used) != sorted(want):
-        extra = sorted(set(used) - set(want)) + sorted(
-            k for k in set(used) & set(want) if used.count(k) > want.count(k))
-        missing = sorted(k for k in set(want) if used.count(k) < want.count(k))
-        raise ValueError("stick must place every device once per finger: "
-                         + "; ".join(x for x in (f"not in the table or placed too often: {', '.join(extra)}"
-                                                 if extra else "",
-                                                 f"placed too seldom: {', '.join(missing)}"
-                                                 if missing else "") if x))
+    from collections import Counter
+    diff = Counter(d for col in stick for d in col if d)
+    diff.subtract({k: d.nf for k, d in devices.items()})
+    extra = sorted(k for k, c in diff.items() if c > 0)
+    missing = sorted(k for k, c in diff.items() if c < 0)
+    if extra or missing:
+        why = ([f"not in the table or placed too often: {', '.join(extra)}"] if extra else []) + \
+              ([f"placed too seldom: {', '.join(missing)}"] if missing else [])
+        raise ValueError("stick must place every device once per finger: " + "; ".join(why))
     island_widths(devices, stick)
     wn = max(d.w for d in devices.values() if d.kind == "n")
     wp = max(d.w for d in devices.values() if d.kind == "p")
@@ -536,8 +534,6 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
     terms = []
     contacts = []
     diffs = []                       # (kind, rect)
-    widths = island_widths(devices, stick, 2 * rows)
-
     def band_of(pos, w):
         """(row, kind, (y0, y1)) of a diffusion of width w at a stick position (the
         row geometry's band: template.RowGeom.band; the top row mirrored)."""
@@ -572,8 +568,8 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
     for pos in range(npos):
         for run in islands(stick, pos):
             devs = [devices[stick[i][pos]] for i in run]
-            row, kd, band = band_of(pos, widths[(pos, run[0])])
-            w = devs[0].w
+            w = devs[0].w                   # the island's (row_of checked: one per island)
+            row, kd, band = band_of(pos, w)
             nets = orient(devs)
             # the contacts' li1 keeps li.3 from the li1 of a poly contact at the row
             # gap's level beside them (n: the lowest, p: the highest), and from an li1
@@ -631,26 +627,25 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
                 i = xline(xc, "li1")
                 terms.append(Terminal(f"{net}@c{i}.{ya_}", net, "li1",
                                       tuple((i, j) for j in ylines(ya_, yb_)), (net, f"c{i}.{ya_}")))
-    if g.anchor == "well" and "n" in one_cut:
-        lay.single("licon1/diff nsdm", f"the n diffusion contacts of signal nets have one licon: their "
-                   f"li1 keeps li.3 from the VGND li1 rail and from the li1 of the row-gap contact "
-                   f"row, which leaves {one_cut['n']} nm for cuts; two need "
-                   f"{2 * r.licon_size + r.licon_space} nm")
-    for kd, room in sorted(one_cut.items()) if g.anchor == "rails" else ():
-        lay.single(f"licon1/diff {kd}sdm",
-                   f"the {kd} diffusion contacts of one licon: their li1 keeps li.3 from the "
-                   f"li1 of the row gap's poly-contact level beside them"
+    two = 2 * r.licon_size + r.licon_space
+    for kd, room in sorted(one_cut.items()):
+        if g.anchor == "well":       # (n only: the shipped rows' text)
+            why = (f"the n diffusion contacts of signal nets have one licon: their li1 keeps li.3 "
+                   f"from the VGND li1 rail and from the li1 of the row-gap contact row")
+        else:
+            why = (f"the {kd} diffusion contacts of one licon: their li1 keeps li.3 from the li1 "
+                   f"of the row gap's poly-contact level beside them"
                    + (" and from the VGND li1 rail" if kd == "n" else
                       " and from the VPWR li1 rail" if rows == 1 else "")
-                   + f", or the diffusion's width holds one cut, which leaves {room} nm for "
-                   f"cuts; two need {2 * r.licon_size + r.licon_space} nm")
-    devpos = {}
+                   + ", or the diffusion's width holds one cut")
+        lay.single(f"licon1/diff {kd}sdm", f"{why}, which leaves {room} nm for cuts; two need {two} nm")
+    # each gate's span over its own diffusion, end caps included
+    span = {}
     for ci, col in enumerate(stick):
         for pos, dv in enumerate(col):
             if dv:
-                devpos[(ci, pos)] = band_of(pos, widths[next(k for k in sorted(widths, reverse=True)
-                                                          if k[0] == pos and k[1] <= ci)])[2]
-    span = {k: (v[0] - r.poly_endcap, v[1] + r.poly_endcap) for k, v in devpos.items()}
+                y0, y1 = band_of(pos, devices[dv].w)[2]
+                span[(ci, pos)] = (y0 - r.poly_endcap, y1 + r.poly_endcap)
     gate_pts = []
     for ci, col in enumerate(stick):
         x = gxs[ci]

@@ -433,9 +433,10 @@ def overlap_weight(g):
     """The weight of one overlap for graph g: WEIGHTS['overlap'], or more where a
     wire-group of g could save more than that by keeping an overlap (module
     docstring): its via sites each at most a stacked grid-via, all its length
-    turned non-preferred, on the costliest layer. For every riglet cell so far
-    the bound stays below 1000 (the latch's largest is 415, the flip-flop
-    case's 517)."""
+    turned non-preferred, on the costliest layer. For the graphs of riglet's
+    cells the bound stays below 1000 (measured on the kit-mode builds: latch
+    415, voter 322, the flip-flop case of tests/cases 517), so the weight is
+    1000 there."""
     W = WEIGHTS
     deg = [0] * len(g.nodes)
     for e in g.secondary:
@@ -448,11 +449,10 @@ def overlap_weight(g):
     return max(W["overlap"], math.floor(worst) + 1.0)
 
 
-def _via_cost(x, y, gv, fb, w_overlap=None):
+def _via_cost(x, y, gv, fb, w_overlap):
     v, s, gr, o = _via_counts(x, y, gv, fb)
     W = WEIGHTS
-    return W["via"] * v + W["stacked"] * s + W["gridvia"] * gr + \
-        (W["overlap"] if w_overlap is None else w_overlap) * o
+    return W["via"] * v + W["stacked"] * s + W["gridvia"] * gr + w_overlap * o
 
 
 def _node_terms(g, nd, c):
@@ -617,17 +617,16 @@ TABU_PER_NODE = 10     # and this many per movable wire-group
 def tabu(g, seed=1, iterations=None, tenure=None, restart_every=300, candidates=None, focus=True):
     """Tabu search (module docstring: moves, tenure, aspiration, restarts).
     ``iterations`` (a count): by default max(TABU_MIN, TABU_PER_NODE x movable
-    nodes), so that the search length grows with the graph (2000 up to 200
-    movable wire-groups: every riglet cell so far; 3440 for the 344-node
-    flip-flop case)."""
-    if iterations is None:
-        iterations = max(TABU_MIN, TABU_PER_NODE * sum(1 for nd in g.nodes if nd.fixed is None
-                                                         and len(set(nd.allowed)) > 1))
-    if iterations < 0 or restart_every < 1:
+    wire-groups), so that the search length grows with the graph (2000 up to
+    200 movable wire-groups, which no riglet cell has yet: the latch's graph
+    has 127 wire-groups in all)."""
+    if (iterations is not None and iterations < 0) or restart_every < 1:
         raise ValueError("iterations must be >= 0 and restart_every >= 1")
     if candidates is not None and candidates < 1:
         raise ValueError(f"candidates {candidates}: at least 1")
     P = _Prep(g)
+    if iterations is None:
+        iterations = max(TABU_MIN, TABU_PER_NODE * len(P.movable))
     rng = random.Random(seed)
     col = P.start(rng)
     if not P.movable:

@@ -66,6 +66,7 @@ class Space:
         self.owner = {}                                       # (layer, p, kind) -> set of nets
         self._rects = {}
         self._fixed_ok = {}
+        self._fixed_of = {}           # (net, layer) -> its fixed rectangles (fixed_rects)
 
     # ---- geometry ------------------------------------------------------------
     def place(self, layer, p):
@@ -193,10 +194,10 @@ class Space:
     def fixed_rects(self, net, layer):
         """The fixed shapes of ``net`` on ``layer``."""
         key = (net, layer)
-        cache = self.__dict__.setdefault("_fixed_of", {})
-        if key not in cache:
-            cache[key] = sorted({o for items in self.fixed[layer].values() for n, o in items if n == net})
-        return cache[key]
+        if key not in self._fixed_of:
+            self._fixed_of[key] = sorted({o for items in self.fixed[layer].values()
+                                          for n, o in items if n == net})
+        return self._fixed_of[key]
 
     def layers_at(self, net, p, direction):
         """Layers with a track through p in ``direction`` ('v' or 'h') that the
