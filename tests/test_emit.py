@@ -317,7 +317,7 @@ def _dense(g, seed):
 
 
 def _brute(shp, r):
-    space, _ = E._checks(r)
+    space, _ = E.checks(r)
     found = set()
     for L in E.ROUTING + E.CUTS + (E.NPC,):
         items = shp.get(L, [])

@@ -161,6 +161,7 @@ def test_inverter_chains_route(n, capsys):
     devs, p = _chain(n)
     res = p.result
     assert res.errors == []          # and place_and_route found no violation in the emitted shapes
+    assert res.modify.passes <= PASSES_BEFORE["inv_chain"]
     with capsys.disabled():
         print(f"\n[router] inverter chain of {2 * n} transistors: {p.width_sites} sites; initial "
               f"{res.initial.searches} searches, {res.initial.ripups} rip-ups; assignment "
@@ -189,6 +190,16 @@ def test_chain_signoff(mode, method, kind, tmp_path, capsys):
     assert all(s.ok for s in steps), [s.line() for s in steps if not s.ok]
 
 
+# Modification passes each cell took before issue 18's router (commit 51878b3:
+# reports/router.md there, and place_and_route run the same way for the relaxed
+# builds and for tabu search); issue 18 asks that each still routes in no more.
+PASSES_BEFORE = {("riglet_dicelat_1", "kit", "anneal"): 240, ("riglet_dicelat_1", "kit", "tabu"): 240,
+                 ("riglet_dicelat_1", "relaxed", "anneal"): 103, ("riglet_dicelat_1", "relaxed", "tabu"): 295,
+                 ("riglet_maj3_1", "kit", "anneal"): 28, ("riglet_maj3_1", "kit", "tabu"): 28,
+                 ("riglet_maj3_1", "relaxed", "anneal"): 262, ("riglet_maj3_1", "relaxed", "tabu"): 262,
+                 "inv_chain": 7}
+
+
 @pytest.mark.parametrize("mode,method", [("kit", "anneal"), ("kit", "tabu"), ("relaxed", "anneal"),
                                          ("relaxed", "tabu")])
 def test_latch_routes_clean(mode, method, tmp_path, capsys):
@@ -204,7 +215,7 @@ def test_latch_routes_clean(mode, method, tmp_path, capsys):
     name = "riglet_dicelat_1"
     p = routed(name, mode, "nonuniform", method)
     res = p.result
-    assert res.errors == [] and res.modify.passes >= 1
+    assert res.errors == [] and 1 <= res.modify.passes <= PASSES_BEFORE[(name, mode, method)]
     gds = p.layout.write_gds(tmp_path / f"{name}.gds")
     cdl = tmp_path / f"{name}.cdl"
     cdl.write_text(netlist.cdl(name))
@@ -234,6 +245,7 @@ def test_voter_routes_clean(mode, method, tmp_path, capsys):
     p = routed(name, mode, "nonuniform", method)
     res = p.result
     assert res.errors == [] and p.rows == 1 and p.layout.size[1] == 2720
+    assert res.modify.passes <= PASSES_BEFORE.get((name, mode, method), res.modify.passes)
     gds = p.layout.write_gds(tmp_path / f"{name}.gds")
     cdl = tmp_path / f"{name}.cdl"
     cdl.write_text(netlist.cdl(name))
@@ -317,8 +329,10 @@ def test_room_model_and_emitter_agree_on_a_bridge():
     poly wire to the next gate column, where another net's gate strip ends below.
     Their pads come 120 nm apart, so emission bridges them; the bridge's corner
     comes 205 nm from the other strip (poly.2: 210). The room model's error list
-    names the pair (riglet.route.modify.bridge_errors) as the emitter's check
-    does; with the strip 10 nm shorter (210.3 nm) neither does."""
+    names the pair (riglet.route.modify.fill_errors) as the emitter's check
+    does; with the strip 10 nm shorter (210.3 nm) neither does. The same bridge
+    meets the pads along 115 nm: both name that neck too (poly.1a; an error
+    (A, "(width)") of the room model), with the strip at either length."""
     from riglet.cells.stick import _cell_axis
     from riglet.route import emit
     from riglet.route.model import Routed, Via, Wire
@@ -338,7 +352,178 @@ def test_room_model_and_emitter_agree_on_a_bridge():
         modify.occupy(sp, "A", a.of("A"), g)
         room = modify.errors(sp, a, g)
         emitted = emit.violations(emit.shapes(g, a, KIT, fixed=fixed), KIT, fixed=fixed)
-        assert bool(room) == bool(emitted) == bad, (top, room, [str(v) for v in emitted])
-        if bad:
+        assert {e[:3] for e in room} == {("A", "(width)", "poly")} | ({("A", "B", "poly")} if bad else set())
+        assert [(v.rule, v.got) for v in emitted if v.rule == "poly.2"] == ([("poly.2", 205)] if bad else [])
+        assert min(v.got for v in emitted if v.rule == "poly.1a") == 115
+
+
+def test_room_model_and_emitter_agree_on_a_second_round_bridge():
+    """The case that disagreed next (issue 18, found routing the latch with tabu
+    search on the six-track met1 rows): three poly contacts of net A, two on one
+    gate line at the VPWR band's two levels and one on the next gate column,
+    joined in li1, with net B's gate line ending below. Emission bridges the
+    pads of each level (first round) and then a pad to that bridge across their
+    corner (second round, riglet.route.emit.fill); the second bridge comes 70
+    nm from B's line. The room model (riglet.route.modify.fill_errors, which
+    runs emission's own fill) names the pair where emission's check does: B's
+    line ending at 2530 and at 2280 nm (202 nm, poly.2: 210), and neither at
+    2270 nm (212 nm)."""
+    from riglet.cells.stick import _cell_axis
+    from riglet.route import emit
+    from riglet.route.model import Routed, Via, Wire
+    st = sky130_stack(KIT)
+    xa = _cell_axis(st, "nonuniform", 4, 280, 0)[0]
+    ya = G.build_axis(st, 0, 5440, "y", kind="nonuniform",
+                      required={"poly": [2455, 2985], "li1": [2455, 2985]})
+    g = G.Grid(xa, ya)
+    ix = {x: i for i, x in enumerate(xa.pos)}
+    iy = {y: j for j, y in enumerate(ya.pos)}
+    a = Routed([Wire(Run("A", "h", iy[2455], ix[280], ix[495]), "li1"),
+                Wire(Run("A", "h", iy[2985], ix[495], ix[925]), "li1")],
+               [Via("A", (ix[495], iy[2455]), "licon1"), Via("A", (ix[495], iy[2985]), "licon1"),
+                Via("A", (ix[925], iy[2985]), "licon1")])
+    second = (480, 2470, 780, 2970)
+    for top, got in ((2530, 70), (2280, 202), (2270, None)):
+        fixed = [("poly", "A", (420, 2380, 570, 5330)), ("poly", "A", (850, 2910, 1000, 5330)),
+                 ("poly", "B", (850, 110, 1000, top))]
+        sp = Space(g, None, fixed)
+        modify.occupy(sp, "A", a.of("A"), g)
+        room = modify.errors(sp, a, g)
+        emitted = emit.violations(emit.shapes(g, a, KIT, fixed=fixed), KIT, fixed=fixed)
+        assert bool(room) == bool(emitted) == (got is not None), (top, room, [str(v) for v in emitted])
+        if got is not None:
             assert {e[:3] for e in room} == {("A", "B", "poly")}
-            assert [(v.rule, v.got) for v in emitted] == [("poly.2", 205)]
+            assert min((v.got, v.b if v.net_b == "A" else v.a) for v in emitted) == (got, second)
+    # the shape is not one of the first round's bridges: a one-round model misses it
+    raw = [r for L, _n, r in emit._route_shapes(g, a) if L == "poly"] + [f[2] for f in fixed if f[1] == "A"]
+    first = {emit._bridge(raw[i], raw[k], st.layer("poly").width) for i, k in emit._pairs(raw, 210, key=lambda r: r)
+             if not emit._touch(raw[i], raw[k]) and emit._too_close(raw[i], raw[k], 210)}
+    assert second not in first
+
+
+def test_window_cut_pieces_and_prune():
+    """A net's route cut by a window keeps what lies outside it (wires cut where
+    they enter, vias inside dropped); its pieces are the connected parts; pruning
+    cuts back ends that reach no kept point."""
+    from riglet.route.model import Routed, Via, Wire
+    g = _grid()
+    xs, ys = g.x.lines_of("li1"), g.y.lines_of("li1")
+    j = ys[2]
+    net = (sorted([Wire(Run("A", "h", j, xs[0], xs[4]), "li1"), Wire(Run("A", "v", xs[4], ys[0], ys[3]), "li1")],
+                  key=lambda w: w.run.axis), [Via("A", (xs[2], j), "mcon")])
+    w = (xs[2] - 1, xs[2] + 1, 0, len(g.y) - 1)
+    kept = modify.window_cut("A", net, w)
+    assert Via("A", (xs[2], j), "mcon") not in kept[1]
+    pts = {p for wire in kept[0] for p in wire.run.points()}
+    assert all(not (w[0] <= p[0] <= w[1]) for p in pts)
+    pcs = modify.pieces("A", kept, g.st)
+    assert len(pcs) == 2 and sum(len(p[1]) for p in pcs) == len(kept[0])
+    # the left piece reaches the pin at xs[0]; its end at the window is cut back
+    left = [p for p in pcs if ((xs[0], j), "li1") in p[0]][0]
+    pruned = modify.prune("A", (left[1], left[2]), {((xs[0], j), "li1")}, g.st)
+    assert pruned == ([], [])
+    pruned = modify.prune("A", (left[1], left[2]), {((xs[0], j), "li1"), ((xs[1], j), "li1")}, g.st)
+    assert pruned[0] == [Wire(Run("A", "h", j, xs[0], xs[1]), "li1")]
+
+
+def test_windowed_reroute_keeps_the_route_outside_the_window():
+    """Routing modification's local step reroutes a net in error inside a window
+    around its error: the net's wires outside the window stay as they were, the
+    conflict is gone and the net is connected."""
+    from riglet.route.model import Wire
+    g = _grid(12000, 3000)
+    xs, ys = g.x.lines_of("li1"), g.y.lines_of("li1")
+    j = ys[3]
+    terms = _terms(g, [("A", (xs[0], j), (xs[-1], j))]) + [
+        Terminal("Bp", "B", "li1", ((xs[3], j),), ("B", "p"))]
+    a = ([Wire(Run("A", "h", j, xs[0], xs[-1]), "li1")], [])
+    sp = Space(g, None, [("li1", "B", Space(g).rect("li1", (xs[3], j)))])
+    nets = {"A": a}
+    modify.occupy(sp, "A", a, g)
+    rr = modify.Rerouter(g, sp, terms)
+    st = modify.Stats()
+    assert not modify.clean(sp, g, terms, "A", a)
+    assert modify._windowed(rr, g, sp, nets, "A", {(xs[3], j)}, st, modify.WINDOWS)
+    new = nets["A"]
+    assert modify.clean(sp, g, terms, "A", new) and st.windowed == 1
+    far = {p for p in Run("A", "h", j, xs[0], xs[-1]).points() if abs(p[0] - xs[3]) > modify.WINDOWS[-1]}
+    on = {(p, w.layer) for w in new[0] for p in w.run.points()}
+    assert far and all((p, "li1") in on for p in far)
+
+
+def test_pair_restores_both_routes_when_either_fails():
+    """Global modification rips up a pair of nets in error and reroutes both; where
+    one of them cannot route, both routes come back as they were."""
+    from riglet.route.model import Wire
+    g = _grid(1500, 1500)
+    xs, ys = g.x.lines_of("li1"), g.y.lines_of("li1")
+    p = (xs[1], ys[1])
+    x, y = Space(g).place("li1", p)
+    wall = [(L, "W", r) for L in ("poly", "li1", "met1") for r in (
+        (x - 700, y - 700, x + 700, y - 400), (x - 700, y + 400, x + 700, y + 700),
+        (x - 700, y - 700, x - 400, y + 700), (x + 400, y - 700, x + 700, y + 700))]
+    sp = Space(g, None, wall)
+    terms = [Terminal("Ba", "B", "li1", (p,), ("B", "a")), Terminal("Bb", "B", "li1", ((xs[-1], ys[-1]),), ("B", "b"))]
+    terms += _terms(g, [("C", (xs[-1], ys[0]), (xs[-1], ys[-2]))])
+    old = {"B": ([Wire(Run("B", "v", xs[1], ys[1], ys[-1]), "li1")], []),
+           "C": ([Wire(Run("C", "v", xs[-1], ys[0], ys[-2]), "li1")], [])}
+    nets = dict(old)
+    for n in nets:
+        modify.occupy(sp, n, nets[n], g)
+    st = modify.Stats()
+    assert not modify._pair(modify.Rerouter(g, sp, terms), g, sp, nets, terms, "B", "C", st)
+    assert nets == old and st.pairs == 0
+    assert {k[0] for k, owners in sp.owner.items() for _ in owners} <= {"li1"}
+    assert {n for owners in sp.owner.values() for n in owners} == {"B", "C"}
+
+
+def test_layer_assignment_again_keeps_the_nets_not_in_error(monkeypatch):
+    """The seed paper's loop: layer assignment again on a layered route (the
+    routed latch) colours only the wire-groups of the nets in error (here X1);
+    every other net keeps its wires, layers and vias."""
+    from riglet.cells import dicelat
+    seen = {}
+    real = modify.modify
+
+    def grab(grid, space, routed, terminals, passes=30):
+        out = real(grid, space, routed, terminals, passes)
+        seen["args"] = (grid, space, out[0], terminals)
+        return out
+    monkeypatch.setattr(modify, "modify", grab)
+    place_and_route(KIT, dicelat.NAME, dicelat.devices(), dicelat.STICK, dicelat.IO)
+    grid, trial, routed, terms = seen["args"]
+    base = Space(grid, trial.mapped, (), area=trial.area)
+    base.fixed = trial.fixed
+    again, res = layers.again(grid, base, routed, terms, {"X1"}, "anneal", 2)
+    assert res.method == "anneal" and res.iterations > 0
+    for n in routed.nets():
+        w0, v0 = routed.of(n)
+        w1, v1 = again.of(n)
+        same = ({(p, w.layer) for w in w0 for p in w.run.points()} ==
+                {(p, w.layer) for w in w1 for p in w.run.points()} and set(v0) == set(v1))
+        assert same or n == "X1", n
+
+
+def test_a_neck_is_an_error_of_the_emitter_and_of_the_room_model():
+    """Found routing the flip-flop case with tabu search: a poly landing and a
+    poly wire's end of one net whose facing sides overlap by 85 nm, 120 nm
+    apart; emission bridges them with a 150 nm wide bridge centred on the
+    overlap, which meets them along 120 and 115 nm, and Magic and KLayout found
+    poly.1a there. The emitter's check now finds such a neck
+    (riglet.route.emit.narrow, KLayout's width check on the union of the net's
+    shapes), naming poly.1a; so does the room model (riglet.route.modify
+    .fill_errors: an error (net, "(width)")), so the router moves the net; a
+    neck between fixed shapes only (a PCell's own) is neither's."""
+    from riglet.route import emit
+    low, high = (10250, 2820, 10520, 3150), (10005, 3270, 10335, 3540)
+    added = emit.fill([(low, False), (high, False)], 150, 210, 0)
+    assert added == [(10220, 3150, 10370, 3270)]
+    thin = emit.narrow([("M1", r, False) for r in [low, high] + added], 150)
+    assert {115, 120} <= {w for _n, _b, w in thin} and min(w for _n, _b, w in thin) == 115
+    v = emit.violations({"poly": [("M1", r) for r in [low, high] + added]}, KIT)
+    assert {(x.rule, x.net_a) for x in v} == {("poly.1a", "M1")} and {115, 120} <= {x.got for x in v}
+    assert "poly.1a poly M1: 120 < 150 nm" in " ".join(map(str, v))
+    assert emit.narrow([("M1", r, True) for r in [low, high] + added], 150) == []
+    wide = (10005, 3270, 10520, 3540)         # the same wire end 515 nm wide: no neck
+    assert emit.narrow([("M1", r, False) for r in [low, wide] + emit.fill(
+        [(low, False), (wide, False)], 150, 210, 0)], 150) == []

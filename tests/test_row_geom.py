@@ -180,3 +180,31 @@ def test_voter_on_rows_from_the_rails(mode, tmp_path):
     assert all(s.ok for s in steps), [s.line() for s in steps if not s.ok]
     if mode == "kit":
         assert p.width_sites <= 8
+
+
+@pytest.mark.parametrize("mode", ["kit", "relaxed"])
+def test_met1_lines_from_the_rails(mode):
+    """A double-height cell's met1 lines (riglet.cells.stick.row_met1, issue 18):
+    the lowest keeps m1.2 from the VGND rail's edge with an mcon's landing, one
+    grid step lower would not; each next one met1 pitch (the track-spacing
+    condition) above; the highest keeps m1.2 from the VPWR rail, one pitch more
+    would not; the top row mirrors the bottom; kit mode: 6 a row."""
+    from riglet.cells.stick import row_met1
+    from riglet.route.tracks import sky130_stack
+    r = Rules(mode)
+    st = sky130_stack(r)
+    ys = row_met1(r, st)
+    bottom = [y for y in ys if y < T.ROW_H]
+    half = (r.mcon_size + 2 * r.m1_enc_mcon) // 2
+    # gap from the landing's edge to the rail's, at a line's centre y
+    def to_vgnd(y):
+        return y - half - T.RAIL_HALF
+
+    def to_vpwr(y):
+        return T.ROW_H - T.RAIL_HALF - (y + half)
+    assert to_vgnd(bottom[0]) >= r.m1_space and to_vgnd(bottom[0] - st.grid) < r.m1_space
+    assert to_vpwr(bottom[-1]) >= r.m1_space and to_vpwr(bottom[-1] + st.pitch("met1")) < r.m1_space
+    assert all(b - a == st.pitch("met1") for a, b in zip(bottom, bottom[1:]))
+    assert sorted(T.mirror(y) for y in bottom) == [y for y in ys if y > T.ROW_H]
+    if mode == "kit":
+        assert len(bottom) == 6 and st.pitch("met1") == 325

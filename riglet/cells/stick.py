@@ -314,6 +314,22 @@ def bottom_met1(r: Rules, st, g):
     return out
 
 
+def row_met1(r: Rules, st):
+    """Double height: met1 lines of both rows, from the rails: the lowest keeps
+    m1.2 from the VGND rail's edge with an mcon's landing, the next ones one met1
+    pitch apart (the track-spacing condition, riglet.route.tracks: a wire keeps
+    m1.2 from a landing on the next line) up to the last that keeps m1.2 from the
+    VPWR rail; the top row mirrored. Kit mode: 6 lines a row, 0.325 um apart.
+    Without them the grid's met1 lines lie on its li1 lines (kit, bottom row:
+    0.34 um, too near the VGND rail to use, then 0.68, 1.165, 1.505 and 1.845
+    um): 4 usable in the bottom row and 5 in the top."""
+    land = r.mcon_size + 2 * r.m1_enc_mcon
+    lo = snap_up(T.RAIL_HALF + r.m1_space + land // 2)
+    hi = T.ROW_H - T.RAIL_HALF - r.m1_space - land // 2
+    ys = list(range(lo, hi + 1, st.pitch("met1")))
+    return sorted(set(ys) | {T.mirror(y) for y in ys})
+
+
 def top_join_line(r: Rules, g, l):
     """Single height: the y of a poly line over the p gates' end caps (``l`` nm wide)
     that joins two gate strips of one net across the columns between them, or None
@@ -477,10 +493,12 @@ def single_row_plan(r: Rules, g, st, devices, stick, io, kind, x0, extra_sites=0
 
 
 def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", method="anneal",
-                    extra_sites=0, seed=1, passes=400, rows=2, spread=None, anchor="well"):
+                    extra_sites=0, seed=1, passes=400, rows=2, spread=None, anchor="well", rounds=3):
     """The stick's devices on the grid (gates on poly lines, diffusion contacts on
     the li1 lines between them), routed by riglet.route (initial routing, layer
-    assignment by ``method``, routing modification) and emitted. ``rows``: 2 for a
+    assignment by ``method``, routing modification: ``passes`` a round, at most
+    ``rounds`` rounds of layer assignment and modification; riglet.route.route)
+    and emitted. ``rows``: 2 for a
     double-height cell (riglet_unitdh), 1 for a single-height one (unithd: one
     row, VGND at the bottom and VPWR at the top, positions r0n and r0p only).
     ``anchor``: the rows' diffusions at the well side ('well', the shipped
@@ -524,6 +542,8 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
            "met1": sorted({0, H} | set(mid_li))}
     if rows == 1 and kind == "nonuniform":     # (the uniform grid: one pitch for all)
         req["met1"] = sorted(set(req["met1"]) | set(bottom_met1(r, st, g)))
+    if rows == 2 and kind == "nonuniform":
+        req["met1"] = sorted(set(req["met1"]) | set(row_met1(r, st)))
     ya = G.build_axis(st, 0, H, "y", kind=kind, required=req)
     if rows == 1:
         _drop_near_edges(st, ya, H, keep={0: ("li1", "met1"), H: ("li1", "met1")})
@@ -776,7 +796,7 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
             raise ValueError(f"{name}: pin {tm.name} ({tm.layer}) of net {tm.net} has no grid point "
                              f"on the {kind} grid")
     mapped = M.obstacle_map(grid, obs)
-    space = Space(grid, mapped, fixed)
+    space = Space(grid, mapped, fixed, area={L: need for L, (_rule, need) in emit.checks(r)[1].items()})
     # a signal pin lies on li1 (S3): a net that reaches no li1 otherwise gets an
     # area port, any li1 point with room for it (the paper's area port)
     for net in sorted(io):
@@ -785,7 +805,7 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
                         if ("li1" in xa.lines[i].tracks or "li1" in ya.lines[j].tracks)
                         and space.free(net, "li1", (i, j), "wire", fixed_only=True))
             terms.append(Terminal(f"{net}:port", net, "li1", pts, (net, "port"), port=True))
-    res = route(grid, space, terms, method=method, seed=seed, passes=passes)
+    res = route(grid, space, terms, method=method, seed=seed, passes=passes, rounds=rounds)
     shp = emit.shapes(grid, res.routed, r, fixed=fixed)
     viol = emit.violations(shp, r, fixed=fixed)
     if viol:

@@ -360,7 +360,16 @@ class _Prep:
             d -= m[ca][ca] + m[cb][cb] - 2 * m[ca][cb]
         return d
 
-    def start(self, rng):
+    def start(self, rng, given=None):
+        """The first colouring: fixed nodes on their colour, the others at random,
+        or from ``given`` (a colouring to go on from: each movable node keeps
+        its colour where that colour is allowed to it)."""
+        if given is not None:
+            if len(given) != self.n:
+                raise ValueError(f"start colouring of {len(given)} nodes for a graph of {self.n}")
+            return [self.fixed[k] if self.fixed[k] is not None else
+                    given[k] if given[k] in self.allowed[k] else self.allowed[k][0]
+                    for k in range(self.n)]
         return [self.fixed[k] if self.fixed[k] is not None else rng.choice(self.allowed[k])
                 for k in range(self.n)]
 
@@ -505,15 +514,16 @@ def _done(g, col, iterations, method, seed, trace):
 
 # ---- simulated annealing --------------------------------------------------------
 def anneal(g, seed=1, alpha=0.9, moves_per_node=20, stop_after=5, min_temp_ratio=1e-4,
-           max_temperatures=400, focus=0.5):
-    """Simulated annealing (module docstring: moves, T0, cooling, stopping)."""
+           max_temperatures=400, focus=0.5, start=None):
+    """Simulated annealing (module docstring: moves, T0, cooling, stopping).
+    ``start``: a colouring to go on from (_Prep.start), else a random one."""
     if not 0 < alpha < 1:
         raise ValueError(f"alpha {alpha}: 0 < alpha < 1")
     if moves_per_node < 1 or stop_after < 1 or max_temperatures < 1:
         raise ValueError("moves_per_node, stop_after and max_temperatures must be >= 1")
     P = _Prep(g)
     rng = random.Random(seed)
-    col = P.start(rng)
+    col = P.start(rng, start)
     if not P.movable:
         return _done(g, col, 0, "anneal", seed, [P.total(col)])
     D = P.table(col)
@@ -614,7 +624,8 @@ TABU_MIN = 2000        # tabu search iterations: at least this many,
 TABU_PER_NODE = 10     # and this many per movable wire-group
 
 
-def tabu(g, seed=1, iterations=None, tenure=None, restart_every=300, candidates=None, focus=True):
+def tabu(g, seed=1, iterations=None, tenure=None, restart_every=300, candidates=None, focus=True,
+         start=None):
     """Tabu search (module docstring: moves, tenure, aspiration, restarts).
     ``iterations`` (a count): by default max(TABU_MIN, TABU_PER_NODE x movable
     wire-groups), so that the search length grows with the graph (2000 up to
@@ -628,7 +639,7 @@ def tabu(g, seed=1, iterations=None, tenure=None, restart_every=300, candidates=
     if iterations is None:
         iterations = max(TABU_MIN, TABU_PER_NODE * len(P.movable))
     rng = random.Random(seed)
-    col = P.start(rng)
+    col = P.start(rng, start)
     if not P.movable:
         return _done(g, col, 0, "tabu", seed, [P.total(col)])
     if tenure is None:

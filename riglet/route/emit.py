@@ -71,7 +71,7 @@ def _stack_keys():
 
 
 @functools.lru_cache(maxsize=None)
-def _checks(r):
+def checks(r):
     """{layer: (rule name, need nm)} for spacing, and {layer: (rule name, need nm^2)} for area."""
     keys = _stack_keys()
     space = {name: (r.rule_name(keys[name]), getattr(r, keys[name])) for name in ROUTING + CUTS}
@@ -79,6 +79,35 @@ def _checks(r):
     # areas are um^2 in the table: nm^2 here (Rules' attributes convert lengths only)
     area = {L: (r.rule_name(k), int(round(r.um(k) * 1_000_000))) for L, k in AREA.items()}
     return space, area
+
+
+@functools.lru_cache(maxsize=None)
+def widths(r):
+    """{routing layer: (rule name, least width nm)} (poly.1a, li.1, m1.1)."""
+    spec = yaml.safe_load(T.STACK_YAML.read_text())
+    return {d["name"]: (r.rule_name(d["width"]), getattr(r, d["width"])) for d in spec["layers"]}
+
+
+def narrow(items, need):
+    """[(net, bbox, width)] where a net's shapes on one layer, merged, are narrower
+    than ``need`` (KLayout's width check, Euclidean, on the union of the net's
+    rectangles): ``items`` [(net, rect, fixed)]; a narrow place touching only
+    fixed shapes (the PCells' own) is not reported."""
+    import klayout.db as kdb
+    by = {}
+    for net, rect, fx in items:
+        by.setdefault(net, []).append((tuple(rect), fx))
+    out = []
+    for net in sorted(by):
+        reg = kdb.Region([kdb.Box(*r) for r, _ in by[net]])
+        reg.merge()
+        for ep in reg.width_check(need).each():
+            bb = ep.bbox()
+            box = (bb.left, bb.bottom, bb.right, bb.top)
+            if all(fx for r, fx in by[net] if kdb.Box(*r).touches(bb)):
+                continue
+            out.append((net, box, int(ep.distance())))
+    return out
 
 
 # ---- rectangles ------------------------------------------------------------------
@@ -355,7 +384,7 @@ def _bridge(a, b, width):
     return (L[2] - u, R[3] - v, R[0] + u, L[1] + v)
 
 
-def _fix_layer(net_rects, width, space, area, prefer="vertical"):
+def fill(net_rects, width, space, area, prefer="vertical"):
     """Bridge and lengthen one net's rectangles of one layer.
     ``net_rects``: [(rect, fixed)]; returns the emitted rectangles added."""
     rects = [r for r, _ in net_rects]
@@ -452,7 +481,7 @@ def shapes(grid, routed, r, fixed=()):
     for layer, net, rect in raw:
         out[layer].append((net, rect))
     out[NPC] = _merge_npc(out[NPC_CUT], getattr(r, NPC_ENC), getattr(r, NPC_SPACE))
-    space, area = _checks(r)
+    space, area = checks(r)
     for L in ROUTING:
         nets = {}
         for net, rect in out[L]:
@@ -461,7 +490,7 @@ def shapes(grid, routed, r, fixed=()):
             if layer == L and net in nets:
                 nets[net].append((tuple(rect), True))
         for net in sorted(nets):
-            out[L] += [(net, x) for x in _fix_layer(nets[net], st.layer(L).width, space[L][1],
+            out[L] += [(net, x) for x in fill(nets[net], st.layer(L).width, space[L][1],
                                                     area.get(L, (None, 0))[1], st.layer(L).direction)]
     return {L: _tidy(out[L]) for L in OUT_LAYERS}
 
@@ -487,14 +516,14 @@ class Violation:
     got: int
 
     def __str__(self):
-        unit = "nm^2" if not self.net_b and not self.b else "nm"
-        who = f"{self.net_a}/{self.net_b}" if self.net_b or self.b else self.net_a
+        unit = "nm" if self.b else "nm^2"       # an area has no second shape
+        who = f"{self.net_a}/{self.net_b}" if self.net_b else self.net_a
         return f"{self.rule} {self.layer} {who}: {self.got} < {self.need} {unit} at {self.a} {self.b}"
 
 
 def violations(shp, r, fixed=()):
     """Sorted Violations of ``shp`` (from ``shapes``) together with ``fixed``."""
-    space, area = _checks(r)
+    space, area = checks(r)
     out = []
     for L in ROUTING:
         items = [(net, tuple(rect), False) for net, rect in shp.get(L, ())]
@@ -507,6 +536,9 @@ def violations(shp, r, fixed=()):
             if _too_close(A[1], B[1], need):
                 (na, ra, _), (nb, rb, _) = sorted((A, B))
                 out.append(Violation(L, rule, na, nb, ra, rb, need, distance(ra, rb)))
+        rule, need = widths(r)[L]
+        for net, where, got in narrow(items, need):
+            out.append(Violation(L, rule, net, "", where, where, need, got))
         if L in area:
             rule, need = area[L]
             nets = {}

@@ -74,8 +74,10 @@ def runs_of(topo, split):
     return runs
 
 
-def prepare(grid, space: Space, topos, terminals):
-    """The layer-assignment graph of topological routes ``topos`` {net: Topo}."""
+def prepare(grid, space: Space, topos, terminals, split_at=None):
+    """The layer-assignment graph of topological routes ``topos`` {net: Topo};
+    ``split_at`` {net: points}: more points where a net's runs are cut (the
+    vias of a layered route that is assigned again: ``again``)."""
     st = grid.st
     names = list(st.names)
     pin_points = defaultdict(list)      # point -> [(net, layer)]
@@ -89,6 +91,7 @@ def prepare(grid, space: Space, topos, terminals):
     for net in sorted(topos):
         touched = {p for e in topos[net].edges for p in e}
         split = {p for p in touched if any(n == net for n, _l in pin_points.get(p, ()))}
+        split |= set((split_at or {}).get(net, ())) & touched
         for run in runs_of(topos[net], split):
             line = grid.x.lines[run.line] if run.axis == "v" else grid.y.lines[run.line]
             allowed = tuple(k for k, L in enumerate(names) if L in line.tracks
@@ -220,3 +223,50 @@ def routed_from(prep, colouring, grid):
         for k in range(lo, hi):
             vias.add(Via(net, p, _cut(st, names[k], names[k + 1])))
     return Routed(wires, sorted(vias, key=lambda v: (v.net, v.at, v.cut)))
+
+
+def again(grid, space: Space, routed, terminals, nets, method, seed):
+    """Layer assignment once more, on a layered route (the seed paper's loop
+    between layer assignment and routing modification, "Summary of Routing
+    Algorithm"): each net's wires as a topological route, cut at its bends,
+    branches, pins and vias; the wire-groups of nets not in ``nets`` keep their
+    layer (fixed, and their routes are returned as they were), those of
+    ``nets`` start from theirs and are coloured again by ``method``
+    (incremental: only the changed wire-groups move). Returns (Routed,
+    riglet.route.assign.Result)."""
+    from riglet.route.initial import Topo
+    names = list(grid.st.names)
+    topos, layer_at, vias = {}, {}, defaultdict(set)
+    for w in routed.wires:
+        net = w.run.net
+        t = topos.setdefault(net, Topo(net))
+        pts = w.run.points()
+        for a, b in zip(pts, pts[1:]):
+            e = (a, b) if a <= b else (b, a)
+            t.edges.add(e)
+            layer_at.setdefault((net, e), names.index(w.layer))
+    for v in routed.vias:
+        vias[v.net].add(v.at)
+    prep = prepare(grid, space, topos, terminals, split_at=vias)
+    g = prep.graph
+    start = []
+    for k, node in enumerate(g.nodes):
+        run = prep.runs[k]
+        if run is None:
+            start.append(node.fixed)
+            continue
+        pts = run.points()
+        e = (pts[0], pts[1]) if pts[0] <= pts[1] else (pts[1], pts[0])
+        c = layer_at.get((node.net, e), node.allowed[0])
+        start.append(c)
+        if node.net not in nets and c in node.allowed:
+            node.fixed = c
+    res = A.assign(g, method, seed, start=start)
+    new = routed_from(prep, res.colouring, grid)
+    # the other nets keep their route as it was (their wire-groups were fixed; this
+    # also keeps their one-point wires and leaves out vias the projection would add
+    # where a route passes over one of its own pins)
+    return Routed([w for w in routed.wires if w.run.net not in nets] +
+                  [w for w in new.wires if w.run.net in nets],
+                  sorted([v for v in routed.vias if v.net not in nets] +
+                         [v for v in new.vias if v.net in nets], key=lambda v: (v.net, v.at, v.cut))), res

@@ -6,20 +6,32 @@ Routing Modification", "Procedure for rerouting nets".
 
 * ``errors``: every pair of nets whose shapes on one layer (or whose cuts)
   break the space (riglet.route.space: wire squares, landings along their
-  wire, cuts, the fixed shapes), and every net left open: the paper's error
-  list.
+  wire, cuts, the fixed shapes), every shape emission will add that comes
+  too close to another net (``fill_errors``: emission's own fill, so that the
+  room model and the emitted shapes agree), and every net left open: the
+  paper's error list.
 * ``Rerouter``: the initial routing's search, but over (point, layer,
   direction): along a layer's track, or through a cut to the next layer where
   the cut may stand and both landings have room. Equivalent pins, area ports
   and virtual pins as in the initial routing. Costs: length x the layer's
-  cost (x NONPREF off its preferred direction), a via VIA.
-* ``modify``: each pass rips up every net of the error list and reroutes it;
-  a route may still cross another net's shape, at a cost that grows each pass
-  (present conflicts) plus the history of the place (negotiated congestion),
-  so that the nets settle where they do not meet. Obstacles and fixed shapes
-  are never crossed. ``passes`` bounds the rounds (a count). The paper's
-  shove-aside (a wire moved to the next track) is what the least-cost reroute
-  of a net next to a conflict does.
+  cost (x NONPREF off its preferred direction), a via VIA. It may keep part
+  of a net's route and search only inside a window (a windowed reroute).
+* ``modify``: each pass rips up every net of the error list and reroutes it
+  by negotiation: a route may still cross another net's shape, at a cost
+  that grows each pass (present conflicts) plus the history of the place, so
+  that the nets settle where they do not meet. Then the paper's local
+  modification (``_local``): each net still in error rerouted in hard mode
+  (meeting no other net) inside a window around its errors, widened step by
+  step (WINDOWS), the rest of its route kept; the paper's shove-aside (a
+  wire moved to the next track to make room) is what such a reroute of a
+  net beside a conflict does. When ``passes`` (a count) are spent with
+  errors left, the paper's global modification (``_global``): each net in
+  error ripped up whole and rerouted in hard mode, then each pair of nets
+  in error both ripped up, their routes kept aside, rerouted one after the
+  other in either order and restored where either fails. A local or global
+  change is kept only where the nets it moved are then in no error.
+  Obstacles and fixed shapes are never crossed. riglet.route.route iterates
+  this with layer assignment (the paper's loop).
 """
 import heapq
 from collections import defaultdict
@@ -29,6 +41,7 @@ from riglet.route.initial import RoutingFailed, UnionFind
 from riglet.route.model import Routed, Run, Via, Wire
 from riglet.route.space import stub_direction
 
+KEPT = "(kept)"     # component key of a kept piece of a net's route (Rerouter.route)
 VIA = 1.5          # cost of a via, in units of the mean line spacing
 NONPREF = 3.0      # cost factor of wire off a layer's preferred direction
 
@@ -81,16 +94,21 @@ def errors(space, routed, grid, terminals=()):
                 out.add((min(net, other), max(net, other), L, p))
             if (net, L, p) not in pin_pts and not space.free(net, L, p, kind, fixed_only=True):
                 out.add((net, "(fixed)", L, p))
-    out |= bridge_errors(space, routed, grid)
+    out |= fill_errors(space, routed, grid)
     return sorted(out)
 
 
-def bridge_errors(space, routed, grid):
-    """Errors of the bridges emission will add (riglet.route.emit: two shapes of one
-    net closer than the layer's space, not touching, are joined by a bridge): a
-    bridge that comes too close to another net's shape is an error of the net at
-    the grid point nearest the bridge, so that the room model and the emitted
-    shapes agree (the seed paper's routing modification then moves the net)."""
+def fill_errors(space, routed, grid):
+    """Errors of the shapes emission adds (riglet.route.emit.fill: the bridges
+    between two shapes of one net closer than the layer's space, in as many
+    rounds as emission takes, and the lengthening of a shape below the layer's
+    least area): an added shape that comes too close to another net's shape is
+    an error of the pair, and a place where the net's shapes with the added
+    ones are narrower than the layer's width (riglet.route.emit.narrow) an
+    error (net, "(width)"), each at the net's grid points whose shapes meet it
+    (else the nearest), so that the room model and the emitted shapes agree
+    (the seed paper's routing modification then moves the net). The same
+    functions draw and check them in emission."""
     from riglet.route import emit
     out = set()
     gx, gy = grid.x.pos, grid.y.pos
@@ -99,27 +117,38 @@ def bridge_errors(space, routed, grid):
         return min(range(len(pos)), key=lambda k: (abs(pos[k] - v), k))
     for net in routed.nets():
         wires, vias = routed.of(net)
+        own = footprint((wires, vias), grid)
         by_layer = {}
         for L, _n, rect in emit._route_shapes(grid, Routed(wires, vias)):
             if L in emit.ROUTING:
-                by_layer.setdefault(L, []).append(rect)
+                by_layer.setdefault(L, []).append(tuple(rect))
         for L, rects in sorted(by_layer.items()):
-            s = space.space[L]
-            width = grid.st.layer(L).width
-            items = [(r, False) for r in rects] + [(r, True) for r in space.fixed_rects(net, L)]
-            allr = [r for r, _ in items]
-            for a, b in emit._pairs(items, s, key=lambda it: it[0]):
-                (ra, fa), (rb, fb) = items[a], items[b]
-                if (fa and fb) or emit._touch(ra, rb) or not emit._too_close(ra, rb, s):
-                    continue
-                br = emit._bridge(ra, rb, width)
-                if br[2] <= br[0] or br[3] <= br[1] or emit._covered(br, allr):
-                    continue
-                others = space.rect_conflicts(net, L, br)
-                if others:
-                    p = (nearest(gx, (br[0] + br[2]) / 2), nearest(gy, (br[1] + br[3]) / 2))
-                    for o in others:
+            key = (net, L, tuple(sorted(rects)))
+            got = space._fill.get(key)
+            if got is None:
+                layer = grid.st.layer(L)
+                fixed = space.fixed_rects(net, L)
+                items = [(r, False) for r in rects] + [(r, True) for r in fixed]
+                added = emit.fill(items, layer.width, space.space[L], space.area.get(L, 0),
+                                  layer.direction)
+                thin = emit.narrow([(net, r, False) for r in rects + added] +
+                                   [(net, r, True) for r in fixed], layer.width)
+                got = space._fill[key] = (added, [box for _n, box, _w in thin])
+
+            def at(box):
+                # the error lies where the net's own shapes meet the shape (the
+                # history of those places steers the net's next route away)
+                pts = [q for (L2, q), kind in own.items() if L2 == L
+                       and emit.distance(space.rect(L, q, kind), box) <= 0]
+                return pts or [(nearest(gx, (box[0] + box[2]) / 2), nearest(gy, (box[1] + box[3]) / 2))]
+            added, thin = got
+            for br in added:
+                for o in space.rect_conflicts(net, L, br):
+                    for p in at(br):
                         out.add((min(net, o), max(net, o), L, p))
+            for box in thin:
+                for p in at(box):
+                    out.add((net, "(width)", L, p))
     return out
 
 
@@ -128,6 +157,8 @@ class Stats:
     passes: int = 0
     reroutes: int = 0
     failed: int = 0
+    windowed: int = 0      # nets rerouted by local or global modification, kept (_windowed)
+    pairs: int = 0         # pairs rerouted by global modification, kept (_pair)
 
 
 class Rerouter:
@@ -185,13 +216,16 @@ class Rerouter:
         pres, hist = self.soft
         return (pres * len(conf) + hist.get((L, p), 0.0)) * self.unit
 
-    def search(self, net, sources, targets, own_pts, ignore=False, landed=None):
+    def search(self, net, sources, targets, own_pts, ignore=False, landed=None, window=None):
         """Cheapest path over states (point, layer, o, v) from ``sources`` to
         ``targets`` (sets of (point, layer)): o the direction of the layer at the
         point ('h' or 'v': of the wire, or of the landing a cut put there), v
         whether a cut put a landing there. A landing lies along its wire, so
-        turning at a landing needs the landing's room both ways."""
+        turning at a landing needs the landing's room both ways. ``window``
+        (i0, i1, j0, j1): the path keeps to the grid points inside it, leaving
+        the sources or reaching a target on its edge."""
         sp = self.space
+        inside = _inside(window)
         fo = ignore          # fixed shapes only: other nets' routes do not count
         shaped = targets - self.ports     # pin points with a shape of their own
         dist, prev = {}, {}
@@ -219,6 +253,8 @@ class Rerouter:
                 end = s
                 break
             for q, d in self._moves(p, L):
+                if not inside(q) and (q, L) not in targets:
+                    continue
                 extra = 0.0
                 if v and d != o:
                     e = self._penalty(net, L, p, "landing/" + v, fo)
@@ -240,7 +276,7 @@ class Rerouter:
                     heapq.heappush(heap, (nc, t))
             # a cut here: this layer's landing along o (a landing with no wire lies
             # along the layer's stub direction), the next layer's along either way
-            if v and o != sp.stub[L]:
+            if (v and o != sp.stub[L]) or not inside(p):
                 continue
             k = self.names.index(L)
             for kk in (k - 1, k + 1):
@@ -280,9 +316,13 @@ class Rerouter:
                 out.append((p, L))
         return out
 
-    def route(self, net):
+    def route(self, net, keep=None, window=None):
         """Route ``net`` from its pins with layers, among the others' shapes in
-        ``space``; returns (wires, vias) or raises RoutingFailed."""
+        ``space``; returns (wires, vias) or raises RoutingFailed. ``keep``: the
+        part of the net's route that stays (wires, vias; already in ``space``):
+        each of its pieces that touches a pin joins that pin's component, the
+        others are dropped; the new paths keep to ``window`` (see ``search``),
+        and the kept ends that no path used are cut back (``prune``)."""
         self._conf = {}
         comps = defaultdict(set)
         virt = defaultdict(set)
@@ -297,9 +337,20 @@ class Rerouter:
         # an area port is reached at one of its points: the others are not the net's
         # (the port comes last, so searches start from real pins)
         ports = {t.component for t in self.terms if t.net == net and getattr(t, "port", False)}
-        keys = sorted(comps, key=lambda k: (k in ports, k))
+        def order(k):
+            return (k in ports, k[0] == KEPT, k)
+        keys = sorted(comps, key=order)
+        kept = ([], [])
+        if keep is not None:
+            pin_pts = set().union(*comps.values()) if comps else set()
+            for k, (piece, ws, vs) in enumerate(pieces(net, keep, self.st)):
+                if piece & pin_pts:
+                    comps[(KEPT, k)] = piece
+                    kept[0].extend(ws)
+                    kept[1].extend(vs)
+            keys = sorted(comps, key=order)
         if len(keys) < 2:
-            return [], []
+            return kept if keep is not None else ([], [])
         uf = UnionFind()
         where = {}
         for k in keys:
@@ -311,7 +362,7 @@ class Rerouter:
         vwhere = {s: k for k in sorted(virt) for s in virt[k] if s not in where}
         paths = []
         while True:
-            real = sorted({uf.find(k) for k in keys}, key=lambda k: (k in ports, k))
+            real = sorted({uf.find(k) for k in keys}, key=order)
             if len(real) < 2:
                 break
             src = real[0]
@@ -319,15 +370,16 @@ class Rerouter:
             targets = {s for s, k in where.items() if uf.find(k) != src}
             targets |= {s for s, k in vwhere.items() if uf.find(k) != src}
             ws, vs = to_wires(net, paths, self.g)
-            landed = footprint((ws, vs), self.g)
-            path = self.search(net, own, targets, own - self.ports, landed=landed)
+            landed = footprint((ws + kept[0], vs + kept[1]), self.g)
+            path = self.search(net, own, targets, own - self.ports, landed=landed, window=window)
             if path is None:
-                alt = self.search(net, own, targets, own - self.ports, ignore=True, landed=landed)
                 self.blockers = set()
-                if alt is not None:
-                    ws, vs = to_wires(net, [alt], self.g)
-                    for (L, p), kind in footprint((ws, vs), self.g).items():
-                        self.blockers |= self.space.conflicts(net, L, p, kind)
+                if window is None:
+                    alt = self.search(net, own, targets, own - self.ports, ignore=True, landed=landed)
+                    if alt is not None:
+                        ws, vs = to_wires(net, [alt], self.g)
+                        for (L, p), kind in footprint((ws, vs), self.g).items():
+                            self.blockers |= self.space.conflicts(net, L, p, kind)
                 raise RoutingFailed(f"net {net}: no legal path with layers between its pins"
                                     + (f" (blocked by {', '.join(sorted(self.blockers))})" if self.blockers else ""))
             paths.append(path)
@@ -341,7 +393,126 @@ class Rerouter:
             occupy(self.space, net, (wires, vias), self.g)
             # the net's own cuts now count against its next cuts (cut spacing)
             self._conf = {k: v for k, v in self._conf.items() if k[1] not in self.space.cuts}
-        return to_wires(net, paths, self.g)
+        ws, vs = to_wires(net, paths, self.g)
+        if keep is None:
+            return ws, vs
+        pins = {s for t in self.terms if t.net == net and not getattr(t, "virtual", False)
+                for s in ((p, t.layer) for p in t.points)}
+        return prune(net, (kept[0] + ws, kept[1] + vs), pins, self.st)
+
+
+def _inside(window):
+    if window is None:
+        return lambda q: True
+    i0, i1, j0, j1 = window
+
+    def inside(q):
+        return i0 <= q[0] <= i1 and j0 <= q[1] <= j1
+    return inside
+
+
+def _edges(routed_net):
+    """A net's route as unit steps {((p, L), (q, L))}, lone points {(p, L, axis)}
+    (its one-point wires) and cuts {(p, cut)}."""
+    wires, vias = routed_net
+    steps, dots = set(), set()
+    for w in wires:
+        pts = w.run.points()
+        if len(pts) == 1:
+            dots.add((pts[0], w.layer, w.run.axis))
+        steps.update(((a, w.layer), (b, w.layer)) for a, b in zip(pts, pts[1:]))
+    return steps, dots, {(v.at, v.cut) for v in vias}
+
+
+def _runs(net, steps, dots, vias):
+    """Wires (one per maximal straight piece; a lone point where no piece covers
+    it) and Vias of unit steps, lone points and cuts."""
+    segs = defaultdict(set)
+    covered = set()
+    for (a, L), (b, _L) in steps:
+        covered.update({(a, L), (b, L)})
+        if a[0] == b[0]:
+            segs[(L, "v", a[0])].add(min(a[1], b[1]))
+        else:
+            segs[(L, "h", a[1])].add(min(a[0], b[0]))
+    wires = []
+    for (L, axis, line), ks in sorted(segs.items()):
+        ks = sorted(ks)
+        lo = ks[0]
+        for k, k2 in zip(ks, ks[1:] + [None]):
+            if k2 != k + 1:
+                wires.append(Wire(Run(net, axis, line, lo, k + 1), L))
+                lo = k2
+    for p, L, axis in sorted(d for d in dots if d[:2] not in covered):
+        wires.append(Wire(Run(net, axis, p[0] if axis == "v" else p[1], p[1] if axis == "v" else p[0],
+                              p[1] if axis == "v" else p[0]), L))
+    return wires, sorted((Via(net, p, c) for p, c in vias), key=lambda v: (v.at, v.cut))
+
+
+def _adjacency(steps, dots, vias, st):
+    adj = defaultdict(set)
+    for a, b in steps:
+        adj[a].add(b)
+        adj[b].add(a)
+    for p, L, _axis in dots:
+        adj[(p, L)]
+    for p, c in vias:
+        cut = st.cut(c)
+        a, b = (p, cut.below), (p, cut.above)
+        adj[a].add(b)
+        adj[b].add(a)
+    return adj
+
+
+def window_cut(net, routed_net, window):
+    """The part of a net's route outside ``window``: wires cut where they enter
+    it, its vias and lone points inside it dropped."""
+    inside = _inside(window)
+    steps, dots, vias = _edges(routed_net)
+    steps = {e for e in steps if not inside(e[0][0]) and not inside(e[1][0])}
+    return _runs(net, steps, {d for d in dots if not inside(d[0])},
+                 {(p, c) for p, c in vias if not inside(p)})
+
+
+def pieces(net, routed_net, st):
+    """The connected pieces of a net's route: [(points {(p, L)}, wires, vias)],
+    in the order of their least point."""
+    steps, dots, vias = _edges(routed_net)
+    adj = _adjacency(steps, dots, vias, st)
+    uf = UnionFind()
+    for n, ms in adj.items():
+        uf.find(n)
+        for m in ms:
+            uf.union(n, m)
+    groups = defaultdict(set)
+    for n in adj:
+        groups[uf.find(n)].add(n)
+    out = []
+    for pts in sorted(groups.values(), key=min):
+        ws, vs = _runs(net, {e for e in steps if e[0] in pts}, {d for d in dots if d[:2] in pts},
+                       {(p, c) for p, c in vias if (p, st.cut(c).below) in pts})
+        out.append((pts, ws, vs))
+    return out
+
+
+def prune(net, routed_net, keep_pts, st):
+    """Cut back the ends of a net's route that reach no pin: a point of the route
+    with at most one neighbour (along a wire or through a via) that is not in
+    ``keep_pts`` goes, until none is left."""
+    steps, dots, vias = _edges(routed_net)
+    adj = _adjacency(steps, dots, vias, st)
+    leaves = sorted(n for n in adj if len(adj[n]) <= 1 and n not in keep_pts)
+    while leaves:
+        n = leaves.pop()
+        if n not in adj:
+            continue
+        for m in adj.pop(n):
+            adj[m].discard(n)
+            if len(adj[m]) <= 1 and m not in keep_pts:
+                leaves.append(m)
+    steps = {(a, b) for a, b in steps if a in adj and b in adj}
+    vias = {(p, c) for p, c in vias if (p, st.cut(c).below) in adj and (p, st.cut(c).above) in adj}
+    return _runs(net, steps, {d for d in dots if d[:2] in adj}, vias)
 
 
 def to_wires(net, paths, grid):
@@ -414,8 +585,8 @@ def modify(grid, space, routed, terminals, passes=30):
         rr.soft = (pres, hist)
         bad = sorted({n for e in errs for n in e[:2] if n in nets}, key=order.get)
         for n in bad:
-            space.release(n)
             st.reroutes += 1
+            space.release(n)
             try:
                 nets[n] = rr.route(n)
             except RoutingFailed:
@@ -424,8 +595,140 @@ def modify(grid, space, routed, terminals, passes=30):
             occupy(space, n, nets[n], grid)
         pres = min(pres * GROWTH, PRES_MAX)
         errs = all_errors()
+        if errs:
+            errs = _local(rr, grid, space, nets, terminals, errs, order, st, all_errors)
+    if errs:
+        errs = _global(rr, grid, space, nets, terminals, errs, order, st, all_errors)
     rr.soft = None
     return current(), errs, st
+
+
+def _at(errs):
+    at = defaultdict(set)
+    for a, b, L, p in errs:
+        if L:
+            at[a].add(p)
+            at[b].add(p)
+    return at
+
+
+def _local(rr, grid, space, nets, terminals, errs, order, st, all_errors):
+    """The seed paper's local modification, after a pass of negotiation: each net
+    still in error rerouted in hard mode (meeting no other net) inside a window
+    around its errors, widened through WINDOWS (``_windowed``), kept only where
+    the net is then in no error. Returns the error list after it."""
+    rr.soft = None
+    at = _at(errs)
+    changed = False
+    for n in sorted(at, key=lambda n: order.get(n, -1)):
+        if n in nets and not clean(space, grid, terminals, n, nets[n]):
+            changed |= _windowed(rr, grid, space, nets, n, at[n], st, WINDOWS)
+    return all_errors() if changed else errs
+
+
+def _global(rr, grid, space, nets, terminals, errs, order, st, all_errors):
+    """The seed paper's global modification, when the passes are spent with
+    errors left: each net in error ripped up whole and rerouted in hard mode;
+    then each pair of nets still in error both ripped up, their routes kept
+    aside, and rerouted one after the other (``_pair``), restored where either
+    fails. Each change is kept only where the nets it moved are then in no
+    error. Returns the error list after it."""
+    rr.soft = None
+    at = _at(errs)
+    changed = False
+    for n in sorted(at, key=lambda n: order.get(n, -1)):
+        if n in nets and not clean(space, grid, terminals, n, nets[n]):
+            changed |= _windowed(rr, grid, space, nets, n, at[n], st, (None,))
+    if changed:
+        errs = all_errors()
+    pairs = sorted({(a, b) for a, b, L, _p in errs if L and a in nets and b in nets},
+                   key=lambda ab: (order.get(ab[0], -1), order.get(ab[1], -1), ab))
+    changed = False
+    for a, b in pairs:
+        if not (clean(space, grid, terminals, a, nets[a]) and clean(space, grid, terminals, b, nets[b])):
+            changed |= _pair(rr, grid, space, nets, terminals, a, b, st)
+    return all_errors() if changed else errs
+
+
+def _pair(rr, grid, space, nets, terminals, a, b, st):
+    """Nets a and b ripped up together (their routes kept aside) and rerouted in
+    hard mode, a first then b, else b first then a; kept where both route and
+    both are then in no error, else both restored."""
+    old = {a: nets[a], b: nets[b]}
+    for first, second in ((a, b), (b, a)):
+        space.release(first)
+        space.release(second)
+        new = {}
+        for n in (first, second):
+            try:
+                new[n] = rr.route(n)
+            except RoutingFailed:
+                break
+            occupy(space, n, new[n], grid)
+        if len(new) == 2 and all(clean(space, grid, terminals, n, new[n]) for n in new):
+            nets.update(new)
+            st.pairs += 1
+            return True
+        space.release(first)
+        space.release(second)
+        occupy(space, a, old[a], grid)
+        occupy(space, b, old[b], grid)
+    return False
+
+
+def clean(space, grid, terminals, n, routed_n):
+    """Net ``n`` (its route ``routed_n`` in ``space``) is connected and in no
+    error: none of its shapes or bridges comes too close to another net's shape
+    or to a fixed shape of another net."""
+    if not connected(routed_n, terminals, n, grid.st):
+        return False
+    pins = {(t.layer, p) for t in terminals if t.net == n and not getattr(t, "port", False)
+            for p in t.points}
+    for (L, p), kind in footprint(routed_n, grid).items():
+        if space.conflicts(n, L, p, kind):
+            return False
+        if (L, p) not in pins and not space.free(n, L, p, kind, fixed_only=True):
+            return False
+    return not fill_errors(space, Routed(*routed_n), grid)
+
+
+WINDOWS = (3, 6, 12)   # grid lines around a net's errors: the windows tried in turn
+
+
+def _windowed(rr, grid, space, nets, n, pts, st, windows):
+    """Reroute net ``n`` inside a window around its error points ``pts``, widened
+    through ``windows`` (grid lines; None: the whole grid, the net ripped up whole): the
+    route outside the window stays, the new paths keep inside it. Taken at the
+    first window where the net is then in no error (``clean``); else the net is
+    left as it was (False)."""
+    nx, ny = grid.shape
+    i0, i1 = min(p[0] for p in pts), max(p[0] for p in pts)
+    j0, j1 = min(p[1] for p in pts), max(p[1] for p in pts)
+    old = nets[n]
+    for r in windows:
+        if r is None:
+            w = None
+            kept = ([], [])
+        else:
+            w = (max(0, i0 - r), min(nx - 1, i1 + r), max(0, j0 - r), min(ny - 1, j1 + r))
+            kept = window_cut(n, old, w)
+        space.release(n)
+        occupy(space, n, kept, grid)
+        try:
+            new = rr.route(n, keep=kept if w is not None else None, window=w)
+        except RoutingFailed:
+            continue
+        finally:
+            space.release(n)
+        occupy(space, n, new, grid)
+        if clean(space, grid, rr.terms, n, new):
+            nets[n] = new
+            st.windowed += 1
+            return True
+        space.release(n)
+    space.release(n)
+    occupy(space, n, old, grid)
+    return False
 
 
 def _span(grid, terminals, net):

@@ -35,8 +35,13 @@ def stub_direction(layer):
 
 
 class Space:
-    def __init__(self, grid, mapped=None, fixed=()):
+    def __init__(self, grid, mapped=None, fixed=(), area=None):
         self.g = grid
+        # {layer: least area nm^2} of the rule table (li.6, m1.6): emission lengthens
+        # a shape below it, and the room model checks those shapes as emission draws
+        # them (riglet.route.modify.fill_errors)
+        self.area = dict(area or {})
+        self._fill = {}               # (net, layer, shapes) -> emission's added shapes
         self.st = grid.st
         self.mapped = mapped
         self.space = {L.name: L.space for L in self.st.layers}
