@@ -5,16 +5,20 @@ Every number is measured here, by building the cells with
 none is typed by hand. Run: ``riglet router``.
 
 * Cases: every cell of ``riglet.cells.CELLS`` with a stick diagram (STICK,
-  devices(), IO) and the inverter chains of tests/cases/inv_chain.py
-  (``chain(n)``: n inverters, 2n transistors; 1 to 56 inverters).
+  devices(), IO), the router's test cases of tests/cases (the DICE latch with
+  reset, 32 devices, and the DICE flip-flop with reset, 58 devices: non-uniform
+  grid only) and the inverter chains of tests/cases/inv_chain.py (``chain(n)``:
+  n inverters, 2n transistors; 1 to 56 inverters).
 * Uniform against non-uniform grid (layer assignment by annealing): tracks per
   layer in x and y (``grid.x.count(L)``, ``grid.y.count(L)``), routed vias per
   cut (``result.routed.vias``), width in 0.46 um sites, build time
   (``time.perf_counter`` around place_and_route; reported, never a limit).
 * Annealing against tabu search (non-uniform grid): the layer assignment's
   final cost (``result.assignment.cost``), its iterations, and the routing
-  modification's passes.
-* Build time against transistor count (chains, non-uniform, annealing).
+  modification's rounds and passes.
+* Build time against transistor count (chains and the router's test cases,
+  non-uniform, annealing): seconds per stage (``result.seconds``), passes and
+  seconds per pass.
 * The DICE latch on the non-uniform grid beside the kit's
   ``sky130_fd_sc_hd__dlxtp_1`` (its LEF SIZE).
 
@@ -33,6 +37,7 @@ from pathlib import Path
 from riglet.paths import LIB, ROOT
 
 CHAINS = (1, 2, 8, 16, 24, 32, 56)    # inverters: 2 to 112 transistors
+ROUTER_CASES = (("dicelatr", "dicelatr_case"), ("dicedfrtp", "dicedfrtp_case"))   # tests/cases
 CASES_DIR = ROOT / "tests" / "cases"
 LATCH = "riglet_dicelat_1"
 KIT_LATCH = "sky130_fd_sc_hd__dlxtp_1"
@@ -40,11 +45,16 @@ CUTS = ("licon1", "mcon")
 MODE = "kit"
 
 
-def inv_chain():
-    """tests/cases/inv_chain.py, imported from its folder (the tests' own module)."""
+def case_module(name):
+    """A module of tests/cases, imported from its folder (the tests' own module)."""
     if str(CASES_DIR) not in sys.path:
         sys.path.insert(0, str(CASES_DIR))
-    return importlib.import_module("inv_chain")
+    return importlib.import_module(name)
+
+
+def inv_chain():
+    """tests/cases/inv_chain.py."""
+    return case_module("inv_chain")
 
 
 @dataclass
@@ -55,6 +65,7 @@ class Case:
     io: dict
     chain: int = 0          # inverters, 0 for a riglet cell
     rows: int = 2           # 1: a single-height cell (riglet.cells.rows)
+    source: str = ""        # a router test case: its file under tests/cases
 
     @property
     def transistors(self):
@@ -79,6 +90,10 @@ def cases(chains=CHAINS, cells=None):
     for name, mod in stick_cells():
         if cells is None or name in cells:
             out.append(Case(name, mod.devices(), stick_of(name, MODE), mod.IO, rows=rows(name)))
+    for name, modname in ROUTER_CASES:
+        if cells is None or name in cells:
+            mod = case_module(modname)
+            out.append(Case(name, mod.devices(), mod.STICK, mod.IO, source=f"tests/cases/{modname}.py"))
     ic = inv_chain()
     for n in chains:
         devs, stick = ic.chain(n)
@@ -167,6 +182,8 @@ def measure(chains=CHAINS, cells=None, progress=None):
     runs = {}
     for c in cs:
         for kind, method in (("nonuniform", "anneal"), ("uniform", "anneal"), ("nonuniform", "tabu")):
+            if c.source and kind == "uniform":
+                continue          # the router's test cases: non-uniform grid only
             run = build(c, kind, method)
             runs[(c.name, kind, method)] = run
             if progress:
@@ -195,7 +212,8 @@ def source_state():
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, text=True,
                               capture_output=True, check=True).stdout.strip()
         dirty = subprocess.run(["git", "status", "--porcelain", "--", "riglet/route", "riglet/cells",
-                                "riglet/pcell", "riglet/tech", "tests/cases/inv_chain.py"],
+                                "riglet/pcell", "riglet/tech", "tests/cases/inv_chain.py",
+                                "tests/cases/dicelatr_case.py", "tests/cases/dicedfrtp_case.py"],
                                cwd=ROOT, text=True, capture_output=True, check=True).stdout.split("\n")
     except (OSError, subprocess.CalledProcessError):
         return "source: not a git checkout"
@@ -232,7 +250,7 @@ def write(out=None, chains=CHAINS, cells=None, progress=None):
         cores = len(os.sched_getaffinity(0))
     except AttributeError:
         cores = os.cpu_count()
-    L = ["# Router report: riglet.route over the stick cells and inverter chains", "",
+    L = ["# Router report: riglet.route over the stick cells, its test cases and inverter chains", "",
          f"Command: `{cmd}`", "",
          "Written by riglet/routereport.py: every number below is measured by that command "
          "when it runs (riglet.cells.stick.place_and_route, kit rule mode, seed 1); none is "
@@ -241,10 +259,14 @@ def write(out=None, chains=CHAINS, cells=None, progress=None):
          f"{platform.python_version()}, {cores} core(s) available, one used), reported "
          f"only, never used as a limit. Whole run: {total:.1f} s; {src}.", "",
          "Cases: the riglet cells with a stick diagram ("
-         + (", ".join(f"`{c.name}`" for c in cs if not c.chain) or "none selected")
-         + ") and the inverter chains of tests/cases/inv_chain.py (`chain(n)`: n inverters, "
+         + (", ".join(f"`{c.name}`" for c in cs if not c.chain and not c.source) or "none selected")
+         + "), the router's test cases ("
+         + (", ".join(f"`{c.name}` ({c.source})" for c in cs if c.source) or "none selected")
+         + "; not library cells, their function is not simulated; non-uniform grid only) and "
+         "the inverter chains of tests/cases/inv_chain.py (`chain(n)`: n inverters, "
          "2n transistors). Transistors: devices in the cell's table (a device of several "
-         "fingers counts once).", ""]
+         "fingers counts once). Routing: at most 400 modification passes a round and 3 rounds "
+         "(riglet.cells.stick.place_and_route's defaults).", ""]
 
     # 1. uniform vs non-uniform
     xcols = " | ".join(f"x: {n}" for n in layers)
@@ -259,6 +281,8 @@ def write(out=None, chains=CHAINS, cells=None, progress=None):
           "|" + "---|" * ncol]
     for c in cs:
         for kind in ("uniform", "nonuniform"):
+            if (c.name, kind, "anneal") not in runs:
+                continue
             run = runs[(c.name, kind, "anneal")]
             head = f"| {c.name} | {c.transistors} | {kind} |"
             if not run.ok:
@@ -278,24 +302,25 @@ def write(out=None, chains=CHAINS, cells=None, progress=None):
     L += ["", "## 2. Annealing against tabu search (non-uniform grid)", "",
           "The layer assignment's final cost (`result.assignment.cost`: total, overlaps, "
           "vias, stacked vias, grid-vias), its iterations, and the routing modification's "
-          "passes (`result.modify.passes`). The cost's vias are those of the assignment, "
-          "before routing modification; table 1 counts the vias routed in the end.", "",
+          "rounds and passes (`result.rounds`, `result.modify.passes`, all rounds). The cost's "
+          "vias are those of the first assignment, before routing modification; table 1 "
+          "counts the vias routed in the end.", "",
           "| cell | transistors | method | cost total | overlaps | vias | stacked | grid-vias | "
-          "iterations | modification passes | build (s) |",
-          "|" + "---|" * 11]
+          "iterations | rounds | modification passes | build (s) |",
+          "|" + "---|" * 12]
     for c in cs:
         for method in ("anneal", "tabu"):
             run = runs[(c.name, "nonuniform", method)]
             head = f"| {c.name} | {c.transistors} | {method} |"
             if not run.ok:
-                L.append(head + f" does not route: {_cell(run.error)} |" + " |" * 6
+                L.append(head + f" does not route: {_cell(run.error)} |" + " |" * 7
                          + f" {run.seconds:.2f} |")
                 continue
             a = run.placed.result.assignment
             k = a.cost
             L.append(head + f" {k.total:.2f} | {k.overlaps} | {k.vias} | {k.stacked} | "
-                     f"{k.gridvias} | {a.iterations} | {run.placed.result.modify.passes} | "
-                     f"{run.seconds:.2f} |")
+                     f"{k.gridvias} | {a.iterations} | {run.placed.result.rounds} | "
+                     f"{run.placed.result.modify.passes} | {run.seconds:.2f} |")
     same = [c.name for c in cs if runs[(c.name, "nonuniform", "anneal")].ok
             and runs[(c.name, "nonuniform", "tabu")].ok
             and runs[(c.name, "nonuniform", "anneal")].placed.result.assignment.cost
@@ -306,17 +331,26 @@ def write(out=None, chains=CHAINS, cells=None, progress=None):
           f"equal (every term) in {len(same)} of those {len(both)}."]
 
     # 3. build time vs transistors
-    chains_cs = [c for c in cs if c.chain]
-    L += ["", "## 3. Build time against transistor count (inverter chains, non-uniform, annealing)", "",
-          "| inverters | transistors | build (s) | s per transistor |", "|---|---|---|---|"]
-    for c in chains_cs:
+    timed = [c for c in cs if c.chain or c.source]
+    L += ["", "## 3. Build time against transistor count (non-uniform, annealing)", "",
+          "The inverter chains and the router's test cases. Seconds per stage of riglet.route "
+          "(`result.seconds`: initial routing; layer assignment, every round; routing "
+          "modification, every round); build: the whole place_and_route (grid, pins, "
+          "routing, emission and its check). Reported, never a limit.", "",
+          "| case | transistors | build (s) | initial (s) | assignment (s) | modification (s) | "
+          "rounds | passes | s per pass | s per transistor |", "|" + "---|" * 10]
+    for c in timed:
         run = runs[(c.name, "nonuniform", "anneal")]
         if run.ok:
-            L.append(f"| {c.chain} | {c.transistors} | {run.seconds:.2f} | "
-                     f"{run.seconds / c.transistors:.3f} |")
+            res = run.placed.result
+            sec = res.seconds
+            per = sec["modification"] / res.modify.passes if res.modify.passes else 0.0
+            L.append(f"| {c.name} | {c.transistors} | {run.seconds:.2f} | {sec['initial']:.2f} | "
+                     f"{sec['assignment']:.2f} | {sec['modification']:.2f} | {res.rounds} | "
+                     f"{res.modify.passes} | {per:.3f} | {run.seconds / c.transistors:.3f} |")
         else:
-            L.append(f"| {c.chain} | {c.transistors} | does not route: {_cell(run.error)} "
-                     f"({run.seconds:.2f} s) | |")
+            L.append(f"| {c.name} | {c.transistors} | does not route: {_cell(run.error)} "
+                     f"({run.seconds:.2f} s) |" + " |" * 7)
 
     # 4. the latch beside the kit's
     L += ["", f"## 4. `{LATCH}` (non-uniform grid) beside `{KIT_LATCH}`", ""]

@@ -1,18 +1,32 @@
-"""The flip-flop-sized routing case of issue 18 (tests/cases/dicedfrtp_case.py):
-58 devices of a DICE D flip-flop with reset on a 42-column stick.
+"""The router at flip-flop scale (issue 18): the two routing cases of
+tests/cases, each routed on the non-uniform grid in kit rule mode with either
+layer-assignment search, within a budget of counts stated here, and then
+signed off as a cell is: Magic and KLayout DRC between riglet's taps, netgen
+LVS against the case's CDL (written from its device table).
 
-Routing it is not a test here (GAPS.md lists the miss: 46 spacing errors after
-400 modification passes, about 15 minutes on one core); this test checks the
-case itself: the device count and nets the case file states, and that the
-stick keeps every rule the builder checks before routing (each device once
-per finger, one width per island, strips, islands two columns apart), so the
-router is handed exactly this problem.
+* ``dicedfrtp``: a DICE D flip-flop with asynchronous reset, 58 devices on a
+  42-column double-height stick (tests/cases/dicedfrtp_case.py);
+* ``dicelatr``: the DICE latch with a reset, 32 devices on 21 columns
+  (tests/cases/dicelatr_case.py).
+
+Neither case's function is simulated: they are routing problems of a
+flip-flop's and a latch-with-reset's size and nets, not library cells.
 """
+import multiprocessing
+import os
+from pathlib import Path
+
 import pytest
 
 import dicedfrtp_case as F
+import dicelatr_case as LR
 from riglet.cells import stick as S
 from riglet.tech.rules import Rules
+
+CASES = {"dicedfrtp": F, "dicelatr": LR}
+# The budget (counts): modification passes a round, rounds of layer assignment
+# and modification (riglet.route.route).
+PASSES, ROUNDS = 400, 3
 
 
 class _Handed(Exception):
@@ -26,16 +40,80 @@ def test_case_counts_and_nets():
     nets = {n for d in devs.values() for n in (d.d, d.g, d.s)}
     assert {"CLK", "D", "RESET_B", "Q", "CKN", "CKP", "RST", "SB", "SN"} <= nets
     assert {f"{c}{i}" for c in "MS" for i in range(1, 5)} <= nets
+    devs = LR.devices()
+    assert len(devs) == 32 and len(LR.STICK) == 21
+    assert {"RST", "RESET_B", "X1", "X2", "X3", "X4"} <= {n for d in devs.values() for n in (d.d, d.g, d.s)}
 
 
+@pytest.mark.parametrize("case", sorted(CASES))
 @pytest.mark.parametrize("mode", ["kit", "relaxed"])
-def test_stick_reaches_the_router(mode, monkeypatch):
+def test_stick_reaches_the_router(case, mode, monkeypatch):
     """Every rule checked before routing holds: the builder hands the problem to
     riglet.route (stopped there)."""
     import riglet.route.route as R
+    mod = CASES[case]
 
     def handed(grid, space, terms, **kw):
         raise _Handed(len(terms))
     monkeypatch.setattr(R, "route", handed)
     with pytest.raises(_Handed):
-        S.place_and_route(Rules(mode), "dicedfrtp", F.devices(), F.STICK, F.IO)
+        S.place_and_route(Rules(mode), case, mod.devices(), mod.STICK, mod.IO)
+
+
+ROUTES = [("dicedfrtp", "anneal"), ("dicedfrtp", "tabu"), ("dicelatr", "anneal"), ("dicelatr", "tabu")]
+
+
+def _route(job):
+    """One case routed (a worker of the pool below): its GDS written, its counts
+    returned; a routing failure returned as its message."""
+    from riglet.route.initial import RoutingFailed
+    case, method, out = job
+    mod = CASES[case]
+    try:
+        p = S.place_and_route(Rules("kit"), case, mod.devices(), mod.STICK, mod.IO, method=method,
+                              passes=PASSES, rounds=ROUNDS)
+    except RoutingFailed as e:
+        return {"failed": str(e)}
+    res = p.result
+    gds = p.layout.write_gds(Path(out) / f"{case}_{method}" / f"{case}.gds")
+    return {"gds": str(gds), "errors": len(res.errors), "rounds": res.rounds,
+            "passes": res.modify.passes, "windowed": res.modify.windowed, "pairs": res.modify.pairs,
+            "sites": p.width_sites, "seconds": res.seconds}
+
+
+@pytest.fixture(scope="module")
+def routed(tmp_path_factory):
+    """The four routes, in a pool of as many workers as this process may use
+    (os.sched_getaffinity), longest first; one thread each."""
+    out = tmp_path_factory.mktemp("cases")
+    for case, method in ROUTES:
+        (out / f"{case}_{method}").mkdir()
+    n = max(1, min(len(ROUTES), len(os.sched_getaffinity(0))))
+    with multiprocessing.get_context("fork").Pool(n) as pool:
+        got = pool.map(_route, [(c, m, str(out)) for c, m in ROUTES], chunksize=1)
+    return dict(zip(ROUTES, got))
+
+
+@pytest.mark.parametrize("case,method", ROUTES)
+def test_case_routes_clean(case, method, routed, tmp_path, capsys):
+    """No overlap or spacing error left within the budget (place_and_route also
+    checks the emitted shapes), then DRC-clean in both tools between taps and
+    LVS-clean against the case's CDL."""
+    from riglet.build import tap_gds
+    from riglet.signoff.checks import drc_steps, lvs_step
+    mod = CASES[case]
+    r = routed[(case, method)]
+    assert "failed" not in r, r.get("failed")
+    assert r["errors"] == 0 and 1 <= r["rounds"] <= ROUNDS and r["passes"] <= ROUNDS * PASSES
+    gds = Path(r["gds"])
+    cdl = tmp_path / f"{case}.cdl"
+    cdl.write_text(mod.cdl(case))
+    tap = tap_gds("kit", tmp_path / "tap")
+    steps = drc_steps(case, gds, tap, tmp_path / "run", array=False) + [
+        lvs_step(case, gds, cdl, tmp_path / "run", ports=mod.PORTS)]
+    with capsys.disabled():
+        print(f"\n[router] {case} kit {method}: {len(mod.devices())} devices, {r['sites']} sites; "
+              f"{r['rounds']} round(s), {r['passes']} modification passes, {r['windowed']} local/global "
+              f"reroutes kept, {r['pairs']} pairs; "
+              + "; ".join(s.line() for s in steps))
+    assert all(s.ok for s in steps), [s.line() for s in steps if not s.ok]

@@ -81,7 +81,7 @@ def test_method_and_time_tables_from_the_runs(report):
     rows = section(tabs, 2)
     head, body = rows[0], rows[1:]
     assert head == ["cell", "transistors", "method", "cost total", "overlaps", "vias", "stacked",
-                    "grid-vias", "iterations", "modification passes", "build (s)"]
+                    "grid-vias", "iterations", "rounds", "modification passes", "build (s)"]
     assert sorted((r[0], r[2]) for r in body) == sorted(
         (c.name, m) for c in cs for m in ("anneal", "tabu"))
     for row in body:
@@ -97,14 +97,22 @@ def test_method_and_time_tables_from_the_runs(report):
                 int(d["grid-vias"])) == (f"{a.cost.total:.2f}", a.cost.overlaps, a.cost.vias,
                                          a.cost.stacked, a.cost.gridvias)
         assert int(d["iterations"]) == a.iterations
+        assert int(d["rounds"]) == run.placed.result.rounds
         assert int(d["modification passes"]) == run.placed.result.modify.passes
     rows = section(tabs, 3)
-    assert rows[0] == ["inverters", "transistors", "build (s)", "s per transistor"]
-    assert [(int(r[0]), int(r[1])) for r in rows[1:]] == [(2, 4), (8, 16)]
+    assert rows[0] == ["case", "transistors", "build (s)", "initial (s)", "assignment (s)",
+                       "modification (s)", "rounds", "passes", "s per pass", "s per transistor"]
+    assert [(r[0], int(r[1])) for r in rows[1:]] == [("inv_chain(2)", 4), ("inv_chain(8)", 16)]
     for r in rows[1:]:
-        run = runs[(f"inv_chain({r[0]})", "nonuniform", "anneal")]
-        assert r[2] == (f"{run.seconds:.2f}" if run.ok else
-                        f"does not route: {run.error} ({run.seconds:.2f} s)".replace("|", "\\|"))
+        run = runs[(r[0], "nonuniform", "anneal")]
+        if not run.ok:
+            assert r[2] == f"does not route: {run.error} ({run.seconds:.2f} s)".replace("|", "\\|")
+            continue
+        res = run.placed.result
+        sec = res.seconds
+        assert r[2:8] == [f"{run.seconds:.2f}", f"{sec['initial']:.2f}", f"{sec['assignment']:.2f}",
+                          f"{sec['modification']:.2f}", str(res.rounds), str(res.modify.passes)]
+        assert r[8] == f"{sec['modification'] / res.modify.passes:.3f}"
 
 
 def test_vias_reproduced_by_a_fresh_build(report):
@@ -199,3 +207,17 @@ def test_signal_metal_counts(tmp_path):
     assert RR.signal_metal(kit.hd_file("gds/sky130_fd_sc_hd.gds"), RR.KIT_LATCH) == (2, 4)
     with pytest.raises(ValueError, match="no cell nosuch"):
         RR.signal_metal(tmp_path / "acc.gds", "nosuch")
+
+
+def test_router_cases_non_uniform_only(monkeypatch):
+    """The router's test cases of tests/cases (the DICE latch with reset and the
+    DICE flip-flop with reset) are cases of the report, built on the non-uniform
+    grid with either search and never on the uniform one."""
+    cs = RR.cases(chains=(), cells=["dicelatr", "dicedfrtp"])
+    assert [(c.name, c.transistors, c.source) for c in cs] == [
+        ("dicelatr", 32, "tests/cases/dicelatr_case.py"), ("dicedfrtp", 58, "tests/cases/dicedfrtp_case.py")]
+    built = []
+    monkeypatch.setattr(RR, "build", lambda c, kind, method: built.append((c.name, kind, method)) or
+                        RR.Run(c, kind, method, 0.0, error="not built here"))
+    RR.measure(chains=(), cells=["dicedfrtp"])
+    assert built == [("dicedfrtp", "nonuniform", "anneal"), ("dicedfrtp", "nonuniform", "tabu")]

@@ -89,3 +89,11 @@ STICK = ([("MNC0", "MPC0", "MP1", "MN1"), ("MNC1", "MPC1", "MP3", "MN3"), E, E,
           ("MN2", "MP2", None, None), ("MNR", "MPR", None, None), E, E]
          + core("M") + [E, E, ("MNSB", "MPSB", None, None), ("MNSN", "MPSN", None, None), E, E]
          + core("S") + [E, E, ("MNQ", "MPQ", None, None), ("MNQ", "MPQ", None, None)])
+
+PORTS = ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
+
+
+def cdl(name):
+    """The case's CDL for netgen LVS (tests/cases/case_cdl.py)."""
+    import case_cdl
+    return case_cdl.cdl(name, devices(), PORTS, "tests/cases/dicedfrtp_case.py")
