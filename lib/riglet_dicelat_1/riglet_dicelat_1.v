@@ -22,9 +22,9 @@ module riglet_dicelat_1 (
   end
   buf (Q, IQ);
   specify
-    (D => Q) = (0.3322, 0.4707);
-    (posedge GATE => (Q +: D)) = (0.2774, 0.2967);
-    $setuphold(negedge GATE, D, 0.4116, -0.3115);
+    (D => Q) = (0.3381, 0.4810);
+    (posedge GATE => (Q +: D)) = (0.2815, 0.2979);
+    $setuphold(negedge GATE, D, 0.4210, -0.3125);
   endspecify
 endmodule
 `endcelldefine

@@ -78,25 +78,25 @@ library ("riglet__ss_100C_1v60") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.004235;
-      rise_capacitance : 0.004235;
-      fall_capacitance : 0.004235;
+      capacitance : 0.004287;
+      rise_capacitance : 0.004287;
+      fall_capacitance : 0.004287;
       timing () {
         related_pin : "GATE";
         timing_type : "setup_falling";
         rise_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("0.370605, 0.417603, 0.674805", \
-                 "0.421021, 0.468873, 0.725220", \
-                 "0.741455, 0.785889, 1.029420");
+          values("0.374877, 0.422729, 0.679932", \
+                 "0.426148, 0.474000, 0.730346", \
+                 "0.744019, 0.788453, 1.031980");
         }
         fall_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("0.497070, 0.546631, 0.789307", \
-                 "0.539795, 0.588501, 0.832032", \
-                 "0.830323, 0.877319, 1.110590");
+          values("0.510742, 0.560303, 0.804688", \
+                 "0.553467, 0.603027, 0.847413", \
+                 "0.841432, 0.888428, 1.124270");
         }
       }
       timing () {
@@ -105,16 +105,16 @@ library ("riglet__ss_100C_1v60") {
         rise_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("-0.344727, -0.393556, -0.657226", \
-                 "-0.389649, -0.439454, -0.703125", \
-                 "-0.651368, -0.700196, -0.963867");
+          values("-0.345704, -0.395509, -0.659180", \
+                 "-0.391602, -0.440431, -0.704101", \
+                 "-0.652344, -0.702149, -0.964844");
         }
         fall_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("-0.473634, -0.523438, -0.771484", \
-                 "-0.519532, -0.570313, -0.818360", \
-                 "-0.773437, -0.824219, -1.071290");
+          values("-0.485352, -0.536133, -0.786134", \
+                 "-0.532227, -0.583008, -0.833009", \
+                 "-0.786134, -0.835938, -1.085940");
         }
       }
     }
@@ -123,9 +123,9 @@ library ("riglet__ss_100C_1v60") {
       clock : "true";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.008147;
-      rise_capacitance : 0.008144;
-      fall_capacitance : 0.008147;
+      capacitance : 0.007898;
+      rise_capacitance : 0.007897;
+      fall_capacitance : 0.007898;
     }
     pin ("Q") {
       direction : "output";
@@ -140,30 +140,30 @@ library ("riglet__ss_100C_1v60") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.408417, 0.452646, 0.637850", \
-                 "0.457447, 0.501675, 0.686870", \
-                 "0.720423, 0.764649, 0.949644");
+          values("0.414838, 0.458490, 0.644454", \
+                 "0.463915, 0.507570, 0.693529", \
+                 "0.726920, 0.770578, 0.956351");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.065991, 0.098028, 0.313552", \
-                 "0.066005, 0.098034, 0.313554", \
-                 "0.066057, 0.098030, 0.313561");
+          values("0.068700, 0.100509, 0.317085", \
+                 "0.068703, 0.100509, 0.317087", \
+                 "0.068790, 0.100537, 0.317097");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.628295, 0.652971, 0.737631", \
-                 "0.679001, 0.703669, 0.788336", \
-                 "0.926003, 0.950680, 1.035370");
+          values("0.642625, 0.666519, 0.750554", \
+                 "0.693356, 0.717252, 0.801290", \
+                 "0.942531, 0.966430, 1.050490");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.041259, 0.053876, 0.119387", \
-                 "0.041262, 0.053879, 0.119384", \
-                 "0.041270, 0.053890, 0.119361");
+          values("0.041815, 0.054348, 0.119994", \
+                 "0.041824, 0.054343, 0.119997", \
+                 "0.041822, 0.054359, 0.119982");
         }
       }
       timing () {
@@ -173,30 +173,30 @@ library ("riglet__ss_100C_1v60") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.309874, 0.352228, 0.535898", \
-                 "0.357323, 0.399782, 0.583513", \
-                 "0.633727, 0.676324, 0.859627");
+          values("0.315660, 0.358011, 0.542918", \
+                 "0.362692, 0.405057, 0.589950", \
+                 "0.637859, 0.680288, 0.864695");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.061979, 0.093867, 0.312960", \
-                 "0.062206, 0.094099, 0.312993", \
-                 "0.062956, 0.094742, 0.313095");
+          values("0.065799, 0.097549, 0.316620", \
+                 "0.065840, 0.097583, 0.316625", \
+                 "0.066418, 0.097997, 0.316698");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.343215, 0.367844, 0.452715", \
-                 "0.395716, 0.420373, 0.505219", \
-                 "0.685296, 0.709960, 0.794597");
+          values("0.345014, 0.368905, 0.453215", \
+                 "0.398346, 0.422245, 0.506515", \
+                 "0.688106, 0.712019, 0.796071");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.041450, 0.054040, 0.119299", \
-                 "0.041446, 0.054038, 0.119317", \
-                 "0.041436, 0.054016, 0.119456");
+          values("0.042078, 0.054561, 0.119941", \
+                 "0.042047, 0.054546, 0.119951", \
+                 "0.042055, 0.054532, 0.120100");
         }
       }
     }

@@ -78,25 +78,25 @@ library ("riglet__tt_025C_1v80") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.004341;
-      rise_capacitance : 0.004341;
-      fall_capacitance : 0.004341;
+      capacitance : 0.004393;
+      rise_capacitance : 0.004393;
+      fall_capacitance : 0.004393;
       timing () {
         related_pin : "GATE";
         timing_type : "setup_falling";
         rise_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("0.233887, 0.278321, 0.524414", \
-                 "0.283448, 0.327026, 0.572265", \
-                 "0.626099, 0.664551, 0.880738");
+          values("0.238160, 0.282594, 0.529541", \
+                 "0.287720, 0.332154, 0.576537", \
+                 "0.627807, 0.666260, 0.883301");
         }
         fall_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("0.325317, 0.372314, 0.587646", \
-                 "0.363770, 0.411621, 0.626953", \
-                 "0.681641, 0.724365, 0.918336");
+          values("0.333862, 0.381713, 0.599609", \
+                 "0.373169, 0.421021, 0.638916", \
+                 "0.687622, 0.729492, 0.926881");
         }
       }
       timing () {
@@ -105,16 +105,16 @@ library ("riglet__tt_025C_1v80") {
         rise_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("-0.223634, -0.269531, -0.520509", \
-                 "-0.265625, -0.311524, -0.562500", \
-                 "-0.523438, -0.568360, -0.815429");
+          values("-0.225587, -0.271484, -0.521485", \
+                 "-0.266602, -0.312500, -0.563476", \
+                 "-0.525391, -0.571290, -0.818360");
         }
         fall_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("-0.311524, -0.360352, -0.579102", \
-                 "-0.352540, -0.402344, -0.621094", \
-                 "-0.601563, -0.651368, -0.870118");
+          values("-0.319336, -0.369140, -0.590820", \
+                 "-0.361328, -0.410156, -0.631835", \
+                 "-0.609375, -0.658203, -0.879884");
         }
       }
     }
@@ -123,9 +123,9 @@ library ("riglet__tt_025C_1v80") {
       clock : "true";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.008289;
-      rise_capacitance : 0.008287;
-      fall_capacitance : 0.008289;
+      capacitance : 0.008040;
+      rise_capacitance : 0.008040;
+      fall_capacitance : 0.008040;
     }
     pin ("Q") {
       direction : "output";
@@ -140,30 +140,30 @@ library ("riglet__tt_025C_1v80") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.255890, 0.286745, 0.415748", \
-                 "0.301326, 0.332178, 0.461173", \
-                 "0.552559, 0.583252, 0.711590");
+          values("0.262217, 0.292606, 0.422337", \
+                 "0.307668, 0.338063, 0.467791", \
+                 "0.558949, 0.589192, 0.718325");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.045890, 0.068432, 0.222544", \
-                 "0.045893, 0.068439, 0.222544", \
-                 "0.046392, 0.068349, 0.222499");
+          values("0.047846, 0.070174, 0.225404", \
+                 "0.047892, 0.070186, 0.225404", \
+                 "0.048339, 0.070159, 0.225368");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.403820, 0.421571, 0.480701", \
-                 "0.452927, 0.470676, 0.529807", \
-                 "0.672467, 0.690214, 0.749401");
+          values("0.414863, 0.431929, 0.490460", \
+                 "0.463923, 0.480992, 0.539524", \
+                 "0.685891, 0.702951, 0.761534");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.029492, 0.038770, 0.082428", \
-                 "0.029492, 0.038774, 0.082420", \
-                 "0.029443, 0.038736, 0.082367");
+          values("0.029867, 0.038957, 0.082815", \
+                 "0.029869, 0.038955, 0.082812", \
+                 "0.029839, 0.038929, 0.082754");
         }
       }
       timing () {
@@ -173,30 +173,30 @@ library ("riglet__tt_025C_1v80") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.200793, 0.230192, 0.358234", \
-                 "0.247726, 0.277419, 0.405627", \
-                 "0.502423, 0.531893, 0.658991");
+          values("0.205623, 0.235185, 0.364372", \
+                 "0.251836, 0.281542, 0.410801", \
+                 "0.505009, 0.534531, 0.662790");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.042859, 0.065351, 0.222176", \
-                 "0.043463, 0.065961, 0.222249", \
-                 "0.044542, 0.066323, 0.222188");
+          values("0.046093, 0.068391, 0.225160", \
+                 "0.046394, 0.068702, 0.225203", \
+                 "0.047237, 0.068980, 0.225136");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.224825, 0.242557, 0.301839", \
-                 "0.278904, 0.296653, 0.355877", \
-                 "0.539500, 0.556733, 0.615037");
+          values("0.226056, 0.243124, 0.301859", \
+                 "0.280837, 0.297903, 0.356563", \
+                 "0.539979, 0.556620, 0.614478");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.029619, 0.038880, 0.082320", \
-                 "0.029582, 0.038852, 0.082366", \
-                 "0.028909, 0.037964, 0.081856");
+          values("0.030048, 0.039099, 0.082729", \
+                 "0.030004, 0.039053, 0.082772", \
+                 "0.029326, 0.038261, 0.082343");
         }
       }
     }

@@ -113,8 +113,8 @@ library ("riglet__ss_100C_1v60") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.003113;
-      rise_capacitance : 0.003113;
+      capacitance : 0.003114;
+      rise_capacitance : 0.003114;
       fall_capacitance : 0.003082;
     }
     pin ("C") {
@@ -123,7 +123,7 @@ library ("riglet__ss_100C_1v60") {
       related_ground_pin : "VGND";
       capacitance : 0.001706;
       rise_capacitance : 0.001706;
-      fall_capacitance : 0.001706;
+      fall_capacitance : 0.001705;
     }
     pin ("X") {
       direction : "output";
@@ -138,30 +138,30 @@ library ("riglet__ss_100C_1v60") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.193587, 0.234217, 0.426314", \
-                 "0.238489, 0.279056, 0.471237", \
-                 "0.396282, 0.439804, 0.637640");
+          values("0.193416, 0.234096, 0.426225", \
+                 "0.238310, 0.278927, 0.471140", \
+                 "0.396079, 0.439655, 0.637530");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.052131, 0.088328, 0.323427", \
-                 "0.051993, 0.088244, 0.323396", \
-                 "0.056590, 0.094498, 0.326895");
+          values("0.051996, 0.088218, 0.323316", \
+                 "0.051864, 0.088135, 0.323285", \
+                 "0.056451, 0.094385, 0.326786");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.352357, 0.388882, 0.525904", \
-                 "0.393032, 0.429520, 0.566564", \
-                 "0.616894, 0.653221, 0.790015");
+          values("0.352173, 0.388758, 0.525846", \
+                 "0.392849, 0.429398, 0.566506", \
+                 "0.616714, 0.653101, 0.789959");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.055111, 0.078515, 0.197165", \
-                 "0.055098, 0.078502, 0.197113", \
-                 "0.055194, 0.078699, 0.197297");
+          values("0.055022, 0.078461, 0.197165", \
+                 "0.055012, 0.078444, 0.197114", \
+                 "0.055107, 0.078645, 0.197298");
         }
       }
       timing () {
@@ -171,30 +171,30 @@ library ("riglet__ss_100C_1v60") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.208748, 0.246987, 0.436268", \
-                 "0.253676, 0.291912, 0.481199", \
-                 "0.422715, 0.462952, 0.654197");
+          values("0.208590, 0.246872, 0.436177", \
+                 "0.253509, 0.291789, 0.481100", \
+                 "0.422525, 0.462815, 0.654088");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.048805, 0.084401, 0.321794", \
-                 "0.048811, 0.084395, 0.321793", \
-                 "0.053294, 0.088537, 0.322977");
+          values("0.048690, 0.084295, 0.321681", \
+                 "0.048687, 0.084285, 0.321681", \
+                 "0.053178, 0.088431, 0.322865");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.350143, 0.386632, 0.523613", \
-                 "0.398256, 0.434739, 0.571725", \
-                 "0.604379, 0.640799, 0.777715");
+          values("0.349959, 0.386509, 0.523554", \
+                 "0.398074, 0.434618, 0.571668", \
+                 "0.604197, 0.640677, 0.777658");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.055104, 0.078511, 0.197147", \
-                 "0.055100, 0.078507, 0.197125", \
-                 "0.055467, 0.078829, 0.197297");
+          values("0.055014, 0.078457, 0.197147", \
+                 "0.055011, 0.078453, 0.197125", \
+                 "0.055379, 0.078774, 0.197298");
         }
       }
       timing () {
@@ -204,30 +204,30 @@ library ("riglet__ss_100C_1v60") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.188801, 0.227063, 0.416423", \
-                 "0.234046, 0.272299, 0.461596", \
-                 "0.421562, 0.461653, 0.652869");
+          values("0.188680, 0.226986, 0.416371", \
+                 "0.233926, 0.272222, 0.461544", \
+                 "0.421443, 0.461586, 0.652831");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.048800, 0.084389, 0.321787", \
-                 "0.048802, 0.084384, 0.321789", \
-                 "0.054661, 0.089066, 0.323263");
+          values("0.048684, 0.084282, 0.321674", \
+                 "0.048680, 0.084275, 0.321676", \
+                 "0.054543, 0.088964, 0.323151");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.276396, 0.317291, 0.471609", \
-                 "0.320278, 0.361148, 0.515512", \
-                 "0.547205, 0.588134, 0.742809");
+          values("0.276290, 0.317244, 0.471642", \
+                 "0.320171, 0.361100, 0.515544", \
+                 "0.547098, 0.588089, 0.742841");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.058080, 0.087759, 0.215019", \
-                 "0.058072, 0.087757, 0.214994", \
-                 "0.060488, 0.089352, 0.215776");
+          values("0.057972, 0.087690, 0.215022", \
+                 "0.057963, 0.087688, 0.214997", \
+                 "0.060383, 0.089281, 0.215778");
         }
       }
     }

@@ -138,30 +138,30 @@ library ("riglet__tt_025C_1v80") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.114955, 0.141622, 0.273201", \
-                 "0.148958, 0.175502, 0.307157", \
-                 "0.235536, 0.265521, 0.403200");
+          values("0.114844, 0.141541, 0.273137", \
+                 "0.148840, 0.175414, 0.307086", \
+                 "0.235395, 0.265416, 0.403119");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.033303, 0.058728, 0.227641", \
-                 "0.033180, 0.058690, 0.227623", \
-                 "0.040064, 0.066071, 0.232443");
+          values("0.033221, 0.058656, 0.227563", \
+                 "0.033088, 0.058614, 0.227545", \
+                 "0.039984, 0.065995, 0.232365");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.225999, 0.250167, 0.338682", \
-                 "0.263714, 0.287832, 0.376315", \
-                 "0.474953, 0.500868, 0.591841");
+          values("0.225868, 0.250076, 0.338640", \
+                 "0.263586, 0.287744, 0.376272", \
+                 "0.474809, 0.500771, 0.591795");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.036682, 0.051633, 0.125228", \
-                 "0.036676, 0.051614, 0.125207", \
-                 "0.042307, 0.056733, 0.127864");
+          values("0.036626, 0.051599, 0.125247", \
+                 "0.036618, 0.051579, 0.125226", \
+                 "0.042251, 0.056704, 0.127886");
         }
       }
       timing () {
@@ -171,30 +171,30 @@ library ("riglet__tt_025C_1v80") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.123080, 0.148531, 0.279154", \
-                 "0.157640, 0.183065, 0.313613", \
-                 "0.257440, 0.285933, 0.419526");
+          values("0.122975, 0.148453, 0.279089", \
+                 "0.157528, 0.182979, 0.313541", \
+                 "0.257304, 0.285833, 0.419446");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.031525, 0.056607, 0.226821", \
-                 "0.031541, 0.056615, 0.226826", \
-                 "0.038520, 0.062865, 0.229032");
+          values("0.031433, 0.056534, 0.226742", \
+                 "0.031451, 0.056544, 0.226747", \
+                 "0.038435, 0.062790, 0.228954");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.223195, 0.247326, 0.335802", \
-                 "0.266442, 0.290561, 0.379028", \
-                 "0.449299, 0.474937, 0.566269");
+          values("0.223065, 0.247236, 0.335757", \
+                 "0.266313, 0.290472, 0.378985", \
+                 "0.449157, 0.474841, 0.566222");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.036673, 0.051612, 0.125209", \
-                 "0.036674, 0.051628, 0.125210", \
-                 "0.040724, 0.055794, 0.128035");
+          values("0.036614, 0.051580, 0.125228", \
+                 "0.036619, 0.051595, 0.125229", \
+                 "0.040668, 0.055763, 0.128056");
         }
       }
       timing () {
@@ -204,30 +204,30 @@ library ("riglet__tt_025C_1v80") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.111716, 0.137184, 0.267865", \
-                 "0.151590, 0.176948, 0.307401", \
-                 "0.262760, 0.291176, 0.424075");
+          values("0.111633, 0.137127, 0.267822", \
+                 "0.151507, 0.176892, 0.307358", \
+                 "0.262673, 0.291131, 0.424050");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.031525, 0.056583, 0.226815", \
-                 "0.031434, 0.056559, 0.226819", \
-                 "0.040616, 0.063493, 0.229435");
+          values("0.031438, 0.056505, 0.226737", \
+                 "0.031344, 0.056486, 0.226741", \
+                 "0.040539, 0.063423, 0.229358");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.172395, 0.197841, 0.296509", \
-                 "0.214165, 0.239556, 0.338202", \
-                 "0.415896, 0.444427, 0.548987");
+          values("0.172330, 0.197814, 0.296534", \
+                 "0.214098, 0.239527, 0.338224", \
+                 "0.415825, 0.444402, 0.549017");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.036199, 0.054767, 0.136741", \
-                 "0.036188, 0.054767, 0.136738", \
-                 "0.045228, 0.063784, 0.143026");
+          values("0.036137, 0.054727, 0.136759", \
+                 "0.036125, 0.054725, 0.136756", \
+                 "0.045159, 0.063740, 0.143042");
         }
       }
     }

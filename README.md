@@ -140,13 +140,32 @@ Liberty's header comment.
    initial routing on the grid's capacities (`initial.py`), layer assignment
    as graph colouring (`layers.py` builds the graph, `assign.py` colours it by
    simulated annealing or tabu search, weights in `assign.WEIGHTS`), routing
-   modification by negotiated rip-up and reroute with layers (`modify.py`,
-   on the room model of `space.py`), emission and a rule checker (`emit.py`);
-   `route.py` runs them in order and `riglet.cells.stick.place_and_route`
-   puts a stick on the grid (gates on poly lines, diffusion contacts on the li1
-   lines between them) and routes it. Inverter chains of 16 to 48 transistors
-   route with it and a 16-transistor chain is DRC- and LVS-clean in both rule
-   modes, with either search and on either grid (`tests/test_router.py`).
+   modification with layers (`modify.py`, on the room model of `space.py`),
+   emission and a rule checker (`emit.py`); `route.py` runs them in order and
+   `riglet.cells.stick.place_and_route` puts a stick on the grid (gates on
+   poly lines, diffusion contacts on the li1 lines between them) and routes
+   it. Routing modification, pass by pass: negotiated rip-up and reroute of
+   the nets in error, then the paper's local modification (each net still in
+   error rerouted inside a window around its errors, widened 3, 6, then 12
+   grid lines, meeting no other net, the rest of its route kept); when a
+   round's passes are spent, its global modification (a net in error ripped
+   up whole, then both nets of a pair, restored where either fails);
+   `route.py` iterates rounds of layer assignment, again on the nets in error
+   only, and modification (the paper's loop; `place_and_route`: at most 3
+   rounds of 400 passes). The room model checks the shapes emission adds
+   (bridges in as many rounds as emission takes, least-area extensions) with
+   emission's own function (`emit.fill`), so the two agree. A double-height
+   cell's met1 lines run from the rails (`stick.row_met1`: kit mode six a row,
+   0.325 um apart; on the li1 lines' places, as before, four and five were
+   usable). Inverter chains of 16 to 48 transistors route with it and a
+   16-transistor chain is DRC- and LVS-clean in both rule modes, with either
+   search and on either grid (`tests/test_router.py`). Two routing cases of a
+   flip-flop's and a latch-with-reset's size (`tests/cases/dicedfrtp_case.py`,
+   58 devices on 42 columns; `tests/cases/dicelatr_case.py`, 32 devices on 21
+   columns; not library cells, their function not simulated) route in kit
+   mode with either search and are DRC- and LVS-clean
+   (`tests/test_flop_case.py`); `reports/router.md` gives rounds, passes and
+   time per stage.
    On this grid a stick must keep three rules, which `place_and_route` checks
    and names when broken: a row gap holds one poly-contact row, so two
    neighbouring gate columns cannot both take a contact in the same gap; two
@@ -181,8 +200,9 @@ Liberty's header comment.
    (`tests/test_row_geom.py`, each rule just legal and one 5 nm step past).
    The voter routes on them in both rule modes, DRC- and LVS-clean, at 8 sites
    in kit mode. The shipped cells keep the rows above (`anchor="well"`): the
-   router does not yet route a latch stick of 14 sites or fewer on the new
-   rows in both rule modes (GAPS.md gives the measured errors; issue 18).
+   router of commit 51878b3 did not route a latch stick of 14 sites or fewer
+   on the new rows in both rule modes (GAPS.md gives the measured errors);
+   those sticks have not been routed again with issue 18's router.
    `reports/grid.md` lists each stick cell's gap and levels on both rows.
 4. The template (`riglet/cells/template.py`) keeps the row interface of
    `sky130_fd_sc_hd` rows, so kit cells can sit beside, above and below a

@@ -19,26 +19,26 @@ Single-node upset: `riglet signoff` step upset_single_node strikes each storage 
 
 | corner | arc | slew (ns) | load (pF) | delay rise / fall (ps) | transition rise / fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | GATE->Q | 0.01 | 0.0005 | 200.8 / 224.8 | 42.9 / 29.6 |
-| tt_025C_1v80 | GATE->Q | 0.1225 | 0.003422 | 277.4 / 296.7 | 66.0 / 38.9 |
-| tt_025C_1v80 | GATE->Q | 0.6507 | 0.02341 | 659.0 / 615.0 | 222.2 / 81.9 |
-| tt_025C_1v80 | D->Q | 0.01 | 0.0005 | 255.9 / 403.8 | 45.9 / 29.5 |
-| tt_025C_1v80 | D->Q | 0.1225 | 0.003422 | 332.2 / 470.7 | 68.4 / 38.8 |
-| tt_025C_1v80 | D->Q | 0.6507 | 0.02341 | 711.6 / 749.4 | 222.5 / 82.4 |
-| tt_025C_1v80 | pin capacitance | | | D 4.34 fF, GATE 8.29 fF | |
-| ss_100C_1v60 | GATE->Q | 0.01 | 0.0005 | 309.9 / 343.2 | 62.0 / 41.5 |
-| ss_100C_1v60 | GATE->Q | 0.1225 | 0.003422 | 399.8 / 420.4 | 94.1 / 54.0 |
-| ss_100C_1v60 | GATE->Q | 0.6507 | 0.02341 | 859.6 / 794.6 | 313.1 / 119.5 |
-| ss_100C_1v60 | D->Q | 0.01 | 0.0005 | 408.4 / 628.3 | 66.0 / 41.3 |
-| ss_100C_1v60 | D->Q | 0.1225 | 0.003422 | 501.7 / 703.7 | 98.0 / 53.9 |
-| ss_100C_1v60 | D->Q | 0.6507 | 0.02341 | 949.6 / 1035.4 | 313.6 / 119.4 |
-| ss_100C_1v60 | pin capacitance | | | D 4.24 fF, GATE 8.15 fF | |
+| tt_025C_1v80 | GATE->Q | 0.01 | 0.0005 | 205.6 / 226.1 | 46.1 / 30.0 |
+| tt_025C_1v80 | GATE->Q | 0.1225 | 0.003422 | 281.5 / 297.9 | 68.7 / 39.1 |
+| tt_025C_1v80 | GATE->Q | 0.6507 | 0.02341 | 662.8 / 614.5 | 225.1 / 82.3 |
+| tt_025C_1v80 | D->Q | 0.01 | 0.0005 | 262.2 / 414.9 | 47.8 / 29.9 |
+| tt_025C_1v80 | D->Q | 0.1225 | 0.003422 | 338.1 / 481.0 | 70.2 / 39.0 |
+| tt_025C_1v80 | D->Q | 0.6507 | 0.02341 | 718.3 / 761.5 | 225.4 / 82.8 |
+| tt_025C_1v80 | pin capacitance | | | D 4.39 fF, GATE 8.04 fF | |
+| ss_100C_1v60 | GATE->Q | 0.01 | 0.0005 | 315.7 / 345.0 | 65.8 / 42.1 |
+| ss_100C_1v60 | GATE->Q | 0.1225 | 0.003422 | 405.1 / 422.2 | 97.6 / 54.5 |
+| ss_100C_1v60 | GATE->Q | 0.6507 | 0.02341 | 864.7 / 796.1 | 316.7 / 120.1 |
+| ss_100C_1v60 | D->Q | 0.01 | 0.0005 | 414.8 / 642.6 | 68.7 / 41.8 |
+| ss_100C_1v60 | D->Q | 0.1225 | 0.003422 | 507.6 / 717.3 | 100.5 / 54.3 |
+| ss_100C_1v60 | D->Q | 0.6507 | 0.02341 | 956.4 / 1050.5 | 317.1 / 120.0 |
+| ss_100C_1v60 | pin capacitance | | | D 4.29 fF, GATE 7.90 fF | |
 
 Setup and hold of D to GATE falling: tables in the Liberty files.
 
 ## Contacts
 
-Single-cut contacts of each kind, measured on the layout (riglet.signoff.contacts, `riglet signoff` step contacts): licon1/diff 14/39, licon1/poly 20/20, mcon 34/36.
+Single-cut contacts of each kind, measured on the layout (riglet.signoff.contacts, `riglet signoff` step contacts): licon1/diff 14/39, licon1/poly 16/17, mcon 39/41.
 
 Where a kind of contact has a single cut, the generator records why:
 
