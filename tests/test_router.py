@@ -86,17 +86,23 @@ def test_initial_routing_is_deterministic():
     assert {n: sorted(t.edges) for n, t in a.routes.items()} == {n: sorted(t.edges) for n, t in b.routes.items()}
 
 
-def test_no_path_names_the_net():
-    g = _grid(1500, 1500)
+def _walled(g):
+    """A two-pin net B whose first pin point is walled in by another net's shapes on
+    every side and layer: (fixed shapes, B's terminals)."""
     xs, ys = g.x.lines_of("li1"), g.y.lines_of("li1")
-    # B's pin point is walled in by another net's shapes on every side and layer
     p = (xs[1], ys[1])
     x, y = Space(g).place("li1", p)
     fixed = [(L, "W", r) for L in ("poly", "li1", "met1") for r in (
         (x - 700, y - 700, x + 700, y - 400), (x - 700, y + 400, x + 700, y + 700),
         (x - 700, y - 700, x - 400, y + 700), (x + 400, y - 700, x + 700, y + 700))]
+    return fixed, [Terminal("Ba", "B", "li1", (p,), ("B", "a")),
+                   Terminal("Bb", "B", "li1", ((xs[-1], ys[-1]),), ("B", "b"))]
+
+
+def test_no_path_names_the_net():
+    g = _grid(1500, 1500)
+    fixed, terms = _walled(g)
     sp = Space(g, None, fixed)
-    terms = [Terminal("Ba", "B", "li1", (p,), ("B", "a")), Terminal("Bb", "B", "li1", ((xs[-1], ys[-1]),), ("B", "b"))]
     with pytest.raises(RoutingFailed, match="net B"):
         InitialRouter(g, sp, terms).run()
 
@@ -457,13 +463,8 @@ def test_pair_restores_both_routes_when_either_fails():
     from riglet.route.model import Wire
     g = _grid(1500, 1500)
     xs, ys = g.x.lines_of("li1"), g.y.lines_of("li1")
-    p = (xs[1], ys[1])
-    x, y = Space(g).place("li1", p)
-    wall = [(L, "W", r) for L in ("poly", "li1", "met1") for r in (
-        (x - 700, y - 700, x + 700, y - 400), (x - 700, y + 400, x + 700, y + 700),
-        (x - 700, y - 700, x - 400, y + 700), (x + 400, y - 700, x + 700, y + 700))]
+    wall, terms = _walled(g)
     sp = Space(g, None, wall)
-    terms = [Terminal("Ba", "B", "li1", (p,), ("B", "a")), Terminal("Bb", "B", "li1", ((xs[-1], ys[-1]),), ("B", "b"))]
     terms += _terms(g, [("C", (xs[-1], ys[0]), (xs[-1], ys[-2]))])
     old = {"B": ([Wire(Run("B", "v", xs[1], ys[1], ys[-1]), "li1")], []),
            "C": ([Wire(Run("C", "v", xs[-1], ys[0], ys[-2]), "li1")], [])}

@@ -1,6 +1,6 @@
 # Grid report: uniform and non-uniform grids over the DICE latch
 
-Written by `riglet grid` (riglet/gridreport.py) at commit 70a3250 from the rule table through riglet.route (tracks, grid); no number here is typed by hand.
+Written by `riglet grid` (riglet/gridreport.py) at commit 80b8e4f from the rule table through riglet.route (tracks, grid); no number here is typed by hand.
 
 Region: the outline of `riglet_dicelat_1` from its committed LEF, 7.820 x 5.440 um. Track spacing wire-to-cut: a wire keeps its layer's space from a landing on the next track; wires and landings centred on their tracks. Lowest layer (poly) laid at its pitch; li1 and met1 placed track by track over the layer below (see riglet/route/tracks.py).
 
