@@ -528,3 +528,62 @@ def test_a_neck_is_an_error_of_the_emitter_and_of_the_room_model():
     wide = (10005, 3270, 10520, 3540)         # the same wire end 515 nm wide: no neck
     assert emit.narrow([("M1", r, False) for r in [low, wide] + emit.fill(
         [(low, False), (wide, False)], 150, 210, 0)], 150) == []
+
+
+def test_an_access_port_keeps_room_for_a_block_routers_via():
+    """An input pin a block router must reach (an area port with ``access``)
+    keeps room, where the net's route meets it, for an mcon and its met1
+    landing (riglet.route.modify.RESERVE; the block's detailed router found no
+    access point on a latch pin with another net's met1 right above it). With
+    another net's met1 over the only port point, the error list names the
+    pair on met1 there; routing modification moves the other net and the
+    reservation stands clear of every other shape."""
+    from riglet.route.model import Routed, Wire
+    g = _grid()
+    xs, ys = g.x.lines_of("li1"), g.y.lines_of("li1")
+    ms = [j for j in g.y.lines_of("met1")]
+    j = next(y for y in ys[2:-2] if y in ms)
+    p = (xs[2], j)
+    terms = [Terminal("Ap", "A", "li1", ((xs[0], j),), ("A", "a")),
+             Terminal("A:port", "A", "li1", (p,), ("A", "port"), port=True, access=True)]
+    terms += _terms(g, [("B", (xs[0], ys[-1]), (xs[-1], ys[-1]))])
+    routed = Routed([Wire(Run("A", "h", j, xs[0], xs[2]), "li1"),
+                     Wire(Run("B", "v", xs[0], j + 1, ys[-1]), "li1"),
+                     Wire(Run("B", "h", j, xs[0] + 1, xs[-1]), "met1"),
+                     Wire(Run("B", "v", xs[-1], j, ys[-1]), "li1")],
+                    [modify.Via("B", (xs[0] + 1, j), "mcon"), modify.Via("B", (xs[-1], j), "mcon")])
+    sp = Space(g)
+    sp.access = {"A": {p}}
+    for n in routed.nets():
+        modify.occupy(sp, n, routed.of(n), g)
+    assert sp.reserve == {"A": p}
+    errs = modify.errors(sp, routed, g, terms)
+    assert ("A", "B", "met1", p) in errs
+    out, errs, st = modify.modify(g, Space(g), routed, terms, passes=20)
+    assert errs == [] and st.access == {"A": p}
+    assert all(modify.connected(out.of(n), terms, n, g.st) for n in ("A", "B"))
+
+
+def test_a_landing_at_a_pin_is_checked_against_fixed_shapes():
+    """At a pin the route's wire square is the pin's own shape and is not checked
+    against other nets' fixed shapes; a cut's landing there may be larger than
+    the pin and is (found routing the latch: a poly contact's landing at a
+    GATE gate pad 190 nm from D's gate line, poly.2 210)."""
+    from riglet.route.model import Routed, Via, Wire
+    g = _grid()
+    p = (g.x.lines_of("poly")[2], g.y.lines_of("li1")[3])
+    x, y = Space(g).place("poly", p)
+    wire = Space(g).rect("poly", p, "wire")
+    terms = [Terminal("Ag", "A", "poly", (p,), ("A", "g"))]
+    for gap_ in (KIT.poly_space, KIT.poly_space - 5):
+        fixed = [("poly", "B", (wire[2] + gap_, y - 1000, wire[2] + gap_ + 150, y + 1000))]
+        sp = Space(g, None, fixed)
+        plain = Routed([Wire(Run("A", "v", p[0], p[1], p[1]), "poly")], [])
+        assert not [e for e in modify.errors(sp, plain, g, terms) if e[1] == "(fixed)"]
+    fixed = [("poly", "B", (wire[2] + KIT.poly_space, y - 1000, wire[2] + KIT.poly_space + 150, y + 1000))]
+    sp = Space(g, None, fixed)
+    cut = Routed([], [Via("A", p, "licon1")])
+    fp = modify.footprint(cut.of("A"), g)
+    land = sp.rect("poly", p, fp[("poly", p)])
+    assert land[2] > wire[2]               # the landing reaches past the pin's square
+    assert ("A", "(fixed)", "poly", p) in modify.errors(sp, cut, g, terms)

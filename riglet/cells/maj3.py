@@ -18,7 +18,7 @@ mode it is the one 8-site order that leaves every input an mcon position with
 a legal met1 landing (the block's detailed router needs one; the order before
 it left A none, and the block did not route). On the single-height grid the
 builder joins the two B gates and the two inverter fingers by poly in the row
-gap. In relaxed mode it routes with one site more (EXTRA_SITES).
+gap. In relaxed mode it routes with three sites more (EXTRA_SITES).
 """
 from riglet.cells.desc import Arc, Desc, Pin
 from riglet.cells.stick import table_devices
@@ -55,5 +55,7 @@ STICK = [
     ('MNC', 'MPC', None, None),
 ]
 # Sites added to the narrowest width per rule mode: relaxed mode's wider spaces
-# leave the stick 2 spacing errors at 9 sites; it routes at 10.
-EXTRA_SITES = {"relaxed": 1}
+# leave the stick 2 spacing errors at 9 sites; it routed at 10 until the router
+# kept room for a block router's via on each input pin (issue 18: 2 spacing
+# errors left at 10 and at 11 sites after 3 rounds of 400 passes); it routes at 12.
+EXTRA_SITES = {"relaxed": 3}

@@ -804,7 +804,7 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
             pts = tuple((i, j) for i in range(len(xa)) for j in range(len(ya))
                         if ("li1" in xa.lines[i].tracks or "li1" in ya.lines[j].tracks)
                         and space.free(net, "li1", (i, j), "wire", fixed_only=True))
-            terms.append(Terminal(f"{net}:port", net, "li1", pts, (net, "port"), port=True))
+            terms.append(Terminal(f"{net}:port", net, "li1", pts, (net, "port"), port=True, access=True))
     res = route(grid, space, terms, method=method, seed=seed, passes=passes, rounds=rounds)
     shp = emit.shapes(grid, res.routed, r, fixed=fixed)
     viol = emit.violations(shp, r, fixed=fixed)
@@ -814,7 +814,8 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
                             f"{v.rule} on {v.layer} between {v.net_a} and {v.net_b or '-'}: "
                             f"{v.got} < {v.need}")
     emit.draw(lay, shp)
-    label_pins(r, lay, shp, fixed, io)
+    label_pins(r, lay, shp, fixed, io,
+               {n: space.rect("li1", p, "wire") for n, p in (res.modify.access or {}).items() if n in io})
     lay.notes.append(f"{name}: {kind} grid, {len(xa)} x {len(ya)} lines; layer assignment "
                      f"{method} (seed {seed}); {res.initial.searches} searches, "
                      f"{res.initial.ripups} rip-ups; modification {res.modify.passes} pass(es), "
@@ -844,12 +845,14 @@ def _drop_near_edges(st, ax, size, keep=None):
     ax.pos = [l.pos for l in ax.lines]
 
 
-def label_pins(r, lay, shp, fixed, io):
-    """Label each signal net on li1: its tallest li1 shape (a pin shape under the label)."""
+def label_pins(r, lay, shp, fixed, io, access=None):
+    """Label each signal net on li1 (a pin shape under the label): where the router
+    kept room for a block router's mcon and landing (``access``: {net: the li1
+    wire square there}, riglet.route.modify.RESERVE), else its tallest li1 shape."""
     for net, (direction, use) in io.items():
         cands = [rect for n, rect in shp.get("li1", []) if n == net]
         cands += [rect for L, n, rect in fixed if L == "li1" and n == net]
         if not cands:
             raise ValueError(f"io net {net} has no li1 shape")
-        best = max(cands, key=lambda q: ((q[3] - q[1]) * (q[2] - q[0]), q))
+        best = (access or {}).get(net) or max(cands, key=lambda q: ((q[3] - q[1]) * (q[2] - q[0]), q))
         lay.add_label(net, "li1", best, direction, use)

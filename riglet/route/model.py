@@ -13,7 +13,8 @@ positions along), and likewise along a y line.
   mcon: li1-met1). A stacked via (poly to met1) is two Vias at one point.
 * ``Terminal``: a pin mapped onto the grid: the grid point(s) it offers on its
   layer (several for equivalent pins and area pins), and the net component
-  it belongs to.
+  it belongs to. An area port with ``access`` keeps room for a block router's
+  via where the route meets it (riglet.route.modify: the reservation).
 * ``Routed``: per net, its wires with layers and its vias: what emission turns
   into shapes.
 """
@@ -67,6 +68,8 @@ class Terminal:
     component: tuple       # (net, group)
     virtual: bool = False  # optional: ends a search, never starts one, blocks nothing
     port: bool = False     # an area port: no shape of its own, the route draws it there
+    access: bool = False   # (an area port) the pin a block router reaches: room is kept for
+                           # an mcon and its met1 landing where the route meets it
 
 
 @dataclass

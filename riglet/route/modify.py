@@ -78,8 +78,45 @@ def footprint(routed_net, grid):
     return out
 
 
+# A pin a block router reaches (an area port with ``access``) keeps room, where
+# the net's route meets it, for the block router's mcon and its met1 landing: the
+# reservation, a shape of the net in the room model that emission does not draw.
+RESERVE = {"mcon": "cut", "met1": "landing-h/mcon"}
+
+
+def reservation(space, p):
+    """{(layer, point): kind} of the reservation at p."""
+    return {(L, p): kind for L, kind in RESERVE.items()}
+
+
+def _reserve(space, net, fp):
+    """Choose where ``net`` keeps room for access: among its route's li1 points on
+    its access port (``fp``: the route's footprint), the first (in point order)
+    whose reservation meets no other net and no fixed shape, else the first."""
+    pts = sorted(p for (L, p) in fp if L == "li1" and p in space.access.get(net, ()))
+    if not pts:
+        space.reserve.pop(net, None)
+        return
+    for p in pts:
+        if all(space.free(net, L, q, kind) for (L, q), kind in reservation(space, p).items()):
+            space.reserve[net] = p
+            return
+    space.reserve[net] = pts[0]
+
+
+def shapes_of(space, net, routed_net, grid):
+    """The net's footprint with its reservation (``_reserve``), if it has one."""
+    fp = footprint(routed_net, grid)
+    if net in space.access:
+        _reserve(space, net, fp)
+        if net in space.reserve:
+            for k, kind in reservation(space, space.reserve[net]).items():
+                fp.setdefault(k, kind)
+    return fp
+
+
 def occupy(space, net, routed_net, grid):
-    for (L, p), kind in sorted(footprint(routed_net, grid).items()):
+    for (L, p), kind in sorted(shapes_of(space, net, routed_net, grid).items()):
         space.occupy(net, L, p, kind)
 
 
@@ -89,10 +126,17 @@ def errors(space, routed, grid, terminals=()):
     pin_pts = {(t.net, t.layer, p) for t in terminals if not getattr(t, "port", False) for p in t.points}
     out = set()
     for net in routed.nets():
-        for (L, p), kind in sorted(footprint(routed.of(net), grid).items()):
+        fp = footprint(routed.of(net), grid)
+        if net in space.reserve:
+            for k, kind in reservation(space, space.reserve[net]).items():
+                fp.setdefault(k, kind)
+        for (L, p), kind in sorted(fp.items()):
             for other in space.conflicts(net, L, p, kind):
                 out.add((min(net, other), max(net, other), L, p))
-            if (net, L, p) not in pin_pts and not space.free(net, L, p, kind, fixed_only=True):
+            # at a pin the wire square is the pin's own shape; a landing there may be
+            # larger than the pin and is checked like any other
+            if ((net, L, p) not in pin_pts or kind.startswith("landing")) and \
+                    not space.free(net, L, p, kind, fixed_only=True):
                 out.add((net, "(fixed)", L, p))
     out |= fill_errors(space, routed, grid)
     return sorted(out)
@@ -159,6 +203,7 @@ class Stats:
     failed: int = 0
     windowed: int = 0      # nets rerouted by local or global modification, kept (_windowed)
     pairs: int = 0         # pairs rerouted by global modification, kept (_pair)
+    access: dict = None    # {net: point}: where each access port keeps room (RESERVE)
 
 
 class Rerouter:
@@ -216,6 +261,15 @@ class Rerouter:
         pres, hist = self.soft
         return (pres * len(conf) + hist.get((L, p), 0.0)) * self.unit
 
+    def _access(self, net, q, L, targets, fo):
+        """Extra cost of ending on (q, L) where it is a point of the net's access
+        port: its reservation's (RESERVE) penalties; None where the reservation
+        may not stand there; 0 elsewhere."""
+        if L != "li1" or (q, L) not in targets or q not in self.space.access.get(net, ()):
+            return 0.0
+        pen = [self._penalty(net, L2, q2, kind, fo) for (L2, q2), kind in reservation(self.space, q).items()]
+        return None if None in pen else sum(pen)
+
     def search(self, net, sources, targets, own_pts, ignore=False, landed=None, window=None):
         """Cheapest path over states (point, layer, o, v) from ``sources`` to
         ``targets`` (sets of (point, layer)): o the direction of the layer at the
@@ -266,6 +320,10 @@ class Rerouter:
                     if e is None:
                         continue
                     extra += e
+                e = self._access(net, q, L, targets, fo)
+                if e is None:
+                    continue
+                extra += e
                 length = abs(self.g.x.pos[q[0]] - self.g.x.pos[p[0]]) + abs(self.g.y.pos[q[1]] - self.g.y.pos[p[1]])
                 f = self.lcost[L] * (1 if self.pref[L] in (d, "either") else NONPREF)
                 t = (q, L, d, "")
@@ -299,8 +357,11 @@ class Rerouter:
                     e3 = self._penalty(net, cut, p, "cut", fo)
                     if e3 is None:
                         continue
+                    e4 = self._access(net, p, L2, targets, fo)
+                    if e4 is None:
+                        continue
                     t = (p, L2, o2, cut)
-                    nc = c + VIA * self.unit + e1 + e2 + e3
+                    nc = c + VIA * self.unit + e1 + e2 + e3 + e4
                     if nc < dist.get(t, float("inf")):
                         dist[t] = nc
                         prev[t] = s
@@ -556,6 +617,10 @@ def modify(grid, space, routed, terminals, passes=30):
     and fixed shapes are never crossed. ``space`` holds the fixed shapes;
     returns (routed, errors, Stats)."""
     rr = Rerouter(grid, space, terminals)
+    space.access = {}
+    for t in terminals:
+        if getattr(t, "port", False) and getattr(t, "access", False):
+            space.access.setdefault(t.net, set()).update(t.points)
     nets = {n: routed.of(n) for n in routed.nets()}
     for t in terminals:
         nets.setdefault(t.net, ([], []))
@@ -600,6 +665,7 @@ def modify(grid, space, routed, terminals, passes=30):
     if errs:
         errs = _global(rr, grid, space, nets, terminals, errs, order, st, all_errors)
     rr.soft = None
+    st.access = dict(space.reserve)
     return current(), errs, st
 
 
@@ -684,10 +750,15 @@ def clean(space, grid, terminals, n, routed_n):
         return False
     pins = {(t.layer, p) for t in terminals if t.net == n and not getattr(t, "port", False)
             for p in t.points}
-    for (L, p), kind in footprint(routed_n, grid).items():
+    fp = footprint(routed_n, grid)
+    if n in space.reserve:
+        for k, kind in reservation(space, space.reserve[n]).items():
+            fp.setdefault(k, kind)
+    for (L, p), kind in fp.items():
         if space.conflicts(n, L, p, kind):
             return False
-        if (L, p) not in pins and not space.free(n, L, p, kind, fixed_only=True):
+        if ((L, p) not in pins or kind.startswith("landing")) and \
+                not space.free(n, L, p, kind, fixed_only=True):
             return False
     return not fill_errors(space, Routed(*routed_n), grid)
 

@@ -67,6 +67,7 @@ def route(grid, space: Space, terminals, method="anneal", seed=1, passes=200, ro
         secs["modification"] += time.perf_counter() - t
         for f in ("passes", "reroutes", "failed", "windowed", "pairs"):
             setattr(total, f, getattr(total, f) + getattr(st, f))
+        total.access = st.access
         if not errs:
             break
     out = RouteResult(routed, errs, ir, res, total, k, seconds=secs)

@@ -42,6 +42,10 @@ class Space:
         # them (riglet.route.modify.fill_errors)
         self.area = dict(area or {})
         self._fill = {}               # (net, layer, shapes) -> emission's added shapes
+        # pin access (riglet.route.modify.RESERVE): {net: li1 points of its access port}
+        # and {net: the point where room is kept for a block router's mcon and landing}
+        self.access = {}
+        self.reserve = {}
         self.st = grid.st
         self.mapped = mapped
         self.space = {L.name: L.space for L in self.st.layers}
