@@ -22,9 +22,9 @@ module riglet_dicelat_1 (
   end
   buf (Q, IQ);
   specify
-    (D => Q) = (0.3381, 0.4810);
-    (posedge GATE => (Q +: D)) = (0.2815, 0.2979);
-    $setuphold(negedge GATE, D, 0.4210, -0.3125);
+    (D => Q) = (0.3424, 0.4863);
+    (posedge GATE => (Q +: D)) = (0.2846, 0.3061);
+    $setuphold(negedge GATE, D, 0.4261, -0.3203);
   endspecify
 endmodule
 `endcelldefine

@@ -78,25 +78,25 @@ library ("riglet__ss_100C_1v60") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.004287;
-      rise_capacitance : 0.004287;
-      fall_capacitance : 0.004287;
+      capacitance : 0.004300;
+      rise_capacitance : 0.004300;
+      fall_capacitance : 0.004300;
       timing () {
         related_pin : "GATE";
         timing_type : "setup_falling";
         rise_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("0.374877, 0.422729, 0.679932", \
-                 "0.426148, 0.474000, 0.730346", \
-                 "0.744019, 0.788453, 1.031980");
+          values("0.385986, 0.433838, 0.690186", \
+                 "0.437256, 0.485108, 0.741455", \
+                 "0.755127, 0.799561, 1.043090");
         }
         fall_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("0.510742, 0.560303, 0.804688", \
-                 "0.553467, 0.603027, 0.847413", \
-                 "0.841432, 0.888428, 1.124270");
+          values("0.518433, 0.567139, 0.808961", \
+                 "0.560303, 0.609863, 0.851685", \
+                 "0.845704, 0.892700, 1.126840");
         }
       }
       timing () {
@@ -105,16 +105,16 @@ library ("riglet__ss_100C_1v60") {
         rise_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("-0.345704, -0.395509, -0.659180", \
-                 "-0.391602, -0.440431, -0.704101", \
-                 "-0.652344, -0.702149, -0.964844");
+          values("-0.358399, -0.407226, -0.670898", \
+                 "-0.403321, -0.453125, -0.716797", \
+                 "-0.662110, -0.710938, -0.974610");
         }
         fall_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("-0.485352, -0.536133, -0.786134", \
-                 "-0.532227, -0.583008, -0.833009", \
-                 "-0.786134, -0.835938, -1.085940");
+          values("-0.489258, -0.540039, -0.787110", \
+                 "-0.536133, -0.585937, -0.833985", \
+                 "-0.789063, -0.838868, -1.085940");
         }
       }
     }
@@ -123,9 +123,9 @@ library ("riglet__ss_100C_1v60") {
       clock : "true";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.007898;
-      rise_capacitance : 0.007897;
-      fall_capacitance : 0.007898;
+      capacitance : 0.007798;
+      rise_capacitance : 0.007798;
+      fall_capacitance : 0.007798;
     }
     pin ("Q") {
       direction : "output";
@@ -140,30 +140,30 @@ library ("riglet__ss_100C_1v60") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.414838, 0.458490, 0.644454", \
-                 "0.463915, 0.507570, 0.693529", \
-                 "0.726920, 0.770578, 0.956351");
+          values("0.423590, 0.467835, 0.654383", \
+                 "0.472624, 0.516873, 0.703414", \
+                 "0.735628, 0.779881, 0.966252");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.068700, 0.100509, 0.317085", \
-                 "0.068703, 0.100509, 0.317087", \
-                 "0.068790, 0.100537, 0.317097");
+          values("0.069391, 0.101631, 0.316758", \
+                 "0.069391, 0.101626, 0.316759", \
+                 "0.069484, 0.101660, 0.316770");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.642625, 0.666519, 0.750554", \
-                 "0.693356, 0.717252, 0.801290", \
-                 "0.942531, 0.966430, 1.050490");
+          values("0.651301, 0.675714, 0.760786", \
+                 "0.701968, 0.726382, 0.811455", \
+                 "0.948778, 0.973195, 1.058280");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.041815, 0.054348, 0.119994", \
-                 "0.041824, 0.054343, 0.119997", \
-                 "0.041822, 0.054359, 0.119982");
+          values("0.042875, 0.055389, 0.120925", \
+                 "0.042876, 0.055389, 0.120924", \
+                 "0.042869, 0.055390, 0.120909");
         }
       }
       timing () {
@@ -173,30 +173,30 @@ library ("riglet__ss_100C_1v60") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.315660, 0.358011, 0.542918", \
-                 "0.362692, 0.405057, 0.589950", \
-                 "0.637859, 0.680288, 0.864695");
+          values("0.321455, 0.364307, 0.549594", \
+                 "0.368572, 0.411442, 0.596725", \
+                 "0.645367, 0.688418, 0.873363");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.065799, 0.097549, 0.316620", \
-                 "0.065840, 0.097583, 0.316625", \
-                 "0.066418, 0.097997, 0.316698");
+          values("0.066225, 0.098376, 0.316220", \
+                 "0.066272, 0.098423, 0.316225", \
+                 "0.067056, 0.099077, 0.316345");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.345014, 0.368905, 0.453215", \
-                 "0.398346, 0.422245, 0.506515", \
-                 "0.688106, 0.712019, 0.796071");
+          values("0.359788, 0.384189, 0.469497", \
+                 "0.412034, 0.436451, 0.521730", \
+                 "0.701205, 0.725645, 0.810738");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.042078, 0.054561, 0.119941", \
-                 "0.042047, 0.054546, 0.119951", \
-                 "0.042055, 0.054532, 0.120100");
+          values("0.043133, 0.055615, 0.120866", \
+                 "0.043099, 0.055577, 0.120882", \
+                 "0.043129, 0.055601, 0.121026");
         }
       }
     }

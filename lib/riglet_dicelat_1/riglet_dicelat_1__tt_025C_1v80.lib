@@ -78,25 +78,25 @@ library ("riglet__tt_025C_1v80") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.004393;
-      rise_capacitance : 0.004393;
-      fall_capacitance : 0.004393;
+      capacitance : 0.004406;
+      rise_capacitance : 0.004406;
+      fall_capacitance : 0.004406;
       timing () {
         related_pin : "GATE";
         timing_type : "setup_falling";
         rise_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("0.238160, 0.282594, 0.529541", \
-                 "0.287720, 0.332154, 0.576537", \
-                 "0.627807, 0.666260, 0.883301");
+          values("0.244995, 0.289429, 0.536377", \
+                 "0.294555, 0.338990, 0.585082", \
+                 "0.635498, 0.673950, 0.891846");
         }
         fall_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("0.333862, 0.381713, 0.599609", \
-                 "0.373169, 0.421021, 0.638916", \
-                 "0.687622, 0.729492, 0.926881");
+          values("0.340699, 0.387695, 0.601318", \
+                 "0.378296, 0.426148, 0.639771", \
+                 "0.691041, 0.733765, 0.927735");
         }
       }
       timing () {
@@ -105,16 +105,16 @@ library ("riglet__tt_025C_1v80") {
         rise_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("-0.225587, -0.271484, -0.521485", \
-                 "-0.266602, -0.312500, -0.563476", \
-                 "-0.525391, -0.571290, -0.818360");
+          values("-0.233399, -0.278319, -0.530274", \
+                 "-0.274413, -0.320312, -0.571290", \
+                 "-0.532227, -0.577149, -0.826172");
         }
         fall_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("-0.319336, -0.369140, -0.590820", \
-                 "-0.361328, -0.410156, -0.631835", \
-                 "-0.609375, -0.658203, -0.879884");
+          values("-0.322265, -0.371093, -0.588866", \
+                 "-0.363281, -0.412109, -0.630859", \
+                 "-0.612305, -0.661134, -0.878907");
         }
       }
     }
@@ -123,9 +123,9 @@ library ("riglet__tt_025C_1v80") {
       clock : "true";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.008040;
-      rise_capacitance : 0.008040;
-      fall_capacitance : 0.008040;
+      capacitance : 0.007941;
+      rise_capacitance : 0.007941;
+      fall_capacitance : 0.007940;
     }
     pin ("Q") {
       direction : "output";
@@ -140,30 +140,30 @@ library ("riglet__tt_025C_1v80") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.262217, 0.292606, 0.422337", \
-                 "0.307668, 0.338063, 0.467791", \
-                 "0.558949, 0.589192, 0.718325");
+          values("0.266037, 0.296978, 0.426954", \
+                 "0.311441, 0.342386, 0.472358", \
+                 "0.563521, 0.594282, 0.723626");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.047846, 0.070174, 0.225404", \
-                 "0.047892, 0.070186, 0.225404", \
-                 "0.048339, 0.070159, 0.225368");
+          values("0.048427, 0.071115, 0.224970", \
+                 "0.048460, 0.071135, 0.224972", \
+                 "0.048850, 0.071026, 0.224927");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.414863, 0.431929, 0.490460", \
-                 "0.463923, 0.480992, 0.539524", \
-                 "0.685891, 0.702951, 0.761534");
+          values("0.419694, 0.437212, 0.496610", \
+                 "0.468744, 0.486258, 0.545659", \
+                 "0.687479, 0.704990, 0.764438");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.029867, 0.038957, 0.082815", \
-                 "0.029869, 0.038955, 0.082812", \
-                 "0.029839, 0.038929, 0.082754");
+          values("0.030728, 0.039879, 0.083584", \
+                 "0.030737, 0.039893, 0.083591", \
+                 "0.030696, 0.039859, 0.083530");
         }
       }
       timing () {
@@ -173,30 +173,30 @@ library ("riglet__tt_025C_1v80") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.205623, 0.235185, 0.364372", \
-                 "0.251836, 0.281542, 0.410801", \
-                 "0.505009, 0.534531, 0.662790");
+          values("0.208128, 0.238149, 0.367434", \
+                 "0.254464, 0.284649, 0.414037", \
+                 "0.510466, 0.540235, 0.668402");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.046093, 0.068391, 0.225160", \
-                 "0.046394, 0.068702, 0.225203", \
-                 "0.047237, 0.068980, 0.225136");
+          values("0.046479, 0.069097, 0.224686", \
+                 "0.046830, 0.069462, 0.224734", \
+                 "0.047451, 0.069344, 0.224616");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.226056, 0.243124, 0.301859", \
-                 "0.280837, 0.297903, 0.356563", \
-                 "0.539979, 0.556620, 0.614478");
+          values("0.234959, 0.252478, 0.312057", \
+                 "0.288560, 0.306087, 0.365603", \
+                 "0.547424, 0.564545, 0.623264");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.030048, 0.039099, 0.082729", \
-                 "0.030004, 0.039053, 0.082772", \
-                 "0.029326, 0.038261, 0.082343");
+          values("0.030898, 0.040021, 0.083501", \
+                 "0.030852, 0.039992, 0.083543", \
+                 "0.030230, 0.039230, 0.083107");
         }
       }
     }

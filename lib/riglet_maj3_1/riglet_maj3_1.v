@@ -17,9 +17,9 @@ module riglet_maj3_1 (
 );
   assign X = (A & B) | (A & C) | (B & C);
   specify
-    (A => X) = (0.1754, 0.2877);
-    (B => X) = (0.1830, 0.2905);
-    (C => X) = (0.1769, 0.2395);
+    (A => X) = (0.1775, 0.2899);
+    (B => X) = (0.1850, 0.2926);
+    (C => X) = (0.1778, 0.2395);
   endspecify
 endmodule
 `endcelldefine

@@ -105,25 +105,25 @@ library ("riglet__ss_100C_1v60") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.003801;
-      rise_capacitance : 0.003801;
-      fall_capacitance : 0.003767;
+      capacitance : 0.003806;
+      rise_capacitance : 0.003806;
+      fall_capacitance : 0.003772;
     }
     pin ("B") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.003114;
-      rise_capacitance : 0.003114;
-      fall_capacitance : 0.003082;
+      capacitance : 0.003124;
+      rise_capacitance : 0.003124;
+      fall_capacitance : 0.003092;
     }
     pin ("C") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.001706;
-      rise_capacitance : 0.001706;
-      fall_capacitance : 0.001705;
+      capacitance : 0.001697;
+      rise_capacitance : 0.001697;
+      fall_capacitance : 0.001697;
     }
     pin ("X") {
       direction : "output";
@@ -138,30 +138,30 @@ library ("riglet__ss_100C_1v60") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.193416, 0.234096, 0.426225", \
-                 "0.238310, 0.278927, 0.471140", \
-                 "0.396079, 0.439655, 0.637530");
+          values("0.197968, 0.236883, 0.427647", \
+                 "0.243133, 0.281991, 0.472844", \
+                 "0.401559, 0.443213, 0.639527");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.051996, 0.088218, 0.323316", \
-                 "0.051864, 0.088135, 0.323285", \
-                 "0.056451, 0.094385, 0.326786");
+          values("0.056325, 0.091945, 0.327265", \
+                 "0.056172, 0.091849, 0.327236", \
+                 "0.061161, 0.098208, 0.330690");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.352173, 0.388758, 0.525846", \
-                 "0.392849, 0.429398, 0.566506", \
-                 "0.616714, 0.653101, 0.789959");
+          values("0.356993, 0.391504, 0.526413", \
+                 "0.397564, 0.432048, 0.566976", \
+                 "0.621359, 0.655684, 0.790370");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.055022, 0.078461, 0.197165", \
-                 "0.055012, 0.078444, 0.197114", \
-                 "0.055107, 0.078645, 0.197298");
+          values("0.057898, 0.080473, 0.198680", \
+                 "0.057893, 0.080453, 0.198631", \
+                 "0.057979, 0.080649, 0.198806");
         }
       }
       timing () {
@@ -171,30 +171,30 @@ library ("riglet__ss_100C_1v60") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.208590, 0.246872, 0.436177", \
-                 "0.253509, 0.291789, 0.481100", \
-                 "0.422525, 0.462815, 0.654088");
+          values("0.212712, 0.249422, 0.437584", \
+                 "0.257934, 0.294642, 0.482807", \
+                 "0.427572, 0.466073, 0.656076");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.048690, 0.084295, 0.321681", \
-                 "0.048687, 0.084285, 0.321681", \
-                 "0.053178, 0.088431, 0.322865");
+          values("0.052841, 0.087973, 0.325704", \
+                 "0.052856, 0.087986, 0.325704", \
+                 "0.057366, 0.092073, 0.326861");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.349959, 0.386509, 0.523554", \
-                 "0.398074, 0.434618, 0.571668", \
-                 "0.604197, 0.640677, 0.777658");
+          values("0.354705, 0.389186, 0.524056", \
+                 "0.402756, 0.437233, 0.572102", \
+                 "0.608857, 0.643268, 0.778068");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.055014, 0.078457, 0.197147", \
-                 "0.055011, 0.078453, 0.197125", \
-                 "0.055379, 0.078774, 0.197298");
+          values("0.057886, 0.080467, 0.198665", \
+                 "0.057879, 0.080462, 0.198646", \
+                 "0.058223, 0.080764, 0.198808");
         }
       }
       timing () {
@@ -204,30 +204,30 @@ library ("riglet__ss_100C_1v60") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.188680, 0.226986, 0.416371", \
-                 "0.233926, 0.272222, 0.461544", \
-                 "0.421443, 0.461586, 0.652831");
+          values("0.191446, 0.228182, 0.416405", \
+                 "0.236687, 0.273409, 0.461571", \
+                 "0.423806, 0.462110, 0.652093");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.048684, 0.084282, 0.321674", \
-                 "0.048680, 0.084275, 0.321676", \
-                 "0.054543, 0.088964, 0.323151");
+          values("0.052847, 0.087970, 0.325699", \
+                 "0.052823, 0.087955, 0.325702", \
+                 "0.058528, 0.092550, 0.327171");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.276290, 0.317244, 0.471642", \
-                 "0.320171, 0.361100, 0.515544", \
-                 "0.547098, 0.588089, 0.742841");
+          values("0.278221, 0.317164, 0.468890", \
+                 "0.322074, 0.360994, 0.512763", \
+                 "0.548870, 0.587843, 0.739986");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.057972, 0.087690, 0.215022", \
-                 "0.057963, 0.087688, 0.214997", \
-                 "0.060383, 0.089281, 0.215778");
+          values("0.061571, 0.090126, 0.216342", \
+                 "0.061564, 0.090114, 0.216316", \
+                 "0.064044, 0.091840, 0.217140");
         }
       }
     }

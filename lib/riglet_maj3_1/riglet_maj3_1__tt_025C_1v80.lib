@@ -105,25 +105,25 @@ library ("riglet__tt_025C_1v80") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.003888;
-      rise_capacitance : 0.003888;
-      fall_capacitance : 0.003858;
+      capacitance : 0.003893;
+      rise_capacitance : 0.003893;
+      fall_capacitance : 0.003863;
     }
     pin ("B") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.003197;
-      rise_capacitance : 0.003197;
-      fall_capacitance : 0.003169;
+      capacitance : 0.003207;
+      rise_capacitance : 0.003207;
+      fall_capacitance : 0.003179;
     }
     pin ("C") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.001750;
-      rise_capacitance : 0.001750;
-      fall_capacitance : 0.001749;
+      capacitance : 0.001741;
+      rise_capacitance : 0.001741;
+      fall_capacitance : 0.001741;
     }
     pin ("X") {
       direction : "output";
@@ -138,30 +138,30 @@ library ("riglet__tt_025C_1v80") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.114844, 0.141541, 0.273137", \
-                 "0.148840, 0.175414, 0.307086", \
-                 "0.235395, 0.265416, 0.403119");
+          values("0.117762, 0.143381, 0.274168", \
+                 "0.151998, 0.177507, 0.308388", \
+                 "0.239042, 0.267787, 0.404470");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.033221, 0.058656, 0.227563", \
-                 "0.033088, 0.058614, 0.227545", \
-                 "0.039984, 0.065995, 0.232365");
+          values("0.036205, 0.061304, 0.230396", \
+                 "0.036099, 0.061260, 0.230381", \
+                 "0.043190, 0.068739, 0.235187");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.225868, 0.250076, 0.338640", \
-                 "0.263586, 0.287744, 0.376272", \
-                 "0.474809, 0.500771, 0.591795");
+          values("0.229538, 0.252367, 0.339477", \
+                 "0.267121, 0.289901, 0.376979", \
+                 "0.478736, 0.503094, 0.592506");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.036626, 0.051599, 0.125247", \
-                 "0.036618, 0.051579, 0.125226", \
-                 "0.042251, 0.056704, 0.127886");
+          values("0.038565, 0.052881, 0.126188", \
+                 "0.038567, 0.052873, 0.126166", \
+                 "0.044120, 0.057844, 0.128759");
         }
       }
       timing () {
@@ -171,30 +171,30 @@ library ("riglet__tt_025C_1v80") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.122975, 0.148453, 0.279089", \
-                 "0.157528, 0.182979, 0.313541", \
-                 "0.257304, 0.285833, 0.419446");
+          values("0.125679, 0.150174, 0.280118", \
+                 "0.160501, 0.184967, 0.314842", \
+                 "0.260860, 0.288077, 0.420807");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.031433, 0.056534, 0.226742", \
-                 "0.031451, 0.056544, 0.226747", \
-                 "0.038435, 0.062790, 0.228954");
+          values("0.034332, 0.059158, 0.229615", \
+                 "0.034360, 0.059168, 0.229617", \
+                 "0.041364, 0.065371, 0.231796");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.223065, 0.247236, 0.335757", \
-                 "0.266313, 0.290472, 0.378985", \
-                 "0.449157, 0.474841, 0.566222");
+          values("0.226659, 0.249451, 0.336523", \
+                 "0.269827, 0.292613, 0.379674", \
+                 "0.452980, 0.477144, 0.566939");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.036614, 0.051580, 0.125228", \
-                 "0.036619, 0.051595, 0.125229", \
-                 "0.040668, 0.055763, 0.128056");
+          values("0.038568, 0.052873, 0.126171", \
+                 "0.038559, 0.052877, 0.126171", \
+                 "0.042634, 0.056999, 0.128936");
         }
       }
       timing () {
@@ -204,30 +204,30 @@ library ("riglet__tt_025C_1v80") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.111633, 0.137127, 0.267822", \
-                 "0.151507, 0.176892, 0.307358", \
-                 "0.262673, 0.291131, 0.424050");
+          values("0.113555, 0.138069, 0.268057", \
+                 "0.153425, 0.177824, 0.307597", \
+                 "0.264252, 0.291233, 0.423219");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.031438, 0.056505, 0.226737", \
-                 "0.031344, 0.056486, 0.226741", \
-                 "0.040539, 0.063423, 0.229358");
+          values("0.034308, 0.059138, 0.229611", \
+                 "0.034234, 0.059105, 0.229614", \
+                 "0.043154, 0.065789, 0.232185");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.172330, 0.197814, 0.296534", \
-                 "0.214098, 0.239527, 0.338224", \
-                 "0.415825, 0.444402, 0.549017");
+          values("0.173553, 0.197775, 0.294853", \
+                 "0.215291, 0.239459, 0.336515", \
+                 "0.416807, 0.443882, 0.546775");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.036137, 0.054727, 0.136759", \
-                 "0.036125, 0.054725, 0.136756", \
-                 "0.045159, 0.063740, 0.143042");
+          values("0.038331, 0.056297, 0.137584", \
+                 "0.038319, 0.056297, 0.137582", \
+                 "0.047575, 0.065438, 0.143980");
         }
       }
     }

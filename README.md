@@ -157,7 +157,13 @@ Liberty's header comment.
    emission's own function (`emit.fill`), so the two agree. A double-height
    cell's met1 lines run from the rails (`stick.row_met1`: kit mode six a row,
    0.325 um apart; on the li1 lines' places, as before, four and five were
-   usable). Inverter chains of 16 to 48 transistors route with it and a
+   usable). An input pin that the block's router must reach (an area port)
+   keeps room, where the net's route meets it, for an mcon and its met1
+   landing (`modify.RESERVE`: a shape of the net in the room model that is not
+   drawn); its LEF pin is the li1 square there. With more met1 in the latch,
+   the block's detailed router had found no access point on D, whose pad lay
+   under another net's met1 wire. The voter needs three sites more in relaxed
+   mode for that room (12 sites; kit mode 8, unchanged). Inverter chains of 16 to 48 transistors route with it and a
    16-transistor chain is DRC- and LVS-clean in both rule modes, with either
    search and on either grid (`tests/test_router.py`). Two routing cases of a
    flip-flop's and a latch-with-reset's size (`tests/cases/dicedfrtp_case.py`,
@@ -244,8 +250,10 @@ Liberty's header comment.
    order in kit mode that leaves every input an mcon position with a legal
    met1 landing; on the order before it the block's detailed router found no
    access point for A): kit 8 sites, 3.68 x 2.72 um = 10.01 um^2 (the kit's
-   `maj3_1`: 8 sites); relaxed 10 sites, 4.60 x 2.72 um (`EXTRA_SITES`: at 9
-   sites 2 spacing errors are left); DRC- and LVS-clean with either search
+   `maj3_1`: 8 sites); relaxed 12 sites, 5.52 x 2.72 um (`EXTRA_SITES`: 10
+   sites sufficed until its input pins kept room for the block router's via,
+   issue 18; at 10 and 11 sites 2 spacing errors are left); DRC- and LVS-clean
+   with either search
    (`tests/test_router.py::test_voter_routes_clean`).
    Its LEF names `SITE unithd` and carries no SITE definition: the kit's tech
    LEF defines it (OpenROAD here, given a second definition, reports

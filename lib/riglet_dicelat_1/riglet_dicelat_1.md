@@ -19,26 +19,26 @@ Single-node upset: `riglet signoff` step upset_single_node strikes each storage 
 
 | corner | arc | slew (ns) | load (pF) | delay rise / fall (ps) | transition rise / fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | GATE->Q | 0.01 | 0.0005 | 205.6 / 226.1 | 46.1 / 30.0 |
-| tt_025C_1v80 | GATE->Q | 0.1225 | 0.003422 | 281.5 / 297.9 | 68.7 / 39.1 |
-| tt_025C_1v80 | GATE->Q | 0.6507 | 0.02341 | 662.8 / 614.5 | 225.1 / 82.3 |
-| tt_025C_1v80 | D->Q | 0.01 | 0.0005 | 262.2 / 414.9 | 47.8 / 29.9 |
-| tt_025C_1v80 | D->Q | 0.1225 | 0.003422 | 338.1 / 481.0 | 70.2 / 39.0 |
-| tt_025C_1v80 | D->Q | 0.6507 | 0.02341 | 718.3 / 761.5 | 225.4 / 82.8 |
-| tt_025C_1v80 | pin capacitance | | | D 4.39 fF, GATE 8.04 fF | |
-| ss_100C_1v60 | GATE->Q | 0.01 | 0.0005 | 315.7 / 345.0 | 65.8 / 42.1 |
-| ss_100C_1v60 | GATE->Q | 0.1225 | 0.003422 | 405.1 / 422.2 | 97.6 / 54.5 |
-| ss_100C_1v60 | GATE->Q | 0.6507 | 0.02341 | 864.7 / 796.1 | 316.7 / 120.1 |
-| ss_100C_1v60 | D->Q | 0.01 | 0.0005 | 414.8 / 642.6 | 68.7 / 41.8 |
-| ss_100C_1v60 | D->Q | 0.1225 | 0.003422 | 507.6 / 717.3 | 100.5 / 54.3 |
-| ss_100C_1v60 | D->Q | 0.6507 | 0.02341 | 956.4 / 1050.5 | 317.1 / 120.0 |
-| ss_100C_1v60 | pin capacitance | | | D 4.29 fF, GATE 7.90 fF | |
+| tt_025C_1v80 | GATE->Q | 0.01 | 0.0005 | 208.1 / 235.0 | 46.5 / 30.9 |
+| tt_025C_1v80 | GATE->Q | 0.1225 | 0.003422 | 284.6 / 306.1 | 69.5 / 40.0 |
+| tt_025C_1v80 | GATE->Q | 0.6507 | 0.02341 | 668.4 / 623.3 | 224.6 / 83.1 |
+| tt_025C_1v80 | D->Q | 0.01 | 0.0005 | 266.0 / 419.7 | 48.4 / 30.7 |
+| tt_025C_1v80 | D->Q | 0.1225 | 0.003422 | 342.4 / 486.3 | 71.1 / 39.9 |
+| tt_025C_1v80 | D->Q | 0.6507 | 0.02341 | 723.6 / 764.4 | 224.9 / 83.5 |
+| tt_025C_1v80 | pin capacitance | | | D 4.41 fF, GATE 7.94 fF | |
+| ss_100C_1v60 | GATE->Q | 0.01 | 0.0005 | 321.5 / 359.8 | 66.2 / 43.1 |
+| ss_100C_1v60 | GATE->Q | 0.1225 | 0.003422 | 411.4 / 436.5 | 98.4 / 55.6 |
+| ss_100C_1v60 | GATE->Q | 0.6507 | 0.02341 | 873.4 / 810.7 | 316.3 / 121.0 |
+| ss_100C_1v60 | D->Q | 0.01 | 0.0005 | 423.6 / 651.3 | 69.4 / 42.9 |
+| ss_100C_1v60 | D->Q | 0.1225 | 0.003422 | 516.9 / 726.4 | 101.6 / 55.4 |
+| ss_100C_1v60 | D->Q | 0.6507 | 0.02341 | 966.3 / 1058.3 | 316.8 / 120.9 |
+| ss_100C_1v60 | pin capacitance | | | D 4.30 fF, GATE 7.80 fF | |
 
 Setup and hold of D to GATE falling: tables in the Liberty files.
 
 ## Contacts
 
-Single-cut contacts of each kind, measured on the layout (riglet.signoff.contacts, `riglet signoff` step contacts): licon1/diff 14/39, licon1/poly 16/17, mcon 39/41.
+Single-cut contacts of each kind, measured on the layout (riglet.signoff.contacts, `riglet signoff` step contacts): licon1/diff 14/39, licon1/poly 17/18, mcon 45/47.
 
 Where a kind of contact has a single cut, the generator records why:
 
