@@ -5,7 +5,7 @@ signed off as a cell is: Magic and KLayout DRC between riglet's taps, netgen
 LVS against the case's CDL (written from its device table).
 
 * ``dicedfrtp``: a DICE D flip-flop with asynchronous reset, 58 devices on a
-  42-column double-height stick (tests/cases/dicedfrtp_case.py);
+  43-column double-height stick (tests/cases/dicedfrtp_case.py);
 * ``dicelatr``: the DICE latch with a reset, 32 devices on 21 columns
   (tests/cases/dicelatr_case.py).
 
@@ -36,7 +36,7 @@ class _Handed(Exception):
 def test_case_counts_and_nets():
     devs = F.devices()
     assert len(devs) == 58 and sum(d.nf for d in devs.values()) == 60
-    assert len(F.STICK) == 42
+    assert len(F.STICK) == 43
     nets = {n for d in devs.values() for n in (d.d, d.g, d.s)}
     assert {"CLK", "D", "RESET_B", "Q", "CKN", "CKP", "RST", "SB", "SN"} <= nets
     assert {f"{c}{i}" for c in "MS" for i in range(1, 5)} <= nets

@@ -1,5 +1,6 @@
 """A flip-flop-sized routing case (issue 18): a DICE D flip-flop with
-asynchronous reset, 58 devices, and a double-height stick for riglet's router.
+asynchronous reset, 58 devices, and a 43-column double-height stick for
+riglet's router.
 
 This is a test input of the router, not a cell of the library: its function
 has not been simulated. Ports as the kit's sky130_fd_sc_hd__dfrtp_1 (CLK, D,
@@ -17,12 +18,16 @@ Netlist (W/L of every device 0.65 / 0.15 um, as the DICE latch's):
 * reset: while RESET_B is low, nfets gated by RST pull M1, M3, S1, S3 to VGND
   and pfets gated by RESET_B pull M2, M4, S2, S4 to VPWR.
 
-Stick (positions per gate column: bottom n, bottom p, top p, top n): the D
-and clock inverters (columns 0-1), the DB and RST inverters (4-5), the master
-core (8-19, the latch's core with the reset pulls in its empty columns), the
-slave data inverters (22-23), the slave core (26-37) and the output inverter
-(40-41); two empty columns between groups whose diffusions share a position
-(difftap.3 on the non-uniform grid).
+Stick (positions per gate column: bottom n, bottom p, top p, top n): an empty
+column at the left edge, the D and clock inverters (columns 1-2), the DB and
+RST inverters (5-6), the master core (9-20, the latch's core with the reset
+pulls in its empty columns), the slave data inverters (23-24), the slave core
+(27-38) and the output inverter (41-42); two empty columns between groups whose
+diffusions share a position (difftap.3 on the non-uniform grid). 43 columns:
+the first empty one is room for the input pins' kept room for a block router's
+via (riglet.route.modify.RESERVE): without it (42 columns) annealing left 5
+spacing errors after 3 rounds of 400 passes and tabu search took 3 rounds;
+with it the case routes in 2 and 1 (measured on this machine).
 """
 from riglet.cells.stick import Device
 
@@ -85,7 +90,7 @@ def core(c):
     ]
 
 
-STICK = ([("MNC0", "MPC0", "MP1", "MN1"), ("MNC1", "MPC1", "MP3", "MN3"), E, E,
+STICK = ([E, ("MNC0", "MPC0", "MP1", "MN1"), ("MNC1", "MPC1", "MP3", "MN3"), E, E,
           ("MN2", "MP2", None, None), ("MNR", "MPR", None, None), E, E]
          + core("M") + [E, E, ("MNSB", "MPSB", None, None), ("MNSN", "MPSN", None, None), E, E]
          + core("S") + [E, E, ("MNQ", "MPQ", None, None), ("MNQ", "MPQ", None, None)])

@@ -167,7 +167,7 @@ Liberty's header comment.
    16-transistor chain is DRC- and LVS-clean in both rule modes, with either
    search and on either grid (`tests/test_router.py`). Two routing cases of a
    flip-flop's and a latch-with-reset's size (`tests/cases/dicedfrtp_case.py`,
-   58 devices on 42 columns; `tests/cases/dicelatr_case.py`, 32 devices on 21
+   58 devices on 43 columns; `tests/cases/dicelatr_case.py`, 32 devices on 21
    columns; not library cells, their function not simulated) route in kit
    mode with either search and are DRC- and LVS-clean
    (`tests/test_flop_case.py`); `reports/router.md` gives rounds, passes and
