@@ -587,3 +587,23 @@ def test_a_landing_at_a_pin_is_checked_against_fixed_shapes():
     land = sp.rect("poly", p, fp[("poly", p)])
     assert land[2] > wire[2]               # the landing reaches past the pin's square
     assert ("A", "(fixed)", "poly", p) in modify.errors(sp, cut, g, terms)
+
+
+def test_merged_npc_keeps_licon4_from_diffusion_contacts():
+    """Emission merges the npc bands of poly contacts closer than npc.2 into their
+    bounding box (riglet.route.emit.npc_bands); the box can reach a diffusion
+    contact that neither band comes near (found by KLayout on a routed
+    flip-flop case: licon.4_a, a contact on diffusion overlapping npc). The
+    emitter's check names licon.4 there, and not where the bands stay apart."""
+    from riglet.route import emit
+    a, b = (0, 0, 170, 170), (400, 400, 570, 570)          # bands 30 nm apart in x and y
+    diff = (400, 0, 570, 170)
+    need = KIT.npc_space_licon_diff
+    bands = emit.npc_bands([("A", a), ("B", b)], KIT)
+    assert len(bands) == 1 and bands[0][0] == "A,B"
+    assert emit.npc_near(bands, [diff], need) == [(bands[0], diff)]
+    apart = emit.npc_bands([("A", a), ("B", (700, 700, 870, 870))], KIT)
+    assert len(apart) == 2 and emit.npc_near(apart, [diff], need) == []
+    v = emit.violations({"npc": bands}, KIT, diff_cuts=[diff])
+    assert [(x.rule, x.net_a) for x in v] == [("licon.4", "A,B")]
+    assert emit.violations({"npc": apart}, KIT, diff_cuts=[diff]) == []

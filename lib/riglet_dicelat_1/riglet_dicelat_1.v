@@ -22,9 +22,9 @@ module riglet_dicelat_1 (
   end
   buf (Q, IQ);
   specify
-    (D => Q) = (0.3424, 0.4863);
-    (posedge GATE => (Q +: D)) = (0.2846, 0.3061);
-    $setuphold(negedge GATE, D, 0.4261, -0.3203);
+    (D => Q) = (0.3423, 0.4855);
+    (posedge GATE => (Q +: D)) = (0.2849, 0.3050);
+    $setuphold(negedge GATE, D, 0.4253, -0.3193);
   endspecify
 endmodule
 `endcelldefine

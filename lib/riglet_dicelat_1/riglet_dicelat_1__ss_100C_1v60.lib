@@ -87,16 +87,16 @@ library ("riglet__ss_100C_1v60") {
         rise_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("0.385986, 0.433838, 0.690186", \
+          values("0.385986, 0.432984, 0.690186", \
                  "0.437256, 0.485108, 0.741455", \
-                 "0.755127, 0.799561, 1.043090");
+                 "0.754273, 0.798707, 1.043090");
         }
         fall_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("0.518433, 0.567139, 0.808961", \
-                 "0.560303, 0.609863, 0.851685", \
-                 "0.845704, 0.892700, 1.126840");
+          values("0.516723, 0.566285, 0.808106", \
+                 "0.559449, 0.608154, 0.850830", \
+                 "0.843995, 0.890992, 1.125130");
         }
       }
       timing () {
@@ -105,16 +105,16 @@ library ("riglet__ss_100C_1v60") {
         rise_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("-0.358399, -0.407226, -0.670898", \
-                 "-0.403321, -0.453125, -0.716797", \
+          values("-0.357422, -0.407226, -0.670898", \
+                 "-0.403321, -0.452149, -0.715821", \
                  "-0.662110, -0.710938, -0.974610");
         }
         fall_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("-0.489258, -0.540039, -0.787110", \
-                 "-0.536133, -0.585937, -0.833985", \
-                 "-0.789063, -0.838868, -1.085940");
+          values("-0.488281, -0.539062, -0.786134", \
+                 "-0.535156, -0.585937, -0.833009", \
+                 "-0.787110, -0.837891, -1.084960");
         }
       }
     }
@@ -123,9 +123,9 @@ library ("riglet__ss_100C_1v60") {
       clock : "true";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.007798;
-      rise_capacitance : 0.007798;
-      fall_capacitance : 0.007798;
+      capacitance : 0.007801;
+      rise_capacitance : 0.007800;
+      fall_capacitance : 0.007801;
     }
     pin ("Q") {
       direction : "output";
@@ -140,30 +140,30 @@ library ("riglet__ss_100C_1v60") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.423590, 0.467835, 0.654383", \
-                 "0.472624, 0.516873, 0.703414", \
-                 "0.735628, 0.779881, 0.966252");
+          values("0.423521, 0.467729, 0.654182", \
+                 "0.472555, 0.516766, 0.703214", \
+                 "0.735604, 0.779825, 0.966107");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.069391, 0.101631, 0.316758", \
-                 "0.069391, 0.101626, 0.316759", \
-                 "0.069484, 0.101660, 0.316770");
+          values("0.069337, 0.101537, 0.316711", \
+                 "0.069342, 0.101536, 0.316711", \
+                 "0.069441, 0.101577, 0.316725");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.651301, 0.675714, 0.760786", \
-                 "0.701968, 0.726382, 0.811455", \
-                 "0.948778, 0.973195, 1.058280");
+          values("0.649974, 0.674387, 0.759468", \
+                 "0.700640, 0.725053, 0.810136", \
+                 "0.947543, 0.971952, 1.057060");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.042875, 0.055389, 0.120925", \
-                 "0.042876, 0.055389, 0.120924", \
-                 "0.042869, 0.055390, 0.120909");
+          values("0.042839, 0.055376, 0.120944", \
+                 "0.042839, 0.055380, 0.120942", \
+                 "0.042838, 0.055383, 0.120923");
         }
       }
       timing () {
@@ -173,30 +173,30 @@ library ("riglet__ss_100C_1v60") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.321455, 0.364307, 0.549594", \
-                 "0.368572, 0.411442, 0.596725", \
-                 "0.645367, 0.688418, 0.873363");
+          values("0.321906, 0.364739, 0.549953", \
+                 "0.368974, 0.411820, 0.597030", \
+                 "0.645710, 0.688757, 0.873644");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.066225, 0.098376, 0.316220", \
-                 "0.066272, 0.098423, 0.316225", \
-                 "0.067056, 0.099077, 0.316345");
+          values("0.066204, 0.098331, 0.316183", \
+                 "0.066263, 0.098364, 0.316190", \
+                 "0.067070, 0.099054, 0.316311");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.359788, 0.384189, 0.469497", \
-                 "0.412034, 0.436451, 0.521730", \
-                 "0.701205, 0.725645, 0.810738");
+          values("0.357495, 0.381901, 0.467235", \
+                 "0.410039, 0.434456, 0.519758", \
+                 "0.699644, 0.724082, 0.809195");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.043133, 0.055615, 0.120866", \
-                 "0.043099, 0.055577, 0.120882", \
-                 "0.043129, 0.055601, 0.121026");
+          values("0.043109, 0.055606, 0.120885", \
+                 "0.043075, 0.055569, 0.120902", \
+                 "0.043095, 0.055588, 0.121049");
         }
       }
     }

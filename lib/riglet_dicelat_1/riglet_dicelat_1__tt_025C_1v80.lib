@@ -88,15 +88,15 @@ library ("riglet__tt_025C_1v80") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
           values("0.244995, 0.289429, 0.536377", \
-                 "0.294555, 0.338990, 0.585082", \
-                 "0.635498, 0.673950, 0.891846");
+                 "0.294555, 0.338990, 0.584228", \
+                 "0.634644, 0.673950, 0.891846");
         }
         fall_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("0.340699, 0.387695, 0.601318", \
-                 "0.378296, 0.426148, 0.639771", \
-                 "0.691041, 0.733765, 0.927735");
+          values("0.338990, 0.386841, 0.601318", \
+                 "0.377441, 0.425293, 0.638916", \
+                 "0.690186, 0.732910, 0.926881");
         }
       }
       timing () {
@@ -105,16 +105,16 @@ library ("riglet__tt_025C_1v80") {
         rise_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("-0.233399, -0.278319, -0.530274", \
-                 "-0.274413, -0.320312, -0.571290", \
-                 "-0.532227, -0.577149, -0.826172");
+          values("-0.232422, -0.278319, -0.530274", \
+                 "-0.274413, -0.319336, -0.571290", \
+                 "-0.532227, -0.578125, -0.827149");
         }
         fall_constraint ("vio_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0100000, 0.1224745, 0.6507428");
-          values("-0.322265, -0.371093, -0.588866", \
-                 "-0.363281, -0.412109, -0.630859", \
-                 "-0.612305, -0.661134, -0.878907");
+          values("-0.321288, -0.370116, -0.588866", \
+                 "-0.363281, -0.412109, -0.629883", \
+                 "-0.611328, -0.660157, -0.878907");
         }
       }
     }
@@ -123,9 +123,9 @@ library ("riglet__tt_025C_1v80") {
       clock : "true";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.007941;
-      rise_capacitance : 0.007941;
-      fall_capacitance : 0.007940;
+      capacitance : 0.007943;
+      rise_capacitance : 0.007943;
+      fall_capacitance : 0.007943;
     }
     pin ("Q") {
       direction : "output";
@@ -140,30 +140,30 @@ library ("riglet__tt_025C_1v80") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.266037, 0.296978, 0.426954", \
-                 "0.311441, 0.342386, 0.472358", \
-                 "0.563521, 0.594282, 0.723626");
+          values("0.266040, 0.296930, 0.426833", \
+                 "0.311445, 0.342339, 0.472238", \
+                 "0.563644, 0.594369, 0.723652");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.048427, 0.071115, 0.224970", \
-                 "0.048460, 0.071135, 0.224972", \
-                 "0.048850, 0.071026, 0.224927");
+          values("0.048366, 0.071016, 0.224938", \
+                 "0.048399, 0.071036, 0.224939", \
+                 "0.048816, 0.070954, 0.224899");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.419694, 0.437212, 0.496610", \
-                 "0.468744, 0.486258, 0.545659", \
-                 "0.687479, 0.704990, 0.764438");
+          values("0.418935, 0.436446, 0.495835", \
+                 "0.467978, 0.485487, 0.544884", \
+                 "0.686891, 0.704390, 0.763839");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.030728, 0.039879, 0.083584", \
-                 "0.030737, 0.039893, 0.083591", \
-                 "0.030696, 0.039859, 0.083530");
+          values("0.030694, 0.039861, 0.083596", \
+                 "0.030696, 0.039845, 0.083587", \
+                 "0.030658, 0.039827, 0.083528");
         }
       }
       timing () {
@@ -173,30 +173,30 @@ library ("riglet__tt_025C_1v80") {
         cell_rise ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.208128, 0.238149, 0.367434", \
-                 "0.254464, 0.284649, 0.414037", \
-                 "0.510466, 0.540235, 0.668402");
+          values("0.208457, 0.238445, 0.367674", \
+                 "0.254748, 0.284898, 0.414228", \
+                 "0.510801, 0.540578, 0.668719");
         }
         rise_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.046479, 0.069097, 0.224686", \
-                 "0.046830, 0.069462, 0.224734", \
-                 "0.047451, 0.069344, 0.224616");
+          values("0.046429, 0.069039, 0.224661", \
+                 "0.046793, 0.069395, 0.224709", \
+                 "0.047477, 0.069358, 0.224601");
         }
         cell_fall ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.234959, 0.252478, 0.312057", \
-                 "0.288560, 0.306087, 0.365603", \
-                 "0.547424, 0.564545, 0.623264");
+          values("0.233500, 0.251006, 0.310589", \
+                 "0.287438, 0.304958, 0.364470", \
+                 "0.546545, 0.563657, 0.622366");
         }
         fall_transition ("del_3_3") {
           index_1("0.0100000, 0.1224745, 0.6507428");
           index_2("0.0005000, 0.0034216, 0.0234143");
-          values("0.030898, 0.040021, 0.083501", \
-                 "0.030852, 0.039992, 0.083543", \
-                 "0.030230, 0.039230, 0.083107");
+          values("0.030871, 0.040013, 0.083511", \
+                 "0.030818, 0.039969, 0.083547", \
+                 "0.030195, 0.039203, 0.083109");
         }
       }
     }

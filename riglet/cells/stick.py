@@ -797,6 +797,10 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
                              f"on the {kind} grid")
     mapped = M.obstacle_map(grid, obs)
     space = Space(grid, mapped, fixed, area={L: need for L, (_rule, need) in emit.checks(r)[1].items()})
+    # the diffusion contacts (the PCells' licon1 on diffusion) keep licon.4 from npc
+    diff_cuts = [tuple(c) for c in lay.rects.get("licon1", ())
+                 if any(c[0] < d[2] and d[0] < c[2] and c[1] < d[3] and d[1] < c[3] for _k, d in diffs)]
+    space.npc, space.diff_cuts = (r.npc_enc_polycon, r.npc_space, getattr(r, emit.NPC_DIFF)), diff_cuts
     # a signal pin lies on li1 (S3): a net that reaches no li1 otherwise gets an
     # area port, any li1 point with room for it (the paper's area port)
     for net in sorted(io):
@@ -807,7 +811,7 @@ def place_and_route(r: Rules, name, devices, stick, io, kind="nonuniform", metho
             terms.append(Terminal(f"{net}:port", net, "li1", pts, (net, "port"), port=True, access=True))
     res = route(grid, space, terms, method=method, seed=seed, passes=passes, rounds=rounds)
     shp = emit.shapes(grid, res.routed, r, fixed=fixed)
-    viol = emit.violations(shp, r, fixed=fixed)
+    viol = emit.violations(shp, r, fixed=fixed, diff_cuts=diff_cuts)
     if viol:
         v = viol[0]
         raise RoutingFailed(f"{name}: {len(viol)} rule violation(s) in the emitted shapes, e.g. "

@@ -60,6 +60,7 @@ AREA = {"li1": "li_area", "met1": "m1_area"}      # layer -> rule key (area in u
 NPC_ENC = "npc_enc_polycon"                       # licon.15
 NPC_SPACE = "npc_space"                           # npc.2
 NPC_CUT = "licon1"                                # the cut that takes npc around it
+NPC_DIFF = "npc_space_licon_diff"                 # licon.4: a diffusion contact from npc
 
 
 # ---- rules ---------------------------------------------------------------------
@@ -480,7 +481,7 @@ def shapes(grid, routed, r, fixed=()):
     out = {L: [] for L in OUT_LAYERS}
     for layer, net, rect in raw:
         out[layer].append((net, rect))
-    out[NPC] = _merge_npc(out[NPC_CUT], getattr(r, NPC_ENC), getattr(r, NPC_SPACE))
+    out[NPC] = npc_bands(out[NPC_CUT], r)
     space, area = checks(r)
     for L in ROUTING:
         nets = {}
@@ -521,10 +522,34 @@ class Violation:
         return f"{self.rule} {self.layer} {who}: {self.got} < {self.need} {unit} at {self.a} {self.b}"
 
 
-def violations(shp, r, fixed=()):
-    """Sorted Violations of ``shp`` (from ``shapes``) together with ``fixed``."""
+def npc_bands(cuts, r):
+    """The npc emission draws around poly contacts ``cuts`` [(net, rect)]:
+    [(nets joined by commas, rect)]."""
+    return _merge_npc(cuts, getattr(r, NPC_ENC), getattr(r, NPC_SPACE))
+
+
+def npc_near(bands, diff_cuts, need):
+    """[(band, diffusion contact)] where a diffusion contact (licon1 on diffusion,
+    the PCells') comes closer than ``need`` to an npc band or lies in it
+    (licon.4, licon.4_a: npc is merged from several contacts' bands into their
+    bounding box, which can reach a diffusion contact none of them would)."""
+    out = []
+    for b in bands:
+        for d in diff_cuts:
+            if _too_close(b[1], d, need) or distance(b[1], d) <= 0:
+                out.append((b, tuple(d)))
+    return out
+
+
+def violations(shp, r, fixed=(), diff_cuts=()):
+    """Sorted Violations of ``shp`` (from ``shapes``) together with ``fixed``;
+    ``diff_cuts``: the cell's diffusion contacts, kept from npc (licon.4)."""
     space, area = checks(r)
     out = []
+    need = getattr(r, NPC_DIFF)
+    for (nets, band), d in npc_near(shp.get(NPC, ()), diff_cuts, need):
+        out.append(Violation(NPC, r.rule_name(NPC_DIFF), nets, "(diffusion contact)", band, d, need,
+                             distance(band, d)))
     for L in ROUTING:
         items = [(net, tuple(rect), False) for net, rect in shp.get(L, ())]
         items += [(net, tuple(rect), True) for layer, net, rect in fixed if layer == L]

@@ -139,7 +139,29 @@ def errors(space, routed, grid, terminals=()):
                     not space.free(net, L, p, kind, fixed_only=True):
                 out.add((net, "(fixed)", L, p))
     out |= fill_errors(space, routed, grid)
+    out |= npc_errors(space, routed, grid)
     return sorted(out)
+
+
+def npc_errors(space, routed, grid):
+    """Errors of the npc emission draws around the poly contacts of every net
+    (riglet.route.emit.npc_bands: bands closer than npc.2 merged into their
+    bounding box) that comes closer than licon.4 to a diffusion contact of the
+    cell (``space.diff_cuts``): an error (net, "(npc)") of each net with a
+    contact in that band, at its contacts there."""
+    if not space.npc or not space.diff_cuts:
+        return set()
+    from riglet.route import emit
+    enc, sp, need = space.npc
+    cuts = [(n, tuple(r), v) for v in routed.vias if v.cut == emit.NPC_CUT
+            for L, n, r in emit._route_shapes(grid, Routed([], [v])) if L == emit.NPC_CUT]
+    bands = emit._merge_npc([(n, r) for n, r, _v in cuts], enc, sp)
+    out = set()
+    for (nets, band), _d in emit.npc_near(bands, space.diff_cuts, need):
+        for n, r, v in cuts:
+            if n in nets.split(",") and emit.distance(band, r) <= 0:
+                out.add((n, "(npc)", emit.NPC_CUT, v.at))
+    return out
 
 
 def fill_errors(space, routed, grid):

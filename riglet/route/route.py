@@ -63,6 +63,7 @@ def route(grid, space: Space, terminals, method="anneal", seed=1, passes=200, ro
         t = time.perf_counter()
         trial = Space(grid, space.mapped, (), area=space.area)
         trial.fixed = space.fixed
+        trial.npc, trial.diff_cuts = space.npc, space.diff_cuts
         routed, errs, st = modify.modify(grid, trial, routed, terminals, passes)
         secs["modification"] += time.perf_counter() - t
         for f in ("passes", "reroutes", "failed", "windowed", "pairs"):

@@ -46,6 +46,10 @@ class Space:
         # and {net: the point where room is kept for a block router's mcon and landing}
         self.access = {}
         self.reserve = {}
+        # npc (riglet.route.emit.npc_bands): (enclosure, space, a diffusion contact's
+        # space from npc) and the cell's diffusion contacts; None: not checked
+        self.npc = None
+        self.diff_cuts = ()
         self.st = grid.st
         self.mapped = mapped
         self.space = {L.name: L.space for L in self.st.layers}

@@ -154,7 +154,11 @@ Liberty's header comment.
    only, and modification (the paper's loop; `place_and_route`: at most 3
    rounds of 400 passes). The room model checks the shapes emission adds
    (bridges in as many rounds as emission takes, least-area extensions) with
-   emission's own function (`emit.fill`), so the two agree. A double-height
+   emission's own function (`emit.fill`), so the two agree; both check a net's
+   shapes, merged, against the layer's width (`emit.narrow`: poly.1a, li.1,
+   m1.1), and the npc drawn around poly contacts, merged into one box where
+   two bands come closer than npc.2 (`emit.npc_bands`), against the cell's
+   diffusion contacts (licon.4). A double-height
    cell's met1 lines run from the rails (`stick.row_met1`: kit mode six a row,
    0.325 um apart; on the li1 lines' places, as before, four and five were
    usable). An input pin that the block's router must reach (an area port)
