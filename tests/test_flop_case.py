@@ -26,7 +26,7 @@ from riglet.tech.rules import Rules
 CASES = {"dicedfrtp": F, "dicelatr": LR}
 # The budget (counts): modification passes a round, rounds of layer assignment
 # and modification (riglet.route.route).
-PASSES, ROUNDS = 400, 3
+PASSES, ROUNDS = 400, 2
 
 
 class _Handed(Exception):
@@ -64,7 +64,7 @@ ROUTES = [("dicedfrtp", "anneal"), ("dicedfrtp", "tabu"), ("dicelatr", "anneal")
 # Cases that do not route within the budget today: each a row of GAPS.md (a
 # listed miss, kept in the test; it runs and reports XFAIL while it fails).
 MISSES = {("dicedfrtp", "tabu"): "GAPS.md: the flip-flop case with tabu search leaves 4 spacing "
-                                 "errors after 3 rounds of 400 passes"}
+                                 "errors after 2 rounds of 400 passes (and after 3)"}
 
 
 def _route(job):

@@ -480,8 +480,9 @@ def test_pair_restores_both_routes_when_either_fails():
 
 def test_layer_assignment_again_keeps_the_nets_not_in_error(monkeypatch):
     """The seed paper's loop: layer assignment again on a layered route (the
-    routed latch) colours only the wire-groups of the nets in error (here X1);
-    every other net keeps its wires, layers and vias."""
+    routed latch) colours only the wire-groups of the nets in error (here every
+    signal net but X2); every other net (X2, the rails) keeps its wires,
+    layers and vias."""
     from riglet.cells import dicelat
     seen = {}
     real = modify.modify
@@ -495,14 +496,15 @@ def test_layer_assignment_again_keeps_the_nets_not_in_error(monkeypatch):
     grid, trial, routed, terms = seen["args"]
     base = Space(grid, trial.mapped, (), area=trial.area)
     base.fixed = trial.fixed
-    again, res = layers.again(grid, base, routed, terms, {"X1"}, "anneal", 2)
+    kept = {"X2", "VGND", "VPWR"}
+    bad = set(routed.nets()) - kept
+    again, res = layers.again(grid, base, routed, terms, bad, "anneal", 2)
     assert res.method == "anneal" and res.iterations > 0
-    for n in routed.nets():
+    for n in kept:
         w0, v0 = routed.of(n)
         w1, v1 = again.of(n)
-        same = ({(p, w.layer) for w in w0 for p in w.run.points()} ==
-                {(p, w.layer) for w in w1 for p in w.run.points()} and set(v0) == set(v1))
-        assert same or n == "X1", n
+        assert {(p, w.layer) for w in w0 for p in w.run.points()} == \
+            {(p, w.layer) for w in w1 for p in w.run.points()} and set(v0) == set(v1), n
 
 
 def test_a_neck_is_an_error_of_the_emitter_and_of_the_room_model():

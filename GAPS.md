@@ -9,9 +9,8 @@ from its own Liberty and LEF at the same point (`riglet report` writes them to r
 | figure | target | measured | command |
 |---|---|---|---|
 | DICE latch x1 area vs `sky130_fd_sc_hd__dlxtp_1` | <= 1.5x | 42.54 / 15.01 um^2 = 2.83x (the seed paper's router, non-uniform grid: 16 gate columns, 17 sites, 7.82 x 5.44 um; relaxed mode 18 columns, 21 sites: its 16-column stick leaves 4 spacing errors after 3 rounds of 400 passes with issue 18's router, either search). The 16-column stick is the least on these rows: dropping one of its empty columns leaves a single empty place between two diffusions of one row position, which the builder refuses (difftap.3: 140 < 270 nm). Rows from the rails (issue 17: `riglet.cells.template.row_geom(..., anchor="rails")`, two poly-contact levels, two gate nets per column) are built but the latch does not ship on them; the sticks of 12-15 columns measured on them (52-160 spacing errors at 12-13 columns, 14 columns routed only with 1200 passes, 15 columns 3-19 errors in relaxed mode) were routed by the router of commit 51878b3, before issue 18's changes (met1 lines from the rails, local and global modification, rounds), and have not been routed again. Two things in the row itself weigh on a double-height DICE: p diffusions grown from the shared VPWR rail leave the two rows' p diffusions 0.47 um apart (kit), so the p drains of a redundant pair in the two rows must sit at least four contact columns apart in x to keep the 1.0 um separation, and a signal crossing between the rows needs a contact column with no p contact of another net in either row | `riglet report` (LEF SIZE); `riglet router` |
-| router at flip-flop scale (issue 18): the 58-device flip-flop case (`tests/cases/dicedfrtp_case.py`, 43 columns) routes rule-clean in kit mode with either search within 3 rounds of 400 passes | routes with both | annealing: routes (1 round, 314 passes), DRC-clean in Magic and KLayout, LVS match; tabu search: 4 spacing errors left after 3 rounds (nets CKN and S4 on li1 first), with the router of c6f3850 (the npc check changed its course: at 47fc54a tabu search routed in 1 round, 336 passes). `tests/test_flop_case.py` keeps the case and reports it XFAIL while it fails | `pytest tests/test_flop_case.py` |
+| router at flip-flop scale (issue 18): the 58-device flip-flop case (`tests/cases/dicedfrtp_case.py`, 43 columns) routes rule-clean in kit mode with either search within the test's budget (2 rounds of 400 passes) | routes with both | annealing: routes (1 round, 314 passes), DRC-clean in Magic and KLayout, LVS match; tabu search: 4 spacing errors left after 2 rounds and after 3 (nets CKN and S4 on li1 first), with the router of c6f3850 (the npc check changed its course: at 47fc54a tabu search routed in 1 round, 336 passes). `tests/test_flop_case.py` keeps the case and reports it XFAIL while it fails. Build time (reports/router.md at 006a5a7, `riglet router`, one core of a machine shared with a CI run): annealing 475.9 s, 1 round, 314 passes, 1.50 s a pass (under the issue's 10 minutes); tabu search 1225.1 s to fail | `pytest tests/test_flop_case.py`; `riglet router` |
 | router at flip-flop scale in relaxed mode (issue 18): the 58-device DICE flip-flop with reset of `tests/cases/dicedfrtp_case.py` routes rule-clean in relaxed mode too | routes | does not route yet: on the 42-column stick (before its leading empty column), 37 spacing errors left after the first round of 400 passes, either search (the runs were stopped there, not taken to 3 rounds); the 43-column stick not tried in relaxed mode. The 32-device latch with reset (`tests/cases/dicelatr_case.py`) routes in relaxed mode with either search (1 round, 296 passes); kit mode: both cases route with either search, DRC- and LVS-clean (`tests/test_flop_case.py`). Measured with place_and_route on one core each, the machine shared | `riglet.cells.stick.place_and_route(Rules('relaxed'), 'dicedfrtp', devices(), STICK, IO, method=...)` with the case file's names |
-| router at flip-flop scale (issue 18): the 58-device flip-flop case built in under 10 minutes on one core (reported, not a timed test) | < 600 s | reports/router.md from `riglet router` at 47fc54a (before the npc check): annealing 1031.6 s (2 rounds, 703 passes, 1.46 s a pass), tabu search 327.1 s (1 round, 336 passes), on a machine whose 8 cores were shared with two CI runs; at c6f3850 annealing took 465 s (1 round, 314 passes) on the same shared machine; not measured on an idle core | `riglet router` (reports/router.md, section 3) |
 | DICE latch x1 D->Q fall vs dlxtp_1 | <= 1.1x | 470.7 / 260.8 ps = 1.80x (17 sites; 476.6 ps at 19 sites) | `riglet report` (Liberty tt) |
 | DICE latch x1 setup (D fall / D rise, GATE falling) vs dlxtp_1 | <= 1.5x | 411.6 / 34.0 ps = 12.1x; 327.0 / 194.0 ps = 1.69x (17 sites) | `riglet signoff riglet_dicelat_1` step opensta (Liberty tt, setup_falling [1,1]) |
 | DICE latch x1 energy per output transition vs dlxtp_1 | <= 1.3x | not measured (no internal_power in riglet's Liberty yet) | - |

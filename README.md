@@ -173,9 +173,10 @@ Liberty's header comment.
    flip-flop's and a latch-with-reset's size (`tests/cases/dicedfrtp_case.py`,
    58 devices on 43 columns; `tests/cases/dicelatr_case.py`, 32 devices on 21
    columns; not library cells, their function not simulated) route in kit
-   mode with either search and are DRC- and LVS-clean
-   (`tests/test_flop_case.py`); `reports/router.md` gives rounds, passes and
-   time per stage.
+   mode and are DRC- and LVS-clean (`tests/test_flop_case.py`: the latch with
+   reset with either search, the flip-flop with annealing; with tabu search
+   the flip-flop leaves 4 spacing errors, a GAPS.md row); `reports/router.md`
+   gives rounds, passes and time per stage.
    On this grid a stick must keep three rules, which `place_and_route` checks
    and names when broken: a row gap holds one poly-contact row, so two
    neighbouring gate columns cannot both take a contact in the same gap; two
