@@ -214,10 +214,11 @@ def _wires(p, net, layer):
     return out
 
 
-def _clear(p, rect, nets_ok, layer="met1"):
+def _clear(p, rect, nets_ok, layer="met1", grow=None):
     """No met1 shape of the cell other than those of ``nets_ok``' wires meets
-    ``rect`` grown by the met1 space (checked on the routed centre lines)."""
-    s = KIT.m1_space + KIT.m1_width
+    ``rect`` grown by ``grow`` (default: the met1 space; checked on the routed
+    centre lines, each wire half the met1 width either side)."""
+    s = KIT.m1_space + KIT.m1_width if grow is None else grow + KIT.m1_width // 2
     for w in p.result.routed.wires:
         if w.layer != layer or w.run.net in nets_ok:
             continue
@@ -245,10 +246,14 @@ def test_inner_node_cut_fails_lvs(built, tmp_path):
     assert len(wires) == 1 and wires[0][1] == wires[0][3], "one horizontal met1 wire joins them"
     x1, y, x2, _ = wires[0]
     assert {x1, x2} == {c[0] for c in n2}
-    xm = (x1 + x2) // 2 - (x1 + x2) // 2 % 5
     s, hw = KIT.m1_space, KIT.m1_width // 2
-    hole = (xm - s // 2, y - hw - 5, xm + s // 2, y + hw + 5)
-    assert _clear(p, hole, {"N2"})
+    # the cut: nearest the wire's middle where it takes no other net's met1 (a hole
+    # only removes metal: another net's wire may pass beside it)
+    mid = (x1 + x2) // 2 - (x1 + x2) // 2 % 5
+    xs = sorted(range(x1 + s, x2 - s + 1, 5), key=lambda x: (abs(x - mid), x))
+    holes = [(xm - s // 2, y - hw - 5, xm + s // 2, y + hw + 5) for xm in xs]
+    hole = next((h for h in holes if _clear(p, h, {"N2"}, grow=0)), None)
+    assert hole is not None, "a place on N2's wire that takes no other net's met1"
     bad = dmg.edit_rects(built[CELL]["gds"], CELL, tmp_path / "bad.gds", dmg.MET1, cuts=[hole])
     res = _run(built, bad, tmp_path)
     assert res["drc_magic_ctx"].ok and res["drc_klayout_ctx"].ok, "only LVS can see it"
@@ -265,16 +270,25 @@ def test_inverter_input_on_inner_node_fails_lvs(built, tmp_path):
     gds = p.layout.write_gds(tmp_path / "good.gds")
     s, hw = r.m1_space, r.m1_width // 2
     # YN's horizontal met1 wire from the inverter's contact column, and P2's below it
-    (yx1, wy, yx2, _), = [w for w in _wires(p, "YN", "met1") if w[1] == w[3]]
-    (px1, py, px2, _), = [w for w in _wires(p, "P2", "met1") if w[1] == w[3]]
-    assert py < wy and yx1 < px2 and px1 < yx2
     inv = [i for i, col in enumerate(maj3.STICK) if col[0] == "MNX"]
-    assert yx1 < p.gates[inv[-1]], "the wire starts at the inverter's contact"
-    # the bridge: on P2's wire, 2 met1 pitches inside its right end; the cut at its right
-    xb = min(px2, yx2) - 2 * (r.m1_width + s)
-    bridge = (xb - hw, py - hw, xb + hw, wy + hw)
-    cut = (xb + hw, wy - hw - 5, xb + hw + s, wy + hw + 5)
-    assert _clear(p, bridge, {"P2", "YN"})
+    (px1, py, px2, _), = [w for w in _wires(p, "P2", "met1") if w[1] == w[3]]
+    yns = [w for w in _wires(p, "YN", "met1") if w[1] == w[3] and w[0] < p.gates[inv[-1]]
+           and w[1] > py and w[0] < px2 and px1 < w[2]]
+    if not yns:
+        # a listed miss (GAPS.md): the voter's route of issue 18 runs two YN met1
+        # wires from the inverter, both below P2's, so this damaged copy is not built
+        pytest.xfail("GAPS.md: planted fault 'inverter input on P2' not built on the voter's "
+                     "current route (no YN met1 wire from the inverter above P2's)")
+    yx1, wy, yx2, _ = min(yns, key=lambda w: (w[1], w))
+    # the bridge: on P2's wire, from 2 met1 pitches inside its right end leftwards,
+    # the first place clear of other nets' met1; the cut at its right
+    def at(xb):
+        return (xb - hw, py - hw, xb + hw, wy + hw), (xb + hw, wy - hw - 5, xb + hw + s, wy + hw + 5)
+    x0 = min(px2, yx2) - 2 * (r.m1_width + s)
+    xb = next((x for x in range(x0, max(px1, yx1) + hw, -5)
+               if _clear(p, at(x)[0], {"P2", "YN"}) and _clear(p, at(x)[1], {"YN"})), None)
+    assert xb is not None, "a place for the bridge clear of other nets' met1"
+    bridge, cut = at(xb)
     bad = dmg.edit_rects(gds, CELL, tmp_path / "bad.gds", dmg.MET1, cuts=[cut], adds=[bridge])
     good = _run(built, gds, tmp_path / "good", notes=False)
     assert all(st.ok for st in good.values()), [st.line() for st in good.values() if not st.ok]

@@ -48,3 +48,4 @@ Each cell of SPEC S4/S5 (by riglet's name, `riglet/cells/planned.py`) without vi
 | one cut of a doubled n-diffusion VGND contact removed | issue 21 | not caught: the recorded reason `single licon1/diff nsdm` excuses every n diffusion contact of the cell, VGND's too (its text is about signal nets); a reason per cut comes with via doubling (issue 9) |
 | LVS port order of the extracted layout netlist | issue 21 | not checked: Magic writes the layout's `.subckt` ports in its own order, which riglet does not set; the CDL's order is checked against the declared order |
 | next release: hvt-only leakage variants, a Quatro-style latch, relaxed-rule met2 pin access | Next release | not built |
+| damaged copy 'the output inverter's input on P2' of `riglet_maj3_1` (tests/test_single_height.py::test_inverter_input_on_inner_node_fails_lvs) | riglet's own planted fault | not built on the voter's route of issue 18's router: YN runs two met1 wires from the inverter (y 0.82 and 1.505 um), both below P2's (1.845 um), where the test's cut and bridge assume one YN wire above P2's; the test reports XFAIL until it is rebuilt for this route |
