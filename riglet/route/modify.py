@@ -104,15 +104,20 @@ def _reserve(space, net, fp):
     space.reserve[net] = pts[0]
 
 
+def with_reserve(space, net, fp):
+    """Footprint ``fp`` of ``net`` with the net's reservation added, if it has one."""
+    if net in space.reserve:
+        for k, kind in reservation(space, space.reserve[net]).items():
+            fp.setdefault(k, kind)
+    return fp
+
+
 def shapes_of(space, net, routed_net, grid):
-    """The net's footprint with its reservation (``_reserve``), if it has one."""
+    """The net's footprint with its reservation, chosen anew (``_reserve``)."""
     fp = footprint(routed_net, grid)
     if net in space.access:
         _reserve(space, net, fp)
-        if net in space.reserve:
-            for k, kind in reservation(space, space.reserve[net]).items():
-                fp.setdefault(k, kind)
-    return fp
+    return with_reserve(space, net, fp)
 
 
 def occupy(space, net, routed_net, grid):
@@ -126,10 +131,7 @@ def errors(space, routed, grid, terminals=()):
     pin_pts = {(t.net, t.layer, p) for t in terminals if not getattr(t, "port", False) for p in t.points}
     out = set()
     for net in routed.nets():
-        fp = footprint(routed.of(net), grid)
-        if net in space.reserve:
-            for k, kind in reservation(space, space.reserve[net]).items():
-                fp.setdefault(k, kind)
+        fp = with_reserve(space, net, footprint(routed.of(net), grid))
         for (L, p), kind in sorted(fp.items()):
             for other in space.conflicts(net, L, p, kind):
                 out.add((min(net, other), max(net, other), L, p))
@@ -772,10 +774,7 @@ def clean(space, grid, terminals, n, routed_n):
         return False
     pins = {(t.layer, p) for t in terminals if t.net == n and not getattr(t, "port", False)
             for p in t.points}
-    fp = footprint(routed_n, grid)
-    if n in space.reserve:
-        for k, kind in reservation(space, space.reserve[n]).items():
-            fp.setdefault(k, kind)
+    fp = with_reserve(space, n, footprint(routed_n, grid))
     for (L, p), kind in fp.items():
         if space.conflicts(n, L, p, kind):
             return False
